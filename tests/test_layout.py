@@ -1,0 +1,186 @@
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cowgm import CowgmError, layout, sizes
+from cowgm.circuit import PORTS
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "design" / "gmc_ota.toml"
+
+
+def edited(tmp_path, role, key, value, name="gmc_ota.toml"):
+    lines, section = [], None
+    for line in SIZING.read_text().splitlines():
+        if line.startswith("["):
+            section = line.strip("[]")
+        if section == role and line.startswith(f"{key} ="):
+            line = f"{key} = {value}"
+        lines.append(line)
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    gds = layout.build(sizes.load(SIZING), build)
+    return build, gds
+
+
+def labels(path):
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.top_cell()
+    found = {}
+    for index in ly.layer_indexes():
+        info = ly.get_info(index)
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                found[shape.text_string] = (info.layer, info.datatype)
+    return top.name, found
+
+
+# sizing file limits
+
+@pytest.mark.parametrize("role,key,value", [
+    ("pair", "w", 0.415), ("pair", "l", 0.145), ("mirror", "w", 0.415), ("tail", "l", 0.145),
+    ("pair", "w", 100.005), ("pair", "l", 100.005),
+])
+def test_size_just_past_kit_limit_is_refused(tmp_path, role, key, value):
+    with pytest.raises(CowgmError, match="minimum|maximum"):
+        sizes.load(edited(tmp_path, role, key, value))
+
+
+@pytest.mark.parametrize("role,key,value", [
+    ("pair", "w", 0.42), ("pair", "l", 0.15), ("tail", "w", 100.0), ("mirror", "l", 100.0),
+])
+def test_size_at_kit_limit_is_kept(tmp_path, role, key, value):
+    loaded = sizes.load(edited(tmp_path, role, key, value))
+    assert getattr(loaded.devices[role], key) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("value", [8.002, 4.0001])
+def test_size_off_grid_is_refused_with_nearest_value(tmp_path, value):
+    with pytest.raises(CowgmError, match="off the 5 nm grid; the nearest legal value"):
+        sizes.load(edited(tmp_path, "pair", "w", value))
+
+
+@pytest.mark.parametrize("text,message", [
+    ("kit = \"sky130A\"\ncell = \"gmc_ota\"\n[pair\n", "not valid TOML"),
+    ("cell = \"gmc_ota\"\n", "'kit' must name"),
+    ("kit = \"sky130A\"\ncell = \"gmc_ota\"\n", r"\[pair\]: the table is missing"),
+    (SIZING.read_text().replace("w = 8.0", "w = \"8u\""), "must be a number"),
+    (SIZING.read_text().replace("type = \"pfet\"", "type = \"nfet\""), "type must be 'pfet'"),
+    (SIZING.read_text().replace("w = 8.0", "w = 8.0\nm = 2"), "unknown keys m"),
+    (SIZING.read_text().replace("cell = \"gmc_ota\"", "cell = \"gmc_amp\""), "cell 'gmc_amp' is unknown"),
+])
+def test_garbled_sizing_file_is_refused(tmp_path, text, message):
+    path = tmp_path / "garbled.toml"
+    path.write_text(text)
+    with pytest.raises(CowgmError, match=message):
+        sizes.load(path)
+
+
+def test_missing_sizing_file_is_refused(tmp_path):
+    with pytest.raises(CowgmError, match="does not exist"):
+        sizes.load(tmp_path / "absent.toml")
+
+
+# the layout writer
+
+def test_layout_labels_every_port_on_met1_in_top_cell(built):
+    _, gds = built
+    name, found = labels(gds)
+    assert name == "gmc_ota"
+    assert {port: found.get(port) for port in PORTS["gmc_ota"]} == \
+        {port: layout.MET1_LABEL for port in PORTS["gmc_ota"]}
+
+
+def test_layout_follows_the_pair_width(tmp_path, built):
+    _, gds = built
+    wide = layout.build(sizes.load(edited(tmp_path, "pair", "w", 12.0)), tmp_path / "build")
+
+    def height(path):
+        ly = db.Layout()
+        ly.read(str(path))
+        return ly.top_cell().dbbox().height()
+
+    assert height(wide) == pytest.approx(height(gds) + 4.0, abs=0.5)
+
+
+def test_failed_build_leaves_earlier_gds_untouched(tmp_path, built):
+    build, gds = built
+    copy = tmp_path / "build"
+    shutil.copytree(build / "gds", copy / "gds")
+    before = {path.name: path.read_bytes() for path in (copy / "gds").iterdir()}
+
+    # a pair this short puts the source and gate stubs within met2 spacing
+    short = sizes.load(edited(tmp_path, "pair", "l", 0.15))
+    with pytest.raises(CowgmError, match="spacing"):
+        layout.build(short, copy)
+
+    after = {path.name: path.read_bytes() for path in (copy / "gds").iterdir()}
+    assert after == before
+    assert not [path for path in copy.iterdir() if path.name.startswith(".")]
+
+
+def test_unknown_kit_writes_no_gds(tmp_path):
+    path = tmp_path / "nokit.toml"
+    path.write_text(SIZING.read_text().replace("kit = \"sky130A\"", "kit = \"nokit\""))
+    with pytest.raises(CowgmError, match="kit 'nokit' is not supported"):
+        layout.build(sizes.load(path), tmp_path / "build")
+    assert not list((tmp_path / "build").rglob("*.gds"))
+
+
+def test_missing_pdk_root_is_refused(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(CowgmError, match="PDK_ROOT is not set"):
+        layout.build(sizes.load(SIZING), tmp_path / "build")
+    assert not list((tmp_path / "build").rglob("*.gds"))
+
+
+def test_missing_magic_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(CowgmError, match="magic is not on PATH"):
+        layout.build(sizes.load(SIZING), tmp_path / "build")
+    assert not list((tmp_path / "build").rglob("*.gds"))
+
+
+def test_magic_error_is_caught(tmp_path):
+    script = tmp_path / "broken.tcl"
+    script.write_text("magic::gencell sky130::nokit_device M1 w 1 l 1\n")
+    with pytest.raises(CowgmError, match="Magic failed"):
+        layout.run_magic(script, "sky130A", tmp_path)
+
+
+# strip classification picks by position, whatever order the shapes arrive in
+
+def _device_strips():
+    box = db.Box
+    return [
+        box(25, -115, 9405, 115),      # ring
+        box(735, 395, 8695, 625),      # lower gate strip
+        box(455, 785, 685, 8785),      # left strip
+        box(8745, 785, 8975, 8785),    # right strip
+        box(735, 8945, 8695, 9175),    # upper gate strip
+    ]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_classify_in_both_orders(order):
+    strips = _device_strips()[::order]
+    terminals, ring = layout._classify("M1", "nfet", strips, db.Box(-85, -115, 9515, 9655))
+    assert terminals["source"].x == 570
+    assert terminals["drain"].x == 8860
+    assert terminals["gate_below"].y_low == 395
+    assert terminals["gate_above"].y_low == 8945
+    assert ring == db.Box(25, -115, 9405, 115)
+
+
+def test_classify_refuses_a_missing_strip():
+    with pytest.raises(CowgmError, match="expected a ring strip"):
+        layout._classify("M1", "nfet", _device_strips()[:-1], db.Box(-85, -115, 9515, 9655))
