@@ -1,0 +1,43 @@
+# cowgm and its signed-off blocks
+
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+export PDK_ROOT ?= /opt/pdk
+
+CELLS := gmc_ota
+
+.PHONY: all setup views layout test clean
+
+all: views layout
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --editable '.[test]'
+	touch $@
+
+# generated schematics are committed; the rebuilt copies in build/ are compared with them
+views: setup $(foreach cell,$(CELLS),build/schematic/$(cell).spice build/xschem/$(cell).sch)
+
+xschem/gmc_ota.sch xschem/gmc_ota.sym &: design/gmc_ota.toml cowgm/schematic.py cowgm/circuit.py | setup
+	$(BIN)/cowgm schematic design/gmc_ota.toml --out xschem
+
+build/xschem/%.sch: design/%.toml cowgm/schematic.py cowgm/circuit.py | setup
+	$(BIN)/cowgm schematic $< --out build/xschem
+
+build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
+	xschem/netlist.sh $* build/schematic
+
+layout: setup $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+build/gds/%.gds: design/%.toml cowgm/layout.py cowgm/circuit.py cowgm/sizes.py | setup
+	$(BIN)/cowgm layout $<
+
+test: all
+	$(BIN)/python -m pytest -q
+	signoff run signoff/gmc_lpf.toml
+
+clean:
+	rm -rf build
