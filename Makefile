@@ -19,12 +19,12 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 # generated schematics are committed; the rebuilt copies in build/ are compared with them
-views: setup $(foreach cell,$(CELLS),build/schematic/$(cell).spice build/xschem/$(cell).sch)
+views: setup $(foreach cell,$(CELLS),build/schematic/$(cell).spice build/xschem/$(cell).sch build/xschem/$(cell).sym)
 
 xschem/gmc_ota.sch xschem/gmc_ota.sym &: design/gmc_ota.toml cowgm/schematic.py cowgm/circuit.py | setup
 	$(BIN)/cowgm schematic design/gmc_ota.toml --out xschem
 
-build/xschem/%.sch: design/%.toml cowgm/schematic.py cowgm/circuit.py | setup
+build/xschem/%.sch build/xschem/%.sym &: design/%.toml cowgm/schematic.py cowgm/circuit.py | setup
 	$(BIN)/cowgm schematic $< --out build/xschem
 
 build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
