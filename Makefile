@@ -1,6 +1,6 @@
 # cowgm and its signed-off blocks
 
-PYTHON ?= python3
+PYTHON ?= $(or $(shell command -v python3.11 2>/dev/null),python3)
 VENV := .venv
 BIN := $(VENV)/bin
 export PDK_ROOT ?= /opt/pdk
