@@ -1,0 +1,347 @@
+Design review
+=============
+
+``gmc_lpf`` is a second-order gm-C low-pass (1 kHz, Q 0.707, 1.8 V) built from two
+identical ``gmc_ota`` cells and two grounded MIM capacitors. Each OTA has an nfet
+input pair, a pfet mirror load and an nfet tail, mirrored 1:1 from the diode-connected
+nfet that sinks the block's ``ibias``. ``cowgm`` fits the kit's devices, sizes the
+block for a cutoff, a Q and a noise budget, and writes its views.
+
+The first review of the plan ("Design review of the gmc_lpf plan") raised ten
+findings before design work. Every fix below is in the plan, and no limit was
+changed to close a finding. So far only the layout path of ``gmc_ota`` and a first
+ngspice look at the OTA (Gm and saturation at a 2 nA tail, tt) exist. The model
+cards come with ``cowgm fit``, the sizer and the filter's netlist and schematic with
+``cowgm size``, and the op, ac, thd, noise and offset runs with the benches, so most
+findings are not covered yet.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - DR1
+     - high
+     - The kit's ``ss`` and ``ff`` library sections load nominal capacitors. A card
+       fitted through them holds 812 fF per 20 um MIM unit, while signoff's ss (caps
+       high) has 914 fF and ff (caps low) 716 fF. Aiming at 1 kHz, the benches would
+       see 888 Hz at ss and 1135 Hz at ff, so ``fc_prediction`` reads 11.2 % and
+       13.5 % against 10 %.
+     - Fit decks are put together from the kit's own parts
+       (``continuous/parameters_fet_P``, ``parameters_res_R``, ``parameters_cap_C``
+       and the model files), which are the files signoff's header loads for the
+       same corner.
+     - The card's MIM unit at ss and ff against ``sw_cap_mim_ca (w + dw)(l + dw)``
+       from the parameter file, within 1 %. Not covered yet, comes with
+       ``cowgm fit``.
+   * - DR2
+     - high
+     - Tanh alone predicts HD3 near -107 dB at 100 Hz, but the transistor-level
+       filter gives -78 dB. That is HD2 from the 10 mV common-mode swing acting on
+       kappa through Vsb and on the V0 of the tail and mirror. A 3 dB comparison
+       would fail on a clean build, which breaks CI and the ``inverse_kappa`` fault,
+       whose test must pass on a clean copy.
+     - The tool predicts HD2 (common-mode swing through dkappa/dVsb and V0) and HD3
+       (tanh) separately.
+     - HD2 and HD3 against an ngspice transient of the schematic, within 3 dB each.
+       Not covered yet, comes with ``cowgm size``.
+   * - DR3
+     - high
+     - The mirror pole turns each OTA's Gm into the doublet
+       Gm (1 + s/2p) / (1 + s/p). With p at 20 fc the -3 dB point rises 3.5 % (4.0 %
+       at ff) and Q reaches 0.72 to 0.74, none of which was predicted. The fc and Q
+       comparison fails, and 4 points of the 10 % ``fc_prediction`` budget are gone.
+     - The prediction and the bias solve use Gm(s), with the mirror pole from the
+       card's Cgg and junction capacitance, and the finite OTA gain. The mirror pole
+       must sit at 50 fc or above.
+     - fc and Q against ngspice ac of the schematic at tt and ss, within 2 %. Not
+       covered yet, comes with ``cowgm size``.
+   * - DR4
+     - high
+     - A fit window opening at 10 pA times W/L starts, for W 1 L 8, below the
+       1.4 pA floor that the default gmin puts on the drain. Kappa then fits to 0.25
+       (tt) and 0.13 (ff, -40 C) instead of about 0.7, the L 8 entry averages to
+       0.56, and fc lands near 1.26 kHz.
+     - Fit decks run with ``gmin=1e-15``. Each window starts at 100 times the
+       curve's current at Vgs = -0.2 V, and a curve with less than two decades of
+       window is refused.
+     - A fit case at W 1 L 8, ff, -40 C, whose kappa must lie within 3 % of
+       ngspice's gm VT / Ids. Not covered yet, comes with ``cowgm fit``.
+   * - DR5
+     - medium
+     - One kappa per Vsb fitted over 3.5 decades sits 2 to 3.6 % above the local
+       slope at the pair's density (0.709 against 0.695 at tt, 0.706 against 0.681
+       at ff) and 7 to 11 % off a decade higher. The 3 % kappa and 5 % gm checks
+       would fail on a correct tool.
+     - The card stores kappa against current per square and Vsb for each L, and the
+       tool reads it at each device's own density and Vsb.
+     - Kappa and gm at each corner's pair density, at points the fit does not use,
+       against ngspice within 3 % and 5 %. Not covered yet, comes with
+       ``cowgm fit``.
+   * - DR6
+     - medium
+     - The plan had kappa falling with body bias. A 4/8 nfet at 4.4 nA per square
+       (tt) gives 0.656 at Vsb = 0 and 0.695 at 0.45 V, because the depletion
+       capacitance falls as the reverse bias grows.
+     - Text corrected. The kappa(Vsb) fit carries the measured direction.
+     - Kappa at Vsb = 0 and 0.45 V against ngspice, within 3 %. Not covered yet,
+       comes with ``cowgm fit``.
+   * - DR7
+     - medium
+     - V0 was defined as gds / Ids. At tt that stores 0.13 and 0.011 instead of
+       7.6 V (nfet) and 93 V (pfet), predicts an OTA gain of 0.27 instead of about
+       190, and moves I0 by a factor of 7.
+     - V0 = Ids / gds, taken at the Vds where each device works.
+     - A gds point against ngspice ``@m[gds]``, within 5 %. Not covered yet, comes
+       with ``cowgm fit``. For scale, the first OTA sizes give a gain of 206 to 227
+       in the follower decks of case 2 below.
+   * - DR8
+     - medium
+     - Sizing fixed C1 = 2 C2 whatever Q was asked. With equal tails
+       Q = sqrt(C2 / C1), so a request for Q = 5 or 0.5 silently built 0.707, and
+       nothing compared the result with the request.
+     - The unit ratio follows C2 / C1 = Q^2. A request whose realised Q misses by
+       more than 2 % after rounding is refused.
+     - Sizing tests at Q = 0.5, 0.707 and 5 check the predicted Q. Not covered yet,
+       comes with ``cowgm size``.
+   * - DR9
+     - medium
+     - ``make models`` fitted only the three sign-off corners, so the four crossings
+       (ss -40 C 1.62 V, ff 85 C 1.62 V, ss caps low, ff caps high) had no card and
+       the launcher had nothing to read.
+     - A card is named by its whole corner. ``make crossings`` fits the crossing
+       cards and runs the crossings from a configuration of its own. The launcher
+       stops with a clear error when a card is missing.
+     - A launcher test with a corner that has no card must fail, and the crossings
+       run is recorded in the characterisation. Not covered yet, comes with the
+       benches and ``make crossings``.
+   * - DR10
+     - medium
+     - The budgets assumed 8 + 16 units at 4.4 nA, but the plan's own C2 rule
+       (noise only, 115 uV design budget) picks 3 + 6 units at 1.6 nA. At that
+       current a 20 fc mirror pole limits each pfet to about 20 um2, which leaves
+       4.8 mV of offset (3 sigma plus systematic) against 5 mV. The pfet white-noise
+       factor is 0.5 to 0.95, not 1.8, and Magic's 6 x 4 array of 20 um units takes
+       11,850 um2, not 10,400.
+     - C2 is the smallest unit count that meets noise, offset and the 50 fc mirror
+       pole together inside the area, and the tool reports which constraint binds.
+       Noise factors are fitted per device type.
+     - The sizing report names the binding constraint (comes with ``cowgm size``),
+       and the offset row is measured on 40 samples (comes with the benches). Not
+       covered yet. Case 2 below shows offset binding for the first OTA sizes.
+
+Cases of the second review
+--------------------------
+
+Each case was checked with the shortest ngspice run that shows it, one block at
+one corner where that serves. Every deck is standalone and reproduces its figures
+with ``ngspice -b tests/cases/review_<name>.sp`` from the repository root. The
+decks define the devices inside, with the sizes of the first OTA (pair nfet W 8 L 8,
+mirror pfet W 4 L 4, tail nfet W 4 L 8, bias diode the tail's size). They use one
+thread and the kit's combined library, whose ``ss`` and ``ff`` sections carry
+nominal passives. That does not matter here, because no deck contains a resistor
+or a capacitor. ``tests/test_review_cases.py`` runs every deck in CI and judges the
+first OTA sizes against the specification's limits. A case that fails must have a
+``miss:`` row in ``signoff/pending``, and a listed case that passes fails the test
+until its row is removed.
+
+The kit switches mismatch on with ``MC_MM_SWITCH``, which its ``tt_mm``, ``ss_mm``
+and ``ff_mm`` sections set to 1 (``alterparam MC_MM_SWITCH=1`` followed by
+``reset`` does the same in a running deck). Every ``nfet_01v8`` and ``pfet_01v8``
+then draws a threshold shift of A_VT / sqrt(W L) times ``agauss(0, 1, 1)``, with
+A_VT = 3.356 mV um for the nfet and 5.856 mV um for the pfet. The nfet's shift is
+also scaled by the model's width and length factors, which come to 1.03 at W 4 L 8.
+Note that ``agauss`` is drawn when the deck is parsed, so each sample is
+``setseed N`` followed by ``mc_source`` or ``reset``. ``setseed`` refuses 0, so our
+decks use seeds 1 to 40.
+
+Case 1: bias diode and tail mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The claim was that 3 mV of threshold spread in the bias diode and in each tail
+gives 7.7 % current error per device at gm/I of 25 /V. By sqrt(7.7^2 + 7.7^2 / 2)
+that makes 3 sigma of fc 28 % against the 15 % window (850 Hz to 1150 Hz), and Q
+would span 0.59 to 0.82 against 0.64 to 0.78. The kit's constant gives 0.61 mV for
+a W 4 L 8 nfet, a fifth of what the case assumed.
+
+The decks feed a diode-connected nfet from an ideal 2 nA and 4 nA and mirror it into
+two tails of the same size, whose drains are held at 0.45 V, near the pair's common
+node. Three sizes run side by side over 40 samples. The ratios r1 and r2 are each
+tail's current over the reference. 3 sigma of fc is three times the spread of
+sqrt(r1 r2), and the Q range is 0.707 (1 +/- 3 sigma) of sqrt(r1 / r2). The table
+gives the 2 nA figures, and 4 nA comes within 0.2 points of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 9 15 13 10 15 24
+
+   * - diode and tails
+     - corner
+     - gm/I (/V)
+     - sigma of r1, r2
+     - sigma of r1 / r2
+     - 3 sigma fc
+     - Q at 3 sigma
+     - deck
+   * - W 4 L 8
+     - tt, 27 C
+     - 25.4
+     - 2.3 %, 2.2 %
+     - 2.0 %
+     - 6.1 %
+     - 0.686 to 0.728
+     - ``review_bias_mismatch.sp``
+   * - W 8 L 8
+     - tt, 27 C
+     - 26.1
+     - 1.6 %, 1.6 %
+     - 1.6 %
+     - 4.1 %
+     - 0.690 to 0.724
+     - ``review_bias_mismatch.sp``
+   * - W 16 L 8
+     - tt, 27 C
+     - 26.4
+     - 1.1 %, 1.2 %
+     - 1.2 %
+     - 2.9 %
+     - 0.694 to 0.720
+     - ``review_bias_mismatch.sp``
+   * - W 4 L 8
+     - ff, -40 C
+     - 32.3
+     - 2.9 %, 2.8 %
+     - 2.5 %
+     - 7.7 %
+     - 0.681 to 0.733
+     - ``review_bias_mismatch_ff_cold.sp``
+   * - W 8 L 8
+     - ff, -40 C
+     - 33.2
+     - 2.0 %, 2.1 %
+     - 2.0 %
+     - 5.3 %
+     - 0.685 to 0.729
+     - ``review_bias_mismatch_ff_cold.sp``
+   * - W 16 L 8
+     - ff, -40 C
+     - 33.7
+     - 1.4 %, 1.6 %
+     - 1.6 %
+     - 3.7 %
+     - 0.690 to 0.724
+     - ``review_bias_mismatch_ff_cold.sp``
+
+The case's own formula, fed with a per-device error of sigma(r1 / r2) / sqrt(2),
+gives 5.1 % (tt) and 6.5 % (ff, -40 C) for W 4 L 8. That agrees with the direct
+figures as far as 40 samples can tell, since a sigma from 40 samples is good to
+about 11 %. The mean of r1 and r2 lies between 0.994 and 1.018, depending on size
+and corner, because the tails' drains sit at 0.45 V and the diode's at its own Vgs.
+That error is common to both OTAs, so it moves fc and leaves Q alone, and the bias
+solve must take it from the tail's V0 at its working Vds.
+
+The claim did not hold. With the first sizes, mismatch alone takes 6.1 % (tt) to
+7.7 % (ff, -40 C) of the 15 % fc window, and Q stays between 0.681 and 0.733.
+Nothing fails, but we want mismatch to keep to about a third of the window (5 %)
+and leave the rest for process and prediction. The cold corner sets the size,
+because gm/I is highest there. W 16 L 8 meets 5 % with margin (3.7 %), while
+W 8 L 8 sits on the edge (5.3 %).
+
+Status: not built yet. ``cowgm size`` must give the bias diode and both tails one
+size whose W L keeps 3 sqrt(1.5) (gm/I) A_VT / sqrt(W L) within 5 % at the coldest
+corner of the card set, with A_VT = 3.356 mV um and gm/I from the card. At 33 /V
+that asks for about 70 um2, which W 16 L 8 (128 um2) meets. The ac bench must run
+40 mismatch samples at each corner. Both wait for the sizer and the benches and are
+on the pending list.
+
+Case 2: systematic offset at ff, 85 C, 1.98 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The OTA balances when its output sits at vdd - Vsg of the mirror, so a follower
+whose output is at vdd/2 carries a systematic offset of (vdd/2 - Vsg) / gain. The
+claim was about 2 mV at the sign-off corners and (0.99 - 0.45) / 120 = 4.5 mV at
+ff, 85 C, 1.98 V, a point that no corner or crossing covers, and about 6 mV with
+3 sigma against 5 mV.
+
+In the filter the dc output is vin plus OTA1's offset alone, and OTA1's output then
+sits near vdd/2, so a unity-gain follower (inn tied to out, inp at vdd/2) is the
+right one-block stand-in. Each deck runs the follower at a 2 nA tail from the bias
+diode without mismatch, takes the gain from an open-loop copy held at the same
+operating point (ac at 0.1 Hz), and then runs 40 mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 8 13 11 9 9 11 16
+
+   * - corner
+     - Vsg mirror
+     - gain
+     - (vdd/2 - Vsg) / gain
+     - systematic offset
+     - pair Vsb
+     - sigma
+     - abs(mean) + 3 sigma
+     - deck
+   * - tt, 27 C, 1.8 V
+     - 0.758 V
+     - 218
+     - 0.65 mV
+     - 0.64 mV
+     - 0.47 V
+     - 1.66 mV
+     - 5.6 mV
+     - ``review_ota_offset_tt.sp``
+   * - ss, 85 C, 1.62 V
+     - 0.648 V
+     - 206
+     - 0.79 mV
+     - 0.77 mV
+     - 0.45 V
+     - 1.92 mV
+     - 6.5 mV
+     - ``review_ota_offset_ss_hot.sp``
+   * - ff, -40 C, 1.98 V
+     - 0.906 V
+     - 227
+     - 0.37 mV
+     - 0.36 mV
+     - 0.49 V
+     - 1.36 mV
+     - 4.4 mV
+     - ``review_ota_offset_ff_cold.sp``
+   * - ff, 85 C, 1.98 V
+     - 0.627 V
+     - 211
+     - 1.72 mV
+     - 1.65 mV
+     - 0.62 V
+     - 1.90 mV
+     - 7.3 mV
+     - ``review_ota_offset_ff_hot.sp``
+
+The mechanism held. The systematic part peaks at ff, 85 C, 1.98 V (1.65 mV, twice
+the ss figure), and the case's formula predicts it within 5 % at every corner once
+the simulated Vsg and gain are used. The figures did not hold, because Vsg there is
+0.63 V rather than 0.45 V and the gain is 211 rather than 120. The sign-off corners
+give 0.36 mV to 0.77 mV rather than 2 mV.
+
+The random part is larger than the case assumed. With the first sizes sigma is
+1.4 mV to 1.9 mV. The pair's share by the kit's constant is 0.59 mV, so most of it
+comes from the W 4 L 4 mirror. The first sizes therefore miss 5 mV at tt and ss as
+well, and ff, 85 C, 1.98 V is the worst point, 0.8 mV above ss. The pair's sources
+also sit at 0.62 V there, above the top of the fit's Vsb sweep (0.6 V), so the card
+would have to extrapolate the pair's kappa at that point.
+
+Status: not built yet, with the miss of the first sizes still open. ``cowgm size``
+must check the offset (systematic part from (vdd/2 - Vsg) / gain, plus 3 sigma) at
+ff, 85 C, 1.98 V as well as at the sign-off corners, so that point joins the sizing
+corners and the crossings. ``cowgm fit`` must sweep Vsb up to 0.8 V, and the offset
+bench must run there on 40 samples. The first sizes' miss stays on the pending
+list until the sizer picks the mirror and pair for offset.
