@@ -34,6 +34,8 @@ VIA_WIDE = 85
 SPACING = 140
 DEVICE_GAP = 3 * TRACK_PITCH
 LABEL_LENGTH = 2 * TRACK_PITCH
+STUB_PITCH = VIA_SIZE + 2 * VIA_NARROW + SPACING
+MET1_AREA = 83000
 
 # Order in the row, and the channel each terminal leaves by
 FLOORPLAN = {
@@ -98,6 +100,7 @@ def run_magic(script, kit, folder):
 class Terminal:
     name: str
     x: int
+    x_low: int
     y_low: int
     y_high: int
     horizontal: bool
@@ -111,6 +114,10 @@ class DeviceView:
     box: object
     terminals: dict = field(default_factory=dict)
     ring: object = None
+
+
+def _terminal(name, box, horizontal):
+    return Terminal(name, box.center().x, box.left, box.bottom, box.top, horizontal)
 
 
 def _classify(name, device_type, shapes, bbox):
@@ -134,10 +141,10 @@ def _classify(name, device_type, shapes, bbox):
     vertical.sort(key=lambda box: box.left)
     gate_below, gate_above = sorted(horizontal, key=lambda box: box.bottom)
     terminals = {
-        "source": Terminal("source", vertical[0].center().x, vertical[0].bottom, vertical[0].top, False),
-        "drain": Terminal("drain", vertical[1].center().x, vertical[1].bottom, vertical[1].top, False),
-        "gate_below": Terminal("gate", gate_below.center().x, gate_below.bottom, gate_below.top, True),
-        "gate_above": Terminal("gate", gate_above.center().x, gate_above.bottom, gate_above.top, True),
+        "source": _terminal("source", vertical[0], False),
+        "drain": _terminal("drain", vertical[1], False),
+        "gate_below": _terminal("gate", gate_below, True),
+        "gate_above": _terminal("gate", gate_above, True),
     }
     return terminals, db.Box(ring[0])
 
@@ -195,6 +202,13 @@ class Wiring:
                 self.top.shapes(layer).insert(_box(x - along, y - across, x + along, y + across))
             else:
                 self.top.shapes(layer).insert(_box(x - across, y - along, x + across, y + along))
+
+    def bridge(self, x1, x2, y):
+        """Fills between two via pads on one track, in both metals."""
+        half = VIA_SIZE // 2
+        self.top.shapes(self.met1).insert(_box(x1, y - half - VIA_NARROW, x2, y + half + VIA_NARROW))
+        self.top.shapes(self.met2).insert(
+            _box(x1 - half - VIA_NARROW, y - half - VIA_WIDE, x2 + half + VIA_NARROW, y + half + VIA_WIDE))
 
     def stub(self, x, y1, y2):
         half = WIRE_WIDTH // 2
@@ -273,25 +287,44 @@ def place_and_wire(cell_sizes, device_gds, out_path):
                      (bottom + top_edge) // 2, width=top_edge - bottom)
         rails[side] = (rail_net, (bottom + top_edge) // 2, min(r.left for r in rings))
 
+    # A short gate's strip falls under the met1 area rule when no wire lands on it
+    for name in plan["row"]:
+        offset = placed[name].disp
+        for key in ("gate_below", "gate_above"):
+            strip = views[name].terminals[key]
+            height = strip.y_high - strip.y_low
+            length = 2 * (strip.x - strip.x_low)
+            if length * height < MET1_AREA:
+                half = -(-MET1_AREA // height) // 2 + 10
+                half = -(-half // 5) * 5
+                wiring.track(strip.x - half + offset.x, strip.x + half + offset.x,
+                             (strip.y_low + strip.y_high) // 2 + offset.y, width=height)
+
     # Terminals by channel
     stubs = {"below": [], "above": []}
     for name in plan["row"]:
         device = devices[name]
         view = views[name]
-        for terminal, side in plan["channel"][name].items():
+        offset = placed[name].disp
+        channel = plan["channel"][name]
+        for terminal, side in channel.items():
             net = getattr(device, terminal)
-            if terminal == "gate":
-                strip = view.terminals[f"gate_{side}"]
-            else:
-                strip = view.terminals[terminal]
-            offset = placed[name]
-            x_at = strip.x + offset.disp.x
+            strip = view.terminals[f"gate_{side}" if terminal == "gate" else terminal]
+            x_at = strip.x + offset.x
             if strip.horizontal:
-                y_at = (strip.y_low + strip.y_high) // 2 + offset.disp.y
+                y_at = (strip.y_low + strip.y_high) // 2 + offset.y
             elif side == "above":
-                y_at = strip.y_high + offset.disp.y - (VIA_SIZE // 2 + VIA_WIDE)
+                y_at = strip.y_high + offset.y - (VIA_SIZE // 2 + VIA_WIDE)
             else:
-                y_at = strip.y_low + offset.disp.y + (VIA_SIZE // 2 + VIA_WIDE)
+                y_at = strip.y_low + offset.y + (VIA_SIZE // 2 + VIA_WIDE)
+
+            # On a short device the gate's via would crowd the source and drain
+            # stubs, so the gate strip is carried out past the source in met1.
+            neighbours = [view.terminals[other].x for other in ("source", "drain")
+                          if channel[other] == side]
+            if terminal == "gate" and any(abs(strip.x - other) < STUB_PITCH for other in neighbours):
+                x_at = view.terminals["source"].x - STUB_PITCH + offset.x
+                wiring.track(x_at, strip.x_low + offset.x, y_at, width=strip.y_high - strip.y_low)
             stubs[side].append((net, x_at, y_at, strip.horizontal, f"{name}.{terminal}"))
 
     nets_seen = {}
@@ -342,6 +375,7 @@ def place_and_wire(cell_sizes, device_gds, out_path):
             wiring.track(low, high, y)
             label_at.setdefault(net, ((low + high) // 2, y))
 
+        landings = {}
         for net, x_at, y_at, horizontal, where in entries:
             if side in rails and rails[side][0] == net:
                 y_to = rails[side][1]
@@ -350,6 +384,15 @@ def place_and_wire(cell_sizes, device_gds, out_path):
             wiring.via(x_at, y_at, met1_horizontal=horizontal)
             wiring.stub(x_at, y_at, y_to)
             wiring.via(x_at, y_to, met1_horizontal=True)
+            landings.setdefault(y_to, []).append(x_at)
+
+        # Vias of one net that land close together on a track leave notches
+        # narrower than the spacing rule between their pads, so they are bridged.
+        for y_to, places in landings.items():
+            places.sort()
+            for left, right in zip(places, places[1:]):
+                if right - left < 2 * (pad + VIA_WIDE - VIA_NARROW) + SPACING:
+                    wiring.bridge(left, right, y_to)
 
     for side, (net, y, left) in rails.items():
         label_at.setdefault(net, (left + 2 * TRACK_PITCH, y))

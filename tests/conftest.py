@@ -39,3 +39,22 @@ def netlist(sizing, folder, cell="gmc_ota"):
 @pytest.fixture(scope="session")
 def ota_netlist(tmp_path_factory):
     return netlist(SIZING, tmp_path_factory.mktemp("ota_netlist"))
+
+
+def listed_misses():
+    """Keys of the miss: rows in signoff/pending."""
+    keys = set()
+    for line in (REPO / "signoff" / "pending").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("miss:"):
+            keys.add(words[0].removeprefix("miss:"))
+    return keys
+
+
+def judge_case(key, problem):
+    """A failing case passes only while signoff/pending lists it as miss:KEY, and a listed one must fail."""
+    print(f"{key}: {problem or 'passes'}")
+    if problem:
+        assert key in listed_misses(), f"{key} fails ({problem}) and signoff/pending has no miss:{key} row"
+    else:
+        assert key not in listed_misses(), f"{key} now passes; remove its miss:{key} row from signoff/pending"

@@ -5,7 +5,9 @@ import klayout.db as db
 import pytest
 
 from cowgm import CowgmError, layout, sizes
+from cowgm.cli import main
 from cowgm.circuit import PORTS
+from conftest import judge_case
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "gmc_ota.toml"
@@ -112,20 +114,43 @@ def test_layout_follows_the_pair_width(tmp_path, built):
     assert height(wide) == pytest.approx(height(gds) + 4.0, abs=0.5)
 
 
-def test_failed_build_leaves_earlier_gds_untouched(tmp_path, built):
+@pytest.mark.parametrize("role", ["pair", "mirror", "tail"])
+@pytest.mark.parametrize("length", [0.15, 0.5])
+def test_short_device_builds(tmp_path, role, length):
+    """Every length the kit allows should give a layout; the writer refuses what it can't wire."""
+    try:
+        layout.build(sizes.load(edited(tmp_path, role, "l", length)), tmp_path / "build")
+        problem = None
+    except CowgmError as error:
+        problem = str(error)
+    judge_case(f"layout_{role}_l_{length:g}".replace(".", "p"), problem)
+
+
+def test_failed_build_leaves_earlier_gds_untouched(tmp_path, built, monkeypatch):
     build, gds = built
     copy = tmp_path / "build"
     shutil.copytree(build / "gds", copy / "gds")
     before = {path.name: path.read_bytes() for path in (copy / "gds").iterdir()}
 
-    # a pair this short puts the source and gate stubs within met2 spacing
-    short = sizes.load(edited(tmp_path, "pair", "l", 0.15))
+    # a refusal after Magic has written every device
+    def refuse(*args):
+        raise CowgmError("met2 spacing errors")
+
+    monkeypatch.setattr(layout, "_check_spacing", refuse)
     with pytest.raises(CowgmError, match="spacing"):
-        layout.build(short, copy)
+        layout.build(sizes.load(edited(tmp_path, "pair", "w", 6.0)), copy)
 
     after = {path.name: path.read_bytes() for path in (copy / "gds").iterdir()}
     assert after == before
     assert not [path for path in copy.iterdir() if path.name.startswith(".")]
+
+
+@pytest.mark.parametrize("role,key,value", [("pair", "w", 0.415), ("tail", "l", 8.001)])
+def test_command_refuses_bad_size_and_writes_nothing(tmp_path, capsys, role, key, value):
+    status = main(["layout", str(edited(tmp_path, role, key, value)), "--build", str(tmp_path / "build")])
+    assert status == 1
+    assert "cowgm layout:" in capsys.readouterr().err
+    assert not list(tmp_path.rglob("*.gds"))
 
 
 def test_unknown_kit_writes_no_gds(tmp_path):

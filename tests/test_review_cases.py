@@ -5,11 +5,10 @@ import tomllib
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, judge_case
 
 CASES = REPO / "tests" / "cases"
 LIMITS = tomllib.loads((REPO / "signoff" / "gmc_lpf.limits.toml").read_text())
-PENDING = REPO / "signoff" / "pending"
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 TROUBLE = re.compile(r"error|fatal|abort|singular|timestep too small", re.I)
@@ -18,15 +17,6 @@ TROUBLE = re.compile(r"error|fatal|abort|singular|timestep too small", re.I)
 def spec(name):
     (row,) = [row for row in LIMITS["spec"] if row["name"] == name]
     return row
-
-
-def listed_misses():
-    keys = set()
-    for line in PENDING.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("miss:"):
-            keys.add(words[0].removeprefix("miss:"))
-    return keys
 
 
 def figures(output, section=None):
@@ -97,13 +87,7 @@ def test_review_case(name, tmp_path):
     """A failing case passes here only while signoff/pending lists it as a miss."""
     section, judge = REVIEW_CASES[name]
     found = figures(run_deck(name, tmp_path), section)
-    problem = judge(found)
-    listed = name in listed_misses()
-    print(f"{name}: {problem or 'meets the limits'}")
-    if problem:
-        assert listed, f"{name} fails ({problem}) and signoff/pending has no miss:{name} row"
-    else:
-        assert not listed, f"{name} now passes; remove its miss:{name} row from signoff/pending"
+    judge_case(name, judge(found))
 
 
 # the judges themselves
