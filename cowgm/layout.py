@@ -329,7 +329,7 @@ def place_and_wire(cell_sizes, device_gds, out_path):
 
     nets_seen = {}
     for side, entries in stubs.items():
-        for net, *_ , where in entries:
+        for net, *_ in entries:
             nets_seen.setdefault(net, set()).add(side)
     for net, sides in nets_seen.items():
         rail_sides = {s for s, rail in rails.items() if rail[0] == net}
@@ -384,11 +384,11 @@ def place_and_wire(cell_sizes, device_gds, out_path):
             wiring.via(x_at, y_at, met1_horizontal=horizontal)
             wiring.stub(x_at, y_at, y_to)
             wiring.via(x_at, y_to, met1_horizontal=True)
-            landings.setdefault(y_to, []).append(x_at)
+            landings.setdefault((y_to, net), []).append(x_at)
 
         # Vias of one net that land close together on a track leave notches
         # narrower than the spacing rule between their pads, so they are bridged.
-        for y_to, places in landings.items():
+        for (y_to, _), places in landings.items():
             places.sort()
             for left, right in zip(places, places[1:]):
                 if right - left < 2 * (pad + VIA_WIDE - VIA_NARROW) + SPACING:
