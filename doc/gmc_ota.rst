@@ -62,11 +62,11 @@ The schematic and the layout are both written from it.
      - nfet 4 / 8
      - output resistance and matching to the bias diode
 
-The mirror was sized by hand. At a 2 nA tail each mirror device carries 1 nA, so
-its gm is about 0.7 x 1 nA / 25.9 mV = 27 nS. In weak inversion Cgg is about
-(1 - kappa) Cox W L, roughly 2.5 fF per um2 for the 1.8 V pfet, so two 4 / 4
-devices load the mirror node with about 80 fF and put the pole near 54 kHz, a
-little over 50 fc. Extraction adds about 12 fF of wiring to that node.
+The mirror size comes from a short calculation. At a 2 nA tail each mirror device
+carries 1 nA, so its gm is about 0.695 x 1 nA / 25.9 mV = 27 nS. In weak inversion
+Cgg is about (1 - kappa) Cox W L, roughly 2.5 fF per um2 for the 1.8 V pfet, so two
+4 / 4 devices load the mirror node with about 80 fF and put the pole near 53 kHz,
+a little over 50 fc. The first-look test below measures it.
 
 These sizes are a starting point. The second review's offset decks show them
 missing the 5 mV offset row at tt, ss and ff 85 C 1.98 V, mostly through the mirror's
@@ -76,34 +76,48 @@ mirror pole, which needs more tail current.
 First look in ngspice
 ---------------------
 
-``tests/test_ota_first_look.py`` netlists the schematic with xschem and sweeps the
-differential input at tt, 1.8 V and 27 C, with the tail mirrored from an ideal 2 nA
-into a 4 / 8 diode and the output held at vdd/2. The figures below are from that
-test, run with ``pytest -s``.
+``tests/test_ota_first_look.py`` sweeps the differential input at tt, 1.8 V and
+27 C, with the tail mirrored from an ideal 2 nA into a 4 / 8 diode and the output
+held at vdd/2. It runs on two netlists: the schematic as xschem writes it for LVS
+(devices only, without junction areas) and the extraction of the built layout from
+``signoff extract``, with junctions and wiring capacitance. The figures below are
+from that test, run with ``pytest -s``.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - simulated
+     - schematic
+     - extracted
      - hand value
      - limit of the test
    * - tail current
+     - 2.024 nA
      - 2.024 nA
      - 2 nA
      - 10 %
    * - Iout / tail at -300 mV and +300 mV
      - 0.9996, 1.0008
+     - 0.9996, 1.0008
      - 1
      - 5 %
    * - Gm at balance
      - 28.31 nS
+     - 28.31 nS
      - 27.19 nS (kappa 0.695)
      - 15 %
+   * - mirror pole (-3 dB of the mirror node)
+     - 70.28 kHz
+     - 49.89 kHz
+     - 53.42 kHz
+     - 25 %, extracted only
 
 Gm comes out 4 % above the hand value, which is consistent with a pair kappa a
 little above 0.695 at this density. ``cowgm fit`` will give the kit's own kappa at
-each operating point.
+each operating point. The mirror pole shows how much the junctions and the 12 fF of
+wiring on the mirror node matter. Without them the pole sits at 70 kHz, and with
+them it falls to 49.9 kHz, just under the 50 fc that the sizer will ask for. The
+pole scales with the tail current, so the sizer's choice of current moves it.
 
 Layout
 ------

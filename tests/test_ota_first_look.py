@@ -17,6 +17,7 @@ TAIL_BIAS = 2e-9
 SPAN = 0.3
 STEP = 0.001
 KAPPA = 0.695
+OXIDE_CAPACITANCE = 8.3e-3
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 THERMAL_VOLTAGE = BOLTZMANN * (273.15 + 27) / CHARGE
@@ -43,8 +44,22 @@ def read_columns(path, names):
     return rows
 
 
-def test_ota_first_look(ota_netlist, tmp_path):
+@pytest.fixture(scope="session")
+def extracted_netlist():
+    """Magic's extraction of the built layout, with wiring capacitance."""
+    result = subprocess.run(["signoff", "extract", "signoff/gmc_lpf.toml", "gmc_ota"], cwd=REPO,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    path = REPO / "build" / "extracted" / "gmc_ota.spice"
+    assert result.returncode == 0, f"signoff extract failed (run make layout first):\n{result.stdout}{result.stderr}"
+    assert path.is_file() and path.stat().st_size > 0, f"signoff extract wrote no {path}"
+    return path
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_ota_first_look(view, request, tmp_path):
+    ota_netlist = request.getfixturevalue({"schematic": "ota_netlist", "extracted": "extracted_netlist"}[view])
     tail = sizes.load(SIZING).devices["tail"]
+    mirror = sizes.load(SIZING).devices["mirror"]
     run = tmp_path / "run"
     run.mkdir()
 
@@ -77,6 +92,11 @@ def test_ota_first_look(ota_netlist, tmp_path):
     (op,) = read_columns(run / "op.txt", ["i(vout)", "i(vsense)"])
     sweep = read_columns(run / "dc.txt", ["i(vout)", "i(vsense)"])
     (ac,) = read_columns(run / "ac.txt", ["gm"])
+    assert (run / "pole.txt").is_file(), "ngspice wrote no pole.txt"
+    try:
+        (mirror_pole,) = [float(word) for word in (run / "pole.txt").read_text().split()]
+    except ValueError:
+        pytest.fail(f"pole.txt holds {(run / 'pole.txt').read_text()!r}")
 
     points = round(2 * SPAN / STEP) + 1
     assert len(sweep) == points
@@ -88,13 +108,20 @@ def test_ota_first_look(ota_netlist, tmp_path):
     low, high = sweep[0], sweep[-1]
     gm = ac[1]
     hand_gm = KAPPA * tail_current / (2 * THERMAL_VOLTAGE)
+
+    # weak-inversion Cgg of the two mirror devices is about (1 - kappa) Cox W L each
+    mirror_gm = KAPPA * tail_current / 2 / THERMAL_VOLTAGE
+    mirror_capacitance = 2 * (1 - KAPPA) * OXIDE_CAPACITANCE * mirror.w * mirror.l * 1e-12
+    hand_pole = mirror_gm / (2 * math.pi * mirror_capacitance)
     print(
         f"\ntail {tail_current * 1e9:.4f} nA ({tail_current / TAIL_BIAS:.4f} of 2 nA)"
         f"\nIout at -{SPAN * 1e3:.0f} mV {low[1] * 1e9:.4f} nA, tail {low[2] * 1e9:.4f} nA,"
         f" ratio {abs(low[1]) / low[2]:.4f}"
         f"\nIout at +{SPAN * 1e3:.0f} mV {high[1] * 1e9:.4f} nA, tail {high[2] * 1e9:.4f} nA,"
         f" ratio {abs(high[1]) / high[2]:.4f}"
-        f"\nGm {gm * 1e9:.3f} nS, hand {hand_gm * 1e9:.3f} nS, ratio {gm / hand_gm:.4f}")
+        f"\nGm {gm * 1e9:.3f} nS, hand {hand_gm * 1e9:.3f} nS, ratio {gm / hand_gm:.4f}"
+        f"\nmirror pole {mirror_pole / 1e3:.2f} kHz, hand {hand_pole / 1e3:.2f} kHz,"
+        f" ratio {mirror_pole / hand_pole:.4f} ({view})")
 
     # the mirror of 2 nA must be flowing before the ratios below mean anything
     assert tail_current == pytest.approx(TAIL_BIAS, rel=0.10)
@@ -111,3 +138,8 @@ def test_ota_first_look(ota_netlist, tmp_path):
 
     # Gm at zero differential input against kappa Ib / 2 VT
     assert gm == pytest.approx(hand_gm, rel=0.15)
+
+    # The hand value leaves out junctions and wiring, so it is held to the
+    # extracted netlist only, where they are present.
+    if view == "extracted":
+        assert mirror_pole == pytest.approx(hand_pole, rel=0.25)

@@ -38,6 +38,12 @@ ac lin 1 1 1
 let gm = real(i(vout))
 wrdata ac.txt gm
 
+* mirror pole, the -3 dB point of the mirror node
+ac dec 50 10 10meg
+let mirror_gain = abs(v(xota.mirror)) / abs(v(xota.mirror)[0])
+meas ac mirror_pole when mirror_gain=0.7071 fall=1
+echo $$&mirror_pole > pole.txt
+
 quit
 .endc
 .end
