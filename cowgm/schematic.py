@@ -25,14 +25,39 @@ PORT_SYMBOLS = {
 
 PIN_DIRECTIONS = {"iopin.sym": "inout", "ipin.sym": "in", "opin.sym": "out"}
 
-# Placement of each device (x, y, flip), on xschem's 10-unit grid
-PLACES = {
+# Drawing of each cell on xschem's 10-unit grid. Devices and ports are placed
+# at (x, y, flip), and every net is a list of wire paths given by their corners.
+# A device pin that no wire ends on (a body, as a rule) gets a short wire out
+# from the symbol and a net label. Nets without a port are named by a label on
+# a wire end, because xschem takes net names from labels and pins only.
+DRAWINGS = {
     "gmc_ota": {
-        "M1": (0, 0, 0),
-        "M2": (300, 0, 1),
-        "M3": (0, -200, 0),
-        "M4": (300, -200, 1),
-        "M5": (150, 200, 0),
+        "devices": {
+            "M1": (-20, -60, 0),
+            "M2": (220, -60, 1),
+            "M3": (20, -200, 1),
+            "M4": (180, -200, 0),
+            "M5": (80, 60, 0),
+        },
+        "ports": {
+            "vdd": (-160, -280, 1),
+            "vss": (-160, 120, 1),
+            "inp": (-160, -60, 0),
+            "inn": (360, -60, 1),
+            "out": (360, -130, 0),
+            "tail": (-160, 60, 0),
+        },
+        "wires": {
+            "vdd": (((-160, -280), (200, -280), (200, -230)), ((0, -280), (0, -230))),
+            "mirror": (((0, -170), (0, -90)), ((0, -130), (60, -130), (60, -200)), ((40, -200), (160, -200))),
+            "out": (((200, -170), (200, -90)), ((200, -130), (360, -130))),
+            "common": (((0, -30), (0, 0), (200, 0), (200, -30)), ((100, 0), (100, 30))),
+            "inp": (((-160, -60), (-40, -60)),),
+            "inn": (((240, -60), (360, -60)),),
+            "tail": (((-160, 60), (60, 60)),),
+            "vss": (((-160, 120), (100, 120), (100, 90)),),
+        },
+        "names": {"mirror": (60, -130), "common": (100, 0)},
     },
 }
 
@@ -48,6 +73,9 @@ DEVICE_ATTRIBUTES = (
     "nrd=\"'0.29 / W'\" nrs=\"'0.29 / W'\"",
     "sa=0 sb=0 sd=0",
 )
+
+# A body wire shorter than this puts its label on the symbol's nf and W/L texts
+BODY_WIRE = 40
 
 PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)")
 
@@ -87,21 +115,41 @@ def _symbol_pins(kit, device_type):
     return pins
 
 
+def _wire(start, end, net):
+    # xschem keeps the left end first, or the top end on an upright wire
+    (x1, y1), (x2, y2) = sorted((start, end))
+    return f"N {_number(x1)} {_number(y1)} {_number(x2)} {_number(y2)} {{lab={net}}}\n"
+
+
 def _schematic(cell_sizes):
     cell = cell_sizes.cell
-    lines = [_header(cell_sizes), "G {}\n", "K {}\n", "V {}\n", "S {}\n", "E {}\n"]
+    drawing = DRAWINGS[cell]
+    wires = []
+    ports = []
+    devices = []
+    labels = []
 
-    # ports
+    # wires, with the net at each corner
+    corners = {}
+    for net, paths in drawing["wires"].items():
+        for path in paths:
+            wires += [_wire(start, end, net) for start, end in zip(path, path[1:])]
+            for point in path:
+                if corners.setdefault(point, net) != net:
+                    raise CowgmError(f"the drawing of {cell} joins {corners[point]} and {net} at {point}")
+
+    # ports, each at the end of a wire of its net
     for index, port in enumerate(PORTS[cell]):
-        y = -300 + 40 * index
-        lines.append(f"C {{{PORT_SYMBOLS[cell][port]}}} -300 {y} 0 0 {{name=p{index + 1} lab={port}}}\n")
+        x, y, flip = drawing["ports"][port]
+        if corners.get((x, y)) != port:
+            raise CowgmError(f"the drawing of {cell} has no {port} wire at its port pin")
+        ports.append(f"C {{{PORT_SYMBOLS[cell][port]}}} {x} {y} 0 {flip} {{name=p{index + 1} lab={port}}}\n")
 
     # devices, each with the model, sizes and symbol pins of its role
     symbol_pins = {}
-    labels = []
     for device in DEVICES[cell]:
         size = cell_sizes.devices[device.role]
-        x, y, flip = PLACES[cell][device.name]
+        x, y, flip = drawing["devices"][device.name]
         attributes = (
             f"name={device.name}",
             f"W={_number(size.w)}",
@@ -111,7 +159,7 @@ def _schematic(cell_sizes):
             "spiceprefix=X",
         )
         body = "\n".join(attributes)
-        lines.append(f"C {{sky130_fd_pr/{size.type}_01v8.sym}} {x} {y} 0 {flip} {{{body}\n}}\n")
+        devices.append(f"C {{sky130_fd_pr/{size.type}_01v8.sym}} {x} {y} 0 {flip} {{{body}\n}}\n")
 
         nets = {"D": device.drain, "G": device.gate, "S": device.source, "B": device.body}
         if size.type not in symbol_pins:
@@ -119,15 +167,33 @@ def _schematic(cell_sizes):
         for pin, (pin_x, pin_y) in symbol_pins[size.type].items():
             if flip:
                 pin_x = -pin_x
-            label_flip = 1 if pin_x > 0 else 0
-            labels.append((x + pin_x, y + pin_y, label_flip, nets[pin]))
+            point = (x + pin_x, y + pin_y)
+            if point in corners:
+                if corners[point] != nets[pin]:
+                    raise CowgmError(f"the drawing of {cell} puts {corners[point]} on pin {pin} of {device.name}")
+                continue
+            outward = 1 if pin_x > 0 else -1
+            end = (point[0] + outward * BODY_WIRE, point[1])
+            wires.append(_wire(point, end, nets[pin]))
+            labels.append(("lab_pin", *end, 1 if outward > 0 else 0, nets[pin]))
 
-    # net labels on every device pin
-    for index, (x, y, flip, net) in enumerate(sorted(labels)):
-        lines.append(
-            f"C {{lab_pin.sym}} {_number(x)} {_number(y)} 0 {flip} "
-            f"{{name=l{index + 1} sig_type=std_logic lab={net}}}\n")
-    return "".join(lines)
+    # names of the inner nets
+    inner = {net for device in DEVICES[cell] for net in (device.drain, device.gate, device.source, device.body)}
+    for net in sorted(inner - set(PORTS[cell])):
+        point = drawing["names"].get(net)
+        if corners.get(point) != net:
+            raise CowgmError(f"the drawing of {cell} has no {net} wire corner for the net's name")
+        labels.append(("lab_wire", *point, 0, net))
+
+    # labels by place
+    label_records = [
+        f"C {{{symbol}.sym}} {_number(x)} {_number(y)} 0 {flip} {{name=l{index + 1} sig_type=std_logic lab={net}}}\n"
+        for index, (symbol, x, y, flip, net) in enumerate(sorted(labels))
+    ]
+
+    # xschem saves wires ahead of instances, and a file read and saved again must not change
+    header = [_header(cell_sizes), "G {}\n", "K {}\n", "V {}\n", "S {}\n", "E {}\n"]
+    return "".join(header + wires + ports + devices + label_records)
 
 
 def _symbol(cell_sizes):
@@ -194,7 +260,7 @@ def _replace(path, text):
 def write(cell_sizes, out_folder):
     """Write CELL.sch and CELL.sym into out_folder and return their paths."""
     cell = cell_sizes.cell
-    if cell not in DEVICES or cell not in PLACES or cell not in PORT_SYMBOLS:
+    if cell not in DEVICES or cell not in DRAWINGS or cell not in PORT_SYMBOLS:
         raise CowgmError(f"cowgm has no schematic for cell '{cell}'")
     roles = {device.role for device in DEVICES[cell]}
     missing = roles - set(cell_sizes.devices)
