@@ -38,7 +38,7 @@ met and every part of the plan not yet built.
     xschem/           generated schematics and symbols, and the netlisting script
     signoff/          sign-off configuration, the specification and the open items
     tests/            pytest; cases/ for inputs we write, fixtures/ for files from elsewhere
-    doc/              design review
+    doc/              the OTA cell (gmc_ota.rst) and the design review
 
 `make views` writes the schematic and its xschem netlist, `make layout` the GDS.
 After a change to `design/gmc_ota.toml`, `make all` redraws both, and the
