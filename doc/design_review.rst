@@ -141,9 +141,11 @@ Cases of the second review
 --------------------------
 
 Each case was checked with the shortest ngspice run that shows it, one block at
-one corner where that serves. Every deck is standalone and reproduces its figures
-with ``ngspice -b tests/cases/review_<name>.sp`` from the repository root. The
-decks define the devices inside, with the sizes of the first OTA (pair nfet W 8 L 8,
+one corner where that serves. Every deck reproduces its figures with
+``ngspice -b tests/cases/review_<name>.sp`` from the repository root. A deck sets
+only its corner and includes a body shared by its case
+(``review_ota_offset_body.sp`` or ``review_bias_mismatch_body.sp``). The bodies
+define the devices inside, with the sizes of the first OTA (pair nfet W 8 L 8,
 mirror pfet W 4 L 4, tail nfet W 4 L 8, bias diode the tail's size). They use one
 thread and the kit's combined library, whose ``ss`` and ``ff`` sections carry
 nominal passives. That does not matter here, because no deck contains a resistor

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import tomllib
 
@@ -73,6 +74,8 @@ REVIEW_CASES = {
 def run_deck(name, folder):
     text = (CASES / f"{name}.sp").read_text().replace("/opt/pdk/", os.environ["PDK_ROOT"].rstrip("/") + "/")
     (folder / f"{name}.sp").write_text(text)
+    for body in CASES.glob("review_*_body.sp"):
+        shutil.copy2(body, folder / body.name)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                             stdin=subprocess.DEVNULL, env={**os.environ, "HOME": str(folder)})
     output = result.stdout + result.stderr
