@@ -6,6 +6,43 @@ import sys
 from cowgm import CowgmError
 
 
+def _fit(args):
+    from cowgm import corner, fit
+    single = (args.process, args.temp, args.vdd)
+    if args.limits and any(value is not None for value in single):
+        raise CowgmError("give either --limits or one corner's --process, --temp and --vdd, not both")
+    if args.limits:
+        corners = corner.from_limits(args.limits)
+    elif all(value is not None for value in single):
+        corners = [corner.Corner(args.process, args.temp, args.vdd, args.res, args.cap)]
+    else:
+        raise CowgmError("name the corners: --limits FILE, or --process, --temp and --vdd "
+                         "(with --res and --cap for a passive corner)")
+    if args.jobs is not None and args.jobs < 1:
+        raise CowgmError(f"--jobs must be 1 or more, not {args.jobs}")
+    for path in fit.fit(corners, args.kit, args.out, args.runs, args.jobs):
+        print(f"wrote {path}")
+
+
+def _card(args):
+    from cowgm import card
+    model_card = card.load(args.card)
+    device = model_card.device(args.device)
+    w, l, ids, vsb = args.w, args.l, args.ids, args.vsb
+    figures = [
+        ("kappa", f"{device.kappa(w, l, ids, vsb):.4f}", ""),
+        ("I0", f"{device.i0(w, l, ids, vsb):.4g}", "A per square"),
+        ("V0", f"{device.v0(w, l, ids, vsb):.4g}", f"V at Vds {device.vds:g} V"),
+        ("Vgs", f"{device.vgs(w, l, ids, vsb):.4f}", "V"),
+        ("gm", f"{device.gm(w, l, ids, vsb):.4g}", "S"),
+        ("gds", f"{device.gds(w, l, ids, vsb):.4g}", "S"),
+        ("Cgg", f"{device.cgg(w, l, ids, vsb):.4g}", "F"),
+    ]
+    print(f"{model_card.corner_name} {args.device} W {w:g} L {l:g} um, Ids {ids:.4g} A, Vsb {vsb:g} V")
+    for name, value, unit in figures:
+        print(f"  {name:6} {value:>12} {unit}")
+
+
 def _layout(args):
     from cowgm import layout, sizes
     gds = layout.build(sizes.load(args.sizing), args.build)
@@ -21,6 +58,28 @@ def _schematic(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="cowgm", description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("fit", help="fit model cards of the kit's devices to ngspice")
+    command.add_argument("--limits", help="fit every corner of a limits file, such as signoff/gmc_lpf.limits.toml")
+    command.add_argument("--process", help="one corner: tt, ss, ff, sf or fs")
+    command.add_argument("--temp", type=float, help="one corner: temperature in C")
+    command.add_argument("--vdd", type=float, help="one corner: supply in V")
+    command.add_argument("--res", default="typ", help="one corner: typ, low or high (default typ)")
+    command.add_argument("--cap", default="typ", help="one corner: typ, low or high (default typ)")
+    command.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT (default sky130A)")
+    command.add_argument("--out", default="build/models", help="folder of the cards (default build/models)")
+    command.add_argument("--runs", default="build/fit", help="folder of the ngspice runs (default build/fit)")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a core)")
+    command.set_defaults(run=_fit)
+
+    command = commands.add_parser("card", help="print a device's figures from a model card")
+    command.add_argument("card", help="model card, such as build/models/tt_27C_1v80_res-typ_cap-typ.json")
+    command.add_argument("device", choices=("nfet", "pfet"))
+    command.add_argument("--w", type=float, required=True, help="width in um")
+    command.add_argument("--l", type=float, required=True, help="length in um")
+    command.add_argument("--ids", type=float, required=True, help="drain current in A")
+    command.add_argument("--vsb", type=float, default=0.0, help="source-bulk voltage in V (default 0)")
+    command.set_defaults(run=_card)
 
     command = commands.add_parser("layout", help="draw a cell's devices in Magic and wire them in klayout.db")
     command.add_argument("sizing", help="sizing file, such as design/gmc_ota.toml")

@@ -1,0 +1,5 @@
+import sys
+
+from cowgm.cli import main
+
+sys.exit(main())

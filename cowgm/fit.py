@@ -1,0 +1,480 @@
+"""cowgm fit: subthreshold model cards fitted to ngspice sweeps of the kit's devices."""
+
+import json
+import math
+import os
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from cowgm import CowgmError, model, spice
+from cowgm.kit import DEVICE_LIMITS, kit_path
+
+CARD_FORMAT = 1
+
+# Sweep grid
+# The kit's models are binned at L = 0.5, 1, 2, 4, 8 um and W = 1, 3, 5, 7 um, and V0
+# changes several fold inside some bins, so the grid is denser than the bins.
+LENGTHS = (0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0)
+WIDTHS = (1.0, 1.5, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 16.0)
+BODY_BIASES = (0.0, 0.2, 0.4, 0.6, 0.8)
+LOW_VDS = 0.1
+LOW_VDS_TOP = 1e-8
+NFET_VDS = 0.45
+VGS_START = -0.2
+VGS_STOP = 1.6
+VGS_STEP = 0.002
+LOG_DENSITIES = tuple(round(-15 + 0.1 * step, 1) for step in range(101))
+
+# Fit window
+FLOOR_MARGIN = 100.0
+SQUARE_LAW_SHARE = 0.5
+MIN_DECADES = 2.0
+
+# Noise and MIM decks
+NOISE_W = 4.0
+NOISE_L = 4.0
+NOISE_CURRENT = 1e-9
+NOISE_START_HZ = 1.0
+NOISE_STOP_HZ = 1e5
+MIM_UNITS = (20.0, 10.0)
+MIM_HZ = 1e3
+
+POLARITY = {"nfet": 1, "pfet": -1}
+
+
+def working_vds(device_type, corner):
+    """Vds where each device type works in the OTA: the pair and tail near 0.45 V, the mirror at vdd/2."""
+    return NFET_VDS if device_type == "nfet" else round(corner.vdd / 2, 4)
+
+
+def _device_name(width):
+    return f"xw{width:g}".replace(".", "p")
+
+
+def _internal(device_type, width, quantity):
+    model_name = DEVICE_LIMITS[device_type]["model"]
+    return f"@m.{_device_name(width)}.m{model_name}[{quantity}]"
+
+
+def _condition(vds, vsb):
+    return f"vds{vds:.3f}_vsb{vsb:.1f}".replace(".", "p")
+
+
+def _columns(device_type):
+    columns = []
+    for width in WIDTHS:
+        columns += [f"i(vm{_device_name(width)})",
+                    _internal(device_type, width, "gds"), _internal(device_type, width, "cgg")]
+    return columns
+
+
+def sweep_deck(device_type, corner, length, kit):
+    """Vgs sweeps of every width at one length, at every Vsb and both Vds."""
+    sign = POLARITY[device_type]
+    model_name = DEVICE_LIMITS[device_type]["model"]
+    lines = [
+        f"cowgm fit: {model_name} L {length:g} um at {corner.name}",
+        corner.header(kit),
+        "* Currents run from fA to uA, so the tolerances are absolute fA and nV.",
+        spice.OPTIONS,
+        "",
+        "* sources, all potentials from the grounded source",
+        "vg g 0 0",
+        "vb b 0 0",
+        "vd d 0 0",
+        "",
+        "* devices, each drain through its own ammeter",
+    ]
+    for width in WIDTHS:
+        name = _device_name(width)
+        lines += [f"{name} d{name} g 0 b {model_name} w={width:g} l={length:g}",
+                  f"vm{name} d d{name} 0"]
+    lines += ["", spice.CONTROL_START, "save " + " ".join(_columns(device_type))]
+    for vds in (LOW_VDS, working_vds(device_type, corner)):
+        for vsb in BODY_BIASES:
+            lines += [
+                f"alter vd dc = {sign * vds:g}",
+                f"alter vb dc = {-sign * vsb:g}",
+                f"dc vg {sign * VGS_START:g} {sign * VGS_STOP:g} {sign * VGS_STEP:g}",
+                f"wrdata {_condition(vds, vsb)}.txt " + " ".join(_columns(device_type)),
+            ]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_deck(device_type, corner, kit):
+    """Drain-current noise of one device at a fixed current, through a unity transresistance."""
+    sign = POLARITY[device_type]
+    model_name = DEVICE_LIMITS[device_type]["model"]
+    vds = working_vds(device_type, corner)
+    device = f"@m.xn.m{model_name}"
+    return "\n".join([
+        f"cowgm fit: {model_name} noise at {corner.name}",
+        corner.header(kit),
+        spice.OPTIONS,
+        "",
+        f"vd d 0 {sign * vds:g}",
+        "vg g 0 0 ac 1",
+        f"xn dn g 0 0 {model_name} w={NOISE_W:g} l={NOISE_L:g}",
+        "vsense d dn 0",
+        "* noiseless current-to-voltage conversion, 1 V per A",
+        "hsense out 0 vsense 1",
+        "",
+        spice.CONTROL_START,
+        f"dc vg 0 {sign * VGS_STOP:g} {sign * 0.001:g}",
+        f"meas dc vbias find v(g) when i(vsense)={sign * NOISE_CURRENT:g}",
+        "alter vg dc = vbias",
+        "op",
+        f"let ids_op = abs({device}[id])",
+        f"let gm_op = {device}[gm]",
+        "print ids_op gm_op",
+        f"noise v(out) vg dec 10 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
+        "setplot noise1",
+        "wrdata noise.txt onoise_spectrum",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def mim_deck(corner, kit):
+    lines = [f"cowgm fit: cap_mim_m3_1 units at {corner.name}", corner.header(kit), ""]
+    for side in MIM_UNITS:
+        name = f"{side:g}".replace(".", "p")
+        lines += [f"vc{name} top{name} 0 dc 0 ac 1",
+                  f"xc{name} top{name} 0 sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}"]
+    lines += ["", spice.CONTROL_START, f"ac lin 1 {MIM_HZ:g} {MIM_HZ:g}"]
+    for side in MIM_UNITS:
+        name = f"{side:g}".replace(".", "p")
+        lines.append(f"let c{name} = -imag(i(vc{name})) / (2 * pi * {MIM_HZ:g})")
+    lines += ["print " + " ".join(f"c{side:g}".replace(".", "p") for side in MIM_UNITS),
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Curve analysis
+
+@dataclass
+class Window:
+    start: int
+    stop: int
+    kappa: np.ndarray
+
+    @property
+    def indices(self):
+        return slice(self.start, self.stop)
+
+
+def local_kappa(vgs, ids, vt):
+    """vt times the local slope of ln Ids against Vgs."""
+    return vt * np.gradient(np.log(ids), vgs)
+
+
+def fit_window(vgs, ids, vt, where):
+    """The stretch of a curve that the fit uses.
+
+    It opens at FLOOR_MARGIN times the current at the first point (Vgs = -0.2 V),
+    so that leakage stays out. It closes where the current stops being exponential
+    in Vgs: in saturation the square law makes 1/kappa grow by 1 / (2 VT) per volt,
+    and the window ends where 1/kappa grows at SQUARE_LAW_SHARE of that rate. A
+    window of under MIN_DECADES is refused.
+    """
+    vgs = np.asarray(vgs, dtype=float)
+    ids = np.asarray(ids, dtype=float)
+    if len(vgs) != len(ids) or len(ids) < 5:
+        raise CowgmError(f"{where}: the sweep has {len(ids)} points")
+    if not np.all(np.isfinite(ids)) or np.any(ids <= 0):
+        bad = int(np.argmax(~np.isfinite(ids) | (ids <= 0)))
+        raise CowgmError(f"{where}: the drain current at Vgs = {vgs[bad]:.3f} V is {ids[bad]!r}")
+    if np.any(np.diff(vgs) <= 0):
+        raise CowgmError(f"{where}: the sweep's Vgs does not rise")
+
+    kappa = local_kappa(vgs, ids, vt)
+    above = np.nonzero(ids >= FLOOR_MARGIN * ids[0])[0]
+    if len(above) == 0:
+        raise CowgmError(f"{where}: the current never reaches {FLOOR_MARGIN:g} times its floor "
+                         f"of {ids[0]:.3g} A")
+    start = int(above[0])
+    if np.any(np.diff(ids[start:]) <= 0):
+        bad = start + int(np.argmax(np.diff(ids[start:]) <= 0)) + 1
+        raise CowgmError(f"{where}: the current falls with Vgs at {vgs[bad]:.3f} V, "
+                         f"above the window's start at {ids[start]:.3g} A")
+    growth = vt * np.gradient(1 / kappa[start:], vgs[start:])
+    square_law = np.nonzero(growth > SQUARE_LAW_SHARE / 2)[0]
+    stop = start + int(square_law[0]) if len(square_law) else len(ids)
+
+    if stop - start < 2:
+        raise CowgmError(f"{where}: the current is not exponential anywhere above {ids[start]:.3g} A")
+    decades = math.log10(ids[stop - 1] / ids[start])
+    if decades < MIN_DECADES:
+        raise CowgmError(
+            f"{where}: the fit window spans {decades:.2f} decades ({ids[start]:.3g} A to "
+            f"{ids[stop - 1]:.3g} A), under the {MIN_DECADES:g} that a fit needs")
+    return Window(start, stop, kappa)
+
+
+def tabulate(vgs, ids, gds, cgg, width, length, vsb, vds, vt, where):
+    """The card's entries of one curve on the density grid, None outside its window."""
+    window = fit_window(vgs, ids, vt, where)
+    span = window.indices
+    ratio = width / length
+    log_density = np.log10(np.asarray(ids[span]) / ratio)
+    grid = np.asarray(LOG_DENSITIES)
+    inside = (grid >= log_density[0]) & (grid <= log_density[-1])
+
+    entries = {name: [None] * len(grid) for name in ("kappa", "log10_i0", "v0", "cgg_per_um2")}
+    for index in np.nonzero(inside)[0]:
+        point = grid[index]
+        kappa = float(np.interp(point, log_density, window.kappa[span]))
+        gate = float(np.interp(point, log_density, np.asarray(vgs[span])))
+        conductance = float(np.interp(point, log_density, np.asarray(gds[span])))
+        capacitance = float(np.interp(point, log_density, np.asarray(cgg[span])))
+        density = 10.0 ** point
+        if conductance <= 0 or capacitance <= 0:
+            raise CowgmError(f"{where}: gds {conductance:.3g} S or Cgg {capacitance:.3g} F at "
+                             f"{density:.3g} A per square is not positive")
+        v0 = density * ratio / conductance
+        i0 = model.intercept(density, kappa, gate, vsb, vds, v0, vt)
+        entries["kappa"][index] = round(kappa, 6)
+        entries["log10_i0"][index] = round(math.log10(i0), 6)
+        entries["v0"][index] = float(f"{v0:.6g}")
+        entries["cgg_per_um2"][index] = float(f"{capacitance / (width * length):.6g}")
+    window_info = {"from_a": float(f"{ids[window.start]:.4g}"),
+                   "to_a": float(f"{ids[window.stop - 1]:.4g}"),
+                   "decades": round(math.log10(ids[window.stop - 1] / ids[window.start]), 3),
+                   "kappa_high": round(float(np.max(window.kappa[span])), 4),
+                   "kappa_low": round(float(np.min(window.kappa[span])), 4)}
+    return entries, window_info
+
+
+def low_vds_error(vgs, ids_low, ids_working, entries, width, length, vds, vt):
+    """Largest error, in per cent, of the working-Vds fit carried down to Vds = LOW_VDS.
+
+    Only densities up to LOW_VDS_TOP count, because higher up 0.1 V no longer saturates the device.
+    """
+    ratio = width / length
+    worst = 0.0
+    log_working = np.log10(np.asarray(ids_working) / ratio)
+    for index, kappa in enumerate(entries["kappa"]):
+        point = LOG_DENSITIES[index]
+        if kappa is None or 10 ** point > LOW_VDS_TOP:
+            continue
+        v0 = entries["v0"][index]
+        gate = float(np.interp(point, log_working, np.asarray(vgs)))
+        predicted = 10 ** point * ratio * model.saturation(LOW_VDS, v0, vt) / model.saturation(vds, v0, vt)
+        measured = float(np.exp(np.interp(gate, vgs, np.log(ids_low))))
+        worst = max(worst, abs(predicted / measured - 1) * 100)
+    return round(worst, 3)
+
+
+def read_sweeps(folder, device_type, corner, length, vt):
+    """Tables and checks of one length from a finished sweep deck."""
+    sign = POLARITY[device_type]
+    shape = (len(WIDTHS), len(BODY_BIASES), len(LOG_DENSITIES))
+    tables = {name: np.full(shape, None, dtype=object)
+              for name in ("kappa", "log10_i0", "v0", "cgg_per_um2")}
+    windows, worst_low = [], 0.0
+    vds = working_vds(device_type, corner)
+    columns = _columns(device_type)
+    for b, vsb in enumerate(BODY_BIASES):
+        data = {value: spice.table(Path(folder) / f"{_condition(value, vsb)}.txt", columns)
+                for value in (LOW_VDS, vds)}
+        for w, width in enumerate(WIDTHS):
+            name = _device_name(width)
+            curves = {}
+            for value in (LOW_VDS, vds):
+                vgs = sign * np.asarray(data[value]["scale"])
+                ids = sign * np.asarray(data[value][f"i(vm{name})"])
+                curves[value] = (vgs, ids)
+            where = f"{device_type} W {width:g} L {length:g} Vsb {vsb:g} V at {corner.name}"
+            vgs, ids = curves[vds]
+            gds = np.asarray(data[vds][_internal(device_type, width, "gds")])
+            cgg = np.asarray(data[vds][_internal(device_type, width, "cgg")])
+            entries, info = tabulate(vgs, ids, gds, cgg, width, length, vsb, vds, vt,
+                                     f"{where}, Vds {vds:g} V")
+            fit_window(*curves[LOW_VDS], vt, f"{where}, Vds {LOW_VDS:g} V")
+            for key, values in entries.items():
+                tables[key][w, b, :] = values
+            windows.append({"w": width, "l": length, "vsb": vsb, **info})
+            error = low_vds_error(vgs, curves[LOW_VDS][1], ids, entries, width, length, vds, vt)
+            worst_low = max(worst_low, error)
+    return tables, windows, worst_low
+
+
+def read_noise(folder, device_type, output, corner):
+    from scipy.optimize import least_squares
+
+    where = f"{device_type} noise at {corner.name}"
+    op = spice.printed(output, ("ids_op", "gm_op"), where)
+    ids, gm = op["ids_op"], op["gm_op"]
+    if not 0.9 * NOISE_CURRENT < ids < 1.1 * NOISE_CURRENT or gm <= 0:
+        raise CowgmError(f"{where}: the bias gave Ids {ids:.4g} A and gm {gm:.4g} S")
+    data = spice.table(Path(folder) / "noise.txt", ["onoise_spectrum"])
+    frequency = np.asarray(data["scale"])
+    density = np.asarray(data["onoise_spectrum"]) ** 2
+    if np.any(density <= 0):
+        raise CowgmError(f"{where}: the noise spectrum holds a value that is not positive")
+
+    # white + flicker, fitted in log so that every decade counts alike
+    def residual(parameters):
+        white, flicker, exponent = parameters
+        return np.log(10 ** white + 10 ** flicker * frequency ** -exponent) - np.log(density)
+
+    guess = (math.log10(density[-1]), math.log10(max(density[0] - density[-1], density[-1] * 1e-3)), 1.0)
+    result = least_squares(residual, guess)
+    white, flicker, exponent = result.x
+    misfit = float(np.max(np.abs(residual(result.x))))
+    if not result.success or misfit > 0.05:
+        raise CowgmError(f"{where}: white plus 1/f^n leaves {misfit * 100:.1f} % in the spectrum")
+    return {
+        "white_factor": round(10 ** white / (2 * model.CHARGE * ids), 4),
+        "flicker_kf": float(f"{10 ** flicker / gm ** 2 * NOISE_W * NOISE_L:.5g}"),
+        "flicker_exponent": round(float(exponent), 4),
+        "measured_at": {"w": NOISE_W, "l": NOISE_L, "ids": ids, "vds": working_vds(device_type, corner)},
+        "misfit_pct": round(misfit * 100, 3),
+    }
+
+
+def read_mim(output, corner):
+    names = tuple(f"c{side:g}".replace(".", "p") for side in MIM_UNITS)
+    values = spice.printed(output, names, f"MIM units at {corner.name}")
+    large, small = (values[name] for name in names)
+    if not large > small > 0:
+        raise CowgmError(f"MIM units at {corner.name}: {large:.4g} F and {small:.4g} F are not ordered")
+    # C = ca (side + dw)^2 for both units
+    root_area = (math.sqrt(large) - math.sqrt(small)) / (MIM_UNITS[0] - MIM_UNITS[1])
+    dw = math.sqrt(small) / root_area - MIM_UNITS[1]
+    return {
+        "unit_20um_f": float(f"{large:.6g}"),
+        "unit_10um_f": float(f"{small:.6g}"),
+        "area_f_per_um2": float(f"{root_area ** 2:.6g}"),
+        "dw_um": round(dw, 5),
+    }
+
+
+# Running the decks
+
+@dataclass(frozen=True)
+class Job:
+    corner: object
+    kind: str
+    device_type: str = ""
+    length: float = 0.0
+
+    @property
+    def folder_name(self):
+        if self.kind == "sweep":
+            return f"{self.device_type}_L{self.length:g}".replace(".", "p")
+        if self.kind == "noise":
+            return f"{self.device_type}_noise"
+        return "mim"
+
+
+def _deck(job, kit):
+    if job.kind == "sweep":
+        return sweep_deck(job.device_type, job.corner, job.length, kit)
+    if job.kind == "noise":
+        return noise_deck(job.device_type, job.corner, kit)
+    return mim_deck(job.corner, kit)
+
+
+def _run(job, kit, runs):
+    folder = Path(runs) / job.corner.name / job.folder_name
+    output = spice.run(_deck(job, kit), folder, kit, name="fit")
+    vt = model.thermal_voltage(job.corner.temp)
+    if job.kind == "sweep":
+        return read_sweeps(folder, job.device_type, job.corner, job.length, vt)
+    if job.kind == "noise":
+        return read_noise(folder, job.device_type, output, job.corner)
+    return read_mim(output, job.corner)
+
+
+def jobs_for(corner):
+    jobs = [Job(corner, "sweep", device_type, length)
+            for device_type in POLARITY for length in LENGTHS]
+    jobs += [Job(corner, "noise", device_type) for device_type in POLARITY]
+    jobs.append(Job(corner, "mim"))
+    return jobs
+
+
+def card_from(corner, kit, results):
+    """Assembles one corner's card from the results of its jobs."""
+    devices = {}
+    for device_type in POLARITY:
+        tables = {}
+        windows, worst_low = [], 0.0
+        for length in LENGTHS:
+            length_tables, length_windows, length_low = results[Job(corner, "sweep", device_type, length)]
+            for key, values in length_tables.items():
+                tables.setdefault(key, []).append(values.tolist())
+            windows += length_windows
+            worst_low = max(worst_low, length_low)
+        devices[device_type] = {
+            "model": DEVICE_LIMITS[device_type]["model"],
+            "vds": working_vds(device_type, corner),
+            **tables,
+            "noise": results[Job(corner, "noise", device_type)],
+            "windows": windows,
+            "low_vds_error_pct": worst_low,
+        }
+    return {
+        "generator": "generated by cowgm fit from ngspice sweeps; do not edit",
+        "format": CARD_FORMAT,
+        "kit": kit,
+        "corner": {"name": corner.name, "process": corner.process, "temp": corner.temp,
+                   "vdd": corner.vdd, "res": corner.res, "cap": corner.cap},
+        "thermal_voltage": round(model.thermal_voltage(corner.temp), 8),
+        "grid": {"lengths": list(LENGTHS), "widths": list(WIDTHS), "vsb": list(BODY_BIASES),
+                 "log10_density": list(LOG_DENSITIES)},
+        "devices": devices,
+        "mim": results[Job(corner, "mim")],
+    }
+
+
+def write_card(card, folder):
+    """Writes a card through a temporary file, so a failed run leaves the earlier card whole."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{card['corner']['name']}.json"
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=f".{path.stem}.", suffix=".tmp")
+    try:
+        with os.fdopen(handle, "w") as stream:
+            json.dump(card, stream, separators=(",", ":"))
+            stream.write("\n")
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return path
+
+
+def default_jobs():
+    return len(os.sched_getaffinity(0))
+
+
+def fit(corners, kit, out, runs, jobs=None):
+    """Fits a card for every corner, and writes them only once every deck has succeeded."""
+    kit_path(kit)
+    for corner in corners:
+        corner.model_files(kit)
+    work = [job for corner in corners for job in jobs_for(corner)]
+    # Processes, not threads, because reading the sweeps takes longer than running them.
+    with ProcessPoolExecutor(max_workers=jobs or default_jobs()) as pool:
+        futures = {job: pool.submit(_run, job, kit, runs) for job in work}
+        results = {}
+        failures = []
+        for job, future in futures.items():
+            try:
+                results[job] = future.result()
+            except CowgmError as error:
+                failures.append(str(error))
+    if failures:
+        raise CowgmError("\n".join(failures))
+    cards = [card_from(corner, kit, results) for corner in corners]
+    return [write_card(card, out) for card in cards]

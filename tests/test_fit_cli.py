@@ -1,0 +1,68 @@
+import os
+
+import pytest
+
+from conftest import REPO
+from cowgm import card
+from cowgm.cli import main
+from cowgm.corner import Corner
+
+LIMITS = str(REPO / "signoff" / "gmc_lpf.limits.toml")
+TT = ["--process", "tt", "--temp", "27", "--vdd", "1.8"]
+CARD_NAME = f"{Corner('tt', 27, 1.8).name}.json"
+
+
+@pytest.mark.parametrize("arguments, problem", [
+    ([], "name the corners: --limits FILE, or --process, --temp and --vdd"),
+    (["--limits", LIMITS, *TT], "give either --limits or one corner's --process, --temp and --vdd, not both"),
+    ([*TT, "--jobs", "0"], "--jobs must be 1 or more, not 0"),
+    ([*TT, "--kit", "nokit"], "kit 'nokit' is not supported"),
+    (["--process", "xx", "--temp", "27", "--vdd", "1.8"], "process 'xx' is unknown"),
+    (["--limits", LIMITS, "--kit", "nokit"], "kit 'nokit' is not supported"),
+])
+def test_fit_refuses(tmp_path, capsys, arguments, problem):
+    out = tmp_path / "models"
+    assert main(["fit", *arguments, "--out", str(out), "--runs", str(tmp_path / "runs")]) == 1
+    assert problem in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_fit_refuses_unset_pdk_root(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT")
+    out = tmp_path / "models"
+    assert main(["fit", *TT, "--out", str(out), "--runs", str(tmp_path / "runs")]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_failed_ngspice_keeps_earlier_card(tmp_path, capsys, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / "ngspice"
+    fake.write_text('#!/bin/sh\necho "Error: planted"\nexit 1\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+    out = tmp_path / "models"
+    out.mkdir()
+    earlier = b"earlier card \x00\xff\n"
+    (out / CARD_NAME).write_bytes(earlier)
+
+    arguments = ["fit", *TT, "--out", str(out), "--runs", str(tmp_path / "runs"), "--jobs", "2"]
+    assert main(arguments) == 1
+    assert "Error: planted" in capsys.readouterr().err
+    assert (out / CARD_NAME).read_bytes() == earlier
+    assert [path.name for path in out.iterdir()] == [CARD_NAME]
+
+
+def test_fit_one_corner(tmp_path, capsys):
+    out = tmp_path / "models"
+    arguments = ["fit", *TT, "--out", str(out), "--runs", str(tmp_path / "runs"), "--jobs", "8"]
+    assert main(arguments) == 0
+    assert f"wrote {out / CARD_NAME}" in capsys.readouterr().out
+    assert [path.name for path in out.iterdir()] == [CARD_NAME]
+
+    # a sanity bound on the fitted slope, not a comparison with the kit
+    loaded = card.load(out / CARD_NAME)
+    assert loaded.corner_name == Corner("tt", 27, 1.8).name
+    assert 0.6 < loaded.device("nfet").kappa(8.0, 8.0, 1e-9, 0.0) < 0.8
