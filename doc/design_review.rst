@@ -9,11 +9,12 @@ block for a cutoff, a Q and a noise budget, and writes its views.
 
 The first review of the plan ("Design review of the gmc_lpf plan") raised ten
 findings before design work. Every fix below is in the plan, and no limit was
-changed to close a finding. So far only the layout path of ``gmc_ota`` and a first
-ngspice look at the OTA (Gm and saturation at a 2 nA tail, tt) exist. The model
-cards come with ``cowgm fit``, the sizer and the filter's netlist and schematic with
-``cowgm size``, and the op, ac, thd, noise and offset runs with the benches, so most
-findings are not covered yet.
+changed to close a finding. So far the layout path of ``gmc_ota``, a first ngspice
+look at the OTA (Gm and saturation at a 2 nA tail, tt) and the model cards of
+``cowgm fit`` exist. The sizer and the filter's netlist and schematic come with
+``cowgm size``, and the op, ac, thd, noise and offset runs with the benches, so the
+findings about them are not covered yet. The fit's own findings, and the figures
+behind them, are in "Device model and model cards" (``doc/model.rst``).
 
 Findings of the first review
 ----------------------------
@@ -38,9 +39,9 @@ Findings of the first review
        (``continuous/parameters_fet_P``, ``parameters_res_R``, ``parameters_cap_C``
        and the model files), which are the files signoff's header loads for the
        same corner.
-     - The card's MIM unit at ss and ff against ``sw_cap_mim_ca (w + dw)(l + dw)``
-       from the parameter file, within 1 %. Not covered yet, comes with
-       ``cowgm fit``.
+     - The card's MIM unit at tt, ss and ff against ``sw_cap_mim_ca (w + dw)(l + dw)``
+       from the corner's parameter file, within 1 %, in
+       ``tests/test_against_ngspice.py``.
    * - DR2
      - high
      - Tanh alone predicts HD3 near -107 dB at 100 Hz, but the transistor-level
@@ -72,8 +73,9 @@ Findings of the first review
      - Fit decks run with ``gmin=1e-15``. Each window starts at 100 times the
        curve's current at Vgs = -0.2 V, and a curve with less than two decades of
        window is refused.
-     - A fit case at W 1 L 8, ff, -40 C, whose kappa must lie within 3 % of
-       ngspice's gm VT / Ids. Not covered yet, comes with ``cowgm fit``.
+     - The fit case at W 1 L 8, ff, -40 C, 1 nA per square, whose kappa must lie
+       within 3 % of ngspice's gm VT / Ids, in ``tests/test_against_ngspice.py``.
+       The window rule itself is tested in ``tests/test_fit.py``.
    * - DR5
      - medium
      - One kappa per Vsb fitted over 3.5 decades sits 2 to 3.6 % above the local
@@ -82,26 +84,28 @@ Findings of the first review
        would fail on a correct tool.
      - The card stores kappa against current per square and Vsb for each L, and the
        tool reads it at each device's own density and Vsb.
-     - Kappa and gm at each corner's pair density, at points the fit does not use,
-       against ngspice within 3 % and 5 %. Not covered yet, comes with
-       ``cowgm fit``.
+     - Kappa and gm of a W 8 L 8 pair device at 1 nA and 1.7 nA (a width, a Vsb and
+       currents the fit does not use), against ngspice within 3 % and 5 % at tt
+       and ss, in ``tests/test_against_ngspice.py``.
    * - DR6
      - medium
      - The plan had kappa falling with body bias. A 4/8 nfet at 4.4 nA per square
        (tt) gives 0.656 at Vsb = 0 and 0.695 at 0.45 V, because the depletion
        capacitance falls as the reverse bias grows.
      - Text corrected. The kappa(Vsb) fit carries the measured direction.
-     - Kappa at Vsb = 0 and 0.45 V against ngspice, within 3 %. Not covered yet,
-       comes with ``cowgm fit``.
+     - Kappa at Vsb = 0 and 0.45 V against ngspice, within 3 %, in
+       ``tests/test_against_ngspice.py``. The cards give 0.677 and 0.718 at tt
+       (nfet W 4 L 4, 1 nA per square).
    * - DR7
      - medium
      - V0 was defined as gds / Ids. At tt that stores 0.13 and 0.011 instead of
        7.6 V (nfet) and 93 V (pfet), predicts an OTA gain of 0.27 instead of about
        190, and moves I0 by a factor of 7.
      - V0 = Ids / gds, taken at the Vds where each device works.
-     - A gds point against ngspice ``@m[gds]``, within 5 %. Not covered yet, comes
-       with ``cowgm fit``. For scale, the first OTA sizes give a gain of 206 to 227
-       in the follower decks of case 2 below.
+     - gds of both output devices (nfet W 8 L 8 at Vsb 0.45 V, pfet W 4 L 4) at
+       their working Vds against ngspice ``@m[gds]``, within 5 % at tt and ss, in
+       ``tests/test_against_ngspice.py``. For scale, the first OTA sizes give a gain
+       of 206 to 227 in the follower decks of case 2 below.
    * - DR8
      - medium
      - Sizing fixed C1 = 2 C2 whatever Q was asked. With equal tails
@@ -119,9 +123,10 @@ Findings of the first review
      - A card is named by its whole corner. ``make crossings`` fits the crossing
        cards and runs the crossings from a configuration of its own. The launcher
        stops with a clear error when a card is missing.
-     - A launcher test with a corner that has no card must fail, and the crossings
-       run is recorded in the characterisation. Not covered yet, comes with the
-       benches and ``make crossings``.
+     - Cards are named by the whole corner (``tests/test_corner.py``), and the tool
+       refuses a corner with no card (``tests/test_card.py``). The launcher test
+       and the crossings run are not covered yet, and come with the benches and
+       ``make crossings``.
    * - DR10
      - medium
      - The budgets assumed 8 + 16 units at 4.4 nA, but the plan's own C2 rule
@@ -133,9 +138,64 @@ Findings of the first review
      - C2 is the smallest unit count that meets noise, offset and the 50 fc mirror
        pole together inside the area, and the tool reports which constraint binds.
        Noise factors are fitted per device type.
-     - The sizing report names the binding constraint (comes with ``cowgm size``),
-       and the offset row is measured on 40 samples (comes with the benches). Not
-       covered yet. Case 2 below shows offset binding for the first OTA sizes.
+     - The noise factors are fitted per device type and corner. The cards give
+       0.33 to 0.73 for the pfet and 1.75 to 1.84 for the nfet (``doc/model.rst``).
+       The sizing report (comes with ``cowgm size``) and the offset row on 40
+       samples (comes with the benches) are not covered yet. Case 2 below shows
+       offset binding for the first OTA sizes.
+
+Findings of the fit
+-------------------
+
+These came up while ``cowgm fit`` was built and run at tt, ss and ff. The figures
+and the runs behind them are in ``doc/model.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - FT1
+     - high
+     - Closing the fit window where kappa has fallen 10 % from its peak fails on
+       the kit's pfet, whose kappa falls from about 0.78 at 10 pA per square to
+       about 0.45 at 10 nA per square while its current stays exponential. Pfet
+       windows closed between 5 pA and 0.3 nA per square, W 1 um pfet curves were
+       refused at all three corners, and the mirror's 1 nA per square lay outside
+       every card.
+     - The window closes where 1/kappa grows at half the square law's rate,
+       VT d(1/kappa)/dVgs = 0.25. Every window now spans 4.5 to 7.5 decades.
+     - ``tests/test_fit.py`` (window edges) and the pfet cases of
+       ``tests/test_against_ngspice.py`` at 1 nA per square.
+   * - FT2
+     - high
+     - The kit's models are binned, and V0 changes several fold inside a bin (pfet
+       at L 8 um: 125 V at W 5 um, 15 V at W 6 um). On the planned grid of W 1, 4
+       and 16 um, gds of a W 8 L 8 nfet came out 13.6 % high at Vsb 0.45 V and that
+       of a W 10 L 6 pfet 79 % low.
+     - Eleven lengths and nine widths, denser than the bins. The card refuses a
+       size between two fitted sizes whose V0 differs by more than 25 %.
+     - gds cases of ``tests/test_against_ngspice.py`` (W 8 is not a fitted width),
+       and the refusal in ``tests/test_card.py``.
+   * - FT3
+     - medium
+     - The nfet's white-noise factor is 1.75 to 1.84, not 1, and its flicker noise
+       falls as 1/f^0.84. A 1/f fit through 10 Hz is off by a factor of 1.45 at
+       1 Hz and at 100 Hz.
+     - The card holds the white factor, Kf and the exponent of each device type.
+     - ``tests/test_fit.py`` (noise read-back). The output noise of the filter
+       against ngspice comes with ``cowgm size``.
+   * - FT4
+     - low
+     - A pfet's current at Vds = 0.1 V is up to 23 % below what its V0 at the
+       working Vds predicts (ff, -40 C).
+     - The card keeps V0 at the working Vds only, and the figure is recorded so
+       that the sizer does not take pfet currents far below that Vds.
+     - The check is computed by every ``make models`` run and stored in each card.
 
 Cases of the second review
 --------------------------

@@ -1,0 +1,417 @@
+Device model and model cards
+============================
+
+Every figure that ``cowgm`` predicts comes from one subthreshold MOS model and a
+model card per corner, fitted to ngspice sweeps of the kit's own
+``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``. This page explains the
+model, how ``cowgm fit`` builds a card, what the cards hold at the specification's
+corners, and how closely they agree with fresh ngspice runs.
+
+The model
+---------
+
+We use the weak-inversion drain current of "Current-Mode Subthreshold MOS Circuits
+for Analog VLSI Neural Systems", section II-A, with every potential measured from
+the source and sign-reversed for a pfet::
+
+    Ids = I0 (W/L) exp(kappa Vgs / VT) exp((1 - kappa) Vbs / VT) (1 - exp(-Vds / VT) + Vds / V0)
+    gm  = kappa Ids / VT          gds = Ids / V0          VT = k T / q
+
+Equation (1) of that section is printed with (1 - kappa) on Vgs and kappa on Vbs.
+The section's own numbers settle which way round it must be. At kappa = 0.75 it
+says a decade of current takes 80 mV of Vgs or 240 mV of Vbs, and VT ln 10 / kappa
+is 80 mV while VT ln 10 / (1 - kappa) is 240 mV. ``tests/test_model.py`` checks
+that ``cowgm/model.py`` gives exactly those two figures.
+
+A source-coupled pair with tail current Ib gives Iout = Ib tanh(kappa Vd / 2 VT)
+and Gm = kappa Ib / 2 VT. "Analog VLSI for Neural Networks", section Primary
+Circuits, equation (4), leaves kappa out, which is the bipolar form. In a MOS pair
+the gate couples to the channel through kappa, so the linear range is 1 / kappa
+wider.
+
+Kappa is not one number for a device. It rises with reverse body bias, because
+the depletion capacitance falls, and it changes with the current density. The
+card therefore holds kappa and I0 against the current per square and Vsb, and I0
+at each point is the intercept of the local tangent of ln Ids against Vgs. With
+that choice the model reproduces the sweep exactly at every stored point, and
+gm = kappa Ids / VT is the simulator's own gm there.
+
+What the fit runs
+-----------------
+
+``cowgm fit`` runs one ngspice deck for each device type, corner and length, each
+in its own run folder under ``build/fit/CORNER/`` with one thread. A deck loads
+the corner the way signoff's bench header does: ``parameters_fet_P``,
+``parameters_res_R`` and ``parameters_cap_C`` from ``libs.tech/combined/continuous``,
+the six continuous model files, the corner's ``corners/P.spice`` and
+``specialized_cells.spice``, and the matching ``rescap`` files. The kit's ``.lib``
+sections are not used, because their ss and ff sections load nominal resistors and
+capacitors. Every deck runs with ``gmin=1e-15`` and absolute tolerances of 1e-18 A
+and 1 nV, since the currents of interest start near 1 pA.
+
+Each deck sweeps Vgs from -0.2 V to 1.6 V in 2 mV steps, at Vsb = 0, 0.2, 0.4, 0.6
+and 0.8 V, and at two drain voltages: 0.1 V, and the Vds where the device works in
+the OTA (0.45 V for an nfet, vdd/2 for a pfet). Nine widths share a deck, each
+drain reached through its own ammeter, and ngspice's gds and Cgg are saved along
+the sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - axis
+     - values
+   * - L (um)
+     - 0.5, 0.75, 1, 1.5, 2, 3, 4, 5, 6, 7, 8
+   * - W (um)
+     - 1, 1.5, 2, 3, 4, 5, 6, 7, 16
+   * - Vsb (V)
+     - 0, 0.2, 0.4, 0.6, 0.8
+   * - current per square
+     - 1e-15 A to 1e-5 A, ten points a decade
+
+The grid is denser than the five lengths and three widths we first planned,
+because the kit's models are binned (at L = 0.5, 1, 2, 4 and 8 um and W = 1, 3, 5
+and 7 um) and V0 moves a long way inside some bins. For a pfet at L 8 um, V0 at
+1 nA per square is 125 V at W 5 um, 15 V at W 6 um and 9.6 V from W 7 um upward.
+Interpolating between W 4 and 16 um put the gds of a W 8 L 8 nfet 13.6 % high and
+that of a W 10 L 6 pfet 79 % low, against 0.05 % or better with the present grid.
+Above W 7 um nothing in the card changes with width (V0 of W 7 to 30 um at L 4 um
+agrees to 0.1 V), so a device wider than 16 um takes the 16 um values.
+
+A noise deck biases a W 4 L 4 device at 1 nA, reads its drain-current noise from
+1 Hz to 100 kHz through a 1 V/A current-controlled source, and fits white plus
+1/f^n noise to the spectrum. A MIM deck measures one 20 um and one 10 um
+``cap_mim_m3_1`` unit with an ac source at 1 kHz and solves C = ca (w + dw)(l + dw)
+for ca and dw.
+
+The fit window
+--------------
+
+Each curve is used only inside a window. The window opens at 100 times the
+curve's current at Vgs = -0.2 V, so that leakage (about 10 fA here) stays out of
+it. It closes where the current stops being exponential in Vgs. We find that point
+from the growth of 1/kappa: in weak inversion 1/kappa barely moves, while the
+saturated square law makes it grow by 1 / (2 VT) per volt. The window closes where
+1/kappa grows at half that rate, VT d(1/kappa)/dVgs = 0.25. A curve whose window
+spans less than two decades is refused, and the fit stops with the curve's name.
+
+We first closed the window where kappa had fallen 10 % from its peak. That works
+for the nfet, whose kappa falls slowly (0.70 near 10 pA per square, 0.64 at 10 nA
+per square). The kit's pfet is different. Its kappa is about 0.78 near 10 pA per
+square and falls to about 0.45 at 10 nA per square, while its current stays
+exponential up to about 100 nA per square. The 10 % rule closed pfet windows
+between 5 pA and 0.3 nA per square, refused W 1 um pfet curves at each of the three
+corners (their windows spanned 0.5 to 2 decades), and left the mirror's operating point of about 1 nA per
+square outside every card. With the present rule, every window at the three
+corners spans 4.5 to 7.5 decades and reaches at least 280 nA per square (pfet)
+and 790 nA per square (nfet), from ``make models`` below.
+
+Above about 10 nA per square the devices are in moderate inversion, where the
+white-noise factor and the mismatch of weak inversion no longer hold. The card
+still describes Ids, gm and gds correctly there, but the sizer has to keep its
+devices well below that.
+
+The card
+--------
+
+A card is ``build/models/CORNER.json``, named by the whole corner, such as
+``ss_85C_1v62_res-high_cap-high`` or ``ff_n40C_1v98_res-low_cap-low``. Cards are
+written through a temporary file only after every deck of every corner has
+succeeded, so a failed run leaves the earlier cards as they were.
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - from
+     - stored per
+   * - kappa
+     - VT times the local slope of ln Ids against Vgs, at the working Vds
+     - device, L, W, Vsb, current per square
+   * - I0 per square
+     - intercept of the local tangent at the same point
+     - device, L, W, Vsb, current per square
+   * - V0
+     - Ids / gds at the working Vds
+     - device, L, W, Vsb, current per square
+   * - Cgg per um2
+     - ngspice's Cgg at the same point
+     - device, L, W, Vsb, current per square
+   * - white-noise factor
+     - drain-current white noise over 2 q Ids, W 4 L 4 at 1 nA
+     - device
+   * - flicker Kf and exponent n
+     - gate-referred noise Kf / (W L f^n), from the same run
+     - device
+   * - MIM ca and dw
+     - ac of a 20 um and a 10 um unit
+     - corner
+
+Between grid points the tool interpolates linearly in log L, log W, Vsb and log
+current per square. It refuses a length outside 0.5 um to 8 um, a width under
+1 um, a Vsb outside 0 V to 0.8 V and a density outside the window of any of the
+neighbouring curves. Where V0 changes by more than 25 % between two neighbouring
+fitted sizes it refuses the sizes in between and names the fitted ones. For
+example, a pfet at W 5.5 L 6 is refused, because V0 falls from 124 V to 21 V
+between W 5 and 6 um.
+
+``cowgm card CARD nfet --w 8 --l 8 --ids 1e-9 --vsb 0.45`` prints kappa, I0, V0,
+Vgs, gm, gds and Cgg of one device from a card.
+
+Figures at the specification's corners
+--------------------------------------
+
+The table gives the card's figures at W 4 um and 1 nA per square (1 nA at L 4 um,
+0.5 nA at L 8 um). They were printed with ``cowgm card`` from the cards of the
+``make models`` run described under "Running the fit". I0 is per square.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - device, L
+     - kappa, Vsb 0
+     - kappa, Vsb 0.45 V
+     - I0, Vsb 0 (A)
+     - V0, Vsb 0 (V)
+   * - tt, 27 C, 1.8 V
+     - nfet, 4 um
+     - 0.677
+     - 0.718
+     - 1.95e-13
+     - 7.3
+   * - tt, 27 C, 1.8 V
+     - nfet, 8 um
+     - 0.677
+     - 0.718
+     - 2.67e-13
+     - 9.0
+   * - tt, 27 C, 1.8 V
+     - pfet, 4 um
+     - 0.537
+     - 0.532
+     - 1.47e-16
+     - 92.8
+   * - tt, 27 C, 1.8 V
+     - pfet, 8 um
+     - 0.533
+     - 0.528
+     - 1.51e-16
+     - 122.4
+   * - ss, 85 C, 1.62 V
+     - nfet, 4 um
+     - 0.678
+     - 0.720
+     - 3.39e-12
+     - 8.5
+   * - ss, 85 C, 1.62 V
+     - nfet, 8 um
+     - 0.678
+     - 0.720
+     - 4.41e-12
+     - 10.6
+   * - ss, 85 C, 1.62 V
+     - pfet, 4 um
+     - 0.630
+     - 0.633
+     - 1.82e-15
+     - 93.4
+   * - ss, 85 C, 1.62 V
+     - pfet, 8 um
+     - 0.626
+     - 0.630
+     - 1.69e-15
+     - 136.0
+   * - ff, -40 C, 1.98 V
+     - nfet, 4 um
+     - 0.673
+     - 0.712
+     - 1.21e-15
+     - 5.9
+   * - ff, -40 C, 1.98 V
+     - nfet, 8 um
+     - 0.672
+     - 0.711
+     - 1.81e-15
+     - 7.1
+   * - ff, -40 C, 1.98 V
+     - pfet, 4 um
+     - 0.425
+     - 0.433
+     - 4.78e-18
+     - 85.3
+   * - ff, -40 C, 1.98 V
+     - pfet, 8 um
+     - 0.422
+     - 0.431
+     - 5.21e-18
+     - 101.4
+
+The nfet's kappa rises by about 0.04 between Vsb = 0 and 0.45 V at every corner,
+which is the direction the second finding of the design review measured. The pair
+therefore needs its kappa at its own Vsb, about 0.47 V at tt (from
+``DeviceCard.source_voltage`` for a W 8 L 8 pair at 2 nA and an input common mode
+of 0.9 V). The pfet's kappa at 1 nA per square depends strongly on the corner,
+from 0.42 at ff and -40 C to 0.63 at ss and 85 C, because the falling stretch of
+its kappa curve moves with threshold and temperature. V0 of the nfet at L 8 um
+falls from 9.0 V to 6.5 V between Vsb = 0 and 0.45 V at tt, so the pair's output
+resistance must be read at the pair's own Vsb.
+
+Noise and capacitors
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - white factor, nfet
+     - white factor, pfet
+     - Kf, nfet (V2 um2)
+     - Kf, pfet (V2 um2)
+     - n, nfet
+     - n, pfet
+   * - tt
+     - 1.80
+     - 0.53
+     - 3.21e-10
+     - 3.05e-10
+     - 0.84
+     - 1.00
+   * - ss
+     - 1.84
+     - 0.73
+     - 3.87e-10
+     - 2.67e-10
+     - 0.84
+     - 1.00
+   * - ff
+     - 1.75
+     - 0.33
+     - 2.49e-10
+     - 3.74e-10
+     - 0.84
+     - 1.00
+
+The nfet's flicker noise falls as 1/f^0.84, the model's own exponent, so a pure
+1/f line through the 10 Hz point would be off by a factor of 1.45 at 1 Hz and at
+100 Hz. The fit of
+white plus 1/f^n leaves under 0.1 % in every spectrum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 20 um unit (fF)
+     - 10 um unit (fF)
+     - ca (fF/um2)
+     - dw (um)
+   * - tt
+     - 812.0
+     - 206.0
+     - 2.00
+     - 0.150
+   * - ss (caps high)
+     - 914.0
+     - 234.1
+     - 2.23
+     - 0.245
+   * - ff (caps low)
+     - 715.9
+     - 180.0
+     - 1.78
+     - 0.055
+
+The drain factor carried down to 0.1 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sweep at Vds = 0.1 V is used as a check of the drain factor. At each tabulated
+point up to 10 nA per square, the card's current at the working Vds is carried to
+0.1 V with (1 - exp(-Vds / VT) + Vds / V0) and compared with the 0.1 V sweep at the
+same Vgs. The worst errors are 4.2 % (nfet) and 12.9 % (pfet) at tt, 2.4 % and
+6.9 % at ss, and 5.8 % and 23 % at ff. The pfet's current falls faster toward low
+Vds than its V0 at the working point says, so a pfet's current should not be taken
+from the card far below its working Vds.
+
+Agreement with ngspice
+----------------------
+
+``tests/test_against_ngspice.py`` sets each device to the card's Vgs for a chosen
+current, runs an ngspice operating point at a size, current and Vsb that the fit
+did not use, and compares the card's figures at ngspice's own current with
+ngspice's. The pair transfer is compared with a dc sweep of the ``gmc_ota``
+schematic. The table gives the figures of one run of that test with ``pytest -s``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - point
+     - tolerance
+     - tt
+     - ss
+   * - kappa
+     - nfet W 8 L 8, 1 nA, Vsb 0
+     - 3 %
+     - -0.00 %
+     - -0.00 %
+   * - kappa
+     - nfet W 8 L 8, 1 nA, Vsb 0.45 V
+     - 3 %
+     - -0.04 %
+     - -0.04 %
+   * - gm
+     - nfet W 8 L 8, 1.7 nA, Vsb 0.45 V
+     - 5 %
+     - -0.04 %
+     - -0.04 %
+   * - gds
+     - nfet W 8 L 8, 1 nA, Vsb 0.45 V, Vds 0.45 V
+     - 5 %
+     - +0.01 %
+     - +0.02 %
+   * - gds
+     - pfet W 4 L 4, 1 nA, Vds vdd/2
+     - 5 %
+     - +0.01 %
+     - +0.02 %
+   * - Ids at the card's Vgs
+     - nfet W 8 L 8, 1 nA, Vsb 0.45 V
+     - 5 %
+     - -1.38 %
+     - -1.27 %
+   * - MIM unit, 20 um and 10 um
+     - against ca (w + dw)(l + dw) of the parameter file
+     - 1 %
+     - 0.00 %
+     - 0.00 %
+   * - pair Gm at balance
+     - gmc_ota schematic, 2 nA into a W 4 L 8 diode
+     - 5 %
+     - +0.18 %
+     - +0.15 %
+   * - pair 90 % point, worse side
+     - the same sweep
+     - 5 %
+     - +2.09 %
+     - +2.14 %
+
+The fit case of the first review's fourth finding, an nfet W 1 L 8 at 125 pA at ff
+and -40 C, gives kappa 0.6551 against ngspice's 0.6551 (-0.01 %). The MIM units
+agree at ff as well. The figures are close because the cards are sampled from the
+same models, so what the test guards is the interpolation (W 8 um, Vsb 0.45 V and
+the currents are not grid points) and the equations that turn the card into gm,
+gds, Vgs and the pair's tanh. The pair's 90 % point is 2 % off on the positive side
+and 0.2 % on the negative side, because the OTA's systematic offset of about 1 mV
+shifts the sweep. A tool that used 1/kappa throughout would still get every
+current right. The planted fault ``inverse_kappa`` does exactly that, and the
+kappa, gm and pair cases then fail by 90 % to 114 %.
+
+Running the fit
+---------------
+
+``make models`` fits the specification's corners
+(``cowgm fit --limits signoff/gmc_lpf.limits.toml``). One corner at a time, for
+example a crossing, is fitted with
+``cowgm fit --process ss --temp -40 --vdd 1.62 --res high --cap high``. Each run
+writes its decks and ngspice output under ``build/fit/``, and ``--jobs`` sets how
+many decks run at once (one a core by default).

@@ -2,14 +2,16 @@
 
 cowgm sizes subthreshold gm-C filters on sky130A and draws them. Its first block
 is `gmc_lpf`, a second-order gm-C low-pass (1 kHz, Q 0.707, 1.8 V) built from two
-five-transistor OTAs (`gmc_ota`) and MIM capacitors. Today the OTA goes all the
-way through layout and sign-off; the fitting, sizing and the filter itself follow.
+five-transistor OTAs (`gmc_ota`) and MIM capacitors. Today `cowgm fit` builds
+model cards of the kit's transistors and MIM capacitor at every corner, and the OTA
+goes all the way through layout and sign-off; the sizing and the filter itself
+follow.
 
 ## Quick start
 
 On a fresh chip machine, from a clone of this repository:
 
-    make all      # Python environment in .venv, schematics, netlists and layouts in build/
+    make all      # Python environment in .venv, model cards, schematics and layouts in build/
     make test     # pytest, then signoff run signoff/gmc_lpf.toml
 
 `.ci/run` does the same after installing the Debian packages the build calls, and
@@ -22,7 +24,7 @@ then prints the open items.
 | sky130A under `PDK_ROOT` (default `/opt/pdk`) | device models, Magic and xschem set-up |
 | Magic | drawing each device with the kit's generator |
 | xschem | netlisting the schematics for LVS |
-| ngspice | the tests' simulations |
+| ngspice | the model fits and the tests' simulations |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification and planted faults |
 | Python 3.11 | the tool, in `.venv` with numpy, scipy, klayout and pytest |
 
@@ -33,13 +35,20 @@ met and every part of the plan not yet built.
 
 ## Layout
 
-    cowgm/            the tool: sizing files, circuit topology, schematic and layout writers
+    cowgm/            the tool: device model, ngspice runner, fit and model cards, sizing files,
+                      circuit topology, schematic and layout writers
     design/           sizing files (gmc_ota.toml holds the OTA's first sizes)
     xschem/           generated schematics and symbols, and the netlisting script
     signoff/          sign-off configuration, the specification and the open items
-    tests/            pytest; cases/ for inputs we write, fixtures/ for files from elsewhere
-    doc/              the OTA cell (gmc_ota.rst) and the design review
+    tests/            pytest; cases/ for inputs we write, fixtures/ for files from elsewhere,
+                      faults/ for planted faults
+    doc/              the device model and cards (model.rst), the OTA cell (gmc_ota.rst)
+                      and the design review
 
-`make views` writes the schematic and its xschem netlist, `make layout` the GDS.
+`make models` fits the model cards of the specification's corners into
+build/models/ (about 15 s on 8 cores), `make views` writes the schematic and its
+xschem netlist, and `make layout` the GDS. `cowgm fit --process ss --temp -40
+--vdd 1.62 --res high --cap high` fits one more corner, and `cowgm card CARD nfet
+--w 8 --l 8 --ids 1e-9 --vsb 0.45` prints one device's figures from a card.
 After a change to `design/gmc_ota.toml`, `make all` redraws both, and the
 regenerated schematic is committed with the sizing file.
