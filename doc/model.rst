@@ -403,8 +403,10 @@ the currents are not grid points) and the equations that turn the card into gm,
 gds, Vgs and the pair's tanh. The pair's 90 % point is 2 % off on the positive side
 and 0.2 % on the negative side, because the OTA's systematic offset of about 1 mV
 shifts the sweep. A tool that used 1/kappa throughout would still get every
-current right. The planted fault ``inverse_kappa`` does exactly that, and the
-kappa, gm and pair cases then fail by 90 % to 114 %.
+current right. The planted fault ``inverse_kappa`` does exactly that. In the
+``faults`` check of ``signoff run`` its eleven kappa, gm and pair cases failed, kappa
+and gm by +90 % to +133 % and the pair's 90 % point by -47 %. On a patched copy
+outside CI, the two current checks (Ids at the card's Vgs) still passed.
 
 Running the fit
 ---------------
@@ -415,3 +417,8 @@ example a crossing, is fitted with
 ``cowgm fit --process ss --temp -40 --vdd 1.62 --res high --cap high``. Each run
 writes its decks and ngspice output under ``build/fit/``, and ``--jobs`` sets how
 many decks run at once (one a core by default).
+
+As a benchmark, ``make models`` took 15.8 s of wall time and 106 s of CPU time on
+the 8 cores of our build machine, in a clean clone after the whole of ``.ci/run``
+had passed there. Three corners make 75 decks (22 sweep decks, 2 noise decks and a
+MIM deck each), and reading the sweeps takes longer than running them.
