@@ -2,14 +2,13 @@
 
 import json
 import math
+from itertools import product
 from pathlib import Path
 
 import numpy as np
 
 from cowgm import CowgmError, model
-from cowgm.fit import CARD_FORMAT
-
-TABLES = ("kappa", "log10_i0", "v0", "cgg_per_um2")
+from cowgm.fit import CARD_FORMAT, TABLES
 
 # Largest change of V0 between neighbouring fitted sizes that the card interpolates across
 V0_JUMP = 0.25
@@ -131,53 +130,49 @@ class DeviceCard:
         fraction = (target - points[lower]) / (points[upper] - points[lower])
         return [(lower, 1 - fraction), (upper, fraction)]
 
-    def _lookup(self, key, w, l, ids, vsb, jump=None):
-        if not (w > 0 and l > 0 and ids > 0 and math.isfinite(vsb)):
-            raise CowgmError(f"{self.where}: W {w}, L {l}, Ids {ids} and Vsb {vsb} must be positive")
+    def _neighbours(self, w, l, vsb):
+        """Weighted grid indices of the fitted curves around a size and Vsb."""
         # Wider than the widest fitted device, the narrow-width terms have died away.
         width = min(w, self.card.widths[-1])
-        density = ids / (w / l)
-        weights = [
+        return [
             self._weights(self.card.lengths, l, "L", "um", True),
             self._weights(self.card.widths, width, "W", "um", True),
             self._weights(self.card.vsb, vsb, "Vsb", "V", False),
-            self._weights(10.0 ** self.card.log_density, density, "current per square", "A", True),
         ]
+
+    def _lookup(self, key, w, l, ids, vsb, jump=None):
+        if not (w > 0 and l > 0 and ids > 0 and math.isfinite(vsb)):
+            raise CowgmError(f"{self.where}: W {w}, L {l} and Ids {ids} must be positive and "
+                             f"Vsb {vsb} finite")
+        density = ids / (w / l)
+        weights = self._neighbours(w, l, vsb) + [
+            self._weights(10.0 ** self.card.log_density, density, "current per square", "A", True)]
         table = self.tables[key]
         total = 0.0
-        for a, wa in weights[0]:
-            for b, wb in weights[1]:
-                for c, wc in weights[2]:
-                    for d, wd in weights[3]:
-                        value = table[a, b, c, d]
-                        if np.isnan(value):
-                            raise CowgmError(self._outside(w, l, ids, vsb, a, b, c))
-                        total += wa * wb * wc * wd * value
+        for (a, wa), (b, wb), (c, wc), (d, wd) in product(*weights):
+            value = table[a, b, c, d]
+            if np.isnan(value):
+                raise CowgmError(self._outside(w, l, ids, vsb, a, b, c))
+            total += wa * wb * wc * wd * value
         if jump is not None:
             self._check_jump(key, table, weights, jump, w, l)
         return total
 
     def _check_jump(self, key, table, weights, jump, w, l):
         """Refuses a size between two fitted sizes whose values differ by more than jump."""
-        for axis, label in ((0, "L"), (1, "W")):
+        for axis, label, grid in ((0, "L", self.card.lengths), (1, "W", self.card.widths)):
             if len(weights[axis]) < 2:
                 continue
             (first, _), (second, _) = weights[axis]
-            for a, _ in weights[0]:
-                for b, _ in weights[1]:
-                    for c, _ in weights[2]:
-                        for d, _ in weights[3]:
-                            index = [a, b, c, d]
-                            index[axis] = first
-                            low = table[tuple(index)]
-                            index[axis] = second
-                            high = table[tuple(index)]
-                            if max(low, high) > (1 + jump) * min(low, high):
-                                grid = self.card.lengths if axis == 0 else self.card.widths
-                                raise CowgmError(
-                                    f"{self.where}: the kit's {key} changes from {low:.3g} to {high:.3g} "
-                                    f"between {label} = {grid[first]:g} and {grid[second]:g} um, so "
-                                    f"W {w:g} L {l:g} cannot be interpolated; choose a fitted {label}")
+            others = [[index for index, _ in weights[other]] for other in range(4) if other != axis]
+            for rest in product(*others):
+                low = table[tuple(rest[:axis]) + (first,) + tuple(rest[axis:])]
+                high = table[tuple(rest[:axis]) + (second,) + tuple(rest[axis:])]
+                if max(low, high) > (1 + jump) * min(low, high):
+                    raise CowgmError(
+                        f"{self.where}: the kit's {key} changes from {low:.3g} to {high:.3g} "
+                        f"between {label} = {grid[first]:g} and {grid[second]:g} um, so "
+                        f"W {w:g} L {l:g} cannot be interpolated; choose a fitted {label}")
 
     def _outside(self, w, l, ids, vsb, a, b, c):
         row = self.tables["kappa"][a, b, c]
@@ -254,19 +249,16 @@ class DeviceCard:
 
     def _fitted_currents(self, w, l, vsb):
         """The narrowest span of currents that every neighbouring curve holds."""
-        ratio = w / l
         low, high = 0.0, math.inf
-        width = min(w, self.card.widths[-1])
-        for a, _ in self._weights(self.card.lengths, l, "L", "um", True):
-            for b, _ in self._weights(self.card.widths, width, "W", "um", True):
-                for c, _ in self._weights(self.card.vsb, vsb, "Vsb", "V", False):
-                    fitted = np.nonzero(~np.isnan(self.tables["kappa"][a, b, c]))[0]
-                    if not len(fitted):
-                        raise CowgmError(f"{self.where}: no fitted curve at W {w:g} L {l:g} Vsb {vsb:g} V")
-                    low = max(low, 10 ** self.card.log_density[fitted[0]])
-                    high = min(high, 10 ** self.card.log_density[fitted[-1]])
+        for (a, _), (b, _), (c, _) in product(*self._neighbours(w, l, vsb)):
+            fitted = np.nonzero(~np.isnan(self.tables["kappa"][a, b, c]))[0]
+            if not len(fitted):
+                raise CowgmError(f"{self.where}: no fitted curve at W {w:g} L {l:g} Vsb {vsb:g} V")
+            low = max(low, 10 ** self.card.log_density[fitted[0]])
+            high = min(high, 10 ** self.card.log_density[fitted[-1]])
         if not low < high:
             raise CowgmError(f"{self.where}: the neighbouring curves of W {w:g} L {l:g} share no window")
+        ratio = w / l
         return low * ratio, high * ratio
 
     def flicker_psd(self, w, l, frequency):

@@ -1,11 +1,10 @@
 """Process, temperature, supply and passive corners, and the model files each one loads."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from cowgm import CowgmError
+from cowgm import CowgmError, read_toml
 from cowgm.kit import kit_path
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -109,12 +108,7 @@ def from_table(table, where):
 def from_limits(path):
     """The corners of a limits file, in its order."""
     path = Path(path)
-    if not path.is_file():
-        raise CowgmError(f"limits file {path} does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CowgmError(f"limits file {path} is not valid TOML: {error}") from None
+    data = read_toml(path, "limits file")
     tables = data.get("corner")
     if not isinstance(tables, list) or not tables:
         raise CowgmError(f"limits file {path} has no [[corner]] tables")

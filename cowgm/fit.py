@@ -45,6 +45,9 @@ MIM_HZ = 1e3
 
 POLARITY = {"nfet": 1, "pfet": -1}
 
+# Tables of a card, each against L, W, Vsb and current per square
+TABLES = ("kappa", "log10_i0", "v0", "cgg_per_um2")
+
 
 def working_vds(device_type, corner):
     """Vds where each device type works in the OTA: the pair and tail near 0.45 V, the mirror at vdd/2."""
@@ -227,7 +230,7 @@ def tabulate(vgs, ids, gds, cgg, width, length, vsb, vds, vt, where):
     grid = np.asarray(LOG_DENSITIES)
     inside = (grid >= log_density[0]) & (grid <= log_density[-1])
 
-    entries = {name: [None] * len(grid) for name in ("kappa", "log10_i0", "v0", "cgg_per_um2")}
+    entries = {name: [None] * len(grid) for name in TABLES}
     for index in np.nonzero(inside)[0]:
         point = grid[index]
         kappa = float(np.interp(point, log_density, window.kappa[span]))
@@ -276,8 +279,7 @@ def read_sweeps(folder, device_type, corner, length, vt):
     """Tables and checks of one length from a finished sweep deck."""
     sign = POLARITY[device_type]
     shape = (len(WIDTHS), len(BODY_BIASES), len(LOG_DENSITIES))
-    tables = {name: np.full(shape, None, dtype=object)
-              for name in ("kappa", "log10_i0", "v0", "cgg_per_um2")}
+    tables = {name: np.full(shape, None, dtype=object) for name in TABLES}
     windows, worst_low = [], 0.0
     vds = working_vds(device_type, corner)
     columns = _columns(device_type)

@@ -1,11 +1,10 @@
 """Reading and checking a cell's sizing file."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from cowgm import CowgmError
+from cowgm import CowgmError, read_toml
 from cowgm.kit import DEVICE_LIMITS, GRID_UM, on_grid
 
 
@@ -60,12 +59,7 @@ def _dimension(device_type, key, value, where):
 
 def load(path):
     path = Path(path)
-    if not path.is_file():
-        raise CowgmError(f"sizing file {path} does not exist")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CowgmError(f"sizing file {path} is not valid TOML: {error}") from None
+    data = read_toml(path, "sizing file")
 
     for key in ("kit", "cell"):
         if not isinstance(data.get(key), str) or not data[key]:
