@@ -5,9 +5,11 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := gmc_ota
+CELLS := gmc_ota gmc_lpf
+SIZING := design/gmc_lpf/sizing.json
 COWGM := $(BIN)/python -m cowgm
 LIMITS := signoff/gmc_lpf.limits.toml
+DESIGN := design/gmc_lpf.toml
 
 .PHONY: all setup models views layout test clean
 
@@ -20,29 +22,50 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet --editable '.[test]'
 	touch $@
 
-# model cards of the specification's corners
+# model cards of the sizing corners: the specification's and the design file's own
 models: setup build/models/.fitted
 
-build/models/.fitted: $(LIMITS) cowgm/fit.py cowgm/spice.py cowgm/corner.py cowgm/model.py | setup
-	$(COWGM) fit --limits $(LIMITS) --out build/models --runs build/fit
+build/models/.fitted: $(DESIGN) $(LIMITS) cowgm/fit.py cowgm/spice.py cowgm/corner.py cowgm/model.py | setup
+	$(COWGM) fit --design $(DESIGN) --out build/models --runs build/fit
 	touch $@
 
-# generated schematics are committed; the rebuilt copies in build/ are compared with them
-views: setup $(foreach cell,$(CELLS),build/schematic/$(cell).spice build/xschem/$(cell).sch build/xschem/$(cell).sym)
+# the sizing is committed, and a rebuild must write the same bytes
+SIZED := $(addprefix design/gmc_lpf/,sizing.json prediction.json search.svg)
+SIZER := $(DESIGN) $(LIMITS) build/models/.fitted cowgm/size.py cowgm/card.py cowgm/model.py cowgm/kit.py
 
-xschem/gmc_ota.sch xschem/gmc_ota.sym &: design/gmc_ota.toml cowgm/schematic.py cowgm/circuit.py | setup
-	$(COWGM) schematic design/gmc_ota.toml --out xschem
+$(SIZED) &: $(SIZER) | setup
+	$(COWGM) size $(DESIGN) --out design/gmc_lpf
 
-build/xschem/%.sch build/xschem/%.sym &: design/%.toml cowgm/schematic.py cowgm/circuit.py | setup
-	$(COWGM) schematic $< --out build/xschem
+$(addprefix build/,$(SIZED)) &: $(SIZER) | setup
+	$(COWGM) size $(DESIGN) --out build/design/gmc_lpf
+
+# generated schematics and netlist are committed; the rebuilt copies in build/ are compared with them
+SCHEMATICS := $(foreach cell,$(CELLS),$(cell).sch $(cell).sym)
+SCHEMATIC_WRITER := $(SIZING) cowgm/schematic.py cowgm/circuit.py cowgm/sizes.py
+NETLIST_WRITER := $(SIZING) cowgm/netlist.py cowgm/schematic.py cowgm/circuit.py cowgm/sizes.py
+
+views: setup $(addprefix build/,$(SIZED)) netlist/gmc_lpf.spice build/netlist/gmc_lpf.spice \
+	$(addprefix build/xschem/,$(SCHEMATICS)) $(foreach cell,$(CELLS),build/schematic/$(cell).spice)
+
+$(addprefix xschem/,$(SCHEMATICS)) &: $(SCHEMATIC_WRITER) | setup
+	$(COWGM) schematic $(SIZING) --out xschem
+
+$(addprefix build/xschem/,$(SCHEMATICS)) &: $(SCHEMATIC_WRITER) | setup
+	$(COWGM) schematic $(SIZING) --out build/xschem
+
+netlist/gmc_lpf.spice build/netlist/gmc_lpf.spice: $(NETLIST_WRITER) | setup
+	$(COWGM) netlist $(SIZING) --out $@
 
 build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	xschem/netlist.sh $* build/schematic
 
-layout: setup $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+# gmc_lpf's netlist takes gmc_ota's schematic in too
+build/schematic/gmc_lpf.spice: xschem/gmc_ota.sch xschem/gmc_ota.sym
 
-build/gds/%.gds: design/%.toml cowgm/layout.py cowgm/circuit.py cowgm/sizes.py | setup
-	$(COWGM) layout $<
+layout: setup build/gds/gmc_ota.gds
+
+build/gds/gmc_ota.gds: $(SIZING) cowgm/layout.py cowgm/circuit.py cowgm/sizes.py | setup
+	$(COWGM) layout $(SIZING)
 
 test: all
 	$(BIN)/python -m pytest -q

@@ -2,13 +2,15 @@
 
 import json
 import math
+import numbers
 from itertools import product
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from cowgm import CowgmError, model
-from cowgm.fit import CARD_FORMAT, TABLES
+from cowgm.fit import CARD_FORMAT, JUNCTION_WIDEST, TABLES
 
 # Largest change of V0 between neighbouring fitted sizes that the card interpolates across
 V0_JUMP = 0.25
@@ -104,6 +106,12 @@ class DeviceCard:
             if np.all(np.isnan(array)):
                 raise CowgmError(f"{where}: table {key} holds no values")
             self.tables[key] = array
+        larger = np.abs(self.tables["cdg_per_um2"]) > self.tables["cgg_per_um2"]
+        if np.any(larger):
+            a, b, c, d = np.argwhere(larger)[0]
+            raise CowgmError(f"{where}: Cdg is larger in magnitude than Cgg at L {card.lengths[a]:g} um, "
+                             f"W {card.widths[b]:g} um, Vsb {card.vsb[c]:g} V and "
+                             f"{10 ** card.log_density[d]:.3g} A per square")
         noise = table["noise"]
         self.white_factor = float(noise["white_factor"])
         self.flicker_kf = float(noise["flicker_kf"])
@@ -112,6 +120,31 @@ class DeviceCard:
                            ("flicker_exponent", self.flicker_exponent)):
             if not math.isfinite(value) or value <= 0:
                 raise CowgmError(f"{where}: noise {key} is {value}")
+        self._read_junction(table.get("junction"), where)
+
+    def _read_junction(self, junction, where):
+        if not isinstance(junction, dict):
+            raise CowgmError(f"{where}: the drain junction data is missing")
+        for key in ("widths_um", "reverse_v", "f_per_um", "f_offset"):
+            if key not in junction:
+                raise CowgmError(f"{where}: junction {key} is missing")
+            values = junction[key]
+            if not isinstance(values, list) or not all(
+                    isinstance(value, (int, float)) and not isinstance(value, bool) for value in values):
+                raise CowgmError(f"{where}: junction {key} must be a list of numbers")
+        self.junction_widths = _axis(junction["widths_um"], f"{where}: junction widths_um")
+        self.junction_voltages = _axis(junction["reverse_v"], f"{where}: junction reverse_v")
+        per_um = np.array(junction["f_per_um"], dtype=float)
+        offset = np.array(junction["f_offset"], dtype=float)
+        for key, array in (("f_per_um", per_um), ("f_offset", offset)):
+            if array.shape != self.junction_voltages.shape or not np.all(np.isfinite(array)):
+                raise CowgmError(f"{where}: junction {key} must hold one number per reverse voltage")
+        smallest = per_um * self.junction_widths[0] + offset
+        if np.any(per_um <= 0) or np.any(smallest <= 0):
+            raise CowgmError(f"{where}: the junction capacitance is not positive at every fitted "
+                             f"width and reverse voltage")
+        self.junction_per_um = per_um
+        self.junction_offset = offset
 
     # Interpolation: log L, log W, Vsb and log current per square
 
@@ -197,6 +230,36 @@ class DeviceCard:
         """Gate capacitance in F."""
         return self._lookup("cgg_per_um2", w, l, ids, vsb) * w * l
 
+    def cgd(self, w, l, ids, vsb):
+        """Gate-drain capacitance in F at the device type's working Vds, overlap included."""
+        return self._lookup("cgd_per_um", w, l, ids, vsb) * w
+
+    def cdg(self, w, l, ids, vsb):
+        """Drain-gate transcapacitance dQd/dVg in F at the working Vds, negative in weak inversion."""
+        return self._lookup("cdg_per_um2", w, l, ids, vsb) * w * l
+
+    def diode_capacitance(self, w, l, ids):
+        """Capacitance in F of the node of a diode-connected device, source and body tied (Vsb 0)."""
+        # the gate-drain terms cancel, because gate and drain share the node
+        return self.cgg(w, l, ids, 0.0) + self.cdg(w, l, ids, 0.0)
+
+    def drain_junction(self, w, reverse_voltage):
+        """Drain-bulk junction capacitance in F of one device with the schematic's diffusion geometry."""
+        for label, value in (("W", w), ("reverse voltage", reverse_voltage)):
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise CowgmError(f"{self.where}: the junction's {label} {value!r} is not a number")
+        low, high = self.junction_widths[0], JUNCTION_WIDEST
+        if not low - 1e-9 <= w <= high + 1e-9:
+            raise CowgmError(f"{self.where}: W = {w:g} um is outside the junction's {low:g} to {high:g} um")
+        first, last = self.junction_voltages[0], self.junction_voltages[-1]
+        if not first - 1e-9 <= reverse_voltage <= last + 1e-9:
+            raise CowgmError(f"{self.where}: a reverse voltage of {reverse_voltage:g} V is outside the "
+                             f"fitted {first:g} to {last:g} V")
+        voltage = min(max(reverse_voltage, first), last)
+        per_um = np.interp(voltage, self.junction_voltages, self.junction_per_um)
+        offset = np.interp(voltage, self.junction_voltages, self.junction_offset)
+        return float(per_um * w + offset)
+
     def gm(self, w, l, ids, vsb):
         return model.transconductance(self.kappa(w, l, ids, vsb), ids, self.card.thermal_voltage)
 
@@ -239,13 +302,7 @@ class DeviceCard:
         if excess(high) > 0:
             raise CowgmError(f"{self.where}: the source of W {w:g} L {l:g} at {ids:.3g} A with the "
                              f"gate at {gate:g} V sits above the fitted Vsb of {high:g} V")
-        for _ in range(60):
-            middle = (low + high) / 2
-            if excess(middle) > 0:
-                low = middle
-            else:
-                high = middle
-        return (low + high) / 2
+        return brentq(excess, low, high, xtol=1e-12, maxiter=100)
 
     def _fitted_currents(self, w, l, vsb):
         """The narrowest span of currents that every neighbouring curve holds."""

@@ -13,7 +13,7 @@ import numpy as np
 from cowgm import CowgmError, model, spice
 from cowgm.kit import DEVICE_LIMITS, kit_path
 
-CARD_FORMAT = 1
+CARD_FORMAT = 3
 
 # Sweep grid
 # The kit's models are binned at L = 0.5, 1, 2, 4, 8 um and W = 1, 3, 5, 7 um, and V0
@@ -43,10 +43,23 @@ NOISE_STOP_HZ = 1e5
 MIM_UNITS = (20.0, 10.0)
 MIM_HZ = 1e3
 
+# Junction decks
+# The devices take the kit symbol's diffusion geometry, as cowgm/schematic.py writes
+# it: ad = as = 0.29 W um^2 and pd = ps = 2 (W + 0.29) um at nf = 1. The kit's
+# junction parameters are the same in every bin, so the length does not matter and
+# the capacitance is a straight line in W up to the kit's widest device.
+DIFFUSION_LENGTH = 0.29
+JUNCTION_LENGTH = 1.0
+JUNCTION_WIDTHS = (1.0, 2.0, 4.0, 8.0, 16.0)
+JUNCTION_STEP = 0.05
+JUNCTION_VOLTAGES = tuple(round(JUNCTION_STEP * step, 2) for step in range(41))
+JUNCTION_MISFIT = 0.01
+JUNCTION_WIDEST = 100.0
+
 POLARITY = {"nfet": 1, "pfet": -1}
 
 # Tables of a card, each against L, W, Vsb and current per square
-TABLES = ("kappa", "log10_i0", "v0", "cgg_per_um2")
+TABLES = ("kappa", "log10_i0", "v0", "cgg_per_um2", "cgd_per_um", "cdg_per_um2")
 
 
 def working_vds(device_type, corner):
@@ -71,7 +84,7 @@ def _columns(device_type):
     columns = []
     for width in WIDTHS:
         columns += [f"i(vm{_device_name(width)})",
-                    _internal(device_type, width, "gds"), _internal(device_type, width, "cgg")]
+                    *(_internal(device_type, width, quantity) for quantity in ("gds", "cgg", "cgd", "cgdo", "cdg"))]
     return columns
 
 
@@ -106,6 +119,46 @@ def sweep_deck(device_type, corner, length, kit):
                 f"wrdata {_condition(vds, vsb)}.txt " + " ".join(_columns(device_type)),
             ]
     lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def diffusion(width):
+    """Area in um^2 and perimeter in um of one drain or source of the schematic's devices."""
+    return width * DIFFUSION_LENGTH, 2 * (width + DIFFUSION_LENGTH)
+
+
+def _junction_columns(device_type):
+    return [_internal(device_type, width, "capbd") for width in JUNCTION_WIDTHS]
+
+
+def junction_deck(device_type, corner, kit):
+    """Drain junctions of devices held off, with the drain swept over JUNCTION_VOLTAGES of reverse bias."""
+    sign = POLARITY[device_type]
+    model_name = DEVICE_LIMITS[device_type]["model"]
+    lines = [
+        f"cowgm fit: {model_name} drain junctions at {corner.name}",
+        corner.header(kit),
+        spice.OPTIONS,
+        "",
+        "* gate, source and body grounded, so only the drain moves",
+        "vd d 0 0",
+    ]
+    for width in JUNCTION_WIDTHS:
+        area, perimeter = diffusion(width)
+        lines.append(f"{_device_name(width)} d 0 0 0 {model_name} w={width:g} l={JUNCTION_LENGTH:g} "
+                     f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
+    columns = _junction_columns(device_type)
+    lines += [
+        "",
+        spice.CONTROL_START,
+        "save " + " ".join(columns),
+        f"dc vd 0 {sign * JUNCTION_VOLTAGES[-1]:g} {sign * JUNCTION_STEP:g}",
+        "wrdata junction.txt " + " ".join(columns),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
 
 
@@ -221,10 +274,14 @@ def fit_window(vgs, ids, vt, where):
     return Window(start, stop, kappa)
 
 
-def tabulate(vgs, ids, gds, cgg, width, length, vsb, vds, vt, where):
+def tabulate(vgs, ids, gds, cgg, cgd, cdg, width, length, vsb, vds, vt, where):
     """The card's entries of one curve on the density grid, None outside its window."""
     window = fit_window(vgs, ids, vt, where)
     span = window.indices
+    drain_gate_curve = np.asarray(cdg, dtype=float)
+    if not np.all(np.isfinite(drain_gate_curve)):
+        bad = int(np.argmax(~np.isfinite(drain_gate_curve)))
+        raise CowgmError(f"{where}: Cdg at Vgs = {vgs[bad]:.3f} V is {drain_gate_curve[bad]:g}")
     ratio = width / length
     log_density = np.log10(np.asarray(ids[span]) / ratio)
     grid = np.asarray(LOG_DENSITIES)
@@ -237,16 +294,25 @@ def tabulate(vgs, ids, gds, cgg, width, length, vsb, vds, vt, where):
         gate = float(np.interp(point, log_density, np.asarray(vgs[span])))
         conductance = float(np.interp(point, log_density, np.asarray(gds[span])))
         capacitance = float(np.interp(point, log_density, np.asarray(cgg[span])))
+        gate_drain = float(np.interp(point, log_density, np.asarray(cgd[span])))
+        drain_gate = float(np.interp(point, log_density, drain_gate_curve[span]))
         density = 10.0 ** point
-        if conductance <= 0 or capacitance <= 0:
-            raise CowgmError(f"{where}: gds {conductance:.3g} S or Cgg {capacitance:.3g} F at "
-                             f"{density:.3g} A per square is not positive")
+        if conductance <= 0 or capacitance <= 0 or gate_drain <= 0:
+            raise CowgmError(f"{where}: gds {conductance:.3g} S, Cgg {capacitance:.3g} F or Cgd "
+                             f"{gate_drain:.3g} F at {density:.3g} A per square is not positive")
+        # Cdg is negative in weak inversion, so only its size is limited. A diode's node
+        # holds Cgg + Cdg, which a Cdg larger than Cgg would make negative.
+        if abs(drain_gate) > capacitance:
+            raise CowgmError(f"{where}: Cdg {drain_gate:.4g} F at {density:.3g} A per square is larger in "
+                             f"magnitude than Cgg {capacitance:.4g} F")
         v0 = density * ratio / conductance
         i0 = model.intercept(density, kappa, gate, vsb, vds, v0, vt)
         entries["kappa"][index] = round(kappa, 6)
         entries["log10_i0"][index] = round(math.log10(i0), 6)
         entries["v0"][index] = float(f"{v0:.6g}")
         entries["cgg_per_um2"][index] = float(f"{capacitance / (width * length):.6g}")
+        entries["cgd_per_um"][index] = float(f"{gate_drain / width:.6g}")
+        entries["cdg_per_um2"][index] = float(f"{drain_gate / (width * length):.6g}")
     window_info = {"from_a": float(f"{ids[window.start]:.4g}"),
                    "to_a": float(f"{ids[window.stop - 1]:.4g}"),
                    "decades": round(math.log10(ids[window.stop - 1] / ids[window.start]), 3),
@@ -297,7 +363,12 @@ def read_sweeps(folder, device_type, corner, length, vt):
             vgs, ids = curves[vds]
             gds = np.asarray(data[vds][_internal(device_type, width, "gds")])
             cgg = np.asarray(data[vds][_internal(device_type, width, "cgg")])
-            entries, info = tabulate(vgs, ids, gds, cgg, width, length, vsb, vds, vt,
+            # ngspice's cgd is BSIM4's intrinsic dQg/dVd, which is negative and leaves the
+            # overlap out, so the gate-drain capacitance is cgdo - cgd.
+            cgd = (np.asarray(data[vds][_internal(device_type, width, "cgdo")])
+                   - np.asarray(data[vds][_internal(device_type, width, "cgd")]))
+            cdg = np.asarray(data[vds][_internal(device_type, width, "cdg")])
+            entries, info = tabulate(vgs, ids, gds, cgg, cgd, cdg, width, length, vsb, vds, vt,
                                      f"{where}, Vds {vds:g} V")
             fit_window(*curves[LOW_VDS], vt, f"{where}, Vds {LOW_VDS:g} V")
             for key, values in entries.items():
@@ -342,6 +413,53 @@ def read_noise(folder, device_type, output, corner):
     }
 
 
+def read_junction(folder, device_type, corner):
+    """Drain junction capacitance against reverse voltage, as a straight line in W."""
+    where = f"{device_type} drain junctions at {corner.name}"
+    columns = _junction_columns(device_type)
+    data = spice.table(Path(folder) / "junction.txt", columns)
+    # Adding 0.0 turns -0.0 into 0.0, so that a message prints 0 V.
+    voltages = POLARITY[device_type] * np.asarray(data["scale"]) + 0.0
+    expected = np.asarray(JUNCTION_VOLTAGES)
+    if len(voltages) != len(expected) or np.any(np.abs(voltages - expected) > 1e-6):
+        raise CowgmError(f"{where}: the sweep runs over {len(voltages)} points from "
+                         f"{voltages[0]:g} V to {voltages[-1]:g} V, not {len(expected)} from "
+                         f"{expected[0]:g} V to {expected[-1]:g} V")
+    capacitance = np.array([data[column] for column in columns])
+    if np.any(capacitance <= 0):
+        w, v = np.argwhere(capacitance <= 0)[0]
+        raise CowgmError(f"{where}: W {JUNCTION_WIDTHS[w]:g} um at {expected[v]:g} V has a junction "
+                         f"capacitance of {capacitance[w, v]:.4g} F")
+    rising = np.diff(capacitance, axis=1) > 1e-9 * capacitance[:, 1:]
+    if np.any(rising):
+        w, v = np.argwhere(rising)[0]
+        raise CowgmError(f"{where}: the junction capacitance of W {JUNCTION_WIDTHS[w]:g} um rises "
+                         f"from {expected[v]:g} V to {expected[v + 1]:g} V of reverse bias")
+
+    widths = np.asarray(JUNCTION_WIDTHS)
+    slopes, offsets, worst = [], [], 0.0
+    for v, voltage in enumerate(expected):
+        slope, offset = np.polyfit(widths, capacitance[:, v], 1)
+        if slope <= 0:
+            raise CowgmError(f"{where}: the junction capacitance at {voltage:g} V does not grow with W")
+        misfit = np.abs(capacitance[:, v] / (slope * widths + offset) - 1)
+        if misfit.max() > JUNCTION_MISFIT:
+            w = int(np.argmax(misfit))
+            raise CowgmError(f"{where}: a straight line in W misses W {widths[w]:g} um at {voltage:g} V "
+                             f"by {misfit[w] * 100:.2f} %, over the {JUNCTION_MISFIT * 100:g} % allowed")
+        slopes.append(float(f"{slope:.6g}"))
+        offsets.append(float(f"{offset:.6g}"))
+        worst = max(worst, float(misfit.max()))
+    return {
+        "length_um": JUNCTION_LENGTH,
+        "widths_um": list(JUNCTION_WIDTHS),
+        "reverse_v": list(JUNCTION_VOLTAGES),
+        "f_per_um": slopes,
+        "f_offset": offsets,
+        "misfit_pct": round(worst * 100, 4),
+    }
+
+
 def read_mim(output, corner):
     names = tuple(f"c{side:g}".replace(".", "p") for side in MIM_UNITS)
     values = spice.printed(output, names, f"MIM units at {corner.name}")
@@ -374,6 +492,8 @@ class Job:
             return f"{self.device_type}_L{self.length:g}".replace(".", "p")
         if self.kind == "noise":
             return f"{self.device_type}_noise"
+        if self.kind == "junction":
+            return f"{self.device_type}_junction"
         return "mim"
 
 
@@ -382,6 +502,8 @@ def _deck(job, kit):
         return sweep_deck(job.device_type, job.corner, job.length, kit)
     if job.kind == "noise":
         return noise_deck(job.device_type, job.corner, kit)
+    if job.kind == "junction":
+        return junction_deck(job.device_type, job.corner, kit)
     return mim_deck(job.corner, kit)
 
 
@@ -393,13 +515,15 @@ def _run(job, kit, runs):
         return read_sweeps(folder, job.device_type, job.corner, job.length, vt)
     if job.kind == "noise":
         return read_noise(folder, job.device_type, output, job.corner)
+    if job.kind == "junction":
+        return read_junction(folder, job.device_type, job.corner)
     return read_mim(output, job.corner)
 
 
 def jobs_for(corner):
     jobs = [Job(corner, "sweep", device_type, length)
             for device_type in POLARITY for length in LENGTHS]
-    jobs += [Job(corner, "noise", device_type) for device_type in POLARITY]
+    jobs += [Job(corner, kind, device_type) for kind in ("noise", "junction") for device_type in POLARITY]
     jobs.append(Job(corner, "mim"))
     return jobs
 
@@ -421,6 +545,7 @@ def card_from(corner, kit, results):
             "vds": working_vds(device_type, corner),
             **tables,
             "noise": results[Job(corner, "noise", device_type)],
+            "junction": results[Job(corner, "junction", device_type)],
             "windows": windows,
             "low_vds_error_pct": worst_low,
         }

@@ -1,6 +1,7 @@
 """Where the process kit lives, and the few of its rules that the writers need."""
 
 import os
+import re
 from pathlib import Path
 
 from cowgm import CowgmError
@@ -57,3 +58,25 @@ def xschemrc(kit):
 def on_grid(value):
     steps = value / GRID_UM
     return abs(steps - round(steps)) < 1e-6
+
+
+MISMATCH = re.compile(r"^\+\s*sw_mm_vth0_sky130_fd_pr__(nfet|pfet)_01v8\s*=\s*([0-9.eE+-]+)")
+
+
+def mismatch_coefficients(kit):
+    """Threshold mismatch of one device, sigma = A / sqrt(W L), as A in V um per device type.
+
+    The nfet model scales its draw by a size factor of 1.00 to 1.03 for W of 4 um and
+    more at L 8 um, which is left out.
+    """
+    path = kit_path(kit) / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+    if not path.is_file():
+        raise CowgmError(f"the kit's mismatch parameters {path} are missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = MISMATCH.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    if set(found) != {"nfet", "pfet"}:
+        raise CowgmError(f"{path}: no threshold mismatch for {', '.join(sorted({'nfet', 'pfet'} - set(found)))}")
+    return found

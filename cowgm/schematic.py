@@ -1,15 +1,20 @@
-"""Writing a cell's xschem schematic and symbol from its sizing."""
+"""Writing the xschem schematics and symbols of gmc_ota and gmc_lpf from the sizing file."""
 
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from cowgm import CowgmError
-from cowgm.circuit import DEVICES, PORTS
+from cowgm.circuit import DEVICES, INSTANCES, PORTS, capacitors
 from cowgm.kit import xschemrc
+from cowgm.sizes import shown, size_text
 
 FILE_VERSION = "1.2"
 XSCHEM_VERSION = "3.4.7"
+
+# Children ahead of their parents
+CELLS = ("gmc_ota", "gmc_lpf")
 
 # Port symbols from xschem's own device library
 PORT_SYMBOLS = {
@@ -21,45 +26,69 @@ PORT_SYMBOLS = {
         "out": "opin.sym",
         "tail": "ipin.sym",
     },
+    "gmc_lpf": {
+        "vdd": "iopin.sym",
+        "vss": "iopin.sym",
+        "vin": "ipin.sym",
+        "vout": "opin.sym",
+        "ibias": "ipin.sym",
+    },
 }
 
 PIN_DIRECTIONS = {"iopin.sym": "inout", "ipin.sym": "in", "opin.sym": "out"}
 
-# Drawing of each cell on xschem's 10-unit grid. Devices and ports are placed
+# Drawing of gmc_ota on xschem's 10-unit grid. Devices and ports are placed
 # at (x, y, flip), and every net is a list of wire paths given by their corners.
-# A device pin that no wire ends on (a body, as a rule) gets a short wire out
+# A side pin that no wire ends on (a body, as a rule) gets a short wire out
 # from the symbol and a net label. Nets without a port are named by a label on
-# a wire end, because xschem takes net names from labels and pins only.
-DRAWINGS = {
-    "gmc_ota": {
-        "devices": {
-            "M1": (-20, -60, 0),
-            "M2": (220, -60, 1),
-            "M3": (20, -200, 1),
-            "M4": (180, -200, 0),
-            "M5": (80, 60, 0),
-        },
-        "ports": {
-            "vdd": (-160, -280, 1),
-            "vss": (-160, 120, 1),
-            "inp": (-160, -60, 0),
-            "inn": (360, -60, 1),
-            "out": (360, -130, 0),
-            "tail": (-160, 60, 0),
-        },
-        "wires": {
-            "vdd": (((-160, -280), (200, -280), (200, -230)), ((0, -280), (0, -230))),
-            "mirror": (((0, -170), (0, -90)), ((0, -130), (60, -130), (60, -200)), ((40, -200), (160, -200))),
-            "out": (((200, -170), (200, -90)), ((200, -130), (360, -130))),
-            "common": (((0, -30), (0, 0), (200, 0), (200, -30)), ((100, 0), (100, 30))),
-            "inp": (((-160, -60), (-40, -60)),),
-            "inn": (((240, -60), (360, -60)),),
-            "tail": (((-160, 60), (60, 60)),),
-            "vss": (((-160, 120), (100, 120), (100, 90)),),
-        },
-        "names": {"mirror": (60, -130), "common": (100, 0)},
+# a wire corner, because xschem takes net names from labels and pins only.
+OTA_DRAWING = {
+    "parts": {
+        "M1": (-20, -60, 0),
+        "M2": (220, -60, 1),
+        "M3": (20, -200, 1),
+        "M4": (180, -200, 0),
+        "M5": (80, 60, 0),
     },
+    "ports": {
+        "vdd": (-160, -280, 1),
+        "vss": (-160, 120, 1),
+        "inp": (-160, -60, 0),
+        "inn": (360, -60, 1),
+        "out": (360, -130, 0),
+        "tail": (-160, 60, 0),
+    },
+    "wires": {
+        "vdd": (((-160, -280), (200, -280), (200, -230)), ((0, -280), (0, -230))),
+        "mirror": (((0, -170), (0, -90)), ((0, -130), (60, -130), (60, -200)), ((40, -200), (160, -200))),
+        "out": (((200, -170), (200, -90)), ((200, -130), (360, -130))),
+        "common": (((0, -30), (0, 0), (200, 0), (200, -30)), ((100, 0), (100, 30))),
+        "inp": (((-160, -60), (-40, -60)),),
+        "inn": (((240, -60), (360, -60)),),
+        "tail": (((-160, 60), (60, 60)),),
+        "vss": (((-160, 120), (100, 120), (100, 90)),),
+    },
+    "names": {"mirror": (60, -130), "common": (100, 0)},
 }
+
+# Drawing of gmc_lpf. The two OTAs stand in a row under a vdd wire, with the
+# bias diode to their left. Each capacitor bank is a grid of units below the
+# OTAs, C1 hanging from n1 on the left and C2 from vout on the right, and each
+# row of units has a plate wire above and below it. Both banks' bottom plates
+# join one vss wire that runs down between them to the vss rail, and X2's vss
+# pin reaches that wire from above, so no wire crosses another.
+OTA_X = (0, 400)
+DIODE = (-240, 150)
+PORT_X = -440
+VDD_Y = -160
+OTA_VSS_Y = 120
+FIRST_ROW_Y = 260
+ROW_PITCH = 200
+UNIT_PITCH = 180
+COLUMNS = 8
+PLATE_WIRE = 60
+# Room between a bank's outer units and the wires beside it, for the units' value texts
+BANK_MARGIN = 120
 
 # Diffusion geometry as the kit's symbol template gives it. The LVS netlist
 # leaves it out, but an ordinary xschem netlist for simulation uses it.
@@ -74,34 +103,39 @@ DEVICE_ATTRIBUTES = (
     "sa=0 sb=0 sd=0",
 )
 
-# A body wire shorter than this puts its label on the symbol's nf and W/L texts
+# A side wire shorter than this puts its label on the symbol's nf and W/L texts
 BODY_WIRE = 40
 
 PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)")
 
+KIT_SYMBOLS = {
+    "nfet": ("nfet_01v8.sym", {"D", "G", "S", "B"}),
+    "pfet": ("pfet_01v8.sym", {"D", "G", "S", "B"}),
+    "cap_mim_m3_1": ("cap_mim_m3_1.sym", {"c0", "c1"}),
+}
 
-def _number(value):
-    text = f"{value:.3f}".rstrip("0").rstrip(".")
-    return "0" if text == "-0" else text
+
+@dataclass
+class Part:
+    name: str
+    symbol: str
+    attributes: str
+    pins: dict
+    nets: dict
 
 
-def _header(cell_sizes):
-    source = Path(cell_sizes.source)
-    if source.is_absolute():
-        try:
-            source = source.relative_to(Path.cwd())
-        except ValueError:
-            pass
-    words = f"generated by cowgm schematic from {source.as_posix()}, do not edit"
+def _header(source):
+    words = f"generated by cowgm schematic from {shown(source)}, do not edit"
     # xschem reads the v record up to its closing brace, so braces and
     # backslashes in a path are escaped to keep the record whole.
     words = re.sub(r"([\\{}])", r"\\\1", words)
     return f"v {{xschem version={XSCHEM_VERSION} file_version={FILE_VERSION} * {words}\n}}\n"
 
 
-def _symbol_pins(kit, device_type):
-    """Pin centres of the kit's device symbol, by pin name."""
-    path = xschemrc(kit).parent / "sky130_fd_pr" / f"{device_type}_01v8.sym"
+def _kit_symbol_pins(kit, kind):
+    """Pin centres of one of the kit's symbols, by pin name."""
+    name, expected = KIT_SYMBOLS[kind]
+    path = xschemrc(kit).parent / "sky130_fd_pr" / name
     if not path.is_file():
         raise CowgmError(f"the kit's xschem symbol {path} is missing")
     pins = {}
@@ -110,33 +144,232 @@ def _symbol_pins(kit, device_type):
         if match:
             x1, y1, x2, y2 = (float(value) for value in match.group(1, 2, 3, 4))
             pins[match.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
-    if set(pins) != {"D", "G", "S", "B"}:
-        raise CowgmError(f"{path}: expected pins D, G, S and B, found {', '.join(sorted(pins)) or 'none'}")
+    if set(pins) != expected:
+        raise CowgmError(f"{path}: expected pins {', '.join(sorted(expected))}, "
+                         f"found {', '.join(sorted(pins)) or 'none'}")
     return pins
+
+
+def _pin_places(cell):
+    """Pin centres of our own symbol of a cell: supplies on top and bottom, inputs left, outputs right."""
+    places = {"vdd": (0, -80), "vss": (0, 80)}
+    inputs = [port for port in PORTS[cell] if PORT_SYMBOLS[cell][port] == "ipin.sym"]
+    outputs = [port for port in PORTS[cell] if PORT_SYMBOLS[cell][port] == "opin.sym"]
+    for index, port in enumerate(inputs):
+        places[port] = (-90, -30 + 30 * index)
+    for index, port in enumerate(outputs):
+        places[port] = (90, 30 * index)
+    if set(places) != set(PORTS[cell]) or max(abs(y) for x, y in places.values() if x) > 50:
+        raise CowgmError(f"no symbol pin places for the ports of {cell}")
+    return places
 
 
 def _wire(start, end, net):
     # xschem keeps the left end first, or the top end on an upright wire
     (x1, y1), (x2, y2) = sorted((start, end))
-    return f"N {_number(x1)} {_number(y1)} {_number(x2)} {_number(y2)} {{lab={net}}}\n"
+    return f"N {size_text(x1)} {size_text(y1)} {size_text(x2)} {size_text(y2)} {{lab={net}}}\n"
+
+
+def _on_segment(point, start, end):
+    """Whether point lies on the segment strictly between its ends."""
+    (x, y), (x1, y1), (x2, y2) = point, start, end
+    if point in (start, end):
+        return False
+    if x1 == x2 == x:
+        return min(y1, y2) < y < max(y1, y2)
+    if y1 == y2 == y:
+        return min(x1, x2) < x < max(x1, x2)
+    return False
+
+
+def _parts(cell_sizes):
+    """Every symbol of a cell other than its ports, with its pins and their nets."""
+    cell = cell_sizes.cell
+    kit = cell_sizes.kit
+    parts = []
+
+    for instance in INSTANCES[cell]:
+        parts.append(Part(instance.name, f"{instance.cell}.sym", f"name={instance.name}",
+                          _pin_places(instance.cell), dict(instance.nets)))
+
+    for device in DEVICES[cell]:
+        size = cell_sizes.devices[device.role]
+        attributes = (
+            f"name={device.name}",
+            f"W={size_text(size.w)}",
+            f"L={size_text(size.l)}",
+            *DEVICE_ATTRIBUTES,
+            f"model={size.type}_01v8",
+            "spiceprefix=X",
+        )
+        nets = {"D": device.drain, "G": device.gate, "S": device.source, "B": device.body}
+        parts.append(Part(device.name, f"sky130_fd_pr/{size.type}_01v8.sym", "\n".join(attributes) + "\n",
+                          _kit_symbol_pins(kit, size.type), nets))
+
+    units = capacitors(cell, cell_sizes.units)
+    if units:
+        size = cell_sizes.capacitor
+        pins = _kit_symbol_pins(kit, size.type)
+        for unit in units:
+            attributes = (f"name={unit.name} model={size.type} W={size_text(size.w)} L={size_text(size.l)} "
+                          f"MF=1 spiceprefix=X")
+            parts.append(Part(unit.name, f"sky130_fd_pr/{size.type}.sym", attributes, pins,
+                              {"c0": unit.top, "c1": unit.bottom}))
+    return parts
+
+
+def _bank(units, pins, left, spines):
+    """Places of one bank's units on a grid, with the wires of its two plates.
+
+    left is the x of the first column. spines gives the x of the vertical wire
+    of each plate net, which every row's plate wire runs to.
+    """
+    places = {}
+    top, bottom = units[0].top, units[0].bottom
+    wires = {top: [], bottom: []}
+    columns = min(len(units), COLUMNS)
+    rows = [units[start:start + columns] for start in range(0, len(units), columns)]
+    for row_index, row in enumerate(rows):
+        y = FIRST_ROW_Y + row_index * ROW_PITCH
+        xs = [left + column * UNIT_PITCH for column in range(len(row))]
+        for unit, x in zip(row, xs):
+            places[unit.name] = (x, y, 0)
+            wires[top].append(((x, y - PLATE_WIRE), (x + pins["c0"][0], y + pins["c0"][1])))
+            wires[bottom].append(((x + pins["c1"][0], y + pins["c1"][1]), (x, y + PLATE_WIRE)))
+        for net, bus_y in ((top, y - PLATE_WIRE), (bottom, y + PLATE_WIRE)):
+            points = sorted({spines[net], *xs})
+            wires[net].append(tuple((x, bus_y) for x in points))
+    return places, wires, FIRST_ROW_Y + (len(rows) - 1) * ROW_PITCH
+
+
+def _path(*points):
+    """A wire path without repeated corners."""
+    kept = [points[0]]
+    for point in points[1:]:
+        if point != kept[-1]:
+            kept.append(point)
+    return tuple(kept)
+
+
+def _lpf_drawing(cell_sizes):
+    cell = cell_sizes.cell
+    units = capacitors(cell, cell_sizes.units)
+    c1 = [unit for unit in units if unit.bank == "C1"]
+    c2 = [unit for unit in units if unit.bank == "C2"]
+    pins = _pin_places("gmc_ota")
+    unit_pins = _kit_symbol_pins(cell_sizes.kit, cell_sizes.capacitor.type)
+    diode_pins = _kit_symbol_pins(cell_sizes.kit, cell_sizes.devices["diode"].type)
+    x1, x2 = OTA_X
+
+    def pin(x, port):
+        return (x + pins[port][0], pins[port][1])
+
+    # banks: n1 on C1's left, the shared vss wire between the banks, vout on C2's right
+    n1_x = (pin(x1, "out")[0] + pin(x2, "inp")[0]) // 2
+    c1_left = n1_x + BANK_MARGIN
+    c1_columns = min(len(c1), COLUMNS)
+    vss_x = c1_left + (c1_columns - 1) * UNIT_PITCH + BANK_MARGIN
+    c2_left = vss_x + BANK_MARGIN
+    c2_columns = min(len(c2), COLUMNS)
+    vout_x = max(c2_left + (c2_columns - 1) * UNIT_PITCH + BANK_MARGIN, pin(x2, "out")[0] + 40)
+    spines = {"n1": n1_x, "vss": vss_x, "vout": vout_x}
+    places_1, wires_1, last_1 = _bank(c1, unit_pins, c1_left, spines)
+    places_2, wires_2, last_2 = _bank(c2, unit_pins, c2_left, spines)
+    rail_y = max(last_1, last_2) + PLATE_WIRE + 80
+
+    # the diode's gate joins the ibias wire through a loop to its left
+    diode_x, diode_y = DIODE
+    drain, gate, source = ((diode_x + diode_pins[name][0], diode_y + diode_pins[name][1]) for name in "DGS")
+    gate_x = gate[0] - 30
+    ibias_y = pin(x1, "tail")[1]
+
+    # spines, split where each row's plate wire meets them
+    def spine(net, start_y, rows_wires):
+        stops = {point[1] for path in rows_wires for point in path if point[0] == spines[net]}
+        return tuple((spines[net], y) for y in sorted({start_y, *stops}))
+
+    wires = {
+        "vdd": (_path((PORT_X, VDD_Y), (x2, VDD_Y), pin(x2, "vdd")), ((x1, VDD_Y), pin(x1, "vdd"))),
+        "vin": (((PORT_X, pin(x1, "inp")[1]), pin(x1, "inp")),),
+        "ibias": (
+            ((PORT_X, ibias_y), (gate_x, ibias_y), (drain[0], ibias_y), pin(x1, "tail")),
+            ((drain[0], ibias_y), drain),
+            (gate, (gate_x, gate[1]), (gate_x, ibias_y)),
+        ),
+        "n1": (
+            (pin(x1, "out"), (n1_x, pin(x1, "out")[1])),
+            (pin(x2, "inp"), (n1_x, pin(x2, "inp")[1])),
+            spine("n1", pin(x2, "inp")[1], [*wires_1["n1"], ((n1_x, pin(x1, "out")[1]),)]),
+            *wires_1["n1"],
+        ),
+        "vout": (
+            (pin(x2, "out"), (vout_x, pin(x2, "out")[1]), (vout_x + 100, pin(x2, "out")[1])),
+            spine("vout", pin(x2, "out")[1], wires_2["vout"]),
+            *wires_2["vout"],
+        ),
+        "vss": (
+            _path((PORT_X, rail_y), (source[0], rail_y), (x1, rail_y), (vss_x, rail_y)),
+            (source, (source[0], rail_y)),
+            (pin(x1, "vss"), (x1, rail_y)),
+            _path(pin(x2, "vss"), (x2, OTA_VSS_Y), (vss_x, OTA_VSS_Y)),
+            spine("vss", OTA_VSS_Y, [*wires_1["vss"], *wires_2["vss"], ((vss_x, rail_y),)]),
+            *wires_1["vss"],
+            *wires_2["vss"],
+        ),
+    }
+    return {
+        "parts": {
+            "X1": (x1, 0, 0),
+            "X2": (x2, 0, 0),
+            "M1": (diode_x, diode_y, 0),
+            **places_1,
+            **places_2,
+        },
+        "ports": {
+            "vdd": (PORT_X, VDD_Y, 1),
+            "vss": (PORT_X, rail_y, 1),
+            "vin": (PORT_X, pin(x1, "inp")[1], 0),
+            "ibias": (PORT_X, ibias_y, 0),
+            "vout": (vout_x + 100, pin(x2, "out")[1], 0),
+        },
+        "wires": wires,
+        "names": {"n1": (n1_x, pin(x1, "out")[1])},
+    }
+
+
+def _drawing(cell_sizes):
+    if cell_sizes.cell == "gmc_ota":
+        return OTA_DRAWING
+    return _lpf_drawing(cell_sizes)
 
 
 def _schematic(cell_sizes):
     cell = cell_sizes.cell
-    drawing = DRAWINGS[cell]
+    drawing = _drawing(cell_sizes)
     wires = []
     ports = []
-    devices = []
+    records = []
     labels = []
 
     # wires, with the net at each corner
     corners = {}
+    segments = []
     for net, paths in drawing["wires"].items():
         for path in paths:
             wires += [_wire(start, end, net) for start, end in zip(path, path[1:])]
+            segments += [(start, end, net) for start, end in zip(path, path[1:])]
             for point in path:
                 if corners.setdefault(point, net) != net:
                     raise CowgmError(f"the drawing of {cell} joins {corners[point]} and {net} at {point}")
+
+    # xschem joins a wire end that lands inside another wire, so none may land on another net's
+    def check_clear(point, net, what):
+        for start, end, other in segments:
+            if other != net and _on_segment(point, start, end):
+                raise CowgmError(f"the drawing of {cell} puts {what} of {net} on a {other} wire at {point}")
+
+    for point, net in corners.items():
+        check_clear(point, net, "a wire end")
 
     # ports, each at the end of a wire of its net
     for index, port in enumerate(PORTS[cell]):
@@ -145,40 +378,32 @@ def _schematic(cell_sizes):
             raise CowgmError(f"the drawing of {cell} has no {port} wire at its port pin")
         ports.append(f"C {{{PORT_SYMBOLS[cell][port]}}} {x} {y} 0 {flip} {{name=p{index + 1} lab={port}}}\n")
 
-    # devices, each with the model, sizes and symbol pins of its role
-    symbol_pins = {}
-    for device in DEVICES[cell]:
-        size = cell_sizes.devices[device.role]
-        x, y, flip = drawing["devices"][device.name]
-        attributes = (
-            f"name={device.name}",
-            f"W={_number(size.w)}",
-            f"L={_number(size.l)}",
-            *DEVICE_ATTRIBUTES,
-            f"model={size.type}_01v8",
-            "spiceprefix=X",
-        )
-        body = "\n".join(attributes)
-        devices.append(f"C {{sky130_fd_pr/{size.type}_01v8.sym}} {x} {y} 0 {flip} {{{body}\n}}\n")
-
-        nets = {"D": device.drain, "G": device.gate, "S": device.source, "B": device.body}
-        if size.type not in symbol_pins:
-            symbol_pins[size.type] = _symbol_pins(cell_sizes.kit, size.type)
-        for pin, (pin_x, pin_y) in symbol_pins[size.type].items():
+    # symbols, each pin on a wire corner of its net or on a short wire with a label
+    parts = _parts(cell_sizes)
+    if set(drawing["parts"]) != {part.name for part in parts}:
+        raise CowgmError(f"the drawing of {cell} does not place exactly its {len(parts)} symbols")
+    for part in parts:
+        x, y, flip = drawing["parts"][part.name]
+        records.append(f"C {{{part.symbol}}} {size_text(x)} {size_text(y)} 0 {flip} {{{part.attributes}}}\n")
+        for pin, (pin_x, pin_y) in part.pins.items():
+            net = part.nets[pin]
             if flip:
                 pin_x = -pin_x
             point = (x + pin_x, y + pin_y)
+            check_clear(point, net, f"pin {pin} of {part.name}")
             if point in corners:
-                if corners[point] != nets[pin]:
-                    raise CowgmError(f"the drawing of {cell} puts {corners[point]} on pin {pin} of {device.name}")
+                if corners[point] != net:
+                    raise CowgmError(f"the drawing of {cell} puts {corners[point]} on pin {pin} of {part.name}")
                 continue
+            if not pin_x:
+                raise CowgmError(f"the drawing of {cell} leaves pin {pin} of {part.name} without a wire")
             outward = 1 if pin_x > 0 else -1
             end = (point[0] + outward * BODY_WIRE, point[1])
-            wires.append(_wire(point, end, nets[pin]))
-            labels.append(("lab_pin", *end, 1 if outward > 0 else 0, nets[pin]))
+            wires.append(_wire(point, end, net))
+            labels.append(("lab_pin", *end, 1 if outward > 0 else 0, net))
 
     # names of the inner nets
-    inner = {net for device in DEVICES[cell] for net in (device.drain, device.gate, device.source, device.body)}
+    inner = {net for part in parts for net in part.nets.values()}
     for net in sorted(inner - set(PORTS[cell])):
         point = drawing["names"].get(net)
         if corners.get(point) != net:
@@ -187,33 +412,26 @@ def _schematic(cell_sizes):
 
     # labels by place
     label_records = [
-        f"C {{{symbol}.sym}} {_number(x)} {_number(y)} 0 {flip} {{name=l{index + 1} sig_type=std_logic lab={net}}}\n"
+        f"C {{{symbol}.sym}} {size_text(x)} {size_text(y)} 0 {flip} {{name=l{index + 1} sig_type=std_logic lab={net}}}\n"
         for index, (symbol, x, y, flip, net) in enumerate(sorted(labels))
     ]
 
     # xschem saves wires ahead of instances, and a file read and saved again must not change
-    header = [_header(cell_sizes), "G {}\n", "K {}\n", "V {}\n", "S {}\n", "E {}\n"]
-    return "".join(header + wires + ports + devices + label_records)
+    header = [_header(cell_sizes.source), "G {}\n", "K {}\n", "V {}\n", "S {}\n", "E {}\n"]
+    return "".join(header + wires + ports + records + label_records)
 
 
 def _symbol(cell_sizes):
     cell = cell_sizes.cell
+    places = _pin_places(cell)
     lines = [
-        _header(cell_sizes),
+        _header(cell_sizes.source),
         "G {}\n",
         'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\n',
         "V {}\n",
         "S {}\n",
         "E {}\n",
     ]
-
-    # pin places, with supplies on top and bottom and inputs on the left
-    places = {"vdd": (0, -80), "vss": (0, 80), "out": (90, 0)}
-    inputs = [port for port in PORTS[cell] if PORT_SYMBOLS[cell][port] == "ipin.sym"]
-    for index, port in enumerate(inputs):
-        places[port] = (-90, -30 + 30 * index)
-    if set(places) != set(PORTS[cell]):
-        raise CowgmError(f"no symbol pin places for the ports of {cell}")
 
     # body and pin stubs, with end points in the order xschem saves them
     lines.append("L 4 -70 -60 70 -60 {}\nL 4 -70 -60 -70 60 {}\nL 4 -70 60 70 60 {}\nL 4 70 -60 70 60 {}\n")
@@ -247,39 +465,30 @@ def _symbol(cell_sizes):
     return "".join(lines)
 
 
-def _replace(path, text):
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+def replace_all(texts):
+    """Write each {path: text} through a temporary file, renaming them only once every one is written."""
+    temporaries = {}
     try:
-        temporary.write_text(text, newline="\n")
-        os.replace(temporary, path)
-    except BaseException:
-        temporary.unlink(missing_ok=True)
-        raise
-
-
-def write(cell_sizes, out_folder):
-    """Write CELL.sch and CELL.sym into out_folder and return their paths."""
-    cell = cell_sizes.cell
-    if cell not in DEVICES or cell not in DRAWINGS or cell not in PORT_SYMBOLS:
-        raise CowgmError(f"cowgm has no schematic for cell '{cell}'")
-    roles = {device.role for device in DEVICES[cell]}
-    missing = roles - set(cell_sizes.devices)
-    if missing:
-        raise CowgmError(f"the sizing of {cell} has no {', '.join(sorted(missing))}")
-
-    texts = {".sch": _schematic(cell_sizes), ".sym": _symbol(cell_sizes)}
-
-    folder = Path(out_folder)
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
+        for path, words in texts.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporaries[path] = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+            temporaries[path].write_text(words, newline="\n")
+        for path, temporary in temporaries.items():
+            os.replace(temporary, path)
     except OSError as error:
-        raise CowgmError(f"cannot create {folder}: {error}") from None
-    paths = []
-    for suffix, text in texts.items():
-        path = folder / f"{cell}{suffix}"
-        try:
-            _replace(path, text)
-        except OSError as error:
-            raise CowgmError(f"cannot write {path}: {error}") from None
-        paths.append(path)
-    return paths
+        raise CowgmError(f"cannot write {path}: {error}") from None
+    finally:
+        for temporary in temporaries.values():
+            temporary.unlink(missing_ok=True)
+
+
+def write(sizing, out_folder):
+    """Write CELL.sch and CELL.sym of every cell into out_folder and return their paths."""
+    folder = Path(out_folder)
+    texts = {}
+    for cell in CELLS:
+        cell_sizes = sizing.cells[cell]
+        texts[folder / f"{cell}.sch"] = _schematic(cell_sizes)
+        texts[folder / f"{cell}.sym"] = _symbol(cell_sizes)
+    replace_all(texts)
+    return list(texts)

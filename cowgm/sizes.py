@@ -1,11 +1,35 @@
-"""Reading and checking a cell's sizing file."""
+"""Reading and checking the sizing file that every view of gmc_lpf is drawn from."""
 
+import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from cowgm import CowgmError, read_toml
+from cowgm import CowgmError
+from cowgm.circuit import BANKS
 from cowgm.kit import DEVICE_LIMITS, GRID_UM, on_grid
+
+FORMAT = 1
+CELL = "gmc_lpf"
+
+# Limits of one MIM unit from wmin, wmax, lmin and lmax in
+# sky130::sky130_fd_pr__cap_mim_m3_1_defaults of the kit's Magic device generator
+# (libs.tech/magic/sky130A.tcl). The generator clamps a size outside them
+# without failing, so they are checked here.
+CAPACITOR_LIMITS = {
+    "cap_mim_m3_1": {"model": "sky130_fd_pr__cap_mim_m3_1", "w": (2.0, 30.0), "l": (2.0, 30.0)},
+}
+
+# Roles of each cell and the device type each must be
+ROLES = {
+    "gmc_ota": {"pair": "nfet", "mirror": "pfet", "tail": "nfet"},
+    "gmc_lpf": {"diode": "nfet"},
+}
+
+# Keys that cowgm size writes for other readers
+IGNORED_KEYS = {"targets", "binding", "bias"}
+TEXT_KEYS = {"generated", "note"}
+TOP_KEYS = {"format", "kit", "cell", "devices", "capacitors"} | IGNORED_KEYS | TEXT_KEYS
 
 
 @dataclass(frozen=True)
@@ -21,17 +45,72 @@ class DeviceSize:
 
 
 @dataclass(frozen=True)
+class CapacitorSize:
+    type: str
+    w: float
+    l: float
+
+    @property
+    def model(self):
+        return CAPACITOR_LIMITS[self.type]["model"]
+
+
+@dataclass(frozen=True)
 class CellSizes:
     kit: str
     cell: str
     devices: dict
     source: Path
+    capacitor: CapacitorSize = None
+    units: dict = field(default_factory=dict)
 
 
-# Roles of each cell and the device type each must be
-ROLES = {
-    "gmc_ota": {"pair": "nfet", "mirror": "pfet", "tail": "nfet"},
-}
+@dataclass(frozen=True)
+class Sizing:
+    kit: str
+    source: Path
+    cells: dict
+
+
+def size_text(value):
+    """A size in um as the views write it: at most three decimals, no trailing zeros."""
+    words = f"{value:.3f}".rstrip("0").rstrip(".")
+    return "0" if words == "-0" else words
+
+
+def shown(path):
+    """A sizing file's path as the views' first lines give it, relative to the working folder if inside it."""
+    path = Path(path)
+    if path.is_absolute():
+        try:
+            path = path.relative_to(Path.cwd())
+        except ValueError:
+            pass
+    return path.as_posix()
+
+
+class _DuplicateKey(ValueError):
+    pass
+
+
+def _unique(pairs):
+    table = {}
+    for key, value in pairs:
+        if key in table:
+            raise _DuplicateKey(f"key '{key}' appears twice in one object")
+        table[key] = value
+    return table
+
+
+def _read(path):
+    if not path.is_file():
+        raise CowgmError(f"sizing file {path} does not exist")
+    try:
+        return json.loads(path.read_text(), object_pairs_hook=_unique)
+    except OSError as error:
+        raise CowgmError(f"cannot read sizing file {path}: {error}") from None
+    except (ValueError, UnicodeDecodeError) as error:
+        raise CowgmError(f"sizing file {path} is not valid JSON: {error}") from None
 
 
 def _number(table, key, where):
@@ -43,8 +122,8 @@ def _number(table, key, where):
     return float(value)
 
 
-def _dimension(device_type, key, value, where):
-    low, high = DEVICE_LIMITS[device_type][key]
+def _dimension(limits, key, value, where):
+    low, high = limits[key]
     if value < low - 1e-9:
         raise CowgmError(f"{where}: {key} = {value} um is below the kit's minimum of {low} um")
     if value > high + 1e-9:
@@ -57,33 +136,94 @@ def _dimension(device_type, key, value, where):
     return round(value / GRID_UM) * GRID_UM
 
 
-def load(path):
-    path = Path(path)
-    data = read_toml(path, "sizing file")
+def _table(data, key, where):
+    table = data.get(key)
+    if not isinstance(table, dict):
+        raise CowgmError(f"{where}: '{key}' must be an object, not {table!r}")
+    return table
 
-    for key in ("kit", "cell"):
-        if not isinstance(data.get(key), str) or not data[key]:
-            raise CowgmError(f"{path}: '{key}' must name the {key}")
-    cell = data["cell"]
-    if cell not in ROLES:
-        raise CowgmError(f"{path}: cell '{cell}' is unknown; cowgm draws {', '.join(ROLES)}")
 
-    devices = {}
-    for role, device_type in ROLES[cell].items():
-        where = f"{path} [{role}]"
-        table = data.get(role)
-        if not isinstance(table, dict):
-            raise CowgmError(f"{where}: the table is missing")
-        if table.get("type") != device_type:
-            raise CowgmError(f"{where}: type must be '{device_type}', not {table.get('type')!r}")
-        unknown = set(table) - {"type", "w", "l"}
-        if unknown:
-            raise CowgmError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
-        w = _dimension(device_type, "w", _number(table, "w", where), where)
-        l = _dimension(device_type, "l", _number(table, "l", where), where)
-        devices[role] = DeviceSize(role, device_type, w, l)
-
-    unknown = set(data) - {"kit", "cell"} - set(ROLES[cell])
+def _device(table, role, device_type, where):
+    if not isinstance(table, dict):
+        raise CowgmError(f"{where}: the device must be an object, not {table!r}")
+    if table.get("type") != device_type:
+        raise CowgmError(f"{where}: type must be '{device_type}', not {table.get('type')!r}")
+    unknown = set(table) - {"type", "w", "l"}
     if unknown:
-        raise CowgmError(f"{path}: unknown tables or keys {', '.join(sorted(unknown))}")
-    return CellSizes(data["kit"], cell, devices, path)
+        raise CowgmError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    limits = DEVICE_LIMITS[device_type]
+    w = _dimension(limits, "w", _number(table, "w", where), where)
+    l = _dimension(limits, "l", _number(table, "l", where), where)
+    return DeviceSize(role, device_type, w, l)
+
+
+def _capacitors(table, where):
+    count_keys = {f"{bank.lower()}_units": bank for bank, _, _ in BANKS[CELL]}
+    unknown = set(table) - {"model", "w", "l"} - set(count_keys)
+    if unknown:
+        raise CowgmError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+
+    capacitor_type = table.get("model")
+    if capacitor_type not in CAPACITOR_LIMITS:
+        raise CowgmError(f"{where}: model must be {' or '.join(map(repr, CAPACITOR_LIMITS))}, "
+                         f"not {capacitor_type!r}")
+    limits = CAPACITOR_LIMITS[capacitor_type]
+    w = _dimension(limits, "w", _number(table, "w", where), where)
+    l = _dimension(limits, "l", _number(table, "l", where), where)
+
+    # Counts must be JSON integers, so 3.0 is refused as well
+    units = {}
+    for key, bank in count_keys.items():
+        if key not in table:
+            raise CowgmError(f"{where}: '{key}' is missing")
+        count = table[key]
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise CowgmError(f"{where}: {key} must be a whole number of 1 or more, not {count!r}")
+        units[bank] = count
+    return CapacitorSize(capacitor_type, w, l), units
+
+
+def load(path):
+    """The sizes of gmc_ota and gmc_lpf from a sizing file, as a Sizing with one CellSizes a cell."""
+    path = Path(path)
+    data = _read(path)
+    if not isinstance(data, dict):
+        raise CowgmError(f"{path}: the sizing must be a JSON object, not {type(data).__name__}")
+
+    value = data.get("format")
+    if isinstance(value, bool) or not isinstance(value, int) or value != FORMAT:
+        raise CowgmError(f"{path}: format must be {FORMAT}, not {value!r}")
+    unknown = set(data) - TOP_KEYS
+    if unknown:
+        raise CowgmError(f"{path}: unknown keys {', '.join(sorted(unknown))}")
+    for key in TEXT_KEYS & set(data):
+        if not isinstance(data[key], str):
+            raise CowgmError(f"{path}: '{key}' must be text, not {data[key]!r}")
+    kit = data.get("kit")
+    if not isinstance(kit, str) or not kit:
+        raise CowgmError(f"{path}: 'kit' must name the kit as text, not {kit!r}")
+    if data.get("cell") != CELL:
+        raise CowgmError(f"{path}: cell must be '{CELL}', not {data.get('cell')!r}")
+
+    # devices of every cell
+    devices = _table(data, "devices", str(path))
+    roles = {role: device_type for cell_roles in ROLES.values() for role, device_type in cell_roles.items()}
+    unknown = set(devices) - set(roles)
+    if unknown:
+        raise CowgmError(f"{path} devices: unknown roles {', '.join(sorted(unknown))}")
+    missing = set(roles) - set(devices)
+    if missing:
+        raise CowgmError(f"{path} devices: missing roles {', '.join(sorted(missing))}")
+    sized = {role: _device(devices[role], role, device_type, f"{path} devices.{role}")
+             for role, device_type in roles.items()}
+
+    capacitor, units = _capacitors(_table(data, "capacitors", str(path)), f"{path} capacitors")
+
+    cells = {}
+    for cell, cell_roles in ROLES.items():
+        cell_devices = {role: sized[role] for role in cell_roles}
+        if cell == CELL:
+            cells[cell] = CellSizes(kit, cell, cell_devices, path, capacitor, units)
+        else:
+            cells[cell] = CellSizes(kit, cell, cell_devices, path)
+    return Sizing(kit, path, cells)

@@ -10,11 +10,11 @@ block for a cutoff, a Q and a noise budget, and writes its views.
 The first review of the plan ("Design review of the gmc_lpf plan") raised ten
 findings before design work. Every fix below is in the plan, and no limit was
 changed to close a finding. So far the layout path of ``gmc_ota``, a first ngspice
-look at the OTA (Gm and saturation at a 2 nA tail, tt) and the model cards of
-``cowgm fit`` exist. The sizer and the filter's netlist and schematic come with
-``cowgm size``, and the op, ac, thd, noise and offset runs with the benches, so the
-findings about them are not covered yet. The fit's own findings, and the figures
-behind them, are in "Device model and model cards" (``doc/model.rst``).
+look at the OTA, the model cards of ``cowgm fit`` and the sizing of ``cowgm size``
+with the filter's netlist and schematic exist. The op, ac, thd, noise and offset
+benches come later, so the findings about them are not covered yet. The fit's own
+findings are in "Device model and model cards" and the sizer's
+in "Sizing gmc_lpf".
 
 Findings of the first review
 ----------------------------
@@ -51,8 +51,9 @@ Findings of the first review
        whose test must pass on a clean copy.
      - The tool predicts HD2 (common-mode swing through dkappa/dVsb and V0) and HD3
        (tanh) separately.
-     - HD2 and HD3 against an ngspice transient of the schematic, within 3 dB each.
-       Not covered yet, comes with ``cowgm size``.
+     - HD2 and HD3 of the sized filter at tt against an ngspice transient of its
+       schematic, within 3 dB each: -1.05 dB and +1.12 dB, in
+       ``tests/test_against_ngspice.py`` ("Sizing gmc_lpf").
    * - DR3
      - high
      - The mirror pole turns each OTA's Gm into the doublet
@@ -62,8 +63,10 @@ Findings of the first review
      - The prediction and the bias solve use Gm(s), with the mirror pole from the
        card's Cgg and junction capacitance, and the finite OTA gain. The mirror pole
        must sit at 50 fc or above.
-     - fc and Q against ngspice ac of the schematic at tt and ss, within 2 %. Not
-       covered yet, comes with ``cowgm size``.
+     - fc and Q of the sized filter against ngspice ac of its schematic at tt and
+       ss, within 2 %: fc -0.41 % and -0.33 %, Q +0.81 % and +0.76 %. The mirror
+       pole against a direct ngspice run, within 10 %: +0.25 %. Both in
+       ``tests/test_against_ngspice.py``; see also SZ3.
    * - DR4
      - high
      - A fit window opening at 10 pA times W/L starts, for W 1 L 8, below the
@@ -113,8 +116,9 @@ Findings of the first review
        nothing compared the result with the request.
      - The unit ratio follows C2 / C1 = Q^2. A request whose realised Q misses by
        more than 2 % after rounding is refused.
-     - Sizing tests at Q = 0.5, 0.707 and 5 check the predicted Q. Not covered yet,
-       comes with ``cowgm size``.
+     - ``cowgm size`` at Q = 0.5 and 0.707 gives Q within 2 % in ngspice (+1.15 %
+       and +1.27 %, ``tests/test_against_ngspice.py``). At Q = 5 the sizer refuses,
+       see SZ4 (``miss:size_q_5``, ``miss:against_ngspice_filter_sized_q5``).
    * - DR9
      - medium
      - ``make models`` fitted only the three sign-off corners, so the four crossings
@@ -139,16 +143,17 @@ Findings of the first review
        pole together inside the area, and the tool reports which constraint binds.
        Noise factors are fitted per device type.
      - The noise factors are fitted per device type and corner. The cards give
-       0.33 to 0.73 for the pfet and 1.75 to 1.84 for the nfet (``doc/model.rst``).
-       The sizing report (comes with ``cowgm size``) and the offset row on 40
-       samples (comes with the benches) are not covered yet. Case 2 below shows
-       offset binding for the first OTA sizes.
+       0.33 to 0.73 for the pfet and 1.75 to 1.84 for the nfet ("Device model and
+       model cards").
+       ``cowgm size`` searches the C2 count and names what binds (the area, with the
+       offset goal unmet, see SZ1). The offset row on 40 samples comes with the
+       benches.
 
 Findings of the fit
 -------------------
 
 These came up while ``cowgm fit`` was built and run at tt, ss and ff. The figures
-and the runs behind them are in ``doc/model.rst``.
+and the runs behind them are in "Device model and model cards".
 
 .. list-table::
    :header-rows: 1
@@ -196,6 +201,56 @@ and the runs behind them are in ``doc/model.rst``.
      - The card keeps V0 at the working Vds only, and the figure is recorded so
        that the sizer does not take pfet currents far below that Vds.
      - The check is computed by every ``make models`` run and stored in each card.
+
+Findings of the sizing
+----------------------
+
+These came up while ``cowgm size`` was built and compared with ngspice. The
+figures and runs behind them are in "Sizing gmc_lpf".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+   * - SZ1
+     - high
+     - No design inside 20,000 um2 meets the offset goal (the offset row's 5 mV over
+       the 1.3 margin) at every sizing corner. The mirror's mismatch dominates, and
+       the 50 fc pole caps the mirror's area at the coldest corner. The best count,
+       20 + 9 units, predicts 5.14 mV at ff 85 C 1.98 V and 3.84 mV at tt.
+     - The offset row is a stretch row, so the sizer holds the offset as a goal and
+       takes the design inside the area that comes nearest. The shortfall stays in
+       ``plan:offset_ff_hot`` with its figure.
+     - ``prediction.json`` notes; the offset figures against ngspice (systematic at
+       tt and ff 85 C, sigma on 40 samples) in ``tests/test_against_ngspice.py``.
+   * - SZ2
+     - medium
+     - The pair's gates load ``vout`` twice and ``n1`` once. With C1 = 2 C2 by units,
+       Q came out 0.734 to 0.749 at the first sizes tried, 4 to 6 % high.
+     - C1 is the count whose predicted Q, parasitics and doublet included, is
+       nearest the request (20 units against 18 for C2 = 9).
+     - Q at tt and ss against ngspice within 2 % (+0.81 %, +0.76 %).
+   * - SZ3
+     - medium
+     - The diode-connected mirror device loads its node with Cgg + Cdg, not Cgg, and
+       BSIM4 gives Cdg about -21 % of Cgg in weak inversion. With 2 Cgg the
+       predicted mirror pole was 16 % under ngspice.
+     - The card holds Cdg, and the mirror node takes the diode's Cgg + Cdg.
+     - Mirror node capacitance against ngspice within 5 % (-1.1 to -2.4 %), and the
+       filter's mirror pole within 10 % (+0.25 %).
+   * - SZ4
+     - medium
+     - ``cowgm size --q 5`` finds no design inside the area. The OTA gain of about
+       220 damps the resonator, so C2 / C1 must exceed Q^2 by about a third, and the
+       peak lifts the noise to 139.4 uVrms. The nearest Q is 4.44 at 1 + 29 units.
+     - Not fixed. Kept as two failing cases.
+     - ``miss:size_q_5`` (``tests/test_size.py``) and
+       ``miss:against_ngspice_filter_sized_q5``.
 
 Cases of the second review
 --------------------------

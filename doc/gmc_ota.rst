@@ -39,8 +39,9 @@ Ports
 Devices
 -------
 
-The sizes live in ``design/gmc_ota.toml`` until ``cowgm size`` takes the file over.
-The schematic and the layout are both written from it.
+The sizes come from ``design/gmc_lpf/sizing.json``, which ``cowgm size`` writes for the
+whole filter ("Sizing gmc_lpf" explains the choices). The schematic, the netlist and
+the layout are all written from it.
 
 .. list-table::
    :header-rows: 1
@@ -48,40 +49,30 @@ The schematic and the layout are both written from it.
    * - device
      - nets (d g s b)
      - size (W / L, um)
-     - why
+     - chosen for
    * - M1, M2
      - mirror inp common vss, out inn common vss
-     - nfet 8 / 8
-     - matching and flicker noise
+     - nfet 16 / 8
+     - flicker noise and matching, at a gate load under a tenth of C2
    * - M3, M4
      - mirror mirror vdd vdd, out mirror vdd vdd
-     - pfet 4 / 4
-     - mirror pole near 50 kHz at a 2 nA tail
+     - pfet 3 / 7
+     - least offset with the mirror pole at 50 fc or more at every corner
    * - M5
      - common tail vss vss
-     - nfet 4 / 8
-     - output resistance and matching to the bias diode
-
-The mirror size comes from a short calculation. At a 2 nA tail each mirror device
-carries 1 nA, so its gm is about 0.695 x 1 nA / 25.9 mV = 27 nS. In weak inversion
-Cgg is about (1 - kappa) Cox W L, roughly 2.5 fF per um2 for the 1.8 V pfet, so two
-4 / 4 devices load the mirror node with about 80 fF and put the pole near 53 kHz,
-a little over 50 fc. The first-look test below measures it.
-
-These sizes are a starting point. The second review's offset decks show them
-missing the 5 mV offset row at tt, ss and ff 85 C 1.98 V, mostly through the mirror's
-mismatch (see the design review). The sizer has to trade mirror area against the
-mirror pole, which needs more tail current.
+     - nfet 16 / 8
+     - 3 sigma of fc under 5 % from tail and bias-diode mismatch
 
 First look in ngspice
 ---------------------
 
 ``tests/test_ota_first_look.py`` sweeps the differential input at tt, 1.8 V and
-27 C, with the tail mirrored from an ideal 2 nA into a 4 / 8 diode and the output
-held at vdd/2. It runs on two netlists: the schematic as xschem writes it for LVS
-(devices only, without junction areas) and the extraction of the built layout from
-``signoff extract``, with junctions and wiring capacitance. The figures below are
-from that test, run with ``pytest -s``.
+27 C, with the tail mirrored from an ideal 2 nA into a diode of the tail's size and
+the output held at vdd/2. It runs on two netlists: the schematic as xschem writes it
+for LVS (devices only, without junction areas) and the extraction of the built
+layout from ``signoff extract``, with junctions and wiring capacitance. The figures
+below are from that test on the committed sizes, run with ``pytest -s`` on
+2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -92,37 +83,41 @@ from that test, run with ``pytest -s``.
      - hand value
      - limit of the test
    * - tail current
-     - 2.024 nA
-     - 2.024 nA
+     - 2.044 nA
+     - 2.044 nA
      - 2 nA
      - 10 %
    * - Iout / tail at -300 mV and +300 mV
-     - 0.9996, 1.0008
-     - 0.9996, 1.0008
+     - 0.9997, 1.0003
+     - 0.9996, 1.0003
      - 1
      - 5 %
    * - Gm at balance
-     - 28.31 nS
-     - 28.31 nS
-     - 27.19 nS (kappa 0.695)
+     - 28.90 nS
+     - 28.90 nS
+     - 27.46 nS (kappa 0.695)
      - 15 %
-   * - mirror pole (-3 dB of the mirror node)
-     - 70.28 kHz
-     - 49.89 kHz
-     - 53.42 kHz
+   * - -3 dB point of the mirror node, driven from the inputs
+     - 50.65 kHz
+     - 32.91 kHz
+     - 41.11 kHz
      - 25 %, extracted only
 
-Gm comes out 4 % above the hand value, which is consistent with a pair kappa a
-little above 0.695 at this density. ``cowgm fit`` will give the kit's own kappa at
-each operating point. The mirror pole shows how much the junctions and the 12 fF of
-wiring on the mirror node matter. Without them the pole sits at 70 kHz, and with
-them it falls to 49.9 kHz, just under the 50 fc that the sizer will ask for. The
-pole scales with the tail current, so the sizer's choice of current moves it.
+The model card gives Gm = 28.97 nS at this tail (kappa 0.733 at the pair's own
+density and Vsb), 0.2 % from the schematic. The hand value of the mirror pole takes
+kappa 0.695 and Cgg = (1 - kappa) Cox W L for the pfet, where the card gives kappa
+0.485 and Cgg 48 fF for a W 3 L 7 device at 1 nA. The two errors partly cancel, and
+the extracted figure lands 20 % under the hand value. The sizer's own figure for
+this node is 30.5 kHz at a 2.044 nA tail, with junctions and overlaps but no wiring.
+Its comparison with a direct measurement of the node's impedance is in
+``tests/test_against_ngspice.py`` (see "Sizing gmc_lpf"). The schematic's 50.65 kHz
+is where the mirror node's response to the inputs falls by 3 dB. Without junction
+areas in the LVS netlist it sits well above the extracted figure.
 
 Layout
 ------
 
-``cowgm layout design/gmc_ota.toml`` draws each device with Magic's generator
+``cowgm layout design/gmc_lpf/sizing.json`` draws each device with Magic's generator
 (``magic::gencell``, ``guard 1``), so every nfet sits in a p-tap ring and every pfet
 in an n-well with an n-tap ring. The rings carry met1 on one side (``viagb`` for
 nfets, ``viagt`` for pfets). klayout.db then places the devices in one row, M5, M1,
@@ -145,17 +140,18 @@ Sign-off
 
 ``signoff run signoff/gmc_lpf.toml`` runs DRC (KLayout's deck and Magic's full
 rules), LVS against the xschem netlist and extraction on ``gmc_ota``. A run on the
-committed sizes gave no DRC violation, 5 devices and 6 ports matched, an area of
-587.23 um2 and 45.1 fF of wiring capacitance.
+committed sizes (2026-12-24) gave no DRC violation, 5 devices and 6 ports matched,
+an area of 1086.2 um2 and 63.6 fF of wiring capacitance. The first hand-picked
+sizes (pair 8 / 8, mirror 4 / 4, tail 4 / 8) gave 587.23 um2 and 45.1 fF.
 
-The writer was also run on edited copies of the sizing file, each rebuilt with
+The writer was also run on edited copies of the first sizing file, each rebuilt with
 ``make all`` and checked with ``signoff run signoff/gmc_lpf.toml --only drc,lvs``.
 DRC and LVS passed for every one of them:
 
 .. list-table::
    :header-rows: 1
 
-   * - change from the committed sizes
+   * - change from the first sizes
      - area (um2)
    * - pair W 5
      - 433.25

@@ -52,8 +52,8 @@ and 1 nV, since the currents of interest start near 1 pA.
 Each deck sweeps Vgs from -0.2 V to 1.6 V in 2 mV steps, at Vsb = 0, 0.2, 0.4, 0.6
 and 0.8 V, and at two drain voltages: 0.1 V, and the Vds where the device works in
 the OTA (0.45 V for an nfet, vdd/2 for a pfet). Nine widths share a deck, each
-drain reached through its own ammeter, and ngspice's gds and Cgg are saved along
-the sweep.
+drain reached through its own ammeter, and ngspice's gds, Cgg, cgd, cgdo and cdg
+are saved along the sweep.
 
 .. list-table::
    :header-rows: 1
@@ -77,6 +77,35 @@ Interpolating between W 4 and 16 um put the gds of a W 8 L 8 nfet 13.6 % high an
 that of a W 10 L 6 pfet 79 % low, against 0.05 % or better with the present grid.
 Above W 7 um nothing in the card changes with width (V0 of W 7 to 30 um at L 4 um
 agrees to 0.1 V), so a device wider than 16 um takes the 16 um values.
+
+The gate-drain capacitance comes from the same sweeps. ngspice's ``cgd`` of a
+BSIM4 device is the intrinsic dQg/dVd, which is negative, and it leaves out the
+gate-drain overlap, which ngspice gives separately as ``cgdo``. The fit therefore
+stores cgdo - cgd, a positive capacitance. In weak inversion and saturation the
+intrinsic part is small (about 4 % of the total for an nfet W 16 L 8 at 1 nA),
+so reading ``cgd`` alone would have given a card with almost no Cgd.
+
+ngspice's ``cdg`` is BSIM4's dQd/dVg, the drain-gate transcapacitance, and it is
+stored as it comes, with its sign. BSIM4 hands part of the channel charge to the
+drain, and that charge grows with the opposite sign to the gate's as the gate rises,
+so Cdg is negative (-16 % to -24 % of Cgg in the table of figures below). The fit
+refuses a Cdg that is not a finite number, and one larger in magnitude than Cgg at
+the same point.
+
+A junction deck for each device type holds five devices, W = 1, 2, 4, 8 and 16 um
+at L 1 um, with the diffusion geometry that the kit's symbol gives every device of
+our schematics (nf = 1, ad = as = 0.29 W um2, pd = ps = 2 (W + 0.29) um). Gate,
+source and body are grounded, so each device is off, and the drain is swept from 0
+to 2 V of reverse bias in 50 mV steps. The deck reads ngspice's ``capbd``, which is
+BSIM4's drain-body junction capacitance (area, field-edge sidewall and gate-edge
+sidewall) and holds no overlap or intrinsic charge. At each reverse voltage the fit
+puts a straight line C = c_w W + c_0 through the five devices and refuses a line
+that misses any of them by more than 1 %. The kit's junction parameters are the
+same in every bin, so the line is exact (it misses by under 0.0001 % at the three
+corners) and the length does not matter. The sweep decks give their devices no
+diffusion area or perimeter, and note that BSIM4 still adds the gate-edge sidewall
+there (0.84 fF of an nfet W 6 um at 0.9 V at tt), so the junction cannot be read from
+them.
 
 A noise deck biases a W 4 L 4 device at 1 nA, reads its drain-current noise from
 1 Hz to 100 kHz through a 1 V/A current-controlled source, and fits white plus
@@ -137,6 +166,15 @@ succeeded, so a failed run leaves the earlier cards as they were.
    * - Cgg per um2
      - ngspice's Cgg at the same point
      - device, L, W, Vsb, current per square
+   * - Cgd per um
+     - cgdo - cgd of ngspice at the same point, overlap included
+     - device, L, W, Vsb, current per square
+   * - Cdg per um2
+     - ngspice's cdg at the same point, signed
+     - device, L, W, Vsb, current per square
+   * - drain junction c_w (F/um) and c_0 (F)
+     - line through ngspice's capbd of five widths with the schematic's diffusion geometry
+     - device, reverse voltage from 0 to 2 V in 50 mV steps
    * - white-noise factor
      - drain-current white noise over 2 q Ids, W 4 L 4 at 1 nA
      - device
@@ -147,16 +185,34 @@ succeeded, so a failed run leaves the earlier cards as they were.
      - ac of a 20 um and a 10 um unit
      - corner
 
+ngspice's Cgg is BSIM4's intrinsic gate capacitance and leaves out the overlaps
+(cgso, cgdo and cgbo). For an nfet W 8 L 8 at 1 nA and Vsb 0.45 V at tt the card's
+Cgg is 173.7 fF, 2.2 % under the 177.5 fF of an ac run.
+
 Between grid points the tool interpolates linearly in log L, log W, Vsb and log
 current per square. It refuses a length outside 0.5 um to 8 um, a width under
 1 um, a Vsb outside 0 V to 0.8 V and a density outside the window of any of the
 neighbouring curves. Where V0 changes by more than 25 % between two neighbouring
 fitted sizes it refuses the sizes in between and names the fitted ones. For
 example, a pfet at W 5.5 L 6 is refused, because V0 falls from 124 V to 21 V
-between W 5 and 6 um.
+between W 5 and 6 um. Cgd and Cdg are looked up the same way as Cgg.
+
+The node of a diode-connected device, such as the mirror's M3, holds gate and
+drain together, so its capacitance is d(Qg + Qd)/dV. That is Cgg + Cdg, because
+the gate-drain overlap is shorted and the intrinsic cgd and cdd (a few aF) cancel.
+``DeviceCard.diode_capacitance(w, l, ids)`` gives Cgg + Cdg at Vsb 0. For the
+pfet W 2 L 8 diode at 1 nA at tt this is 31.5 fF, against the 39.9 fF of Cgg alone.
+
+``DeviceCard.drain_junction(w, reverse_voltage)`` gives c_w W + c_0, with c_w and
+c_0 interpolated linearly in reverse voltage. It refuses a reverse voltage outside
+0 to 2 V and a width under 1 um or over 100 um, the kit's widest device. Above the
+widest fitted width of 16 um the line still holds, because every part of the
+junction grows with the drain's area or perimeter. For example, the drain of an
+nfet W 8 um at 1.2 V of reverse bias at tt is 3.3 fF.
 
 ``cowgm card CARD nfet --w 8 --l 8 --ids 1e-9 --vsb 0.45`` prints kappa, I0, V0,
-Vgs, gm, gds and Cgg of one device from a card.
+Vgs, gm, gds, Cgg, Cgd, Cdg and the drain junction at the working Vds of one device
+from a card.
 
 Figures at the specification's corners
 --------------------------------------
@@ -174,78 +230,91 @@ The table gives the card's figures at W 4 um and 1 nA per square (1 nA at L 4 um
      - kappa, Vsb 0.45 V
      - I0, Vsb 0 (A)
      - V0, Vsb 0 (V)
+     - Cdg / Cgg, Vsb 0
    * - tt, 27 C, 1.8 V
      - nfet, 4 um
      - 0.677
      - 0.718
      - 1.95e-13
      - 7.3
+     - -22.5 %
    * - tt, 27 C, 1.8 V
      - nfet, 8 um
      - 0.677
      - 0.718
      - 2.67e-13
      - 9.0
+     - -22.5 %
    * - tt, 27 C, 1.8 V
      - pfet, 4 um
      - 0.537
      - 0.532
      - 1.47e-16
      - 92.8
+     - -15.8 %
    * - tt, 27 C, 1.8 V
      - pfet, 8 um
      - 0.533
      - 0.528
      - 1.51e-16
      - 122.4
+     - -16.0 %
    * - ss, 85 C, 1.62 V
      - nfet, 4 um
      - 0.678
      - 0.720
      - 3.39e-12
      - 8.5
+     - -21.5 %
    * - ss, 85 C, 1.62 V
      - nfet, 8 um
      - 0.678
      - 0.720
      - 4.41e-12
      - 10.6
+     - -21.6 %
    * - ss, 85 C, 1.62 V
      - pfet, 4 um
      - 0.630
      - 0.633
      - 1.82e-15
      - 93.4
+     - -15.6 %
    * - ss, 85 C, 1.62 V
      - pfet, 8 um
      - 0.626
      - 0.630
      - 1.69e-15
      - 136.0
+     - -15.7 %
    * - ff, -40 C, 1.98 V
      - nfet, 4 um
      - 0.673
      - 0.712
      - 1.21e-15
      - 5.9
+     - -24.1 %
    * - ff, -40 C, 1.98 V
      - nfet, 8 um
      - 0.672
      - 0.711
      - 1.81e-15
      - 7.1
+     - -24.1 %
    * - ff, -40 C, 1.98 V
      - pfet, 4 um
      - 0.425
      - 0.433
      - 4.78e-18
      - 85.3
+     - -17.9 %
    * - ff, -40 C, 1.98 V
      - pfet, 8 um
      - 0.422
      - 0.431
      - 5.21e-18
      - 101.4
+     - -18.1 %
 
 The nfet's kappa rises by about 0.04 between Vsb = 0 and 0.45 V at every corner,
 which is the direction the second finding of the design review measured. The pair
@@ -256,6 +325,65 @@ from 0.42 at ff and -40 C to 0.63 at ss and 85 C, because the falling stretch of
 its kappa curve moves with threshold and temperature. V0 of the nfet at L 8 um
 falls from 9.0 V to 6.5 V between Vsb = 0 and 0.45 V at tt, so the pair's output
 resistance must be read at the pair's own Vsb.
+
+Junction and gate-drain capacitance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the drain junction of a W 4 um device at three reverse voltages
+and the gate-drain capacitance per um of width of a W 8 L 8 device at 1 nA, Vsb 0
+and its working Vds. The figures come from the cards that ``make models``
+(``cowgm fit --design design/gmc_lpf.toml``) wrote on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - device
+     - junction, 0 V (fF)
+     - junction, 0.9 V (fF)
+     - junction, 1.8 V (fF)
+     - Cgd (aF/um)
+   * - tt
+     - nfet
+     - 2.68
+     - 1.83
+     - 1.48
+     - 258
+   * - tt
+     - pfet
+     - 2.27
+     - 1.61
+     - 1.31
+     - 72
+   * - ss
+     - nfet
+     - 3.16
+     - 2.12
+     - 1.71
+     - 250
+   * - ss
+     - pfet
+     - 2.49
+     - 1.73
+     - 1.40
+     - 71
+   * - ff
+     - nfet
+     - 2.18
+     - 1.50
+     - 1.22
+     - 266
+   * - ff
+     - pfet
+     - 2.03
+     - 1.46
+     - 1.20
+     - 75
+
+The nfet's Cgd is about 3.5 times the pfet's, because the kit gives the nfet an
+overlap of 245 aF/um against the pfet's 52 aF/um. The junction is largest at ss,
+where the nfet's area capacitance is 16 % above that of tt, and it also rises with
+temperature.
 
 Noise and capacitors
 ~~~~~~~~~~~~~~~~~~~~
@@ -384,6 +512,31 @@ schematic. The table gives the figures of one run of that test with ``pytest -s`
      - 1 %
      - 0.00 %
      - 0.00 %
+   * - drain junction
+     - nfet and pfet, W 6 L 4 at 0.93 V, W 12 L 8 and W 40 L 4 at 1.47 V
+     - 5 %
+     - within 0.01 %
+     - within 0.01 %
+   * - Cgd
+     - nfet W 16 L 8, 1 nA, Vsb 0.45 V, Vds 0.45 V
+     - 5 %
+     - +0.00 %
+     - +0.00 %
+   * - Cgd
+     - pfet W 4 L 4, 1 nA, Vds vdd/2
+     - 5 %
+     - -0.00 %
+     - -0.00 %
+   * - mirror node
+     - pfet W 2 L 8 mirror at 1 nA, the diode's Cgg + Cdg and the copy's Cgg
+     - 5 %
+     - -1.07 %
+     - -1.10 %
+   * - mirror node
+     - pfet W 4 L 4 mirror at 1 nA, the same sum
+     - 5 %
+     - -2.40 %
+     - -2.43 %
    * - pair Gm at balance
      - gmc_ota schematic, 2 nA into a W 4 L 8 diode
      - 5 %
@@ -394,6 +547,19 @@ schematic. The table gives the figures of one run of that test with ``pytest -s`
      - 5 %
      - +2.09 %
      - +2.14 %
+
+The junction and Cgd runs drive the drain with an ac source at 1 kHz. The
+junction is read from the ac current of the body, because with the device off the
+junction is the body's only sizeable path to the drain, and Cgd is read from the
+ac current of the gate's own source. Neither reads ``capbd`` or ``cgd``.
+
+The mirror-node run is a bare pfet mirror, with the copy's drain held at vdd/2 and
+no diffusion geometry, fed by a 1 nA current source that also carries the ac probe.
+Its node capacitance is the diode's gm + gds over 2 pi times the -3 dB frequency of
+the node impedance. The card's sum comes out 1 % to 2.4 % low, because its Cgg
+leaves out the overlaps (cgso of both devices and cgdo of the copy) and the diode's
+gate-edge drain junction, about 0.76 fF at W 2 um and 1.53 fF at W 4 um at tt. Taking
+2 Cgg for the node instead would put it 10.7 % (W 2 L 8) and 6.0 % (W 4 L 4) high.
 
 The fit case of the first review's fourth finding, an nfet W 1 L 8 at 125 pA at ff
 and -40 C, gives kappa 0.6551 against ngspice's 0.6551 (-0.01 %). The MIM units
@@ -411,14 +577,16 @@ outside CI, the two current checks (Ids at the card's Vgs) still passed.
 Running the fit
 ---------------
 
-``make models`` fits the specification's corners
-(``cowgm fit --limits signoff/gmc_lpf.limits.toml``). One corner at a time, for
-example a crossing, is fitted with
+``make models`` fits the sizing corners of ``design/gmc_lpf.toml``
+(``cowgm fit --design design/gmc_lpf.toml``): the specification's tt, ss and ff, and
+ff at 85 C and 1.98 V, where the sizer checks the systematic offset. ``--limits``
+fits the corners of a limits file alone. One corner at a time, for example a
+crossing, is fitted with
 ``cowgm fit --process ss --temp -40 --vdd 1.62 --res high --cap high``. Each run
 writes its decks and ngspice output under ``build/fit/``, and ``--jobs`` sets how
 many decks run at once (one a core by default).
 
-As a benchmark, ``make models`` took 15.8 s of wall time and 106 s of CPU time on
-the 8 cores of our build machine, in a clean clone after the whole of ``.ci/run``
-had passed there. Three corners make 75 decks (22 sweep decks, 2 noise decks and a
-MIM deck each), and reading the sweeps takes longer than running them.
+As a benchmark, ``make models`` took 21.9 s of wall time and 143 s of CPU time on
+8 cores on 2026-12-24. Four corners make 108 decks (22 sweep decks, 2 noise decks,
+2 junction decks and a MIM deck each), and reading the sweeps takes longer than
+running them.

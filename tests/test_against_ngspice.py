@@ -1,12 +1,19 @@
+import json
 import math
 import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 from string import Template
 
+import numpy as np
 import pytest
+from scipy.interpolate import CubicSpline
 
 from conftest import REPO, SIZING, judge_case
-from cowgm import CowgmError, card, model, sizes, spice
+from cowgm import CowgmError, card, fit, model, sizes, spice
 from cowgm.corner import PARAMETER_FILE, Corner
 from cowgm.kit import DEVICE_LIMITS, kit_path
 
@@ -14,6 +21,9 @@ KIT = "sky130A"
 MODELS = REPO / "build" / "models"
 DEVICE_DECK = REPO / "tests" / "cases" / "against_ngspice_device.sp"
 PAIR_DECK = REPO / "tests" / "cases" / "against_ngspice_pair.spice"
+JUNCTION_DECK = REPO / "tests" / "cases" / "against_ngspice_junction.sp"
+GATE_DRAIN_DECK = REPO / "tests" / "cases" / "against_ngspice_junction_gate_drain.sp"
+MIRROR_NODE_DECK = REPO / "tests" / "cases" / "against_ngspice_mirror_node.sp"
 
 CORNERS = {
     "tt": Corner("tt", 27, 1.8),
@@ -30,6 +40,9 @@ CONDUCTANCE_LIMIT = 0.05
 CURRENT_LIMIT = 0.05
 MIM_LIMIT = 0.01
 PAIR_LIMIT = 0.05
+JUNCTION_LIMIT = 0.05
+GATE_DRAIN_LIMIT = 0.05
+MIRROR_NODE_LIMIT = 0.05
 
 # Pair and mirror of gmc_ota at a 2 nA tail
 PAIR_W = 8.0
@@ -48,6 +61,17 @@ STEP = 0.001
 REACH_FRACTION = 0.9
 
 MIM_SIDES = (20.0, 10.0)
+
+# Junction points lie off the fitted widths and reverse voltages, and W 40 um lies
+# past the widest fitted junction. Gate-drain points are (device, W, L, Vsb).
+JUNCTION_POINTS = ((6.0, 4.0, 0.93), (12.0, 8.0, 1.47), (40.0, 4.0, 1.47))
+GATE_DRAIN_POINTS = (("nfet", 16.0, 8.0, 0.45), ("pfet", MIRROR_W, MIRROR_L, 0.0))
+AC_HZ = 1e3
+
+# Bare pfet mirrors (W, L) at 1 nA, the node's impedance swept from 10 Hz to 100 MHz
+MIRROR_NODE_POINTS = ((2.0, 8.0), (MIRROR_W, MIRROR_L))
+MIRROR_NODE_CURRENT = 1e-9
+MIRROR_NODE_POINTS_PER_DECADE = 100
 
 
 # Judging
@@ -214,7 +238,7 @@ def reach(vd, iout, itail, fraction, side):
 
 
 def run_pair(corner, netlist, folder):
-    tail = sizes.load(SIZING).devices["tail"]
+    tail = sizes.load(SIZING).cells["gmc_ota"].devices["tail"]
     deck = Template(PAIR_DECK.read_text()).substitute(
         corner=corner.name,
         header=corner.header(KIT),
@@ -255,7 +279,7 @@ def pair_figures(tmp_path_factory, ota_netlist):
         if corner.name in found:
             return found[corner.name]
         vd, iout, itail = run_pair(corner, ota_netlist, tmp_path_factory.mktemp(f"pair_{corner.process}"))
-        pair = sizes.load(SIZING).devices["pair"]
+        pair = sizes.load(SIZING).cells["gmc_ota"].devices["pair"]
         nfet = card_for(corner).device("nfet")
         vt = model.thermal_voltage(corner.temp)
 
@@ -283,7 +307,8 @@ def pair_figures(tmp_path_factory, ota_netlist):
 # Judges, cards, parser and sweep reading
 
 @pytest.mark.parametrize("limit", sorted({KAPPA_LIMIT, TRANSCONDUCTANCE_LIMIT, CONDUCTANCE_LIMIT,
-                                          CURRENT_LIMIT, MIM_LIMIT, PAIR_LIMIT}))
+                                          CURRENT_LIMIT, MIM_LIMIT, PAIR_LIMIT, JUNCTION_LIMIT,
+                                          GATE_DRAIN_LIMIT, MIRROR_NODE_LIMIT}))
 @pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
 def test_judge_at_limit(limit, sign):
     reference = 2.5e-9
@@ -333,8 +358,8 @@ KIT_LINES = """\
 
 def test_kit_parameters_reads_corner_value():
     values = kit_parameters(KIT_LINES, ("sw_cap_mim_ca", "sw_cap_mim_dw"), "sample")
-    assert values["sw_cap_mim_ca"] == pytest.approx(2.23e-15, rel=1e-12)
-    assert values["sw_cap_mim_dw"] == pytest.approx(5.5e-08, rel=1e-12)
+    assert values["sw_cap_mim_ca"] == pytest.approx(2.23e-15, rel=1e-12, abs=0)
+    assert values["sw_cap_mim_dw"] == pytest.approx(5.5e-08, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("line", [
@@ -374,7 +399,7 @@ def synthetic_pair(offset=0.0, ceiling=1.0):
 
 def test_slope_at_zero_of_synthetic_pair():
     vd, iout, itail, vt = synthetic_pair()
-    assert slope_at_zero(vd, iout) == pytest.approx(model.pair_transconductance(0.7, 2e-9, vt), rel=1e-3)
+    assert slope_at_zero(vd, iout) == pytest.approx(model.pair_transconductance(0.7, 2e-9, vt), rel=1e-3, abs=0)
 
 
 def test_slope_at_zero_needs_a_zero_point():
@@ -499,3 +524,763 @@ def test_pair_transfer_kappa_reach(process, pair_figures):
             show(f"{label}, {side} side", figures.predicted_reach, value)
     judge_case(f"against_ngspice_pair_reach_{process}",
                judge_worse(label, figures.predicted_reach, figures.reaches, PAIR_LIMIT))
+
+
+# Drain junction and gate-drain capacitance
+
+def capacitance_deck(template, corner, device_type, w, l, **values):
+    area, perimeter = fit.diffusion(w)
+    return Template(template.read_text()).substitute(
+        corner=corner.name,
+        header=corner.header(KIT),
+        options=spice.OPTIONS,
+        model=DEVICE_LIMITS[device_type]["model"],
+        w=f"{w:g}",
+        l=f"{l:g}",
+        ad=f"{area:.6g}",
+        pd=f"{perimeter:.6g}",
+        frequency=f"{AC_HZ:g}",
+        **values,
+    )
+
+
+def test_capacitance_deck_has_schematic_geometry():
+    deck = capacitance_deck(JUNCTION_DECK, CORNERS["tt"], "pfet", 6.0, 4.0, reverse="0.93", vd="-0.93")
+    assert "ad=1.74 as=1.74 pd=12.58 ps=12.58" in deck
+    assert "vd d 0 -0.93 ac 1" in deck
+
+
+@pytest.mark.parametrize("process", ["tt", "ss"])
+@pytest.mark.parametrize("device_type", ["nfet", "pfet"])
+@pytest.mark.parametrize("w, l, reverse", JUNCTION_POINTS,
+                         ids=[f"w{name_of(w)}_{name_of(v)}v" for w, _, v in JUNCTION_POINTS])
+def test_drain_junction(process, device_type, w, l, reverse, tmp_path):
+    corner = CORNERS[process]
+    expected = card_for(corner).device(device_type).drain_junction(w, reverse)
+    deck = capacitance_deck(JUNCTION_DECK, corner, device_type, w, l, reverse=f"{reverse:g}",
+                            vd=f"{SIGN[device_type] * reverse:g}")
+    output = spice.run(deck, tmp_path, KIT, name="junction")
+    simulated = spice.printed(output, ("cdb_ac",), f"{device_type} junction at {corner.name}")["cdb_ac"]
+    label = f"drain junction {device_type} W {w:g} L {l:g} at {reverse:g} V reverse, {process}"
+    show(label, expected, simulated)
+    judge_case(f"against_ngspice_junction_{device_type}_{process}_w{name_of(w)}",
+               judge(label, expected, simulated, JUNCTION_LIMIT))
+
+
+@pytest.mark.parametrize("process", ["tt", "ss"])
+@pytest.mark.parametrize("device_type, w, l, vsb", GATE_DRAIN_POINTS, ids=["nfet", "pfet"])
+def test_gate_drain_capacitance(process, device_type, w, l, vsb, tmp_path):
+    corner = CORNERS[process]
+    device = card_for(corner).device(device_type)
+    sign = SIGN[device_type]
+    gate = device.vgs(w, l, PAIR_CURRENT, vsb)
+    deck = capacitance_deck(GATE_DRAIN_DECK, corner, device_type, w, l, vg=f"{sign * gate:.9g}",
+                            vb=f"{-sign * vsb:g}", vd=f"{sign * device.vds:g}")
+    output = spice.run(deck, tmp_path, KIT, name="gate_drain")
+    figures = spice.printed(output, ("ids_op", "cgd_ac"), f"{device_type} gate-drain at {corner.name}")
+    expected = device.cgd(w, l, figures["ids_op"], vsb)
+    label = (f"Cgd {device_type} W {w:g} L {l:g} at {figures['ids_op'] * 1e9:.4g} nA, Vsb {vsb:g} V, "
+             f"Vds {device.vds:g} V, {process}")
+    show(label, expected, figures["cgd_ac"])
+    judge_case(f"against_ngspice_cgd_{device_type}_{process}",
+               judge(label, expected, figures["cgd_ac"], GATE_DRAIN_LIMIT))
+
+
+# Mirror node
+
+def mirror_node_deck(corner, w, l):
+    return Template(MIRROR_NODE_DECK.read_text()).substitute(
+        corner=corner.name,
+        header=corner.header(KIT),
+        options=spice.OPTIONS,
+        model=DEVICE_LIMITS["pfet"]["model"],
+        w=f"{w:g}",
+        l=f"{l:g}",
+        current=f"{MIRROR_NODE_CURRENT:g}",
+        vdd=f"{corner.vdd:g}",
+        middle=f"{corner.vdd / 2:g}",
+        points=MIRROR_NODE_POINTS_PER_DECADE,
+    )
+
+
+def test_mirror_node_deck_takes_every_value():
+    deck = mirror_node_deck(CORNERS["ss"], 2.0, 8.0)
+    assert "xdiode node node vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8" in deck
+    assert "xcopy copy node vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8" in deck
+    assert "ibias node 0 dc 1e-09 ac 1" in deck and "vcopy copy 0 0.81" in deck and "vdd vdd 0 1.62" in deck
+    assert "ac dec 100 10 100meg" in deck and ".temp 85" in deck and "set num_threads=1" in deck
+
+
+@pytest.mark.parametrize("process", ["tt", "ss"])
+@pytest.mark.parametrize("w, l", MIRROR_NODE_POINTS,
+                         ids=[f"w{name_of(w)}_l{name_of(l)}" for w, l in MIRROR_NODE_POINTS])
+def test_mirror_node_capacitance(process, w, l, tmp_path):
+    corner = CORNERS[process]
+    pfet = card_for(corner).device("pfet")
+    where = f"pfet mirror W {w:g} L {l:g} at {corner.name}"
+    output = spice.run(mirror_node_deck(corner, w, l), tmp_path, KIT, name="mirror_node")
+    figures = spice.printed(output, ("ids_op", "gm_op", "gds_op"), where)
+    data = spice.table(tmp_path / "mirror_node.txt", ["impedance_db"])
+    pole = pole_frequency(data["scale"], data["impedance_db"])
+
+    # the diode's gm + gds is the node's only conductance
+    conductance = figures["gm_op"] + figures["gds_op"]
+    simulated = conductance / (2 * math.pi * pole)
+    ids = figures["ids_op"]
+    gate = pfet.cgg(w, l, ids, 0.0)
+    expected = pfet.diode_capacitance(w, l, ids) + gate
+    print(f"\n{where}: node pole {pole:.5g} Hz at gm + gds {conductance:.5g} S; card Cgg {gate:.4g} F, "
+          f"Cdg {pfet.cdg(w, l, ids, 0.0):.4g} F, 2 Cgg {2 * gate:.4g} F")
+    label = f"mirror node pfet W {w:g} L {l:g} at {ids * 1e9:.4g} nA, {process}"
+    show(label, expected, simulated)
+    judge_case(f"against_ngspice_mirror_node_{process}_w{name_of(w)}_l{name_of(l)}",
+               judge(label, expected, simulated, MIRROR_NODE_LIMIT))
+
+
+# Sized filter against ngspice
+
+FILTER_AC_DECK = REPO / "tests" / "cases" / "against_ngspice_filter_ac.sp"
+FILTER_NOISE_DECK = REPO / "tests" / "cases" / "against_ngspice_filter_noise.sp"
+FILTER_THD_DECK = REPO / "tests" / "cases" / "against_ngspice_filter_thd.sp"
+FILTER_MISMATCH_DECK = REPO / "tests" / "cases" / "against_ngspice_filter_mismatch.sp"
+FILTER_MIRROR_DECK = REPO / "tests" / "cases" / "against_ngspice_filter_mirror.sp"
+PREDICTION = REPO / "design" / "gmc_lpf" / "prediction.json"
+
+FF_HOT = Corner("ff", 85, 1.98)
+
+# Limits as a fraction of the ngspice figure, except where a unit is named
+FC_LIMIT = 0.02
+Q_LIMIT = 0.02
+NOISE_LIMIT = 0.15
+HARMONIC_LIMIT_DB = 3.0
+SUPPLY_LIMIT = 0.05
+OFFSET_LIMIT_MV = 0.3
+OFFSET_LIMIT_SHARE = 0.3
+SIGMA_LIMIT = 0.3
+MIRROR_POLE_LIMIT = 0.1
+
+# Halving the input lowers HD2 by 6 dB and HD3 by 12 dB. A numerical floor near a
+# harmonic shows as a smaller drop, so a drop further than this from its ideal means
+# that ngspice does not resolve the harmonic.
+HALVING_TOLERANCE_DB = 1.0
+
+# Sweeps
+REFERENCE_HZ = 10.0
+HALF_POWER_DB = -10 * math.log10(2)
+AC_POINTS_PER_DECADE = 200
+NOISE_POINTS_PER_DECADE = 50
+MIRROR_POINTS_PER_DECADE = 100
+
+# Transient: two periods to settle and five analysed, at a fixed step of 1/1000 period
+SETTLE_PERIODS = 2
+ANALYSED_PERIODS = 5
+STEPS_PER_PERIOD = 1000
+
+MISMATCH_SAMPLES = 40
+SIZED_Q = (0.5, 0.707, 5.0)
+
+
+# Predictions and decks
+
+def predicted(corner, path=PREDICTION):
+    """The sizing tool's figures at one corner, from its prediction file."""
+    path = Path(path)
+    if not path.is_file():
+        pytest.fail(f"{path} does not exist; run cowgm size", pytrace=False)
+    try:
+        figures = json.loads(path.read_text())["corners"][corner.name]
+        if not isinstance(figures, dict):
+            raise TypeError(f"the figures of {corner.name} are {figures!r}")
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+        pytest.fail(f"{path} has no figures for {corner.name}: {type(error).__name__} {error}", pytrace=False)
+    return figures
+
+
+def positive(figures, key, where):
+    value = figures.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        pytest.fail(f"{where}: {key} is {value!r}, not a positive number", pytrace=False)
+    return float(value)
+
+
+def filter_deck(template, corner, netlist, **values):
+    return Template(template.read_text()).substitute(
+        corner=corner.name,
+        header=corner.header(KIT),
+        options=spice.OPTIONS,
+        netlist=netlist,
+        vdd=f"{corner.vdd:g}",
+        middle=f"{corner.vdd / 2:g}",
+        **values,
+    )
+
+
+# Sweep and record reading
+
+def finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def check_sweep(frequency, *columns):
+    if len(frequency) < 2 or any(len(column) != len(frequency) for column in columns):
+        raise ValueError("the sweep needs two or more points and columns of its length")
+    if not all(finite(value) for value in frequency) or frequency[0] <= 0:
+        raise ValueError("the sweep's frequencies must be positive numbers")
+    if any(high <= low for low, high in zip(frequency, frequency[1:])):
+        raise ValueError("the sweep's frequencies must rise")
+    if not all(finite(value) for column in columns for value in column):
+        raise ValueError("the sweep holds a value that is not a finite number")
+
+
+def value_at(frequency, values, at):
+    """values at the frequency at, on a parabola in log frequency through the three points nearest it.
+
+    A straight line would read the gain near a Q of 5 peak about 0.15 % low at 200 points a decade.
+    """
+    check_sweep(frequency, values)
+    if len(frequency) < 3 or not frequency[0] <= at <= frequency[-1]:
+        raise ValueError(f"the sweep from {frequency[0]:g} Hz to {frequency[-1]:g} Hz does not hold {at:g} Hz")
+    middle = min(range(1, len(frequency) - 1), key=lambda index: abs(math.log(frequency[index] / at)))
+    points = [(math.log(frequency[index]), values[index]) for index in (middle - 1, middle, middle + 1)]
+    result = 0.0
+    for x, y in points:
+        weight = 1.0
+        for other, _ in points:
+            if other != x:
+                weight *= (math.log(at) - other) / (x - other)
+        result += weight * y
+    return result
+
+
+def falling_through(frequency, values, level, above):
+    """The first frequency past above at which values fall through level, linear in log frequency."""
+    check_sweep(frequency, values)
+    for index in range(1, len(frequency)):
+        if frequency[index] <= above:
+            continue
+        before, after = values[index - 1], values[index]
+        if before >= level > after:
+            share = (before - level) / (before - after)
+            return frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share
+    raise ValueError(f"the sweep never falls through {level:g} above {above:g} Hz")
+
+
+def response_figures(frequency, gain_db, phase_deg):
+    """fc at -3 dB against the gain at 10 Hz, and Q as the gain at -90 degrees over the gain at 10 Hz."""
+    check_sweep(frequency, gain_db, phase_deg)
+    reference = value_at(frequency, gain_db, REFERENCE_HZ)
+    fc = falling_through(frequency, [gain - reference for gain in gain_db], HALF_POWER_DB, REFERENCE_HZ)
+    quadrature = falling_through(frequency, phase_deg, -90.0, REFERENCE_HZ)
+    q = 10 ** ((value_at(frequency, gain_db, quadrature) - reference) / 20)
+    return fc, q
+
+
+def pole_frequency(frequency, impedance_db):
+    """-3 dB point of an impedance against its value at the sweep's first frequency."""
+    check_sweep(frequency, impedance_db)
+    relative = [value - impedance_db[0] for value in impedance_db]
+    return falling_through(frequency, relative, HALF_POWER_DB, frequency[0])
+
+
+def harmonics(time, values, frequency, start, periods, samples_per_period):
+    """Amplitude of the fundamental, and HD2 and HD3 as fractions of it, over exactly
+    periods periods from start.
+
+    The simulator's steps are not quite even, so the record is put on an even grid by
+    a cubic spline ahead of the FFT.
+    """
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 4:
+        raise ValueError("the record needs four or more points and one value a point")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise ValueError("the record holds a value that is not a finite number")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("the record's times must rise")
+    end = start + periods / frequency
+    if time[0] > start or time[-1] < end:
+        raise ValueError(f"the record from {time[0]:g} s to {time[-1]:g} s does not cover {start:g} s to {end:g} s")
+    inside = np.count_nonzero((time >= start) & (time <= end))
+    if inside < periods * samples_per_period // 2:
+        raise ValueError(f"the record has {inside} points in {periods} periods, too few for the spline")
+
+    count = periods * samples_per_period
+    grid = start + np.arange(count) / (samples_per_period * frequency)
+    spectrum = np.abs(np.fft.rfft(CubicSpline(time, values)(grid))) * 2 / count
+    fundamental = spectrum[periods]
+    if not fundamental > 0:
+        raise ValueError("the record has no fundamental")
+    return fundamental, spectrum[2 * periods] / fundamental, spectrum[3 * periods] / fundamental
+
+
+# Judging, with every figure printed
+
+def judge_filter(label, tool, ngspice, limit, name="tool"):
+    """None when tool lies within limit (a fraction) of the ngspice figure, else the problem."""
+    error = relative_error(tool, ngspice)
+    if error is None:
+        text = f"{label}: {name} {tool!r} and ngspice {ngspice!r} cannot be compared"
+        print(f"\n{text}")
+        return text
+    text = f"{label}: {name} {tool:.5g}, ngspice {ngspice:.5g}, {error * 100:+.2f} % against {limit * 100:g} %"
+    print(f"\n{text}")
+    return text if abs(error) > limit else None
+
+
+def judge_filter_db(label, tool_db, ngspice_db, limit_db):
+    if not (finite(tool_db) and finite(ngspice_db)):
+        text = f"{label}: tool {tool_db!r} and ngspice {ngspice_db!r} cannot be compared"
+        print(f"\n{text}")
+        return text
+    error = tool_db - ngspice_db
+    text = f"{label}: tool {tool_db:.2f} dB, ngspice {ngspice_db:.2f} dB, {error:+.2f} dB against {limit_db:g} dB"
+    print(f"\n{text}")
+    return text if abs(error) > limit_db else None
+
+
+def judge_filter_offset(label, tool_mv, ngspice_mv, floor_mv=OFFSET_LIMIT_MV, share=OFFSET_LIMIT_SHARE):
+    """Offsets agree within floor_mv or share of the ngspice figure, whichever is larger."""
+    if not (finite(tool_mv) and finite(ngspice_mv)):
+        text = f"{label}: tool {tool_mv!r} and ngspice {ngspice_mv!r} cannot be compared"
+        print(f"\n{text}")
+        return text
+    limit = max(floor_mv, share * abs(ngspice_mv))
+    error = tool_mv - ngspice_mv
+    text = (f"{label}: tool {tool_mv:.4f} mV, ngspice {ngspice_mv:.4f} mV, {error:+.4f} mV "
+            f"against {limit:.3g} mV")
+    print(f"\n{text}")
+    return text if abs(error) > limit else None
+
+
+def judge_halving(label, full_db, half_db, drop_db, tolerance_db=HALVING_TOLERANCE_DB):
+    """None when halving the input lowers a harmonic by drop_db within tolerance_db, else the problem."""
+    if not (finite(full_db) and finite(half_db)):
+        text = f"{label}: {full_db!r} and {half_db!r} at half input cannot be compared"
+        print(f"\n{text}")
+        return text
+    drop = full_db - half_db
+    text = (f"{label}: {full_db:.2f} dB, {half_db:.2f} dB at half input, a drop of {drop:.2f} dB "
+            f"against {drop_db:g} +- {tolerance_db:g} dB")
+    print(f"\n{text}")
+    if abs(drop - drop_db) > tolerance_db:
+        return f"{text}, so ngspice does not resolve it"
+    return None
+
+
+# Runs
+
+@dataclass(frozen=True)
+class FilterPoint:
+    offset_mv: float
+    block_na: float
+    bias_na: float
+    fc: float
+    q: float
+
+
+def run_filter_ac(corner, netlist, ibias, folder):
+    deck = filter_deck(FILTER_AC_DECK, corner, netlist, ibias=f"{ibias:.6g}", points=AC_POINTS_PER_DECADE)
+    output = spice.run(deck, folder, KIT, name="filter_ac")
+    figures = spice.printed(output, ("offset_mv", "block_na", "bias_na"), f"gmc_lpf at {corner.name}")
+    data = spice.table(Path(folder) / "filter_ac.txt", ["gain_db", "phase_deg"])
+    fc, q = response_figures(data["scale"], data["gain_db"], data["phase_deg"])
+    return FilterPoint(figures["offset_mv"], figures["block_na"], figures["bias_na"], fc, q)
+
+
+@pytest.fixture(scope="module")
+def filter_points(tmp_path_factory, lpf_netlist):
+    """Operating point and ac sweep of the committed filter, one run a corner when first asked for."""
+    found = {}
+
+    def point(corner):
+        if corner.name not in found:
+            ibias = positive(predicted(corner), "ibias_a", corner.name)
+            found[corner.name] = run_filter_ac(corner, lpf_netlist, ibias,
+                                               tmp_path_factory.mktemp(f"filter_ac_{corner.process}"))
+        return found[corner.name]
+
+    return point
+
+
+@pytest.fixture(scope="module")
+def filter_noise(tmp_path_factory, lpf_netlist):
+    corner = CORNERS["tt"]
+    ibias = positive(predicted(corner), "ibias_a", corner.name)
+    deck = filter_deck(FILTER_NOISE_DECK, corner, lpf_netlist, ibias=f"{ibias:.6g}",
+                       points=NOISE_POINTS_PER_DECADE)
+    output = spice.run(deck, tmp_path_factory.mktemp("filter_noise"), KIT, name="filter_noise")
+    return spice.printed(output, ("onoise_uvrms",), f"gmc_lpf noise at {corner.name}")["onoise_uvrms"]
+
+
+def run_filter_thd(corner, netlist, ibias, amplitude, frequency, folder):
+    """Fundamental, HD2 and HD3 of vout over five periods after two of settling."""
+    step = 1 / (frequency * STEPS_PER_PERIOD)
+    start = SETTLE_PERIODS / frequency
+    deck = filter_deck(FILTER_THD_DECK, corner, netlist, ibias=f"{ibias:.6g}", amplitude=f"{amplitude:.6g}",
+                       frequency=f"{frequency:.6g}", step=f"{step:.6g}",
+                       stop=f"{(SETTLE_PERIODS + ANALYSED_PERIODS) / frequency:.9g}",
+                       start=f"{start - 10 * step:.9g}")
+    spice.run(deck, folder, KIT, name="filter_thd")
+    data = spice.table(Path(folder) / "filter_thd.txt", ["vout_ac"])
+    return harmonics(data["scale"], data["vout_ac"], frequency, start, ANALYSED_PERIODS, STEPS_PER_PERIOD)
+
+
+@pytest.fixture(scope="module")
+def filter_harmonics(tmp_path_factory, lpf_netlist):
+    """HD2 and HD3 in dB at the tool's test amplitude and at half of it, at tt."""
+    corner = CORNERS["tt"]
+    ibias = positive(predicted(corner), "ibias_a", corner.name)
+    try:
+        block = json.loads(PREDICTION.read_text())["block"]
+    except (OSError, json.JSONDecodeError, KeyError) as error:
+        pytest.fail(f"{PREDICTION} gives no thd test point: {type(error).__name__} {error}", pytrace=False)
+    amplitude = positive(block, "thd_test_vpp", PREDICTION) / 2
+    frequency = positive(block, "thd_test_hz", PREDICTION)
+    found = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {share: pool.submit(run_filter_thd, corner, lpf_netlist, ibias, amplitude * share, frequency,
+                                   tmp_path_factory.mktemp(f"filter_thd_{name_of(share)}"))
+                for share in (1.0, 0.5)}
+        for share, job in jobs.items():
+            fundamental, hd2, hd3 = job.result()
+            print(f"\nvout at {amplitude * share * 1e3:g} mV peak, {frequency:g} Hz: fundamental "
+                  f"{fundamental * 1e3:.4f} mV, HD2 {20 * math.log10(hd2):.2f} dB, HD3 {20 * math.log10(hd3):.2f} dB")
+            found[share] = {2: 20 * math.log10(hd2), 3: 20 * math.log10(hd3)}
+    return found
+
+
+@pytest.fixture(scope="module")
+def filter_mismatch(tmp_path_factory, lpf_netlist):
+    corner = CORNERS["tt"]
+    ibias = positive(predicted(corner), "ibias_a", corner.name)
+    deck = filter_deck(FILTER_MISMATCH_DECK, corner, lpf_netlist, ibias=f"{ibias:.6g}", samples=MISMATCH_SAMPLES)
+    output = spice.run(deck, tmp_path_factory.mktemp("filter_mismatch"), KIT, name="filter_mismatch")
+    figures = spice.printed(output, ("samples_run", "mean_mv", "sigma_mv"), f"gmc_lpf mismatch at {corner.name}")
+    assert figures["samples_run"] == MISMATCH_SAMPLES, f"ngspice ran {figures['samples_run']:g} samples"
+    print(f"\noffset over {MISMATCH_SAMPLES} samples at {corner.name}: mean {figures['mean_mv']:.4f} mV, "
+          f"sigma {figures['sigma_mv']:.4f} mV")
+    return figures["sigma_mv"]
+
+
+DEVICE_LINE = re.compile(r"^(X\S+ .* sky130_fd_pr__[np]fet_01v8 .*\bW=)([0-9.]+)(.*)$", re.I)
+
+
+def with_diffusion(netlist, folder):
+    """A copy of an LVS netlist whose transistors carry the kit symbol's diffusion geometry
+    (nf = 1: ad = as = 0.29 W, pd = ps = 2 (W + 0.29)), the geometry the sizer's junctions take."""
+    lines, found = [], 0
+    for line in Path(netlist).read_text().splitlines():
+        match = DEVICE_LINE.match(line)
+        if match:
+            width = float(match.group(2))
+            line += (f" ad={0.29 * width:.6g} as={0.29 * width:.6g} "
+                     f"pd={2 * (width + 0.29):.6g} ps={2 * (width + 0.29):.6g}")
+            found += 1
+        lines.append(line)
+    assert found, f"{netlist}: no transistor lines to give diffusion geometry"
+    path = Path(folder) / "with_diffusion.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def filter_mirror_pole(tmp_path_factory, lpf_netlist):
+    """-3 dB point in Hz of the mirror node of one gmc_ota at the tool's tt tail current.
+
+    The sizer counts the drain junctions on that node, so the netlist gets diffusion areas.
+    """
+    corner = CORNERS["tt"]
+    tail = positive(predicted(corner), "tail_a", corner.name)
+    folder = tmp_path_factory.mktemp("filter_mirror")
+    netlist = with_diffusion(lpf_netlist, folder)
+    deck = filter_deck(FILTER_MIRROR_DECK, corner, netlist, tail=f"{tail:.6g}", points=MIRROR_POINTS_PER_DECADE)
+    output = spice.run(deck, folder, KIT, name="filter_mirror")
+    servoed = spice.printed(output, ("tail_na",), f"gmc_ota mirror at {corner.name}")["tail_na"]
+    assert servoed == pytest.approx(tail * 1e9, rel=1e-4), f"the tail carries {servoed:.5g} nA, not {tail * 1e9:.5g}"
+    data = spice.table(folder / "filter_mirror.txt", ["impedance_db"])
+    return pole_frequency(data["scale"], data["impedance_db"])
+
+
+@dataclass(frozen=True)
+class SizedFilter:
+    problem: str = None     # why the sizing could not be simulated
+    predicted_q: float = None
+    fc: float = None
+    q: float = None
+
+
+def size_and_measure(q, folder):
+    """cowgm size and cowgm netlist at Q, then the ac sweep of that netlist at tt."""
+    corner = CORNERS["tt"]
+    folder.mkdir(parents=True, exist_ok=True)
+    commands = [
+        ("size", "--q", f"{q:g}", "--out", str(folder)),
+        ("netlist", str(folder / "sizing.json"), "--out", str(folder / "gmc_lpf.spice")),
+    ]
+    for arguments in commands:
+        result = subprocess.run([sys.executable, "-m", "cowgm", *arguments], cwd=REPO, capture_output=True,
+                                text=True, stdin=subprocess.DEVNULL)
+        if result.returncode != 0:
+            said = (result.stderr.strip() or result.stdout.strip() or "no message").splitlines()[-1]
+            return SizedFilter(problem=f"cowgm {arguments[0]} at Q {q:g} exits {result.returncode}: {said}")
+    # a run that cannot be measured becomes the case's problem, so the other Q values still run
+    try:
+        figures = predicted(corner, folder / "prediction.json")
+        ibias = positive(figures, "ibias_a", folder / "prediction.json")
+        point = run_filter_ac(corner, folder / "gmc_lpf.spice", ibias, folder / "ac")
+    except (CowgmError, ValueError, pytest.fail.Exception) as error:
+        return SizedFilter(problem=f"gmc_lpf sized at Q {q:g} cannot be measured: {error}")
+    return SizedFilter(predicted_q=figures.get("q"), fc=point.fc, q=point.q)
+
+
+@pytest.fixture(scope="module")
+def sized_filters(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("filter_sized")
+    with ThreadPoolExecutor(max_workers=len(SIZED_Q)) as pool:
+        jobs = {q: pool.submit(size_and_measure, q, folder / f"q{name_of(q)}") for q in SIZED_Q}
+        return {q: job.result() for q, job in jobs.items()}
+
+
+# Filter measurements and judges
+
+def second_order(f0, q, points_per_decade=AC_POINTS_PER_DECADE):
+    """Gain in dB and continuous phase in degrees of an ideal low-pass, 1 Hz to 100 kHz."""
+    frequency = np.logspace(0, 5, 5 * points_per_decade + 1)
+    s = 1j * frequency / f0
+    response = 1 / (s ** 2 + s / q + 1)
+    return list(frequency), list(20 * np.log10(np.abs(response))), list(np.degrees(np.unwrap(np.angle(response))))
+
+
+@pytest.mark.parametrize("q", [0.5, 0.707, 5.0])
+def test_filter_response_figures_of_second_order(q):
+    frequency, gain_db, phase_deg = second_order(1020.0, q)
+    fc, measured_q = response_figures(frequency, gain_db, phase_deg)
+    shape = 1 - 1 / (2 * q ** 2)
+    assert fc == pytest.approx(1020.0 * math.sqrt(shape + math.sqrt(shape ** 2 + 1)), rel=1e-3)
+    assert measured_q == pytest.approx(q, rel=1e-3)
+
+
+def test_filter_response_reference_is_taken_at_10_hz():
+    frequency, gain_db, phase_deg = second_order(1e3, 0.707)
+    fc, q = response_figures(frequency, [gain - 6.0 for gain in gain_db], phase_deg)
+    assert fc == pytest.approx(1e3, rel=1e-3)
+    assert q == pytest.approx(0.707, rel=1e-3)
+
+
+def test_filter_response_refuses_garbled_sweep():
+    frequency, gain_db, phase_deg = second_order(1e3, 0.707)
+    above = next(index for index, value in enumerate(frequency) if value > 11)
+    with pytest.raises(ValueError, match="does not hold 10 Hz"):
+        response_figures(frequency[above:], gain_db[above:], phase_deg[above:])
+    with pytest.raises(ValueError, match="never falls"):
+        response_figures(frequency, [0.0] * len(frequency), phase_deg)
+    with pytest.raises(ValueError, match="never falls"):
+        response_figures(frequency, gain_db, [0.0] * len(frequency))
+    with pytest.raises(ValueError, match="finite"):
+        response_figures(frequency, gain_db[:-1] + [math.nan], phase_deg)
+    with pytest.raises(ValueError, match="rise"):
+        response_figures(frequency[::-1], gain_db, phase_deg)
+    with pytest.raises(ValueError, match="columns of its length"):
+        response_figures(frequency, gain_db[:-1], phase_deg)
+
+
+def test_filter_pole_frequency_of_single_pole():
+    frequency = list(np.logspace(2, 7, 501))
+    impedance_db = [140 - 10 * math.log10(1 + (f / 7e4) ** 2) for f in frequency]
+    assert pole_frequency(frequency, impedance_db) == pytest.approx(7e4, rel=1e-3)
+    with pytest.raises(ValueError, match="never falls"):
+        pole_frequency(frequency[:200], impedance_db[:200])
+
+
+def synthetic_record(hd2, hd3, frequency=100.0, amplitude=0.01, stop=0.07):
+    """A sine with its second and third harmonics, on uneven steps near 1/1000 period."""
+    generator = np.random.default_rng(7)
+    steps = (1 + 0.3 * generator.random(int(stop * frequency * 1100))) / (1000 * frequency)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = np.append(time[time < stop], stop)
+    phase = 2 * np.pi * frequency * time
+    values = 1e-4 + amplitude * (np.sin(phase) + hd2 * np.cos(2 * phase + 0.3) + hd3 * np.sin(3 * phase - 1.1))
+    return time, values
+
+
+def test_filter_harmonics_of_synthetic_record():
+    hd2, hd3 = 10 ** (-80 / 20), 10 ** (-106 / 20)
+    time, values = synthetic_record(hd2, hd3)
+    fundamental, found_hd2, found_hd3 = harmonics(time, values, 100.0, 0.02, 5, 1000)
+    assert fundamental == pytest.approx(0.01, rel=1e-6)
+    assert 20 * math.log10(found_hd2) == pytest.approx(-80, abs=0.05)
+    assert 20 * math.log10(found_hd3) == pytest.approx(-106, abs=0.05)
+
+
+def test_filter_harmonics_refuses_short_or_garbled_record():
+    time, values = synthetic_record(1e-4, 1e-5)
+    with pytest.raises(ValueError, match="does not cover"):
+        harmonics(time[time < 0.065], values[time < 0.065], 100.0, 0.02, 5, 1000)
+    with pytest.raises(ValueError, match="does not cover"):
+        harmonics(time[time > 0.021], values[time > 0.021], 100.0, 0.02, 5, 1000)
+    coarse = np.append(np.arange(0, len(time) - 1, 4), len(time) - 1)
+    with pytest.raises(ValueError, match="too few"):
+        harmonics(time[coarse], values[coarse], 100.0, 0.02, 5, 1000)
+    with pytest.raises(ValueError, match="rise"):
+        harmonics(time[::-1], values, 100.0, 0.02, 5, 1000)
+    garbled = values.copy()
+    garbled[3000] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        harmonics(time, garbled, 100.0, 0.02, 5, 1000)
+    with pytest.raises(ValueError, match="no fundamental"):
+        harmonics(time, np.zeros_like(values), 100.0, 0.02, 5, 1000)
+
+
+@pytest.mark.parametrize("limit", sorted({FC_LIMIT, Q_LIMIT, NOISE_LIMIT, SUPPLY_LIMIT, SIGMA_LIMIT,
+                                          MIRROR_POLE_LIMIT}))
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_filter_judge_at_limit(limit, sign):
+    reference = 1000.0
+    assert judge_filter("figure", reference * (1 + sign * limit * 0.99), reference, limit) is None
+    problem = judge_filter("figure", reference * (1 + sign * limit * 1.01), reference, limit)
+    assert problem and problem.startswith("figure:") and f"{limit * 100:g} %" in problem
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_filter_judge_db_at_limit(sign):
+    assert judge_filter_db("HD3", -106.4 + sign * 2.99, -106.4, HARMONIC_LIMIT_DB) is None
+    assert "3 dB" in judge_filter_db("HD3", -106.4 + sign * 3.01, -106.4, HARMONIC_LIMIT_DB)
+
+
+@pytest.mark.parametrize("ngspice_mv, limit_mv", [(0.163, 0.3), (-0.163, 0.3), (2.0, 0.6), (-2.0, 0.6)],
+                         ids=["floor", "floor-negative", "share", "share-negative"])
+@pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
+def test_filter_judge_offset_at_limit(ngspice_mv, limit_mv, sign):
+    assert judge_filter_offset("offset", ngspice_mv + sign * limit_mv * 0.99, ngspice_mv) is None
+    assert judge_filter_offset("offset", ngspice_mv + sign * limit_mv * 1.01, ngspice_mv) is not None
+
+
+@pytest.mark.parametrize("drop_db", [6.0, 12.0])
+@pytest.mark.parametrize("sign", [1, -1], ids=["more", "less"])
+def test_filter_judge_halving_at_limit(drop_db, sign):
+    full = -80.0
+    assert judge_halving("HD", full, full - drop_db - sign * HALVING_TOLERANCE_DB * 0.99, drop_db) is None
+    problem = judge_halving("HD", full, full - drop_db - sign * HALVING_TOLERANCE_DB * 1.01, drop_db)
+    assert problem and "does not resolve" in problem
+
+
+@pytest.mark.parametrize("tool, ngspice", [(None, 1.0), (1.0, None), (math.nan, 1.0), (1.0, math.inf),
+                                           ("1", 1.0), (True, 1.0)])
+def test_filter_judges_refuse_missing_figure(tool, ngspice):
+    assert "cannot be compared" in judge_filter("figure", tool, ngspice, FC_LIMIT)
+    assert "cannot be compared" in judge_filter_db("figure", tool, ngspice, HARMONIC_LIMIT_DB)
+    assert "cannot be compared" in judge_filter_offset("figure", tool, ngspice)
+    assert "cannot be compared" in judge_halving("figure", tool, ngspice, 6.0)
+
+
+def test_filter_prediction_must_exist_and_hold_the_corner(tmp_path):
+    with pytest.raises(pytest.fail.Exception, match="run cowgm size"):
+        predicted(CORNERS["tt"], tmp_path / "prediction.json")
+    path = tmp_path / "prediction.json"
+    for text in ("{\"corners\": {", "{\"corners\": {\"tt_27C_1v80_res-typ_cap-typ\": 5}}",
+                 "{\"corners\": {\"ss_85C_1v62_res-high_cap-high\": {\"ibias_a\": 7e-9}}}"):
+        path.write_text(text)
+        with pytest.raises(pytest.fail.Exception, match="has no figures for tt_27C_1v80_res-typ_cap-typ"):
+            predicted(CORNERS["tt"], path)
+
+
+@pytest.mark.parametrize("value", [None, 0.0, -5e-9, math.nan, "5e-9", True])
+def test_filter_bias_must_be_positive(value):
+    with pytest.raises(pytest.fail.Exception, match="not a positive number"):
+        positive({"ibias_a": value}, "ibias_a", "sample")
+
+
+def test_filter_decks_take_every_value():
+    netlist = REPO / "netlist" / "gmc_lpf.spice"
+    decks = {
+        FILTER_AC_DECK: {"ibias": "5e-09", "points": 100},
+        FILTER_NOISE_DECK: {"ibias": "5e-09", "points": 50},
+        FILTER_THD_DECK: {"ibias": "5e-09", "amplitude": "0.01", "frequency": "100", "step": "1e-05",
+                          "stop": "0.07", "start": "0.0199"},
+        FILTER_MISMATCH_DECK: {"ibias": "5e-09", "samples": 40},
+        FILTER_MIRROR_DECK: {"tail": "5e-09", "points": 100},
+    }
+    for template, values in decks.items():
+        deck = filter_deck(template, FF_HOT, netlist, **values)
+        assert deck.startswith("against_ngspice: "), template.name
+        assert ".option gmin=1e-15" in deck and "set num_threads=1" in deck, template.name
+        assert f".include {netlist}" in deck and ".temp 85" in deck, template.name
+    deck = filter_deck(FILTER_AC_DECK, FF_HOT, netlist, **decks[FILTER_AC_DECK])
+    assert "xdut vdd 0 vin vout ibias gmc_lpf" in deck and "vin vin 0 0.99 ac 1" in deck
+
+
+# Filter cases
+
+@pytest.mark.parametrize("process", ["tt", "ss"])
+@pytest.mark.parametrize("figure, key, limit", [("fc", "fc_hz", FC_LIMIT), ("q", "q", Q_LIMIT)], ids=["fc", "q"])
+def test_filter_response(process, figure, key, limit, filter_points):
+    corner = CORNERS[process]
+    measured = getattr(filter_points(corner), figure)
+    judge_case(f"against_ngspice_filter_{figure}_{process}",
+               judge_filter(f"gmc_lpf {figure} at {process}", predicted(corner).get(key), measured, limit))
+
+
+def test_filter_noise(filter_noise):
+    figures = predicted(CORNERS["tt"])
+    judge_case("against_ngspice_filter_noise_tt",
+               judge_filter("gmc_lpf output noise 1 Hz to 10 kHz in uVrms, tt", figures.get("onoise_uvrms"),
+                            filter_noise, NOISE_LIMIT))
+
+
+@pytest.mark.parametrize("order", [2, 3])
+def test_filter_harmonic(order, filter_harmonics):
+    figures = predicted(CORNERS["tt"])
+    full, half = filter_harmonics[1.0][order], filter_harmonics[0.5][order]
+    problems = [
+        judge_halving(f"gmc_lpf HD{order} halving, tt", full, half, 6.0 * (order - 1)),
+        judge_filter_db(f"gmc_lpf HD{order}, tt", figures.get(f"hd{order}_db"), full, HARMONIC_LIMIT_DB),
+    ]
+    judge_case(f"against_ngspice_filter_hd{order}_tt", "; ".join(filter(None, problems)) or None)
+
+
+@pytest.mark.parametrize("q", SIZED_Q, ids=[f"q{name_of(q)}" for q in SIZED_Q])
+def test_filter_sized_q(q, sized_filters):
+    sized = sized_filters[q]
+    if sized.problem:
+        problem = sized.problem
+    else:
+        print(f"\ngmc_lpf sized at Q {q:g}: ngspice fc {sized.fc:.5g} Hz at tt, the tool predicts Q "
+              f"{sized.predicted_q!r}")
+        problem = judge_filter(f"gmc_lpf sized at Q {q:g}, Q at tt", q, sized.q, Q_LIMIT, name="asked")
+    judge_case(f"against_ngspice_filter_sized_q{name_of(q)}", problem)
+
+
+def test_filter_supply_current(filter_points):
+    corner = CORNERS["tt"]
+    point = filter_points(corner)
+    print(f"\ngmc_lpf at tt: vdd {point.block_na:.4f} nA, bias {point.bias_na:.4f} nA")
+    judge_case("against_ngspice_filter_supply_tt",
+               judge_filter("gmc_lpf vdd plus bias current in nA, tt", predicted(corner).get("itotal_na"),
+                            point.block_na + point.bias_na, SUPPLY_LIMIT))
+
+
+@pytest.mark.parametrize("label", ["tt", "ff_hot"])
+def test_filter_systematic_offset(label, filter_points):
+    corner = {"tt": CORNERS["tt"], "ff_hot": FF_HOT}[label]
+    point = filter_points(corner)
+    judge_case(f"against_ngspice_filter_offset_{label}",
+               judge_filter_offset(f"gmc_lpf vout - vin, {corner.name}",
+                                   predicted(corner).get("offset_systematic_mv"), point.offset_mv))
+
+
+def test_filter_offset_sigma(filter_mismatch):
+    judge_case("against_ngspice_filter_offset_sigma_tt",
+               judge_filter(f"gmc_lpf offset sigma in mV over {MISMATCH_SAMPLES} samples, tt",
+                            predicted(CORNERS["tt"]).get("offset_sigma_mv"), filter_mismatch, SIGMA_LIMIT))
+
+
+def test_filter_mirror_pole(filter_mirror_pole):
+    figures = predicted(CORNERS["tt"])
+    try:
+        target_fc = json.loads(SIZING.read_text())["targets"]["fc_hz"]
+    except (OSError, json.JSONDecodeError, KeyError) as error:
+        pytest.fail(f"{SIZING} gives no target fc: {type(error).__name__} {error}", pytrace=False)
+    ratio = figures.get("mirror_pole_over_fc")
+    tool = ratio * target_fc if finite(ratio) and finite(target_fc) else None
+    judge_case("against_ngspice_filter_mirror_pole_tt",
+               judge_filter("gmc_ota mirror pole in Hz at the tool's tail current, tt", tool, filter_mirror_pole,
+                            MIRROR_POLE_LIMIT))

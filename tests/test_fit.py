@@ -46,33 +46,173 @@ def test_tabulate_recovers_known_device():
     ids, bend = device_curve()
     gds = ids / V0
     cgg = np.full(len(VGS), 3e-15)
-    entries, info = fit.tabulate(VGS, ids, gds, cgg, WIDTH, LENGTH, VSB, VDS, VT, "synthetic")
+    cgd = np.full(len(VGS), 5e-16)
+    cdg = np.full(len(VGS), -6e-16)
+    entries, info = fit.tabulate(VGS, ids, gds, cgg, cgd, cdg, WIDTH, LENGTH, VSB, VDS, VT, "synthetic")
 
     # checked from where the floor is under 0.1 % of the current to a decade below the knee
     ratio = WIDTH / LENGTH
     low = 1000 * FLOOR / ratio
     high = ids[bend] / ratio / 10
-    checked = 0
+    checked, checked_i0 = 0, 0
     for index, point in enumerate(fit.LOG_DENSITIES):
         if not low <= 10 ** point <= high:
             continue
-        assert entries["kappa"][index] == pytest.approx(KAPPA, rel=0.01), point
-        assert 10 ** entries["log10_i0"][index] == pytest.approx(I0, rel=0.01), point
-        assert entries["v0"][index] == pytest.approx(V0, rel=0.01), point
-        assert entries["cgg_per_um2"][index] == pytest.approx(3e-15 / (WIDTH * LENGTH), rel=1e-4), point
+        assert entries["kappa"][index] == pytest.approx(KAPPA, rel=0.01, abs=0), point
+        # I0 is the tangent's intercept at Vgs = 0, so it moves about 20 times as much as
+        # the floor pulls kappa, and it is held to 1 % only where the floor is under 0.01 %.
+        if 10 ** point >= 10 * low:
+            assert 10 ** entries["log10_i0"][index] == pytest.approx(I0, rel=0.01, abs=0), point
+            checked_i0 += 1
+        assert entries["v0"][index] == pytest.approx(V0, rel=0.01, abs=0), point
+        assert entries["cgg_per_um2"][index] == pytest.approx(3e-15 / (WIDTH * LENGTH), rel=1e-4, abs=0), point
+        assert entries["cgd_per_um"][index] == pytest.approx(5e-16 / WIDTH, rel=1e-4, abs=0), point
+        assert entries["cdg_per_um2"][index] == pytest.approx(-6e-16 / (WIDTH * LENGTH), rel=1e-4, abs=0), point
         checked += 1
-    assert checked >= 25
-    assert info["from_a"] == pytest.approx(fit.FLOOR_MARGIN * ids[0], rel=0.06)
-    assert info["to_a"] == pytest.approx(ids[bend], rel=0.06)
+    assert checked >= 25 and checked_i0 >= 15
+    assert info["from_a"] == pytest.approx(fit.FLOOR_MARGIN * ids[0], rel=0.06, abs=0)
+    assert info["to_a"] == pytest.approx(ids[bend], rel=0.06, abs=0)
 
 
-@pytest.mark.parametrize("column", ["gds", "cgg"])
-def test_tabulate_refuses_non_positive_gds_or_cgg(column):
+@pytest.mark.parametrize("value", [0.0, -1e-18])
+@pytest.mark.parametrize("column", ["gds", "cgg", "cgd"])
+def test_tabulate_refuses_non_positive_gds_or_capacitance(column, value):
     ids, _ = device_curve()
-    values = {"gds": ids / V0, "cgg": np.full(len(VGS), 3e-15)}
-    values[column][300:] = 0.0
+    values = {"gds": ids / V0, "cgg": np.full(len(VGS), 3e-15), "cgd": np.full(len(VGS), 5e-16)}
+    values[column][300:] = value
     with pytest.raises(CowgmError, match="not positive"):
-        fit.tabulate(VGS, ids, values["gds"], values["cgg"], WIDTH, LENGTH, VSB, VDS, VT, "synthetic")
+        fit.tabulate(VGS, ids, values["gds"], values["cgg"], values["cgd"], -0.2 * values["cgg"],
+                     WIDTH, LENGTH, VSB, VDS, VT, "synthetic")
+
+
+def tabulate_cdg(cdg):
+    ids, _ = device_curve()
+    return fit.tabulate(VGS, ids, ids / V0, np.full(len(VGS), 3e-15), np.full(len(VGS), 5e-16), cdg,
+                        WIDTH, LENGTH, VSB, VDS, VT, "synthetic")
+
+
+@pytest.mark.parametrize("sign", [-1, 1], ids=["negative", "positive"])
+@pytest.mark.parametrize("share, kept", [(0.9999, True), (1.0001, False)])
+def test_tabulate_limits_cdg_to_cgg(sign, share, kept):
+    cdg = np.full(len(VGS), -6e-16)
+    cdg[300:] = sign * share * 3e-15
+    if kept:
+        entries, _ = tabulate_cdg(cdg)
+        stored = [value for value in entries["cdg_per_um2"] if value is not None]
+        assert min(stored) == pytest.approx(min(-6e-16, sign * share * 3e-15) / (WIDTH * LENGTH), rel=1e-5, abs=0)
+        assert max(stored) == pytest.approx(max(-6e-16, sign * share * 3e-15) / (WIDTH * LENGTH), rel=1e-5, abs=0)
+    else:
+        with pytest.raises(CowgmError, match=f"synthetic: Cdg {sign * share * 3e-15:.4g} F at .* A per square "
+                                             f"is larger in magnitude than Cgg 3e-15 F"):
+            tabulate_cdg(cdg)
+
+
+@pytest.mark.parametrize("point", [300, 0], ids=["window", "floor"])
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_tabulate_refuses_cdg_that_is_not_finite(point, value):
+    cdg = np.full(len(VGS), -6e-16)
+    cdg[point] = value
+    with pytest.raises(CowgmError, match=f"synthetic: Cdg at Vgs = {VGS[point]:.3f} V is {value:g}"):
+        tabulate_cdg(cdg)
+
+
+# Sweep files
+
+SWEEP_LENGTH = 4.0
+SWEEP_CGG = 3e-15
+INTRINSIC_CGD = -2e-17
+OVERLAP_PER_UM = 2.4e-16
+SWEEP_CDG = -6.3e-16
+
+
+def write_sweeps(folder, cgd_column=None, cdg_column=None):
+    """Sweep files of every width at both Vds and every Vsb, holding one synthetic curve."""
+    ids, _ = device_curve()
+    columns = fit._columns("nfet")
+    for vds in (fit.LOW_VDS, fit.NFET_VDS):
+        for vsb in fit.BODY_BIASES:
+            table = []
+            for width in fit.WIDTHS:
+                name = fit._device_name(width)
+                table += [ids, ids / V0, np.full(len(VGS), SWEEP_CGG),
+                          np.full(len(VGS), INTRINSIC_CGD) if cgd_column is None else cgd_column,
+                          np.full(len(VGS), OVERLAP_PER_UM * width),
+                          np.full(len(VGS), SWEEP_CDG) if cdg_column is None else cdg_column]
+                assert columns[len(table) - 6:len(table)] == [
+                    f"i(vm{name})", *(fit._internal("nfet", width, quantity)
+                                      for quantity in ("gds", "cgg", "cgd", "cgdo", "cdg"))]
+            lines = ["v-sweep " + " ".join(columns)]
+            lines += [" ".join(f"{value:.9e}" for value in row) for row in zip(VGS, *table)]
+            (folder / f"{fit._condition(vds, vsb)}.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_sweep_deck_saves_cdg():
+    deck = fit.sweep_deck("pfet", CORNER, SWEEP_LENGTH, "sky130A")
+    quantities = ("gds", "cgg", "cgd", "cgdo", "cdg")
+    saved = " ".join(["i(vmxw2)", *(f"@m.xw2.msky130_fd_pr__pfet_01v8[{quantity}]" for quantity in quantities)])
+    lines = [line for line in deck.splitlines() if line.startswith(("save ", "wrdata "))]
+    assert len(lines) == 1 + 2 * len(fit.BODY_BIASES)
+    assert all(saved in line for line in lines)
+
+
+def test_read_sweeps_takes_cgd_as_overlap_less_intrinsic(tmp_path):
+    write_sweeps(tmp_path)
+    tables, _, _ = fit.read_sweeps(tmp_path, "nfet", CORNER, SWEEP_LENGTH, VT)
+    for w, width in enumerate(fit.WIDTHS):
+        row = [value for value in tables["cgd_per_um"][w, 0] if value is not None]
+        assert len(row) >= 25
+        assert row == pytest.approx([(OVERLAP_PER_UM * width - INTRINSIC_CGD) / width] * len(row), rel=1e-5, abs=0)
+
+
+def test_read_sweeps_keeps_cdg_signed(tmp_path):
+    write_sweeps(tmp_path)
+    tables, _, _ = fit.read_sweeps(tmp_path, "nfet", CORNER, SWEEP_LENGTH, VT)
+    for w, width in enumerate(fit.WIDTHS):
+        row = [value for value in tables["cdg_per_um2"][w, 0] if value is not None]
+        assert len(row) >= 25
+        assert row == pytest.approx([SWEEP_CDG / (width * SWEEP_LENGTH)] * len(row), rel=1e-5, abs=0)
+
+
+@pytest.mark.parametrize("sign", [-1, 1], ids=["negative", "positive"])
+@pytest.mark.parametrize("share, kept", [(0.9999, True), (1.0001, False)])
+def test_read_sweeps_limits_cdg_to_cgg(tmp_path, sign, share, kept):
+    write_sweeps(tmp_path, cdg_column=np.full(len(VGS), sign * share * SWEEP_CGG))
+    if kept:
+        tables, _, _ = fit.read_sweeps(tmp_path, "nfet", CORNER, SWEEP_LENGTH, VT)
+        row = [value for value in tables["cdg_per_um2"][0, 0] if value is not None]
+        expected = sign * share * SWEEP_CGG / (fit.WIDTHS[0] * SWEEP_LENGTH)
+        assert len(row) >= 25 and row == pytest.approx([expected] * len(row), rel=1e-5, abs=0)
+    else:
+        with pytest.raises(CowgmError, match=f"nfet W {fit.WIDTHS[0]:g} L 4 Vsb 0 V at {CORNER.name}, "
+                                             f"Vds 0.45 V: Cdg .* larger in magnitude than Cgg"):
+            fit.read_sweeps(tmp_path, "nfet", CORNER, SWEEP_LENGTH, VT)
+
+
+def test_read_sweeps_refuses_missing_cdg_column(tmp_path):
+    write_sweeps(tmp_path)
+    path = tmp_path / f"{fit._condition(fit.NFET_VDS, 0.4)}.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    with pytest.raises(CowgmError, match=f"{path.name} has columns"):
+        fit.read_sweeps(tmp_path, "nfet", CORNER, SWEEP_LENGTH, VT)
+
+
+def test_read_sweeps_refuses_garbled_cdg(tmp_path):
+    write_sweeps(tmp_path)
+    path = tmp_path / f"{fit._condition(fit.NFET_VDS, 0.0)}.txt"
+    lines = path.read_text().splitlines()
+    words = lines[40].split()
+    words[6] = words[6].replace("e-", "x-")
+    lines[40] = " ".join(words)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CowgmError, match=f"{path.name} line 41"):
+        fit.read_sweeps(tmp_path, "nfet", CORNER, SWEEP_LENGTH, VT)
+
+
+def test_read_sweeps_refuses_intrinsic_cgd_above_overlap(tmp_path):
+    write_sweeps(tmp_path, cgd_column=np.full(len(VGS), 1.01 * OVERLAP_PER_UM * fit.WIDTHS[0]))
+    with pytest.raises(CowgmError, match=f"W {fit.WIDTHS[0]:g} L 4 Vsb 0 V.*Cgd .* not positive"):
+        fit.read_sweeps(tmp_path, "nfet", CORNER, SWEEP_LENGTH, VT)
 
 
 # Window start
@@ -199,9 +339,9 @@ def noise_output(ids=NOISE_IDS, gm=NOISE_GM):
 def test_read_noise_recovers_white_and_flicker(tmp_path):
     write_noise(tmp_path)
     noise = fit.read_noise(tmp_path, "nfet", noise_output(), CORNER)
-    assert noise["white_factor"] == pytest.approx(WHITE_FACTOR, rel=0.01)
-    assert noise["flicker_kf"] == pytest.approx(FLICKER_KF, rel=0.01)
-    assert noise["flicker_exponent"] == pytest.approx(FLICKER_EXPONENT, rel=0.01)
+    assert noise["white_factor"] == pytest.approx(WHITE_FACTOR, rel=0.01, abs=0)
+    assert noise["flicker_kf"] == pytest.approx(FLICKER_KF, rel=0.01, abs=0)
+    assert noise["flicker_exponent"] == pytest.approx(FLICKER_EXPONENT, rel=0.01, abs=0)
 
 
 def test_read_noise_refuses_garbled_line(tmp_path):
@@ -230,7 +370,7 @@ def test_read_noise_bias_within_ten_percent(tmp_path, share, kept):
     output = noise_output(ids=share * fit.NOISE_CURRENT)
     if kept:
         noise = fit.read_noise(tmp_path, "nfet", output, CORNER)
-        assert noise["measured_at"]["ids"] == pytest.approx(share * fit.NOISE_CURRENT)
+        assert noise["measured_at"]["ids"] == pytest.approx(share * fit.NOISE_CURRENT, rel=1e-6, abs=0)
     else:
         with pytest.raises(CowgmError, match="the bias gave"):
             fit.read_noise(tmp_path, "nfet", output, CORNER)
@@ -246,11 +386,192 @@ def mim_output(area, dw):
 def test_read_mim_recovers_area_and_dw():
     output, _, _ = mim_output(2.1e-15, 0.12)
     mim = fit.read_mim(output, CORNER)
-    assert mim["area_f_per_um2"] == pytest.approx(2.1e-15, rel=0.01)
-    assert mim["dw_um"] == pytest.approx(0.12, rel=0.01)
+    assert mim["area_f_per_um2"] == pytest.approx(2.1e-15, rel=0.01, abs=0)
+    assert mim["dw_um"] == pytest.approx(0.12, rel=0.01, abs=0)
 
 
 def test_read_mim_refuses_wrong_order():
     _, large, small = mim_output(2.1e-15, 0.12)
     with pytest.raises(CowgmError, match="not ordered"):
         fit.read_mim(f"c20 = {small:e}\nc10 = {large:e}\n", CORNER)
+
+
+# Drain junctions
+
+JUNCTION_WIDTHS = np.asarray(fit.JUNCTION_WIDTHS)
+JUNCTION_VOLTAGES = np.asarray(fit.JUNCTION_VOLTAGES)
+
+
+def junction_line(voltage):
+    """Per um of width and per device, in F, of a made-up junction."""
+    return 6e-16 * (1 + voltage / 0.7) ** -0.44, 2e-17 * (1 + voltage / 0.2) ** -0.01
+
+
+def junction_capacitance():
+    """Capacitance of each fitted width (rows) at each reverse voltage (columns)."""
+    per_um, offset = junction_line(JUNCTION_VOLTAGES)
+    return np.outer(JUNCTION_WIDTHS, per_um) + offset
+
+
+def write_junction(folder, device_type="nfet", capacitance=None, voltages=None, lines=None):
+    capacitance = junction_capacitance() if capacitance is None else capacitance
+    voltages = JUNCTION_VOLTAGES if voltages is None else voltages
+    if lines is None:
+        lines = ["v-sweep " + " ".join(fit._junction_columns(device_type))]
+        lines += [" ".join(f"{value:.9e}" for value in (fit.POLARITY[device_type] * voltage, *column))
+                  for voltage, column in zip(voltages, capacitance.T)]
+    (folder / "junction.txt").write_text("\n".join(lines) + "\n")
+    return lines
+
+
+def worst_misfit(capacitance):
+    """Largest share by which a least-squares line in W misses any width, at any voltage."""
+    design = np.column_stack([JUNCTION_WIDTHS, np.ones(len(JUNCTION_WIDTHS))])
+    worst = 0.0
+    for column in capacitance.T:
+        coefficients = np.linalg.lstsq(design, column, rcond=None)[0]
+        worst = max(worst, float(np.max(np.abs(column / (design @ coefficients) - 1))))
+    return worst
+
+
+def test_junction_deck_has_schematic_geometry():
+    deck = fit.junction_deck("pfet", CORNER, "sky130A")
+    assert "xw1 d 0 0 0 sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58" in deck
+    assert "xw16 d 0 0 0 sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58" in deck
+    assert "dc vd 0 -2 -0.05" in deck
+    assert "wrdata junction.txt " + " ".join(fit._junction_columns("pfet")) in deck
+    assert "dc vd 0 2 0.05" in fit.junction_deck("nfet", CORNER, "sky130A")
+
+
+def test_junction_sweep_reaches_largest_supply():
+    assert fit.JUNCTION_VOLTAGES[0] == 0.0 and fit.JUNCTION_VOLTAGES[-1] >= 1.98
+    assert np.allclose(np.diff(fit.JUNCTION_VOLTAGES), fit.JUNCTION_STEP)
+
+
+@pytest.mark.parametrize("device_type", ["nfet", "pfet"])
+def test_read_junction_recovers_line(tmp_path, device_type):
+    write_junction(tmp_path, device_type)
+    junction = fit.read_junction(tmp_path, device_type, CORNER)
+    per_um, offset = junction_line(JUNCTION_VOLTAGES)
+    assert junction["reverse_v"] == list(fit.JUNCTION_VOLTAGES)
+    assert junction["f_per_um"] == pytest.approx(per_um, rel=1e-5, abs=0)
+    assert junction["f_offset"] == pytest.approx(offset, rel=1e-4, abs=0)
+    assert junction["misfit_pct"] < 1e-4
+
+
+def test_read_junction_refuses_sweep_of_other_polarity(tmp_path):
+    write_junction(tmp_path, "nfet")
+    (tmp_path / "junction.txt").write_text((tmp_path / "junction.txt").read_text().replace(
+        "nfet", "pfet"))
+    with pytest.raises(CowgmError, match="the sweep runs over 41 points from 0 V to -2 V"):
+        fit.read_junction(tmp_path, "pfet", CORNER)
+
+
+def test_read_junction_refuses_short_sweep(tmp_path):
+    write_junction(tmp_path, capacitance=junction_capacitance()[:, :-1], voltages=JUNCTION_VOLTAGES[:-1])
+    with pytest.raises(CowgmError, match="40 points from 0 V to 1.95 V, not 41"):
+        fit.read_junction(tmp_path, "nfet", CORNER)
+
+
+def test_read_junction_refuses_garbled_line(tmp_path):
+    lines = write_junction(tmp_path)
+    lines[7] = lines[7].replace("e-", "x-", 1)
+    write_junction(tmp_path, lines=lines)
+    with pytest.raises(CowgmError, match="line 8"):
+        fit.read_junction(tmp_path, "nfet", CORNER)
+
+
+def test_read_junction_refuses_missing_file(tmp_path):
+    with pytest.raises(CowgmError, match="wrote no"):
+        fit.read_junction(tmp_path, "nfet", CORNER)
+
+
+def test_read_junction_refuses_missing_column(tmp_path):
+    lines = write_junction(tmp_path)
+    write_junction(tmp_path, lines=[" ".join(line.split()[:-1]) for line in lines])
+    with pytest.raises(CowgmError, match="has columns"):
+        fit.read_junction(tmp_path, "nfet", CORNER)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-16])
+def test_read_junction_refuses_non_positive_capacitance(tmp_path, value):
+    capacitance = junction_capacitance()
+    capacitance[2, 10] = value
+    write_junction(tmp_path, capacitance=capacitance)
+    with pytest.raises(CowgmError, match="W 4 um at 0.5 V has a junction capacitance"):
+        fit.read_junction(tmp_path, "nfet", CORNER)
+
+
+def test_read_junction_refuses_capacitance_rising_with_reverse_voltage(tmp_path):
+    capacitance = junction_capacitance()
+    capacitance[3, 21] = capacitance[3, 20] * 1.001
+    write_junction(tmp_path, capacitance=capacitance)
+    with pytest.raises(CowgmError, match="W 8 um rises from 1 V to 1.05 V"):
+        fit.read_junction(tmp_path, "nfet", CORNER)
+
+
+def test_read_junction_refuses_capacitance_falling_with_width(tmp_path):
+    write_junction(tmp_path, capacitance=junction_capacitance()[::-1])
+    with pytest.raises(CowgmError, match="at 0 V does not grow with W"):
+        fit.read_junction(tmp_path, "nfet", CORNER)
+
+
+def bent_capacitance(factors):
+    """The made-up junction with the capacitance at (width index, voltage index) scaled by each factor.
+
+    A point raised by more than the fall to the next voltage would trip the check that the
+    capacitance falls, so large bends go at 0 V, where only a later point follows.
+    """
+    capacitance = junction_capacitance()
+    for (w, v), factor in factors.items():
+        capacitance[w, v] *= factor
+    return capacitance
+
+
+def factor_for_misfit(target, w=0, v=0):
+    """The scale of one point that makes the worst misfit exactly target."""
+    low, high = 1.0, 1.2
+    for _ in range(80):
+        middle = (low + high) / 2
+        if worst_misfit(bent_capacitance({(w, v): middle})) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+@pytest.mark.parametrize("share, kept", [(0.99, True), (1.01, False)])
+def test_read_junction_misfit_limit(tmp_path, share, kept):
+    factor = factor_for_misfit(fit.JUNCTION_MISFIT * share)
+    write_junction(tmp_path, capacitance=bent_capacitance({(0, 0): factor}))
+    if kept:
+        junction = fit.read_junction(tmp_path, "nfet", CORNER)
+        assert junction["misfit_pct"] == pytest.approx(fit.JUNCTION_MISFIT * share * 100, rel=1e-3, abs=0)
+    else:
+        with pytest.raises(CowgmError, match="misses W 1 um at 0 V by 1.01 %, over the 1 % allowed"):
+            fit.read_junction(tmp_path, "nfet", CORNER)
+
+
+@pytest.mark.parametrize("first, second", [(0.003, 0.006), (0.006, 0.003)])
+def test_read_junction_keeps_worst_misfit_over_voltages(tmp_path, first, second):
+    capacitance = bent_capacitance({(1, 5): 1 + first, (3, 30): 1 + second})
+    write_junction(tmp_path, capacitance=capacitance)
+    junction = fit.read_junction(tmp_path, "nfet", CORNER)
+    assert junction["misfit_pct"] == pytest.approx(worst_misfit(capacitance) * 100, abs=1e-4)
+    larger = bent_capacitance({(1, 5) if first > second else (3, 30): 1 + max(first, second)})
+    assert junction["misfit_pct"] == pytest.approx(worst_misfit(larger) * 100, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second, named", [(1.03, 1.06, 2), (1.06, 1.03, 1)])
+def test_read_junction_names_worst_width(tmp_path, first, second, named):
+    write_junction(tmp_path, capacitance=bent_capacitance({(0, 0): first, (1, 0): second}))
+    with pytest.raises(CowgmError, match=f"misses W {named} um at 0 V"):
+        fit.read_junction(tmp_path, "nfet", CORNER)
+
+
+def test_jobs_include_junction_of_each_device():
+    jobs = fit.jobs_for(CORNER)
+    junctions = [job for job in jobs if job.kind == "junction"]
+    assert sorted(job.device_type for job in junctions) == ["nfet", "pfet"]
+    assert sorted(job.folder_name for job in junctions) == ["nfet_junction", "pfet_junction"]
+    assert len(jobs) == 2 * len(fit.LENGTHS) + 5

@@ -8,13 +8,17 @@ from cowgm.cli import main
 from cowgm.corner import Corner
 
 LIMITS = str(REPO / "signoff" / "gmc_lpf.limits.toml")
+DESIGN = str(REPO / "design" / "gmc_lpf.toml")
 TT = ["--process", "tt", "--temp", "27", "--vdd", "1.8"]
 CARD_NAME = f"{Corner('tt', 27, 1.8).name}.json"
 
 
 @pytest.mark.parametrize("arguments, problem", [
-    ([], "name the corners: --limits FILE, or --process, --temp and --vdd"),
-    (["--limits", LIMITS, *TT], "give either --limits or one corner's --process, --temp and --vdd, not both"),
+    ([], "name the corners: --limits FILE, --design FILE, or --process, --temp and --vdd"),
+    (["--limits", LIMITS, *TT], "give one of --limits, --design or one corner's --process, --temp and --vdd"),
+    (["--design", DESIGN, *TT], "give one of --limits, --design or one corner's --process, --temp and --vdd"),
+    (["--limits", LIMITS, "--design", DESIGN], "give one of --limits, --design"),
+    (["--design", str(REPO / "design" / "absent.toml")], "design file"),
     ([*TT, "--jobs", "0"], "--jobs must be 1 or more, not 0"),
     ([*TT, "--kit", "nokit"], "kit 'nokit' is not supported"),
     (["--process", "xx", "--temp", "27", "--vdd", "1.8"], "process 'xx' is unknown"),
@@ -62,7 +66,11 @@ def test_fit_one_corner(tmp_path, capsys):
     assert f"wrote {out / CARD_NAME}" in capsys.readouterr().out
     assert [path.name for path in out.iterdir()] == [CARD_NAME]
 
-    # a sanity bound on the fitted slope, not a comparison with the kit
+    # sanity bounds on the fitted slope and capacitances, not a comparison with the kit
     loaded = card.load(out / CARD_NAME)
     assert loaded.corner_name == Corner("tt", 27, 1.8).name
     assert 0.6 < loaded.device("nfet").kappa(8.0, 8.0, 1e-9, 0.0) < 0.8
+    for device_type in ("nfet", "pfet"):
+        device = loaded.device(device_type)
+        assert 1e-15 < device.drain_junction(4.0, 0.9) < device.drain_junction(4.0, 0.0) < 4e-15
+        assert 0 < device.cgd(8.0, 8.0, 1e-9, 0.0) < 0.1 * device.cgg(8.0, 8.0, 1e-9, 0.0)

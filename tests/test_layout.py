@@ -1,5 +1,4 @@
 import shutil
-from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -7,29 +6,21 @@ import pytest
 from cowgm import CowgmError, layout, sizes
 from cowgm.cli import main
 from cowgm.circuit import PORTS
-from conftest import judge_case
-
-ROOT = Path(__file__).resolve().parent.parent
-SIZING = ROOT / "design" / "gmc_ota.toml"
+from conftest import REMOVE, SIZING, edited_sizing, judge_case
 
 
-def edited(tmp_path, role, key, value, name="gmc_ota.toml"):
-    lines, section = [], None
-    for line in SIZING.read_text().splitlines():
-        if line.startswith("["):
-            section = line.strip("[]")
-        if section == role and line.startswith(f"{key} ="):
-            line = f"{key} = {value}"
-        lines.append(line)
-    path = tmp_path / name
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def edited(tmp_path, role, key, value, name="sizing.json"):
+    return edited_sizing(tmp_path, {f"devices.{role}.{key}": value}, name)
+
+
+def ota(path):
+    return sizes.load(path).cells["gmc_ota"]
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    gds = layout.build(sizes.load(SIZING), build)
+    gds = layout.build(ota(SIZING), build)
     return build, gds
 
 
@@ -50,7 +41,7 @@ def labels(path):
 
 @pytest.mark.parametrize("role,key,value", [
     ("pair", "w", 0.415), ("pair", "l", 0.145), ("mirror", "w", 0.415), ("tail", "l", 0.145),
-    ("pair", "w", 100.005), ("pair", "l", 100.005),
+    ("pair", "w", 100.005), ("pair", "l", 100.005), ("diode", "w", 0.415), ("diode", "l", 100.005),
 ])
 def test_size_just_past_kit_limit_is_refused(tmp_path, role, key, value):
     with pytest.raises(CowgmError, match="minimum|maximum"):
@@ -59,10 +50,12 @@ def test_size_just_past_kit_limit_is_refused(tmp_path, role, key, value):
 
 @pytest.mark.parametrize("role,key,value", [
     ("pair", "w", 0.42), ("pair", "l", 0.15), ("tail", "w", 100.0), ("mirror", "l", 100.0),
+    ("diode", "w", 0.42), ("diode", "l", 100.0),
 ])
 def test_size_at_kit_limit_is_kept(tmp_path, role, key, value):
     loaded = sizes.load(edited(tmp_path, role, key, value))
-    assert getattr(loaded.devices[role], key) == pytest.approx(value)
+    cell = "gmc_lpf" if role == "diode" else "gmc_ota"
+    assert getattr(loaded.cells[cell].devices[role], key) == pytest.approx(value)
 
 
 @pytest.mark.parametrize("value", [8.002, 4.0001])
@@ -71,25 +64,21 @@ def test_size_off_grid_is_refused_with_nearest_value(tmp_path, value):
         sizes.load(edited(tmp_path, "pair", "w", value))
 
 
-@pytest.mark.parametrize("text,message", [
-    ("kit = \"sky130A\"\ncell = \"gmc_ota\"\n[pair\n", "not valid TOML"),
-    ("cell = \"gmc_ota\"\n", "'kit' must name"),
-    ("kit = \"sky130A\"\ncell = \"gmc_ota\"\n", r"\[pair\]: the table is missing"),
-    (SIZING.read_text().replace("w = 8.0", "w = \"8u\""), "must be a number"),
-    (SIZING.read_text().replace("type = \"pfet\"", "type = \"nfet\""), "type must be 'pfet'"),
-    (SIZING.read_text().replace("w = 8.0", "w = 8.0\nm = 2"), "unknown keys m"),
-    (SIZING.read_text().replace("cell = \"gmc_ota\"", "cell = \"gmc_amp\""), "cell 'gmc_amp' is unknown"),
+@pytest.mark.parametrize("edits,message", [
+    ({"devices.pair.w": "8u"}, "devices.pair: 'w' must be a number"),
+    ({"devices.tail.l": True}, "devices.tail: 'l' must be a number"),
+    ({"devices.mirror.type": "nfet"}, "devices.mirror: type must be 'pfet'"),
+    ({"devices.diode.type": "pfet"}, "devices.diode: type must be 'nfet'"),
+    ({"devices.pair.m": 2}, "devices.pair: unknown keys m"),
+    ({"devices.pair.l": REMOVE}, "devices.pair: 'l' is missing"),
+    ({"devices.tail": REMOVE}, "devices: missing roles tail"),
+    ({"devices.bias": {"type": "nfet", "w": 4.0, "l": 8.0}}, "devices: unknown roles bias"),
+    ({"devices.pair": [8.0, 8.0]}, "devices.pair: the device must be an object"),
+    ({"devices": REMOVE}, "'devices' must be an object"),
 ])
-def test_garbled_sizing_file_is_refused(tmp_path, text, message):
-    path = tmp_path / "garbled.toml"
-    path.write_text(text)
+def test_garbled_device_is_refused(tmp_path, edits, message):
     with pytest.raises(CowgmError, match=message):
-        sizes.load(path)
-
-
-def test_missing_sizing_file_is_refused(tmp_path):
-    with pytest.raises(CowgmError, match="does not exist"):
-        sizes.load(tmp_path / "absent.toml")
+        sizes.load(edited_sizing(tmp_path, edits))
 
 
 # the layout writer
@@ -102,16 +91,19 @@ def test_layout_labels_every_port_on_met1_in_top_cell(built):
         {port: layout.MET1_LABEL for port in PORTS["gmc_ota"]}
 
 
-def test_layout_follows_the_pair_width(tmp_path, built):
-    _, gds = built
-    wide = layout.build(sizes.load(edited(tmp_path, "pair", "w", 12.0)), tmp_path / "build")
+def test_layout_follows_the_pair_width(tmp_path):
+    # both pair widths above every other device's, so the pair sets the height
+    widest = max(device.w for device in ota(SIZING).devices.values())
+    gds = [layout.build(ota(edited(tmp_path, "pair", "w", widest + extra, f"wide_{extra}.json")),
+                        tmp_path / f"build_{extra}")
+           for extra in (4.0, 8.0)]
 
     def height(path):
         ly = db.Layout()
         ly.read(str(path))
         return ly.top_cell().dbbox().height()
 
-    assert height(wide) == pytest.approx(height(gds) + 4.0, abs=0.5)
+    assert height(gds[1]) == pytest.approx(height(gds[0]) + 4.0, abs=0.5)
 
 
 @pytest.mark.parametrize("role", ["pair", "mirror", "tail"])
@@ -119,7 +111,7 @@ def test_layout_follows_the_pair_width(tmp_path, built):
 def test_short_device_builds(tmp_path, role, length):
     """Every length the kit allows should give a layout; the writer refuses what it can't wire."""
     try:
-        layout.build(sizes.load(edited(tmp_path, role, "l", length)), tmp_path / "build")
+        layout.build(ota(edited(tmp_path, role, "l", length)), tmp_path / "build")
         problem = None
     except CowgmError as error:
         problem = str(error)
@@ -138,7 +130,7 @@ def test_failed_build_leaves_earlier_gds_untouched(tmp_path, built, monkeypatch)
 
     monkeypatch.setattr(layout, "_check_spacing", refuse)
     with pytest.raises(CowgmError, match="spacing"):
-        layout.build(sizes.load(edited(tmp_path, "pair", "w", 6.0)), copy)
+        layout.build(ota(edited(tmp_path, "pair", "w", 6.0)), copy)
 
     after = {path.name: path.read_bytes() for path in (copy / "gds").iterdir()}
     assert after == before
@@ -154,24 +146,23 @@ def test_command_refuses_bad_size_and_writes_nothing(tmp_path, capsys, role, key
 
 
 def test_unknown_kit_writes_no_gds(tmp_path):
-    path = tmp_path / "nokit.toml"
-    path.write_text(SIZING.read_text().replace("kit = \"sky130A\"", "kit = \"nokit\""))
+    path = edited_sizing(tmp_path, {"kit": "nokit"})
     with pytest.raises(CowgmError, match="kit 'nokit' is not supported"):
-        layout.build(sizes.load(path), tmp_path / "build")
+        layout.build(ota(path), tmp_path / "build")
     assert not list((tmp_path / "build").rglob("*.gds"))
 
 
 def test_missing_pdk_root_is_refused(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(CowgmError, match="PDK_ROOT is not set"):
-        layout.build(sizes.load(SIZING), tmp_path / "build")
+        layout.build(ota(SIZING), tmp_path / "build")
     assert not list((tmp_path / "build").rglob("*.gds"))
 
 
 def test_missing_magic_is_refused(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CowgmError, match="magic is not on PATH"):
-        layout.build(sizes.load(SIZING), tmp_path / "build")
+        layout.build(ota(SIZING), tmp_path / "build")
     assert not list((tmp_path / "build").rglob("*.gds"))
 
 

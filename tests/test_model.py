@@ -17,7 +17,7 @@ def test_gate_voltage_inverts_drain_current(vgs, vsb, vds):
 def test_intercept_puts_tangent_through_point(w, l):
     i0 = model.intercept(2e-10, 0.71, 0.32, 0.2, 0.45, 15.0, VT)
     current = model.drain_current(i0, w, l, 0.71, 0.32, 0.2, 0.45, 15.0, VT)
-    assert current == pytest.approx(2e-10 * w / l, rel=1e-12)
+    assert current == pytest.approx(2e-10 * w / l, rel=1e-12, abs=0)
 
 
 def test_decade_takes_80_mv_of_vgs_and_240_mv_of_vbs():
@@ -36,12 +36,12 @@ def test_decade_takes_80_mv_of_vgs_and_240_mv_of_vbs():
 def test_pair_slope_at_zero_is_its_transconductance():
     step = 1e-7
     slope = (model.pair_current(4e-9, 0.7, step, VT) - model.pair_current(4e-9, 0.7, -step, VT)) / (2 * step)
-    assert slope == pytest.approx(model.pair_transconductance(0.7, 4e-9, VT), rel=1e-6)
+    assert slope == pytest.approx(model.pair_transconductance(0.7, 4e-9, VT), rel=1e-6, abs=0)
 
 
 def test_pair_reaches_fraction_of_tail():
     vd = model.pair_input_for_fraction(0.9, 0.7, VT)
-    assert model.pair_current(4e-9, 0.7, vd, VT) == pytest.approx(0.9 * 4e-9, rel=1e-12)
+    assert model.pair_current(4e-9, 0.7, vd, VT) == pytest.approx(0.9 * 4e-9, rel=1e-12, abs=0)
 
 
 def test_thermal_voltage_at_27c():

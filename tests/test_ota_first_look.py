@@ -6,7 +6,7 @@ from string import Template
 
 import pytest
 
-from conftest import REPO, SIZING
+from conftest import REPO, SIZING, judge_case
 from cowgm import sizes
 from cowgm.kit import kit_path
 
@@ -58,8 +58,9 @@ def extracted_netlist():
 @pytest.mark.parametrize("view", ["schematic", "extracted"])
 def test_ota_first_look(view, request, tmp_path):
     ota_netlist = request.getfixturevalue({"schematic": "ota_netlist", "extracted": "extracted_netlist"}[view])
-    tail = sizes.load(SIZING).devices["tail"]
-    mirror = sizes.load(SIZING).devices["mirror"]
+    ota = sizes.load(SIZING).cells["gmc_ota"]
+    tail = ota.devices["tail"]
+    mirror = ota.devices["mirror"]
     run = tmp_path / "run"
     run.mkdir()
 
@@ -142,4 +143,8 @@ def test_ota_first_look(view, request, tmp_path):
     # The hand value leaves out junctions and wiring, so it is held to the
     # extracted netlist only, where they are present.
     if view == "extracted":
-        assert mirror_pole == pytest.approx(hand_pole, rel=0.25)
+        ratio = mirror_pole / hand_pole
+        problem = None if abs(ratio - 1) <= 0.25 else (
+            f"mirror pole {mirror_pole / 1e3:.2f} kHz against a hand value of {hand_pole / 1e3:.2f} kHz, "
+            f"ratio {ratio:.4f}, more than 25 % off")
+        judge_case("ota_first_look_mirror_pole_extracted", problem)

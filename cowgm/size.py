@@ -1,0 +1,1031 @@
+"""Sizing of the gm-C low-pass: capacitor units, device sizes and bias, with the predicted figures.
+
+Both OTAs are equal, so C2 / C1 = Q^2 sets Q and the tail current sets fc. The
+sizer takes the smallest C2 count at which noise, the mirror pole, Q and the area
+hold at every corner (the offset too, or as near as the area allows), and for each
+corner it solves the bias that puts the predicted -3 dB point on the target.
+"""
+
+import functools
+import json
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from cowgm import CowgmError, card as cards, corner as corners, model, read_toml, sizes
+from cowgm.kit import kit_path, mismatch_coefficients
+
+SIZING_FORMAT = 1
+
+Q_RANGE = (0.5, 5.0)
+MAX_UNITS = 200
+
+# Frequencies of the benches: fc and Q against the gain at 10 Hz, noise from 1 Hz to 10 kHz
+REFERENCE_HZ = 10.0
+NOISE_BAND_HZ = (1.0, 1e4)
+NOISE_POINTS_PER_DECADE = 50
+
+# Fitted sizes the search may pick (the card refuses sizes between some of them)
+PAIR_LENGTH = 8.0
+PAIR_LOAD = 0.1       # largest pair gate capacitance as a share of the smaller capacitor
+BIAS_LENGTH = 8.0
+
+THD_POINT = re.compile(r"([0-9.]+)\s*mVpp\s+sine\s+at\s+([0-9.]+)\s*Hz")
+
+
+# Targets
+
+@dataclass(frozen=True)
+class Unit:
+    model: str
+    w: float
+    l: float
+    box: tuple
+    pitch: tuple
+
+
+@dataclass(frozen=True)
+class Targets:
+    source: Path
+    kit: str
+    models: Path
+    fc: float
+    q: float
+    noise: float          # V rms, the limit over its margin
+    offset: float         # V, the limit over its margin
+    area: float           # um2, the limit
+    noise_limit: float
+    offset_limit: float
+    offset_goal: bool     # the offset row is a stretch row, so the sizer aims at it but may miss
+    mirror_ratio: float
+    fc_mismatch: float
+    q_error: float
+    unit: Unit
+    wiring: float
+    row: tuple
+    thd_amplitude: float  # V peak
+    thd_frequency: float
+    corners: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+
+def _positive(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or value <= 0:
+        raise CowgmError(f"{what} must be a positive number, not {value!r}")
+    return float(value)
+
+
+def _table(data, key, where):
+    table = data.get(key)
+    if not isinstance(table, dict):
+        raise CowgmError(f"{where}: the [{key}] table is missing")
+    return table
+
+
+def _known(table, keys, where):
+    unknown = set(table) - keys
+    if unknown:
+        raise CowgmError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+
+
+def _spec(limits, name, where):
+    rows = [row for row in limits.get("spec", []) if isinstance(row, dict) and row.get("name") == name]
+    if len(rows) != 1:
+        raise CowgmError(f"{where} has no single spec row '{name}'")
+    return rows[0]
+
+
+def load_targets(path, fc=None, q=None, noise_uvrms=None):
+    """Targets of a design file, with the command line's fc, Q or noise budget in place of its own."""
+    path = Path(path)
+    data = read_toml(path, "design file")
+    where = f"design file {path}"
+    known = {"kit", "cell", "limits", "models", "fc_hz", "q", "margins", "capacitor", "allowance", "corner"}
+    unknown = set(data) - known
+    if unknown:
+        raise CowgmError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    if data.get("cell") != "gmc_lpf":
+        raise CowgmError(f"{where}: cell must be 'gmc_lpf', not {data.get('cell')!r}")
+    kit = data.get("kit")
+    if not isinstance(kit, str) or not kit:
+        raise CowgmError(f"{where}: 'kit' must name the process kit")
+    kit_path(kit)
+    for key in ("limits", "models"):
+        if not isinstance(data.get(key), str) or not data[key]:
+            raise CowgmError(f"{where}: '{key}' must name a path")
+
+    fc = _positive(data.get("fc_hz") if fc is None else fc, "the cutoff fc (Hz)")
+    q = _positive(data.get("q") if q is None else q, "Q")
+    if not Q_RANGE[0] <= q <= Q_RANGE[1]:
+        nearest = min(max(q, Q_RANGE[0]), Q_RANGE[1])
+        raise CowgmError(f"Q = {q:g} is outside {Q_RANGE[0]:g} to {Q_RANGE[1]:g}; the nearest "
+                         f"Q the sizer takes is {nearest:g}")
+
+    # limits
+    limits_path = Path(data["limits"])
+    limits = read_toml(limits_path, "limits file")
+    noise_row = _spec(limits, "noise", f"limits file {limits_path}")
+    offset_row = _spec(limits, "offset", f"limits file {limits_path}")
+    area_row = _spec(limits, "area", f"limits file {limits_path}")
+    thd_row = _spec(limits, "thd", f"limits file {limits_path}")
+    margins = _table(data, "margins", where)
+    noise_limit = _positive(noise_row.get("max"), f"limits file {limits_path}: noise max") * 1e-6
+    offset_limit = min(abs(_number(offset_row, "max", limits_path)), abs(_number(offset_row, "min", limits_path))) * 1e-3
+    if noise_uvrms is None:
+        noise = noise_limit / _positive(margins.get("noise"), f"{where}: margins.noise")
+    else:
+        noise = _positive(noise_uvrms, "the noise budget (uVrms)") * 1e-6
+    match = THD_POINT.search(str(thd_row.get("about", "")))
+    if not match:
+        raise CowgmError(f"limits file {limits_path}: the thd row does not say its test point "
+                         f"as 'N mVpp sine at F Hz'")
+
+    _known(margins, {"noise", "offset", "mirror_pole", "fc_mismatch_pct", "q_error_pct"}, f"{where} [margins]")
+    unit_table = _table(data, "capacitor", where)
+    _known(unit_table, {"model", "w", "l", "box_x_um", "box_y_um", "pitch_x_um", "pitch_y_um"},
+           f"{where} [capacitor]")
+    if unit_table.get("model") != "cap_mim_m3_1":
+        raise CowgmError(f"{where}: the capacitor model must be 'cap_mim_m3_1', not {unit_table.get('model')!r}")
+    unit = Unit(
+        unit_table["model"],
+        _positive(unit_table.get("w"), f"{where}: capacitor.w"),
+        _positive(unit_table.get("l"), f"{where}: capacitor.l"),
+        tuple(_positive(unit_table.get(key), f"{where}: capacitor.{key}") for key in ("box_x_um", "box_y_um")),
+        tuple(_positive(unit_table.get(key), f"{where}: capacitor.{key}") for key in ("pitch_x_um", "pitch_y_um")),
+    )
+    allowance = _table(data, "allowance", where)
+    _known(allowance, {"wiring_f", "row_width_um", "row_height_um"}, f"{where} [allowance]")
+
+    # corners of the limits file, then the design file's own
+    sizing_corners = corners.from_limits(limits_path)
+    labels = [table.get("name", corner.name) for table, corner in zip(limits["corner"], sizing_corners)]
+    extra = data.get("corner", [])
+    if not isinstance(extra, list):
+        raise CowgmError(f"{where}: [[corner]] must be a list of tables")
+    for index, table in enumerate(extra):
+        added = corners.from_table(table, f"{where} corner {index + 1}")
+        if added.name in {corner.name for corner in sizing_corners}:
+            raise CowgmError(f"{where}: corner {added.name} is named twice")
+        sizing_corners.append(added)
+        labels.append(table.get("name", added.name))
+
+    return Targets(
+        source=path, kit=kit, models=Path(data["models"]), fc=fc, q=q,
+        noise=noise, offset=offset_limit / _positive(margins.get("offset"), f"{where}: margins.offset"),
+        area=_positive(area_row.get("max"), f"limits file {limits_path}: area max"),
+        noise_limit=noise_limit, offset_limit=offset_limit, offset_goal=offset_row.get("stretch") is True,
+        mirror_ratio=_positive(margins.get("mirror_pole"), f"{where}: margins.mirror_pole"),
+        fc_mismatch=_positive(margins.get("fc_mismatch_pct"), f"{where}: margins.fc_mismatch_pct") / 100,
+        q_error=_positive(margins.get("q_error_pct"), f"{where}: margins.q_error_pct") / 100,
+        unit=unit,
+        wiring=_positive(allowance.get("wiring_f"), f"{where}: allowance.wiring_f"),
+        row=(_positive(allowance.get("row_width_um"), f"{where}: allowance.row_width_um"),
+             _positive(allowance.get("row_height_um"), f"{where}: allowance.row_height_um")),
+        thd_amplitude=float(match.group(1)) * 1e-3 / 2,
+        thd_frequency=float(match.group(2)),
+        corners=sizing_corners, labels=labels)
+
+
+def _number(row, key, path):
+    value = row.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CowgmError(f"limits file {path}: {row.get('name')} {key} must be a number")
+    return float(value)
+
+
+# Sizes
+
+@dataclass(frozen=True)
+class Size:
+    type: str
+    w: float
+    l: float
+
+    @property
+    def area(self):
+        return self.w * self.l
+
+
+@dataclass(frozen=True)
+class Design:
+    c1_units: int
+    c2_units: int
+    pair: Size
+    mirror: Size
+    tail: Size
+    diode: Size
+
+
+def array_shape(units, unit, row):
+    """Columns, rows, width and height of the capacitor array that gives the smallest block."""
+    if units < 1:
+        raise CowgmError(f"a capacitor array needs at least one unit, not {units}")
+    best = None
+    for columns in range(1, units + 1):
+        rows = math.ceil(units / columns)
+        width = unit.box[0] + (columns - 1) * unit.pitch[0]
+        height = unit.box[1] + (rows - 1) * unit.pitch[1]
+        area = max(width, row[0]) * (height + row[1])
+        key = (round(area, 6), abs(width - height))
+        if best is None or key < best[0]:
+            best = (key, columns, rows, width, height)
+    _, columns, rows, width, height = best
+    return columns, rows, width, height
+
+
+def block_area(design, targets):
+    _, _, width, height = array_shape(design.c1_units + design.c2_units, targets.unit, targets.row)
+    row_width, row_height = targets.row
+    return max(width, row_width) * (height + row_height)
+
+
+# One corner
+
+@dataclass
+class Point:
+    """Operating point of both OTAs at one tail current, from the corner's card."""
+    tail: float
+    vs: float
+    kappa: float
+    gm: float
+    go: float
+    pole: float          # rad/s
+    c_pair: float
+    c_out: float
+    c_mirror: float
+    vsg: float
+    kappa_mirror: float
+    gm_mirror: float
+    dkappa_dvsb: float
+    tail_v0: float
+
+
+def _diode_voltage(device_card, size, ids):
+    """Vgs of a diode-connected device, whose Vds is its own Vgs."""
+    vgs = device_card.vgs(size.w, size.l, ids, 0.0)
+    for _ in range(50):
+        previous, vgs = vgs, device_card.vgs(size.w, size.l, ids, 0.0, vds=vgs)
+        if abs(vgs - previous) < 1e-9:
+            return vgs
+    raise CowgmError(f"{device_card.where}: the diode voltage of W {size.w:g} L {size.l:g} does not settle")
+
+
+@functools.lru_cache(maxsize=8192)
+def _pair_point(card, pair, tail, vdd):
+    """Source voltage, kappa and gm of the pair with both gates at vdd / 2."""
+    nfet = card.device("nfet")
+    half = tail / 2
+    vs = nfet.source_voltage(pair.w, pair.l, half, vdd / 2)
+    kappa = nfet.kappa(pair.w, pair.l, half, vs)
+    step = 0.05
+    low, high = max(vs - step, float(card.vsb[0])), min(vs + step, float(card.vsb[-1]))
+    dkappa = (nfet.kappa(pair.w, pair.l, half, high) - nfet.kappa(pair.w, pair.l, half, low)) / (high - low)
+    return vs, kappa, model.transconductance(kappa, half, card.thermal_voltage), dkappa
+
+
+def operating_point(card, design, tail, vdd):
+    nfet, pfet = card.device("nfet"), card.device("pfet")
+    pair, mirror = design.pair, design.mirror
+    vt = card.thermal_voltage
+    half = tail / 2
+    inputs = vdd / 2
+
+    vs, kappa, gm, dkappa = _pair_point(card, pair, tail, vdd)
+
+    # the diode sets its own Vds, so its Vsg is found by a few passes
+    vsg = _diode_voltage(pfet, mirror, half)
+    kappa_mirror = pfet.kappa(mirror.w, mirror.l, half, 0.0)
+    gm_mirror = model.transconductance(kappa_mirror, half, vt)
+
+    go = nfet.gds(pair.w, pair.l, half, vs) + pfet.gds(mirror.w, mirror.l, half, 0.0)
+
+    # mirror node: the diode M3 (gate and drain together), M4's gate, both drain
+    # junctions on it, and the gate-drain capacitance of M1 and M4
+    c_mirror = (pfet.diode_capacitance(mirror.w, mirror.l, half)
+                + pfet.cgg(mirror.w, mirror.l, half, 0.0)
+                + pfet.drain_junction(mirror.w, vsg)
+                + nfet.drain_junction(pair.w, vdd - vsg)
+                + nfet.cgd(pair.w, pair.l, half, vs)
+                + pfet.cgd(mirror.w, mirror.l, half, 0.0))
+    c_out = (nfet.drain_junction(pair.w, inputs) + pfet.drain_junction(mirror.w, vdd - inputs)
+             + nfet.cgd(pair.w, pair.l, half, vs) + pfet.cgd(mirror.w, mirror.l, half, 0.0))
+    c_pair = nfet.cgg(pair.w, pair.l, half, vs)
+    tail_v0 = nfet.v0(design.tail.w, design.tail.l, tail, 0.0)
+
+    return Point(tail, vs, kappa, gm, go, gm_mirror / c_mirror, c_pair, c_out, c_mirror, vsg,
+                 kappa_mirror, gm_mirror, dkappa, tail_v0)
+
+
+class Filter:
+    """Small-signal filter at one operating point: nodes n1 and vout, driven by vin."""
+
+    def __init__(self, point, c1, c2, wiring):
+        self.point = point
+        self.c_n1 = c1 + point.c_out + point.c_pair + wiring
+        self.c_out = c2 + point.c_out + 2 * point.c_pair + wiring
+
+    def gm(self, s):
+        p = self.point
+        return p.gm * (1 + s / (2 * p.pole)) / (1 + s / p.pole)
+
+    def _solve(self, frequency, rhs):
+        """Node voltages (n1, vout) for right-hand sides rhs(s, gm) -> (i_n1, i_vout)."""
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        gm, go = self.gm(s), self.point.go
+        a11 = s * self.c_n1 + go
+        a12 = gm
+        a21 = -gm
+        a22 = s * self.c_out + go + gm
+        b1, b2 = rhs(s, gm)
+        determinant = a11 * a22 - a12 * a21
+        n1 = (b1 * a22 - a12 * b2) / determinant
+        vout = (a11 * b2 - a21 * b1) / determinant
+        return n1, vout
+
+    def response(self, frequency):
+        """vout / vin, with n1 / vin."""
+        n1, vout = self._solve(frequency, lambda s, gm: (gm, 0 * s))
+        return vout, n1
+
+    def impedance(self, frequency):
+        """vout per unit current into n1, and into vout."""
+        _, from_n1 = self._solve(frequency, lambda s, gm: (1 + 0 * s, 0 * s))
+        _, from_out = self._solve(frequency, lambda s, gm: (0 * s, 1 + 0 * s))
+        return from_n1, from_out
+
+    def _crossing(self, quantity, target, low=REFERENCE_HZ, high=1e6):
+        grid = np.logspace(math.log10(low), math.log10(high), 2001)
+        values = quantity(grid)
+        above = np.nonzero(values < target)[0]
+        if not len(above) or above[0] == 0:
+            raise CowgmError("the predicted response never crosses its -3 dB or -90 degree point")
+        a, b = grid[above[0] - 1], grid[above[0]]
+        for _ in range(60):
+            middle = math.sqrt(a * b)
+            if quantity(np.array([middle]))[0] < target:
+                b = middle
+            else:
+                a = middle
+        return math.sqrt(a * b)
+
+    def _reference(self):
+        return abs(self.response(np.array([REFERENCE_HZ]))[0][0])
+
+    def fc(self):
+        reference = self._reference()
+        return self._crossing(lambda f: np.abs(self.response(f)[0]) / reference, 1 / math.sqrt(2))
+
+    def fc_and_q(self):
+        reference = self._reference()
+        fc = self.fc()
+        phase = lambda f: np.unwrap(np.angle(self.response(np.concatenate(([REFERENCE_HZ], f)))[0]))[1:]
+        f90 = self._crossing(lambda f: np.degrees(phase(f)), -90.0)
+        q = abs(self.response(np.array([f90]))[0][0]) / reference
+        return fc, q
+
+
+def _device_noise(device_card, size, ids, gm, frequency):
+    """Drain current noise in A^2/Hz, white and flicker."""
+    white = 2 * model.CHARGE * ids * device_card.white_factor
+    flicker = gm ** 2 * device_card.flicker_kf / (size.w * size.l * frequency ** device_card.flicker_exponent)
+    return white + flicker
+
+
+def output_noise(card, design, point, filter_):
+    frequency = np.logspace(math.log10(NOISE_BAND_HZ[0]), math.log10(NOISE_BAND_HZ[1]),
+                            int(round(NOISE_POINTS_PER_DECADE * math.log10(NOISE_BAND_HZ[1] / NOISE_BAND_HZ[0]))) + 1)
+    half = point.tail / 2
+    pair = _device_noise(card.device("nfet"), design.pair, half, point.gm, frequency)
+    mirror = _device_noise(card.device("pfet"), design.mirror, half, point.gm_mirror, frequency)
+    through_mirror = np.abs(1 / (1 + 2j * np.pi * frequency / point.pole)) ** 2
+    ota = (pair + mirror) * through_mirror + pair + mirror
+    from_n1, from_out = filter_.impedance(frequency)
+    density = ota * (np.abs(from_n1) ** 2 + np.abs(from_out) ** 2)
+    return math.sqrt(np.trapezoid(density, frequency))
+
+
+def offset(card, design, point, vdd, coefficients):
+    """Systematic offset of OTA1 (vout - vin) and the sigma of its random part, in V."""
+    nfet, pfet = card.device("nfet"), card.device("pfet")
+    vt = card.thermal_voltage
+    half = point.tail / 2
+    v0_pair = nfet.v0(design.pair.w, design.pair.l, half, point.vs)
+    v0_mirror = pfet.v0(design.mirror.w, design.mirror.l, half, 0.0)
+    mirror_node = vdd - point.vsg
+
+    # M1 and M3 see the mirror node, M2 and M4 the output near vdd / 2
+    systematic = 0.0
+    for _ in range(3):
+        out = vdd / 2 + 2 * systematic
+        ratio = (model.saturation(vdd - out, v0_mirror, vt) / model.saturation(point.vsg, v0_mirror, vt)
+                 * model.saturation(mirror_node - point.vs, v0_pair, vt)
+                 / model.saturation(out - point.vs, v0_pair, vt))
+        systematic = vt / point.kappa * math.log(ratio)
+
+    sigma_pair = _threshold_sigma(coefficients["nfet"], design.pair)
+    sigma_mirror = _threshold_sigma(coefficients["pfet"], design.mirror) * point.gm_mirror / point.gm
+    sigma = math.sqrt(2 * sigma_pair ** 2 + 2 * sigma_mirror ** 2)
+    return systematic, sigma
+
+
+def _threshold_sigma(coefficient, size):
+    return coefficient / math.sqrt(size.w * size.l)
+
+
+def fc_mismatch(card, design, tail, coefficients):
+    """3 sigma of fc from both tails and the shared bias diode, as a fraction.
+
+    fc follows the geometric mean of the two tail currents, and both tails copy the
+    one diode, so ln fc moves by kappa / VT times (mean of the tail errors - diode error).
+    """
+    kappa = card.device("nfet").kappa(design.tail.w, design.tail.l, tail, 0.0)
+    sigma_tail = _threshold_sigma(coefficients["nfet"], design.tail)
+    sigma_diode = _threshold_sigma(coefficients["nfet"], design.diode)
+    sigma = kappa / card.thermal_voltage * math.sqrt(sigma_tail ** 2 / 2 + sigma_diode ** 2)
+    return 3 * sigma
+
+
+def distortion(point, filter_, amplitude, frequency, vt):
+    """HD2 and HD3 of vout at a sine of amplitude (V peak) on vin, as fractions.
+
+    HD3 is the tanh of each pair. HD2 comes from the common mode: it moves the pair's
+    source by kappa times itself, which changes kappa through Vsb and the tail current
+    through the tail's V0, so each OTA's Gm follows the common mode.
+    """
+    vout, n1 = (value[0] * amplitude for value in filter_.response(np.array([frequency])))
+    vin = amplitude
+    drives = ((vin - vout, (vin + vout) / 2), (n1 - vout, (n1 + vout) / 2))
+
+    spread = point.kappa * (point.dkappa_dvsb / point.kappa + 1 / (point.tail_v0 + point.vs))
+    k = point.kappa / (2 * vt)
+    second = [point.gm * spread * common * differential / 2 for differential, common in drives]
+    third = [-point.gm * k ** 2 * differential ** 3 / 12 for differential, _ in drives]
+
+    harmonics = []
+    for order, currents in ((2, second), (3, third)):
+        from_n1, from_out = filter_.impedance(np.array([order * frequency]))
+        harmonics.append(abs(from_n1[0] * currents[0] + from_out[0] * currents[1]) / abs(vout))
+    return tuple(harmonics)
+
+
+def _bias_ratio(card, design, tail, vs):
+    """Bias current over tail current: the diode and each tail differ only in Vds."""
+    nfet = card.device("nfet")
+    vt = card.thermal_voltage
+    v0 = nfet.v0(design.tail.w, design.tail.l, tail, 0.0)
+    vgs = _diode_voltage(nfet, design.diode, tail)
+    return model.saturation(vgs, v0, vt) / model.saturation(vs, v0, vt)
+
+
+def _capacitors(card, design, unit):
+    each = card.mim_capacitance(unit.w, unit.l)
+    return design.c1_units * each, design.c2_units * each
+
+
+def fc_at(card, design, targets, vdd, tail):
+    point = operating_point(card, design, tail, vdd)
+    c1, c2 = _capacitors(card, design, targets.unit)
+    filter_ = Filter(point, c1, c2, targets.wiring)
+    return filter_.fc(), point, filter_
+
+
+def solve_tail(card, design, targets, vdd):
+    """Tail current that puts the predicted -3 dB point on the target."""
+    c1, c2 = _capacitors(card, design, targets.unit)
+    tail = 2 * card.thermal_voltage * 2 * math.pi * targets.fc * math.sqrt(c1 * c2) / 0.7
+    for _ in range(40):
+        fc, _, _ = fc_at(card, design, targets, vdd, tail)
+        if abs(fc / targets.fc - 1) < 1e-9:
+            return tail
+        tail *= targets.fc / fc
+    raise CowgmError(f"{card.corner_name}: the bias solve did not settle (fc {fc:.6g} Hz at {tail:.4g} A)")
+
+
+def significant(value, digits=4):
+    return float(f"{value:.{digits}g}")
+
+
+@dataclass
+class CornerFigures:
+    corner: str
+    label: str
+    ibias: float
+    tail: float
+    fc: float
+    q: float
+    noise: float
+    hd2: float
+    hd3: float
+    itotal: float
+    offset_systematic: float
+    offset_sigma: float
+    mirror_ratio: float
+    gain: float
+    fc_mismatch: float
+    point: Point
+
+    @property
+    def offset_worst(self):
+        return abs(self.offset_systematic) + 3 * self.offset_sigma
+
+    @property
+    def thd(self):
+        return math.hypot(self.hd2, self.hd3)
+
+
+def bias(card, design, targets, vdd):
+    """Bias current for the target fc, rounded as written, with the tail current and fc it gives."""
+    tail = solve_tail(card, design, targets, vdd)
+    point = operating_point(card, design, tail, vdd)
+    ibias = significant(tail * _bias_ratio(card, design, tail, point.vs))
+
+    # every figure is taken at the rounded bias
+    tail = ibias
+    for _ in range(50):
+        point = operating_point(card, design, tail, vdd)
+        previous, tail = tail, ibias / _bias_ratio(card, design, tail, point.vs)
+        if abs(tail / previous - 1) < 1e-9:
+            break
+    else:
+        raise CowgmError(f"{card.corner_name}: the tail current at {ibias:.4g} A of bias does not settle")
+    fc, point, filter_ = fc_at(card, design, targets, vdd, tail)
+    return ibias, tail, fc, point, filter_
+
+
+def predict_corner(card, design, targets, vdd, label, coefficients):
+    """Every figure at one corner, at the bias that the benches are given."""
+    vt = card.thermal_voltage
+    ibias, tail, fc, point, filter_ = bias(card, design, targets, vdd)
+    _, q = filter_.fc_and_q()
+    systematic, sigma = offset(card, design, point, vdd, coefficients)
+    hd2, hd3 = distortion(point, filter_, targets.thd_amplitude, targets.thd_frequency, vt)
+    return CornerFigures(
+        corner=card.corner_name, label=label, ibias=ibias, tail=tail, fc=fc, q=q,
+        noise=output_noise(card, design, point, filter_), hd2=hd2, hd3=hd3,
+        itotal=ibias + 2 * tail, offset_systematic=systematic, offset_sigma=sigma,
+        mirror_ratio=point.pole / (2 * math.pi * targets.fc), gain=point.gm / point.go,
+        fc_mismatch=fc_mismatch(card, design, tail, coefficients), point=point)
+
+
+# Search
+
+@dataclass
+class Result:
+    design: Design
+    figures: list
+    area: float
+    binding: str
+    tried: list          # (c1, c2, [failed constraints]) of every count tried
+    notes: list
+    search: list = field(default_factory=list)   # worst noise, offset and area of each count predicted
+
+
+def _grid(card_list):
+    first = card_list[0]
+    return [float(value) for value in first.widths], [float(value) for value in first.lengths]
+
+
+def _pick_pair(card_list, smaller_each, smaller_units, rough_tails, vdds):
+    """Longest fitted L, and the widest fitted W whose gate load stays a small share of the
+    smaller capacitor, which the pair's gates load most in proportion."""
+    widths, _ = _grid(card_list)
+    for width in reversed(widths):
+        try:
+            # the source sits near vdd / 2 - 0.45 V, close enough for a gate capacitance
+            loads = [card.device("nfet").cgg(width, PAIR_LENGTH, tail / 2, vdd / 2 - 0.45)
+                     for card, tail, vdd in zip(card_list, rough_tails, vdds)]
+        except CowgmError:
+            continue
+        if max(loads) <= PAIR_LOAD * smaller_units * min(smaller_each):
+            return Size("nfet", width, PAIR_LENGTH)
+    return Size("nfet", widths[0], PAIR_LENGTH)
+
+
+def _pick_bias(card_list, tails, coefficients, limit, pair, mirror, units):
+    """Narrowest fitted W at the longest L whose tail and diode mismatch keep fc inside limit."""
+    widths, _ = _grid(card_list)
+    worst = None
+    for width in widths:
+        size = Size("nfet", width, BIAS_LENGTH)
+        design = Design(*units, pair, mirror, size, size)
+        try:
+            spread = max(fc_mismatch(card, design, tail, coefficients) for card, tail in zip(card_list, tails))
+        except CowgmError:
+            continue
+        worst = (spread, size)
+        if spread <= limit:
+            return size, spread
+    if worst is None:
+        raise CowgmError("no fitted tail size holds the bias current in every card's window")
+    return worst[1], worst[0]
+
+
+def _mirror_candidates(card_list):
+    widths, lengths = _grid(card_list)
+    sizes = [Size("pfet", w, l) for w in widths for l in lengths]
+    return sorted(sizes, key=lambda size: (-size.area, -size.l))
+
+
+def _rough_tail(card, c1, c2, unit, fc):
+    """Tail current from Gm = kappa Ib / 2 VT with kappa 0.7, for the first picks."""
+    each = card.mim_capacitance(unit.w, unit.l)
+    return 2 * card.thermal_voltage * 2 * math.pi * fc * math.sqrt(c1 * c2) * each / 0.7
+
+
+def _pick_c1(c2, pair, mirror, bias, card_list, targets, vdds):
+    """C1 count whose realised Q, parasitics and mirror doublet included, is nearest the target."""
+    centre = c2 / targets.q ** 2
+    best = None
+    for c1 in range(max(1, math.floor(centre) - 2), math.ceil(centre) + 3):
+        design = Design(c1, c2, pair, mirror, bias, bias)
+        error = 0.0
+        for card, vdd in zip(card_list, vdds):
+            point = operating_point(card, design, solve_tail(card, design, targets, vdd), vdd)
+            c_1, c_2 = _capacitors(card, design, targets.unit)
+            _, q = Filter(point, c_1, c_2, targets.wiring).fc_and_q()
+            error = max(error, abs(q / targets.q - 1))
+        if best is None or error < best[0]:
+            best = (error, c1)
+    return best[1]
+
+
+def _pick_mirror(design, card_list, targets, vdds, coefficients):
+    """Pole-worthy mirrors, least offset first (|systematic| + 3 sigma at the worst corner)."""
+    tails = [solve_tail(card, design, targets, vdd) for card, vdd in zip(card_list, vdds)]
+    ranked = []
+    for candidate in _mirror_candidates(card_list):
+        trial = Design(design.c1_units, design.c2_units, design.pair, candidate, design.tail, design.diode)
+        try:
+            worst_pole, worst_offset = math.inf, 0.0
+            for card, tail, vdd in zip(card_list, tails, vdds):
+                point = operating_point(card, trial, tail, vdd)
+                worst_pole = min(worst_pole, point.pole / (2 * math.pi * targets.fc))
+                systematic, sigma = offset(card, trial, point, vdd, coefficients)
+                worst_offset = max(worst_offset, abs(systematic) + 3 * sigma)
+        except CowgmError:
+            continue
+        if worst_pole >= targets.mirror_ratio:
+            ranked.append((worst_offset, -candidate.l, candidate))
+    return [candidate for _, _, candidate in sorted(ranked, key=lambda entry: entry[:2])]
+
+
+# Each constraint: its name, the worst figure of a design over the corners, whether
+# that figure meets the target, and how a refusal words both. Q is held at the first
+# (typical) corner, because the others move with the mirror doublet.
+def _constraints(targets):
+    return (
+        ("noise", lambda figures: max(f.noise for f in figures), lambda worst: worst <= targets.noise,
+         f"the noise budget is {targets.noise * 1e6:.4g} uVrms",
+         lambda worst: f"the lowest reachable is {worst * 1e6:.4g} uVrms"),
+        ("offset", lambda figures: max(f.offset_worst for f in figures), lambda worst: worst <= targets.offset,
+         f"the offset budget is {targets.offset * 1e3:.4g} mV",
+         lambda worst: f"the lowest reachable |systematic| + 3 sigma is {worst * 1e3:.4g} mV"),
+        ("mirror pole", lambda figures: min(f.mirror_ratio for f in figures),
+         lambda worst: worst >= targets.mirror_ratio,
+         f"the mirror pole must sit at {targets.mirror_ratio:g} fc",
+         lambda worst: f"the highest reachable is {worst:.4g} fc"),
+        ("Q", lambda figures: figures[0].q, lambda q: abs(q / targets.q - 1) <= targets.q_error,
+         f"Q {targets.q:g} is asked within {targets.q_error * 100:g} %",
+         lambda q: f"the nearest reachable Q is {q:.4g}"),
+        ("fc mismatch", lambda figures: max(f.fc_mismatch for f in figures),
+         lambda worst: worst <= targets.fc_mismatch,
+         f"3 sigma of fc from tail mismatch must stay under {targets.fc_mismatch * 100:g} %",
+         lambda worst: f"the lowest reachable is {worst * 100:.3g} %"),
+    )
+
+
+def _nearer(name, figure, best, targets):
+    """Whether figure comes nearer its target than best does."""
+    if best is None:
+        return True
+    if name == "mirror pole":
+        return figure > best
+    if name == "Q":
+        return abs(figure / targets.q - 1) < abs(best / targets.q - 1)
+    return figure < best
+
+
+def _evaluate(design, card_list, targets, coefficients):
+    """Predicted figures at every corner, each constraint's worst figure, and those it breaks."""
+    figures = [predict_corner(card, design, targets, corner.vdd, label, coefficients)
+               for card, corner, label in zip(card_list, targets.corners, targets.labels)]
+    worst = {name: measure(figures) for name, measure, *_ in _constraints(targets)}
+    failed = [name for name, _, meets, *_ in _constraints(targets) if not meets(worst[name])]
+    return figures, worst, failed
+
+
+def _goals(targets):
+    return {"offset"} if targets.offset_goal else set()
+
+
+def size(targets, log=None):
+    """The smallest design that meets every constraint at every corner.
+
+    A constraint from a stretch row of the specification (the offset) is a goal. When
+    no design inside the area meets it, the design inside the area that comes nearest
+    is taken, and the result says so.
+    """
+    say = log or (lambda text: None)
+    coefficients = mismatch_coefficients(targets.kit)
+    card_list = [cards.for_corner(corner, targets.models) for corner in targets.corners]
+    vdds = [corner.vdd for corner in targets.corners]
+    smallest_mirror = _mirror_candidates(card_list)[-1]
+    goals = _goals(targets)
+    tried = []
+    search = []
+    best = {}          # the figure nearest its target of each constraint, inside the area
+    nearest = None     # the design nearest the goals among those meeting every other constraint
+
+    for c2 in range(1, MAX_UNITS + 1):
+        c1_guess = max(1, round(c2 / targets.q ** 2))
+        if block_area(Design(c1_guess, c2, None, None, None, None), targets) > targets.area:
+            break
+
+        # pair, bias devices and C1 from rough tails, then the mirror at the solved tails
+        rough = [_rough_tail(card, c1_guess, c2, targets.unit, targets.fc) for card in card_list]
+        each = [card.mim_capacitance(targets.unit.w, targets.unit.l) for card in card_list]
+        pair = _pick_pair(card_list, each, min(c1_guess, c2), rough, vdds)
+        bias, _ = _pick_bias(card_list, rough, coefficients, targets.fc_mismatch, pair, smallest_mirror, (1, c2))
+        try:
+            c1 = _pick_c1(c2, pair, smallest_mirror, bias, card_list[:1], targets, vdds[:1])
+            mirrors = _pick_mirror(Design(c1, c2, pair, smallest_mirror, bias, bias), card_list, targets,
+                                   vdds, coefficients)
+        except CowgmError as error:
+            tried.append((None, c2, [f"prediction: {error}"]))
+            say(f"C2 {c2} units: {error}")
+            continue
+        if not mirrors:
+            tried.append((c1, c2, ["mirror pole"]))
+            say(f"C1 {c1} + C2 {c2} units: no fitted mirror keeps its pole at {targets.mirror_ratio:g} fc")
+            continue
+
+        # C1 again with the chosen mirror's doublet, then the full prediction, which
+        # moves the pole a little, so the next mirror may be needed
+        for mirror in mirrors:
+            c1 = _pick_c1(c2, pair, mirror, bias, card_list[:1], targets, vdds[:1])
+            design = Design(c1, c2, pair, mirror, bias, bias)
+            figures, worst, failed = _evaluate(design, card_list, targets, coefficients)
+            if "mirror pole" not in failed:
+                break
+        area = block_area(design, targets)
+        inside = area <= targets.area
+        if not inside:
+            failed.append("area")
+
+        say(f"C1 {c1} + C2 {c2} units: pair W {pair.w:g} L {pair.l:g}, mirror W {mirror.w:g} L {mirror.l:g}, "
+            f"tail W {bias.w:g} L {bias.l:g}: noise {worst['noise'] * 1e6:.1f} uVrms, "
+            f"offset {worst['offset'] * 1e3:.2f} mV, Q {worst['Q']:.4f}"
+            f"{'; fails ' + ', '.join(failed) if failed else ''}")
+        tried.append((c1, c2, failed))
+        search.append({"c1_units": c1, "c2_units": c2, "fails": list(failed),
+                       "onoise_uvrms": significant(worst["noise"] * 1e6),
+                       "offset_worst_mv": significant(worst["offset"] * 1e3),
+                       "area_um2": significant(area)})
+        if not inside:
+            continue
+        for name, figure in worst.items():
+            if _nearer(name, figure, best.get(name, (None,))[0], targets):
+                best[name] = (figure, c1, c2)
+        if not failed:
+            return Result(design, figures, area, _binding(tried), tried, [], search)
+        if set(failed) <= goals and (nearest is None or worst["offset"] < nearest[0]):
+            nearest = (worst["offset"], design, figures, area)
+
+    if nearest is not None:
+        worst_offset, design, figures, area = nearest
+        label = max(figures, key=lambda f: f.offset_worst).label
+        note = (f"offset goal unmet: |systematic| + 3 sigma reaches {worst_offset * 1e3:.2f} mV at {label} "
+                f"against {targets.offset * 1e3:.2f} mV (the offset row over its margin); no design inside "
+                f"{targets.area:g} um2 meets it, so the one nearest to it is taken")
+        return Result(design, figures, area, "area", tried, [note], search)
+    raise CowgmError(_infeasible(targets, best, goals, tried))
+
+
+def _binding(tried):
+    if len(tried) < 2:
+        return "none: the smallest array meets every constraint"
+    return ", ".join(tried[-2][2])
+
+
+def _infeasible(targets, best, goals, tried):
+    """The message of a search that found nothing: each hard constraint and the nearest figure."""
+    message = f"no design inside the area limit of {targets.area:g} um2 meets every constraint"
+    if not best:
+        if tried and all(failed == ["mirror pole"] for _, _, failed in tried):
+            return message + f"; no fitted mirror keeps its pole at {targets.mirror_ratio:g} fc at any count"
+        reasons = sorted({reason for _, _, failed in tried for reason in failed})
+        return message + "; not one unit count inside the area could be predicted" + (
+            f" ({'; '.join(reasons)})" if reasons else "")
+    parts = []
+    for name, _, meets, asked, reached in _constraints(targets):
+        if name in goals or name not in best or meets(best[name][0]):
+            continue
+        figure, c1, c2 = best[name]
+        parts.append(f"{asked} and {reached(figure)} ({c1} + {c2} units)")
+    if not parts:
+        parts.append("each constraint is met by some count, but no count meets them all")
+    return message + "; " + "; ".join(parts)
+
+
+# Files
+
+def _db(fraction):
+    return 20 * math.log10(fraction)
+
+
+def _length(value):
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def _device(size):
+    return {"type": size.type, "w": _length(size.w), "l": _length(size.l)}
+
+
+def sizing_data(result, targets):
+    design = result.design
+    return {
+        "generated": f"generated by cowgm size from {sizes.shown(targets.source)}, do not edit",
+        "format": SIZING_FORMAT,
+        "kit": targets.kit,
+        "cell": "gmc_lpf",
+        "targets": {"design": sizes.shown(targets.source), "fc_hz": significant(targets.fc),
+                    "q": significant(targets.q), "noise_budget_uvrms": significant(targets.noise * 1e6)},
+        "binding": result.binding,
+        "devices": {role: _device(getattr(design, role)) for role in ("pair", "mirror", "tail", "diode")},
+        "capacitors": {"model": targets.unit.model, "w": _length(targets.unit.w), "l": _length(targets.unit.l),
+                       "c1_units": design.c1_units, "c2_units": design.c2_units},
+        "bias": {f.corner: {"ibias_a": significant(f.ibias), "tail_a": significant(f.tail),
+                            "fc_hz": significant(f.fc)}
+                 for f in result.figures},
+    }
+
+
+def prediction_data(result, targets):
+    design = result.design
+    columns, rows, width, height = array_shape(design.c1_units + design.c2_units, targets.unit, targets.row)
+    corners_out = {}
+    for f in result.figures:
+        p = f.point
+        figures = {
+            "label": f.label,
+            "ibias_a": f.ibias, "tail_a": f.tail, "itotal_na": f.itotal * 1e9,
+            "fc_hz": f.fc, "q": f.q, "onoise_uvrms": f.noise * 1e6,
+            "hd2_db": _db(f.hd2), "hd3_db": _db(f.hd3), "thd_db": _db(f.thd),
+            "offset_systematic_mv": f.offset_systematic * 1e3, "offset_sigma_mv": f.offset_sigma * 1e3,
+            "offset_worst_mv": f.offset_worst * 1e3,
+            "fc_mismatch_3sigma_pct": f.fc_mismatch * 100,
+            "mirror_pole_over_fc": f.mirror_ratio, "ota_gain": f.gain,
+            "pair_vsb_v": p.vs, "pair_kappa": p.kappa, "pair_gm_s": p.gm, "mirror_kappa": p.kappa_mirror,
+            "mirror_vsg_v": p.vsg, "mirror_node_f": p.c_mirror, "pair_gate_f": p.c_pair, "ota_output_f": p.c_out,
+        }
+        corners_out[f.corner] = {key: value if isinstance(value, str) else significant(value)
+                                 for key, value in figures.items()}
+    return {
+        "generated": f"generated by cowgm size from {sizes.shown(targets.source)}, do not edit",
+        "format": SIZING_FORMAT,
+        "binding": result.binding,
+        "notes": result.notes,
+        "budgets": {"onoise_uvrms": significant(targets.noise * 1e6),
+                    "offset_worst_mv": significant(targets.offset * 1e3),
+                    "area_um2": significant(targets.area),
+                    "mirror_pole_over_fc": significant(targets.mirror_ratio),
+                    "fc_mismatch_3sigma_pct": significant(targets.fc_mismatch * 100),
+                    "q_error_pct": significant(targets.q_error * 100)},
+        "block": {"area_um2": significant(result.area), "c1_units": design.c1_units,
+                  "c2_units": design.c2_units, "array_columns": columns, "array_rows": rows,
+                  "array_width_um": significant(width), "array_height_um": significant(height),
+                  "thd_test_vpp": significant(2 * targets.thd_amplitude),
+                  "thd_test_hz": significant(targets.thd_frequency)},
+        "corners": corners_out,
+        "search": result.search,
+    }
+
+
+def json_text(data):
+    """JSON with the generator's line first, so the file says what made it on line one."""
+    text = json.dumps(data, indent=1, ensure_ascii=True)
+    return "{" + text[1:].lstrip() + "\n"
+
+
+def write(result, targets, folder):
+    """Write sizing.json, prediction.json and search.svg.
+
+    All three go to temporary files first, so a failure before the renames leaves the
+    earlier files as they were.
+    """
+    folder = Path(folder)
+    texts = {"sizing.json": json_text(sizing_data(result, targets)),
+             "prediction.json": json_text(prediction_data(result, targets)),
+             "search.svg": search_plot(result, targets)}
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        temporary = {name: folder / f".{name}.{os.getpid()}.tmp" for name in texts}
+        for name, text in texts.items():
+            temporary[name].write_text(text, newline="\n")
+        for name in texts:
+            os.replace(temporary[name], folder / name)
+    except OSError as error:
+        raise CowgmError(f"cannot write the sizing into {folder}: {error}") from None
+    finally:
+        for path in temporary.values() if "temporary" in locals() else ():
+            path.unlink(missing_ok=True)
+    return [folder / name for name in texts]
+
+
+def report(result, targets):
+    design = result.design
+    lines = [
+        f"C1 {design.c1_units} + C2 {design.c2_units} units of {targets.unit.model} "
+        f"{targets.unit.w:g} x {targets.unit.l:g} um, block {result.area:.0f} um2",
+        f"pair nfet W {design.pair.w:g} L {design.pair.l:g}, mirror pfet W {design.mirror.w:g} "
+        f"L {design.mirror.l:g}, tail and bias diode nfet W {design.tail.w:g} L {design.tail.l:g}",
+        f"binding: {result.binding}",
+    ]
+    lines += [f"note: {note}" for note in result.notes]
+    header = (f"{'corner':32} {'Ibias nA':>9} {'fc Hz':>8} {'Q':>6} {'noise uV':>9} {'HD2 dB':>7} "
+              f"{'HD3 dB':>7} {'Itot nA':>8} {'Vos mV':>7} {'3sig mV':>8} {'pole/fc':>8}")
+    lines += ["", header]
+    for f in result.figures:
+        lines.append(f"{f.corner:32} {f.ibias * 1e9:9.3f} {f.fc:8.1f} {f.q:6.3f} {f.noise * 1e6:9.1f} "
+                     f"{_db(f.hd2):7.1f} {_db(f.hd3):7.1f} {f.itotal * 1e9:8.2f} "
+                     f"{f.offset_systematic * 1e3:7.2f} {3 * f.offset_sigma * 1e3:8.2f} {f.mirror_ratio:8.1f}")
+    return "\n".join(lines)
+
+
+def read_sizing(path):
+    """The design of a sizing file and the targets of the design file it names."""
+    loaded = sizes.load(path)
+    ota, block = loaded.cells["gmc_ota"], loaded.cells["gmc_lpf"]
+    roles = {**ota.devices, **block.devices}
+    design = Design(block.units["C1"], block.units["C2"],
+                    *(Size(roles[role].type, roles[role].w, roles[role].l)
+                      for role in ("pair", "mirror", "tail", "diode")))
+    asked = json.loads(Path(path).read_text()).get("targets")
+    if not isinstance(asked, dict) or not isinstance(asked.get("design"), str):
+        raise CowgmError(f"sizing file {path} does not name its design file in targets.design")
+    return design, load_targets(asked["design"], fc=asked.get("fc_hz"), q=asked.get("q"))
+
+
+def bias_at(sizing_path, corner, models=None):
+    """Bias current and predicted fc of the sized filter at any corner that has a card."""
+    design, targets = read_sizing(sizing_path)
+    card = cards.for_corner(corner, targets.models if models is None else models)
+    ibias, tail, fc, _, _ = bias(card, design, targets, corner.vdd)
+    return ibias, tail, fc
+
+
+def search_plot(result, targets):
+    """SVG of the worst-corner noise and the block area against the C2 count of each step."""
+    points = [entry for entry in result.search if entry["c1_units"] is not None]
+    width, height, left, right, top, bottom = 480, 260, 60, 70, 20, 45
+    counts = [entry["c2_units"] for entry in points]
+    low, high = min(counts), max(max(counts), min(counts) + 1)
+    noise_top = max([entry["onoise_uvrms"] for entry in points] + [targets.noise * 1e6]) * 1.1
+    area_top = max([entry["area_um2"] for entry in points] + [targets.area]) * 1.1
+
+    def x(count):
+        return left + (count - low) / (high - low) * (width - left - right)
+
+    def y(value, top_value):
+        return top + (1 - value / top_value) * (height - top - bottom)
+
+    def path(key, top_value):
+        return " ".join(f"{'M' if index == 0 else 'L'}{x(entry['c2_units']):.1f},{y(entry[key], top_value):.1f}"
+                        for index, entry in enumerate(points))
+
+    plot_bottom = height - bottom
+    lines = [
+        f"<!-- generated by cowgm size from {sizes.shown(targets.source)}, do not edit -->",
+        f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
+        f'font-family="sans-serif" font-size="11">',
+        f'<rect x="{left}" y="{top}" width="{width - left - right}" height="{plot_bottom - top}" '
+        f'fill="none" stroke="black"/>',
+        f'<path d="{path("onoise_uvrms", noise_top)}" fill="none" stroke="#1f5fa8" stroke-width="2"/>',
+        f'<path d="{path("area_um2", area_top)}" fill="none" stroke="#b5471b" stroke-width="2"/>',
+        f'<line x1="{left}" x2="{width - right}" y1="{y(targets.noise * 1e6, noise_top):.1f}" '
+        f'y2="{y(targets.noise * 1e6, noise_top):.1f}" stroke="#1f5fa8" stroke-dasharray="4 3"/>',
+        f'<line x1="{left}" x2="{width - right}" y1="{y(targets.area, area_top):.1f}" '
+        f'y2="{y(targets.area, area_top):.1f}" stroke="#b5471b" stroke-dasharray="4 3"/>',
+    ]
+    for count in counts:
+        lines.append(f'<text x="{x(count):.1f}" y="{plot_bottom + 15}" text-anchor="middle">{count}</text>')
+    for fraction in (0, 0.25, 0.5, 0.75, 1):
+        lines.append(f'<text x="{left - 6}" y="{y(fraction * noise_top, noise_top) + 4:.1f}" '
+                     f'text-anchor="end" fill="#1f5fa8">{fraction * noise_top:.0f}</text>')
+        lines.append(f'<text x="{width - right + 6}" y="{y(fraction * area_top, area_top) + 4:.1f}" '
+                     f'fill="#b5471b">{fraction * area_top:.0f}</text>')
+    lines += [
+        f'<text x="{(left + width - right) / 2:.0f}" y="{height - 8}" text-anchor="middle">C2 units</text>',
+        f'<text x="14" y="{(top + plot_bottom) / 2:.0f}" transform="rotate(-90 14 {(top + plot_bottom) / 2:.0f})" '
+        f'text-anchor="middle" fill="#1f5fa8">worst-corner noise, uVrms</text>',
+        f'<text x="{width - 8}" y="{(top + plot_bottom) / 2:.0f}" '
+        f'transform="rotate(90 {width - 8} {(top + plot_bottom) / 2:.0f})" text-anchor="middle" '
+        f'fill="#b5471b">block area, um2</text>',
+        "</svg>",
+    ]
+    return "\n".join(lines) + "\n"

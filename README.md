@@ -3,9 +3,10 @@
 cowgm sizes subthreshold gm-C filters on sky130A and draws them. Its first block
 is `gmc_lpf`, a second-order gm-C low-pass (1 kHz, Q 0.707, 1.8 V) built from two
 five-transistor OTAs (`gmc_ota`) and MIM capacitors. Today `cowgm fit` builds
-model cards of the kit's transistors and MIM capacitor at every corner, and the OTA
-goes all the way through layout and sign-off; the sizing and the filter itself
-follow.
+model cards of the kit's transistors and MIM capacitor at every corner, `cowgm size`
+sizes the filter from its cutoff, Q and noise budget and predicts its figures, and
+the OTA goes all the way through layout and sign-off. The filter's benches and
+layout follow.
 
 ## Quick start
 
@@ -35,20 +36,25 @@ met and every part of the plan not yet built.
 
 ## Layout
 
-    cowgm/            the tool: device model, ngspice runner, fit and model cards, sizing files,
-                      circuit topology, schematic and layout writers
-    design/           sizing files (gmc_ota.toml holds the OTA's first sizes)
+    cowgm/            the tool: device model, ngspice runner, fit and model cards, sizing,
+                      circuit topology, netlist, schematic and layout writers
+    design/           targets (gmc_lpf.toml) and the generated sizing in gmc_lpf/
     xschem/           generated schematics and symbols, and the netlisting script
+    netlist/          the generated SPICE netlist of gmc_lpf
     signoff/          sign-off configuration, the specification and the open items
     tests/            pytest; cases/ for inputs we write, fixtures/ for files from elsewhere,
                       faults/ for planted faults
-    doc/              the device model and cards (model.rst), the OTA cell (gmc_ota.rst)
-                      and the design review
+    doc/              the device model and cards (model.rst), the sizing (sizing.rst),
+                      the OTA cell (gmc_ota.rst) and the design review
 
-`make models` fits the model cards of the specification's corners into
-build/models/ (about 15 s on 8 cores), `make views` writes the schematic and its
-xschem netlist, and `make layout` the GDS. `cowgm fit --process ss --temp -40
---vdd 1.62 --res high --cap high` fits one more corner, and `cowgm card CARD nfet
---w 8 --l 8 --ids 1e-9 --vsb 0.45` prints one device's figures from a card.
-After a change to `design/gmc_ota.toml`, `make all` redraws both, and the
-regenerated schematic is committed with the sizing file.
+`make models` fits the model cards of the sizing corners into build/models/ (about
+22 s on 8 cores). `make views` runs `cowgm size design/gmc_lpf.toml`, which writes
+`design/gmc_lpf/sizing.json`, `prediction.json` and `search.svg` (about 10 s), then
+the netlist, the schematics and their xschem netlists, and `make layout` the GDS.
+The generated files are committed, and CI fails when a rebuild changes them.
+`cowgm size --q 0.5 --out DIR` sizes for another Q (also `--fc` and `--noise` in
+uVrms), and `cowgm bias --process ss --temp 85 --vdd 1.62 --res high --cap high`
+prints the bias current and predicted fc of the committed sizing at a corner that has
+a card. `cowgm fit --process ss --temp -40 --vdd 1.62 --res high --cap high` fits one
+more corner, and `cowgm card CARD nfet --w 8 --l 8 --ids 1e-9 --vsb 0.45` prints one
+device's figures from a card.
