@@ -63,9 +63,9 @@ every constraint at every corner. For each count:
    L = 8 um that keeps 3 sigma of fc from their threshold mismatch under 5 % at
    every corner. fc follows the geometric mean of the two tail currents, so
    ln fc moves by (kappa / VT)((dVt1 + dVt2) / 2 - dVt_diode).
-3. The mirror is the fitted size with the least offset (|systematic| + 3 sigma at
-   the worst corner) among those whose pole stays at 50 fc or above at every
-   corner, at the tail currents the bias solve gives.
+3. The mirror is the fitted size with the least offset (the magnitude of the
+   systematic part plus 3 sigma, at the worst corner) among those whose pole stays
+   at 50 fc or above at every corner, at the tail currents the bias solve gives.
 4. C1 is the count whose predicted Q at tt, parasitics and mirror doublet
    included, lies nearest the request. Without the parasitics C1 = C2 / Q^2.
 5. At every corner the tail current is solved so that the predicted -3 dB point
@@ -236,7 +236,7 @@ Its random part is set by the mirror, whose threshold mismatch reaches the input
 scaled by the mirror's gm over the pair's, and the mirror pole caps the mirror's gate
 area at the lowest-current corner (ff, -40 C, 3.6 nA), where the pole sits at
 52.9 fc. More units mean more current, a larger mirror and less offset, but at
-20 + 9 units the worst corner still gives 5.14 mV (|systematic| + 3 sigma, at ff
+20 + 9 units the worst corner still gives 5.14 mV (systematic magnitude plus 3 sigma, at ff
 85 C 1.98 V) against the 3.85 mV goal, and the next count, 22 + 10, does not fit the
 area. So the area binds and the offset goal is unmet. By corner the prediction is
 3.84 mV at tt (just inside the goal), 4.26 mV at ss, 3.44 mV at ff and 5.14 mV at ff

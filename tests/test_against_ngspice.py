@@ -74,6 +74,12 @@ MIRROR_NODE_CURRENT = 1e-9
 MIRROR_NODE_POINTS_PER_DECADE = 100
 
 
+def corner_deck(template, corner, **values):
+    """A deck of tests/cases with the corner's name, model header and simulator options filled in."""
+    return Template(Path(template).read_text()).substitute(
+        corner=corner.name, header=corner.header(KIT), options=spice.OPTIONS, **values)
+
+
 # Judging
 
 def relative_error(card_value, reference):
@@ -139,10 +145,8 @@ def measure(corner, device_type, w, l, ids, vsb, vds, folder):
     device = card_for(corner).device(device_type)
     gate = device.vgs(w, l, ids, vsb, vds)
     sign = SIGN[device_type]
-    deck = Template(DEVICE_DECK.read_text()).substitute(
-        corner=corner.name,
-        header=corner.header(KIT),
-        options=spice.OPTIONS,
+    deck = corner_deck(
+        DEVICE_DECK, corner,
         model=DEVICE_LIMITS[device_type]["model"],
         w=f"{w:g}",
         l=f"{l:g}",
@@ -239,10 +243,8 @@ def reach(vd, iout, itail, fraction, side):
 
 def run_pair(corner, netlist, folder):
     tail = sizes.load(SIZING).cells["gmc_ota"].devices["tail"]
-    deck = Template(PAIR_DECK.read_text()).substitute(
-        corner=corner.name,
-        header=corner.header(KIT),
-        options=spice.OPTIONS,
+    deck = corner_deck(
+        PAIR_DECK, corner,
         netlist=netlist,
         vdd=f"{corner.vdd:g}",
         middle=f"{corner.vdd / 2:g}",
@@ -530,10 +532,8 @@ def test_pair_transfer_kappa_reach(process, pair_figures):
 
 def capacitance_deck(template, corner, device_type, w, l, **values):
     area, perimeter = fit.diffusion(w)
-    return Template(template.read_text()).substitute(
-        corner=corner.name,
-        header=corner.header(KIT),
-        options=spice.OPTIONS,
+    return corner_deck(
+        template, corner,
         model=DEVICE_LIMITS[device_type]["model"],
         w=f"{w:g}",
         l=f"{l:g}",
@@ -589,10 +589,8 @@ def test_gate_drain_capacitance(process, device_type, w, l, vsb, tmp_path):
 # Mirror node
 
 def mirror_node_deck(corner, w, l):
-    return Template(MIRROR_NODE_DECK.read_text()).substitute(
-        corner=corner.name,
-        header=corner.header(KIT),
-        options=spice.OPTIONS,
+    return corner_deck(
+        MIRROR_NODE_DECK, corner,
         model=DEVICE_LIMITS["pfet"]["model"],
         w=f"{w:g}",
         l=f"{l:g}",
@@ -704,10 +702,8 @@ def positive(figures, key, where):
 
 
 def filter_deck(template, corner, netlist, **values):
-    return Template(template.read_text()).substitute(
-        corner=corner.name,
-        header=corner.header(KIT),
-        options=spice.OPTIONS,
+    return corner_deck(
+        template, corner,
         netlist=netlist,
         vdd=f"{corner.vdd:g}",
         middle=f"{corner.vdd / 2:g}",
@@ -965,15 +961,14 @@ DEVICE_LINE = re.compile(r"^(X\S+ .* sky130_fd_pr__[np]fet_01v8 .*\bW=)([0-9.]+)
 
 
 def with_diffusion(netlist, folder):
-    """A copy of an LVS netlist whose transistors carry the kit symbol's diffusion geometry
-    (nf = 1: ad = as = 0.29 W, pd = ps = 2 (W + 0.29)), the geometry the sizer's junctions take."""
+    """A copy of an LVS netlist whose transistors carry the schematic's diffusion geometry,
+    the geometry that the card's junctions and so the sizer take."""
     lines, found = [], 0
     for line in Path(netlist).read_text().splitlines():
         match = DEVICE_LINE.match(line)
         if match:
-            width = float(match.group(2))
-            line += (f" ad={0.29 * width:.6g} as={0.29 * width:.6g} "
-                     f"pd={2 * (width + 0.29):.6g} ps={2 * (width + 0.29):.6g}")
+            area, perimeter = fit.diffusion(float(match.group(2)))
+            line += f" ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}"
             found += 1
         lines.append(line)
     assert found, f"{netlist}: no transistor lines to give diffusion geometry"
