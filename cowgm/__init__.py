@@ -1,5 +1,6 @@
 """Sizing and layout of subthreshold gm-C filters on sky130A."""
 
+import os
 import tomllib
 from pathlib import Path
 
@@ -19,3 +20,20 @@ def read_toml(path, what):
         return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CowgmError(f"{what} {path} is not valid TOML: {error}") from None
+
+
+def write_files(texts):
+    """Write each {path: text} through a temporary file, renaming them only once every one is written."""
+    temporaries = {}
+    try:
+        for path, words in texts.items():
+            path.parent.mkdir(parents=True, exist_ok=True)
+            temporaries[path] = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+            temporaries[path].write_text(words, newline="\n")
+        for path, temporary in temporaries.items():
+            os.replace(temporary, path)
+    except OSError as error:
+        raise CowgmError(f"cannot write {path}: {error}") from None
+    finally:
+        for temporary in temporaries.values():
+            temporary.unlink(missing_ok=True)

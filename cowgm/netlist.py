@@ -2,10 +2,9 @@
 
 from pathlib import Path
 
-from cowgm import CowgmError
+from cowgm import CowgmError, write_files
 from cowgm.circuit import DEVICES, INSTANCES, PORTS, capacitors
 from cowgm.kit import KITS
-from cowgm.schematic import replace_all
 from cowgm.sizes import shown, size_text
 
 # Children ahead of their parents
@@ -47,5 +46,5 @@ def netlist(sizing):
 def write(sizing, out_path):
     """Write the netlist to out_path; a failed run leaves the earlier file as it was."""
     out_path = Path(out_path)
-    replace_all({out_path: netlist(sizing)})
+    write_files({out_path: netlist(sizing)})
     return out_path

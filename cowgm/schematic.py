@@ -1,11 +1,10 @@
 """Writing the xschem schematics and symbols of gmc_ota and gmc_lpf from the sizing file."""
 
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from cowgm import CowgmError
+from cowgm import CowgmError, write_files
 from cowgm.circuit import DEVICES, INSTANCES, PORTS, capacitors
 from cowgm.kit import xschemrc
 from cowgm.sizes import shown, size_text
@@ -465,23 +464,6 @@ def _symbol(cell_sizes):
     return "".join(lines)
 
 
-def replace_all(texts):
-    """Write each {path: text} through a temporary file, renaming them only once every one is written."""
-    temporaries = {}
-    try:
-        for path, words in texts.items():
-            path.parent.mkdir(parents=True, exist_ok=True)
-            temporaries[path] = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-            temporaries[path].write_text(words, newline="\n")
-        for path, temporary in temporaries.items():
-            os.replace(temporary, path)
-    except OSError as error:
-        raise CowgmError(f"cannot write {path}: {error}") from None
-    finally:
-        for temporary in temporaries.values():
-            temporary.unlink(missing_ok=True)
-
-
 def write(sizing, out_folder):
     """Write CELL.sch and CELL.sym of every cell into out_folder and return their paths."""
     folder = Path(out_folder)
@@ -490,5 +472,5 @@ def write(sizing, out_folder):
         cell_sizes = sizing.cells[cell]
         texts[folder / f"{cell}.sch"] = _schematic(cell_sizes)
         texts[folder / f"{cell}.sym"] = _symbol(cell_sizes)
-    replace_all(texts)
+    write_files(texts)
     return list(texts)

@@ -9,14 +9,13 @@ corner it solves the bias that puts the predicted -3 dB point on the target.
 import functools
 import json
 import math
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from cowgm import CowgmError, card as cards, corner as corners, model, read_toml, sizes
+from cowgm import CowgmError, card as cards, corner as corners, model, read_toml, sizes, write_files
 from cowgm.kit import kit_path, mismatch_coefficients
 
 SIZING_FORMAT = 1
@@ -913,28 +912,13 @@ def json_text(data):
 
 
 def write(result, targets, folder):
-    """Write sizing.json, prediction.json and search.svg.
-
-    All three go to temporary files first, so a failure before the renames leaves the
-    earlier files as they were.
-    """
+    """Write sizing.json, prediction.json and search.svg; a failure before the renames leaves the earlier files."""
     folder = Path(folder)
-    texts = {"sizing.json": json_text(sizing_data(result, targets)),
-             "prediction.json": json_text(prediction_data(result, targets)),
-             "search.svg": search_plot(result, targets)}
-    try:
-        folder.mkdir(parents=True, exist_ok=True)
-        temporary = {name: folder / f".{name}.{os.getpid()}.tmp" for name in texts}
-        for name, text in texts.items():
-            temporary[name].write_text(text, newline="\n")
-        for name in texts:
-            os.replace(temporary[name], folder / name)
-    except OSError as error:
-        raise CowgmError(f"cannot write the sizing into {folder}: {error}") from None
-    finally:
-        for path in temporary.values() if "temporary" in locals() else ():
-            path.unlink(missing_ok=True)
-    return [folder / name for name in texts]
+    texts = {folder / "sizing.json": json_text(sizing_data(result, targets)),
+             folder / "prediction.json": json_text(prediction_data(result, targets)),
+             folder / "search.svg": search_plot(result, targets)}
+    write_files(texts)
+    return list(texts)
 
 
 def report(result, targets):
