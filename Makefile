@@ -11,7 +11,7 @@ COWGM := $(BIN)/python -m cowgm
 LIMITS := signoff/gmc_lpf.limits.toml
 DESIGN := design/gmc_lpf.toml
 
-.PHONY: all setup models views layout test clean
+.PHONY: all setup models views layout benches test open clean
 
 all: models views layout
 
@@ -67,9 +67,20 @@ layout: setup build/gds/gmc_ota.gds
 build/gds/gmc_ota.gds: $(SIZING) cowgm/layout.py cowgm/circuit.py cowgm/sizes.py | setup
 	$(COWGM) layout $(SIZING)
 
+# every bench at every corner, as signoff's spec check runs them
+benches: models views
+	signoff run signoff/gmc_lpf.toml --only spec
+
 test: all
 	$(BIN)/python -m pytest -q
 	signoff run signoff/gmc_lpf.toml
+
+# rows of the pending list; an empty list prints (none) and passes
+PENDING ?= signoff/pending
+
+open:
+	@echo "Open items ($(PENDING)):"
+	@rows=$$(awk '!/^#/ && NF' $(PENDING)) && echo "$${rows:-(none)}"
 
 clean:
 	rm -rf build

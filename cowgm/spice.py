@@ -19,7 +19,7 @@ set wr_vecnames"""
 
 # Lines of ngspice's output that void a run
 TROUBLE = re.compile(
-    r"error|fatal|abort|singular matrix|timestep too small|could not find|no such vector|"
+    r"\berror|fatal|abort|singular matrix|timestep too small|could not find|no such vector|"
     r"unknown (?:parameter|model|subckt|device)|undefined|not found|can't find|cannot|failed|"
     r"not a valid|ignored|"
     r"warning: .*(?:no dc path|floating)",

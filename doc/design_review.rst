@@ -10,11 +10,10 @@ block for a cutoff, a Q and a noise budget, and writes its views.
 The first review of the plan ("Design review of the gmc_lpf plan") raised ten
 findings before design work. Every fix below is in the plan, and no limit was
 changed to close a finding. So far the layout path of ``gmc_ota``, a first ngspice
-look at the OTA, the model cards of ``cowgm fit`` and the sizing of ``cowgm size``
-with the filter's netlist and schematic exist. The op, ac, thd, noise and offset
-benches come later, so the findings about them are not covered yet. The fit's own
-findings are in "Device model and model cards" and the sizer's
-in "Sizing gmc_lpf".
+look at the OTA, the model cards of ``cowgm fit``, the sizing of ``cowgm size``
+with the filter's netlist and schematic, and the filter's benches on its schematic
+exist. The fit's own findings are in "Device model and model cards", the sizer's
+in "Sizing gmc_lpf" and the benches' in "gmc_lpf".
 
 Findings of the first review
 ----------------------------
@@ -128,9 +127,10 @@ Findings of the first review
        cards and runs the crossings from a configuration of its own. The launcher
        stops with a clear error when a card is missing.
      - Cards are named by the whole corner (``tests/test_corner.py``), and the tool
-       refuses a corner with no card (``tests/test_card.py``). The launcher test
-       and the crossings run are not covered yet, and come with the benches and
-       ``make crossings``.
+       refuses a corner with no card (``tests/test_card.py``). ``benches/run`` at
+       ss -40 C 1.62 V fails and names the corner
+       (``tests/test_benches.py``). The crossings run is not done yet
+       (``plan:crossings``).
    * - DR10
      - medium
      - The budgets assumed 8 + 16 units at 4.4 nA, but the plan's own C2 rule
@@ -146,8 +146,8 @@ Findings of the first review
        0.33 to 0.73 for the pfet and 1.75 to 1.84 for the nfet ("Device model and
        model cards").
        ``cowgm size`` searches the C2 count and names what binds (the area, with the
-       offset goal unmet, see SZ1). The offset row on 40 samples comes with the
-       benches.
+       offset goal unmet, see SZ1). The offset bench on 40 samples at tt gives
+       mean +- 3 sigma of -3.81 to 4.13 mV (``make benches``, "gmc_lpf").
 
 Findings of the fit
 -------------------
@@ -225,7 +225,7 @@ figures and runs behind them are in "Sizing gmc_lpf".
        20 + 9 units, predicts 5.14 mV at ff 85 C 1.98 V and 3.84 mV at tt.
      - The offset row is a stretch row, so the sizer holds the offset as a goal and
        takes the design inside the area that comes nearest. The shortfall stays in
-       ``plan:offset_ff_hot`` with its figure.
+       ``miss:offset_ff_hot``, where the offset bench gives 5.50 mV.
      - ``prediction.json`` notes; the offset figures against ngspice (systematic at
        tt and ff 85 C, sigma on 40 samples) in ``tests/test_against_ngspice.py``.
    * - SZ2
@@ -277,8 +277,10 @@ reasoning are in "gmc_ota", section "Review cases on the first sizes".
      - ``cowgm size`` sizes the tails and the diode together for 3 sigma of fc
        under 5 % at every corner. It picks W 16 L 8 and predicts 3.6 % at ff,
        -40 C, where the deck gave 3.7 %.
-     - The review decks (W 4, 8 and 16 at L 8). The ac bench on 40 samples at each
-       corner is open in ``plan:bias_mismatch``.
+     - The review decks (W 4, 8 and 16 at L 8). The ac bench on 40 samples at tt
+       (rows ``fc_mismatch`` and ``q_mismatch``) gives fc from 965 to 1054 Hz, and
+       at ss and ff, outside CI, 970 to 1047 and 956 to 1069 Hz. The 3 sigma
+       prediction itself is low, see BN1.
    * - SR2
      - high
      - The systematic offset peaks at ff, 85 C, 1.98 V (1.65 mV, no corner covered
@@ -289,5 +291,38 @@ reasoning are in "gmc_ota", section "Review cases on the first sizes".
        SZ1.
      - The first sizes' misses (``miss:review_ota_offset_tt``, ``_ss_hot``,
        ``_ff_hot``). The sized filter's systematic offset at tt and ff 85 C against
-       ngspice, within 0.06 mV. The offset bench there is open in
-       ``plan:offset_ff_hot``.
+       ngspice, within 0.06 mV. The offset bench at ff 85 C 1.98 V gives 5.50 mV
+       on 40 samples (``miss:offset_ff_hot``).
+
+Findings of the benches
+-----------------------
+
+These came up while the benches of ``gmc_lpf`` were built and run on its
+schematic. The figures and runs are in "gmc_lpf".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+   * - BN1
+     - medium
+     - ``cowgm size`` predicts 3 sigma of fc at 2.8 % (tt) to 3.6 % (ff) from the
+       tails and bias diode alone. The ac bench on 40 samples gives 6.3 % to
+       7.9 %. The mirror's ratio error moves each OTA's Gm by half of it, and the
+       -3 dB point follows Q one for one, so fc follows the first OTA's Gm whole.
+       The tails were sized for 5 % against a figure that is low by a factor of 2.2.
+     - Not fixed. The fc row (15 %) holds on every sample at tt, ss and ff. The
+       prediction must take in the mirror and the Q term before the next sizing.
+     - ``miss:against_ngspice_filter_fc_mismatch_tt``
+       (``tests/test_against_ngspice.py``).
+   * - BN2
+     - low
+     - The ngspice runner took any line with "error" in it for an error, so the ac
+       bench failed on its own ``fc_error_pct`` line.
+     - The runner matches "error" only at the start of a word.
+     - The ac cases of ``tests/test_benches.py``.

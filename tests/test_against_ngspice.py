@@ -642,6 +642,7 @@ FILTER_NOISE_DECK = REPO / "tests" / "cases" / "against_ngspice_filter_noise.sp"
 FILTER_THD_DECK = REPO / "tests" / "cases" / "against_ngspice_filter_thd.sp"
 FILTER_MISMATCH_DECK = REPO / "tests" / "cases" / "against_ngspice_filter_mismatch.sp"
 FILTER_MIRROR_DECK = REPO / "tests" / "cases" / "against_ngspice_filter_mirror.sp"
+FILTER_FC_MISMATCH_DECK = REPO / "tests" / "cases" / "against_ngspice_filter_fc_mismatch.sp"
 PREDICTION = REPO / "design" / "gmc_lpf" / "prediction.json"
 
 FF_HOT = Corner("ff", 85, 1.98)
@@ -957,6 +958,21 @@ def filter_mismatch(tmp_path_factory, lpf_netlist):
     return figures["sigma_mv"]
 
 
+@pytest.fixture(scope="module")
+def filter_fc_mismatch(tmp_path_factory, lpf_netlist):
+    """3 sigma of the -3 dB frequency over the mismatch samples at tt, in % of its mean."""
+    corner = CORNERS["tt"]
+    ibias = positive(predicted(corner), "ibias_a", corner.name)
+    deck = filter_deck(FILTER_FC_MISMATCH_DECK, corner, lpf_netlist, ibias=f"{ibias:.6g}",
+                       samples=MISMATCH_SAMPLES, points=50)
+    output = spice.run(deck, tmp_path_factory.mktemp("filter_fc_mismatch"), KIT, name="filter_fc_mismatch")
+    figures = spice.printed(output, ("samples_run", "mean_hz", "sigma_hz"), f"gmc_lpf fc mismatch at {corner.name}")
+    assert figures["samples_run"] == MISMATCH_SAMPLES, f"ngspice ran {figures['samples_run']:g} samples"
+    print(f"\nfc over {MISMATCH_SAMPLES} samples at {corner.name}: mean {figures['mean_hz']:.2f} Hz, "
+          f"sigma {figures['sigma_hz']:.3f} Hz")
+    return 300 * figures["sigma_hz"] / figures["mean_hz"]
+
+
 DEVICE_LINE = re.compile(r"^(X\S+ .* sky130_fd_pr__[np]fet_01v8 .*\bW=)([0-9.]+)(.*)$", re.I)
 
 
@@ -1266,6 +1282,13 @@ def test_filter_offset_sigma(filter_mismatch):
     judge_case("against_ngspice_filter_offset_sigma_tt",
                judge_filter(f"gmc_lpf offset sigma in mV over {MISMATCH_SAMPLES} samples, tt",
                             predicted(CORNERS["tt"]).get("offset_sigma_mv"), filter_mismatch, SIGMA_LIMIT))
+
+
+def test_filter_fc_mismatch(filter_fc_mismatch):
+    judge_case("against_ngspice_filter_fc_mismatch_tt",
+               judge_filter(f"gmc_lpf 3 sigma of fc in % over {MISMATCH_SAMPLES} samples, tt",
+                            predicted(CORNERS["tt"]).get("fc_mismatch_3sigma_pct"), filter_fc_mismatch,
+                            SIGMA_LIMIT))
 
 
 def test_filter_mirror_pole(filter_mirror_pole):

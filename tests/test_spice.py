@@ -123,3 +123,13 @@ def test_run_refuses_missing_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(CowgmError, match="ngspice is not on PATH"):
         spice.run(DIVIDER, tmp_path / "run", KIT)
+
+
+@pytest.mark.parametrize("line, trouble", [
+    ("Error: no such vector fc_hz", True),
+    ("error on line 12", True),
+    ("fc_error_pct = 2.9e-01", False),
+    ("Note: Dynamic gmin stepping completed", False),
+])
+def test_trouble_takes_error_only_as_a_word(line, trouble):
+    assert bool(spice.TROUBLE.search(line)) == trouble

@@ -1,0 +1,42 @@
+gmc_lpf ac: gain from vin to vout, 1 Hz to 100 kHz, 50 points per decade
+* figures: fc_hz q fc_error_pct
+
+* models and netlist
+.include header.spice
+.include cells.spice
+.include bias.spice
+.csparam fc_pred = {fc_pred}
+.option gmin=1e-15 reltol=1e-6 abstol=1e-18 vntol=1e-9
+
+* sources
+vdd vdd 0 {vdd}
+vref ref 0 {vdd}
+iref ref ibias {ibias}
+vin vin 0 dc {vdd/2} ac 1
+
+* DUT
+xdut vdd 0 vin vout ibias gmc_lpf
+
+* control
+.control
+set num_threads=1
+set numdgt=10
+ac dec 50 1 100k
+let gain_db = vdb(vout)
+let phase_deg = 180/pi*cph(v(vout))
+
+* fc: the first fall through 3 dB below the gain at 10 Hz
+meas ac gain_10hz_db find gain_db at=10
+let edge_db = gain_10hz_db - 3
+meas ac f_3db when gain_db=$&edge_db fall=1
+
+* Q: the gain where the phase first falls through -90 degrees, over the gain at 10 Hz
+meas ac f_90 when phase_deg=-90 fall=1
+meas ac gain_90_db find gain_db at=f_90
+
+let fc_hz = f_3db
+let q = 10^((gain_90_db - gain_10hz_db)/20)
+let fc_error_pct = 100*abs(fc_hz/fc_pred - 1)
+print fc_hz q fc_error_pct
+.endc
+.end

@@ -1,0 +1,28 @@
+gmc_lpf op: supply current at vin = vdd/2
+* figures: itotal_na
+
+* models and netlist
+.include header.spice
+.include cells.spice
+.include bias.spice
+.option gmin=1e-15 reltol=1e-6 abstol=1e-18 vntol=1e-9
+
+* sources
+* The bias reference hangs from its own supply, so that both currents are measured.
+vdd vdd 0 {vdd}
+vref ref 0 {vdd}
+iref ref ibias {ibias}
+vin vin 0 {vdd/2}
+
+* DUT
+xdut vdd 0 vin vout ibias gmc_lpf
+
+* control
+.control
+set num_threads=1
+set numdgt=10
+op
+let itotal_na = -1e9*(i(vdd) + i(vref))
+print itotal_na
+.endc
+.end

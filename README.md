@@ -4,9 +4,9 @@ cowgm sizes subthreshold gm-C filters on sky130A and draws them. Its first block
 is `gmc_lpf`, a second-order gm-C low-pass (1 kHz, Q 0.707, 1.8 V) built from two
 five-transistor OTAs (`gmc_ota`) and MIM capacitors. Today `cowgm fit` builds
 model cards of the kit's transistors and MIM capacitor at every corner, `cowgm size`
-sizes the filter from its cutoff, Q and noise budget and predicts its figures, and
-the OTA goes all the way through layout and sign-off. The filter's benches and
-layout follow.
+sizes the filter from its cutoff, Q and noise budget and predicts its figures, the
+filter's benches hold its schematic to every row of the specification, and the OTA
+goes all the way through layout and sign-off. The filter's layout follows.
 
 ## Quick start
 
@@ -41,11 +41,14 @@ met and every part of the plan not yet built.
     design/           targets (gmc_lpf.toml) and the generated sizing in gmc_lpf/
     xschem/           generated schematics and symbols, and the netlisting script
     netlist/          the generated SPICE netlist of gmc_lpf
+    benches/          the ngspice decks of gmc_lpf (op, ac, thd, noise, offset) and run,
+                      the launcher that signoff starts for each corner and sample
     signoff/          sign-off configuration, the specification and the open items
     tests/            pytest; cases/ for inputs we write, fixtures/ for files from elsewhere,
                       faults/ for planted faults
     doc/              the device model and cards (model.rst), the sizing (sizing.rst),
-                      the OTA cell (gmc_ota.rst) and the design review
+                      the OTA cell (gmc_ota.rst), the filter and its benches
+                      (gmc_lpf.rst) and the design review
 
 `make models` fits the model cards of the sizing corners into build/models/ (about
 22 s on 8 cores). `make views` runs `cowgm size design/gmc_lpf.toml`, which writes
@@ -58,3 +61,8 @@ prints the bias current and predicted fc of the committed sizing at a corner tha
 a card. `cowgm fit --process ss --temp -40 --vdd 1.62 --res high --cap high` fits one
 more corner, and `cowgm card CARD nfet --w 8 --l 8 --ids 1e-9 --vsb 0.45` prints one
 device's figures from a card.
+
+`make benches` runs every bench at tt, ss and ff and the 40 mismatch samples at tt
+on the schematic (signoff's spec check alone, about 15 s on 8 cores), and
+`signoff sim signoff/gmc_lpf.toml ac --corner ss --schematic` runs one bench at one
+corner. `make open` prints the open items.
