@@ -62,9 +62,10 @@ build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 # gmc_lpf's netlist takes gmc_ota's schematic in too
 build/schematic/gmc_lpf.spice: xschem/gmc_ota.sch xschem/gmc_ota.sym
 
-layout: setup build/gds/gmc_ota.gds
+layout: setup build/gds/gmc_ota.gds build/gds/gmc_lpf.gds
 
-build/gds/gmc_ota.gds: $(SIZING) cowgm/layout.py cowgm/circuit.py cowgm/sizes.py | setup
+build/gds/gmc_ota.gds build/gds/gmc_lpf.gds &: $(SIZING) $(DESIGN) $(wildcard cowgm/layout/*.py) cowgm/circuit.py \
+		cowgm/sizes.py cowgm/size.py | setup
 	$(COWGM) layout $(SIZING)
 
 # every bench at every corner, as signoff's spec check runs them

@@ -71,8 +71,8 @@ def _bias(args):
 
 def _layout(args):
     from cowgm import layout, sizes
-    gds = layout.build(sizes.load(args.sizing).cells["gmc_ota"], args.build)
-    print(f"wrote {gds}")
+    for gds in layout.build(sizes.load(args.sizing), args.build).values():
+        print(f"wrote {gds}")
 
 
 def _netlist(args):
@@ -133,7 +133,7 @@ def main(argv=None):
     command.add_argument("--models", help="folder of the model cards (default: the design file's)")
     command.set_defaults(run=_bias)
 
-    command = commands.add_parser("layout", help="draw gmc_ota's devices in Magic and wire them in klayout.db")
+    command = commands.add_parser("layout", help="draw gmc_ota and gmc_lpf: devices in Magic, placed and wired in klayout.db")
     command.add_argument("sizing", help="sizing file, such as design/gmc_lpf/sizing.json")
     command.add_argument("--build", default="build", help="build folder (default: build)")
     command.set_defaults(run=_layout)

@@ -220,13 +220,16 @@ class Design:
     diode: Size
 
 
-def array_shape(units, unit, row):
-    """Columns, rows, width and height of the capacitor array that gives the smallest block."""
-    if units < 1:
-        raise CowgmError(f"a capacitor array needs at least one unit, not {units}")
+def array_shape(c1_units, c2_units, unit, row):
+    """Columns, rows, width and height of the capacitor array that gives the smallest block.
+
+    Each column holds units of one bank only, so a bank takes ceil(units / rows) columns.
+    """
+    if c1_units < 1 or c2_units < 1:
+        raise CowgmError(f"a capacitor array needs a unit in each bank, not {c1_units} and {c2_units}")
     best = None
-    for columns in range(1, units + 1):
-        rows = math.ceil(units / columns)
+    for rows in range(1, max(c1_units, c2_units) + 1):
+        columns = math.ceil(c1_units / rows) + math.ceil(c2_units / rows)
         width = unit.box[0] + (columns - 1) * unit.pitch[0]
         height = unit.box[1] + (rows - 1) * unit.pitch[1]
         area = max(width, row[0]) * (height + row[1])
@@ -238,7 +241,7 @@ def array_shape(units, unit, row):
 
 
 def block_area(design, targets):
-    _, _, width, height = array_shape(design.c1_units + design.c2_units, targets.unit, targets.row)
+    _, _, width, height = array_shape(design.c1_units, design.c2_units, targets.unit, targets.row)
     row_width, row_height = targets.row
     return max(width, row_width) * (height + row_height)
 
@@ -866,7 +869,7 @@ def sizing_data(result, targets):
 
 def prediction_data(result, targets):
     design = result.design
-    columns, rows, width, height = array_shape(design.c1_units + design.c2_units, targets.unit, targets.row)
+    columns, rows, width, height = array_shape(design.c1_units, design.c2_units, targets.unit, targets.row)
     corners_out = {}
     for f in result.figures:
         p = f.point

@@ -11,9 +11,10 @@ The first review of the plan ("Design review of the gmc_lpf plan") raised ten
 findings before design work. Every fix below is in the plan, and no limit was
 changed to close a finding. So far the layout path of ``gmc_ota``, a first ngspice
 look at the OTA, the model cards of ``cowgm fit``, the sizing of ``cowgm size``
-with the filter's netlist and schematic, and the filter's benches on its schematic
-exist. The fit's own findings are in "Device model and model cards", the sizer's
-in "Sizing gmc_lpf" and the benches' in "gmc_lpf".
+with the filter's netlist and schematic, the filter's benches and its layout exist,
+and ``gmc_lpf`` is signed off on its extraction. The fit's own findings are in
+"Device model and model cards", the sizer's in "Sizing gmc_lpf" and those of the
+benches and the layout in "gmc_lpf".
 
 Findings of the first review
 ----------------------------
@@ -279,8 +280,9 @@ reasoning are in "gmc_ota", section "Review cases on the first sizes".
        -40 C, where the deck gave 3.7 %.
      - The review decks (W 4, 8 and 16 at L 8). The ac bench on 40 samples at tt
        (rows ``fc_mismatch`` and ``q_mismatch``) gives fc from 965 to 1054 Hz, and
-       at ss and ff, outside CI, 970 to 1047 and 956 to 1069 Hz. The 3 sigma
-       prediction itself is low, see BN1.
+       at ss and ff, outside CI, 970 to 1047 and 956 to 1069 Hz. The layout draws
+       the diode at the sizer's W 16 L 8, and on the extraction the samples give
+       918 to 1004 Hz at tt. The 3 sigma prediction itself is low, see BN1.
    * - SR2
      - high
      - The systematic offset peaks at ff, 85 C, 1.98 V (1.65 mV, no corner covered
@@ -326,3 +328,38 @@ schematic. The figures and runs are in "gmc_lpf".
        bench failed on its own ``fc_error_pct`` line.
      - The runner matches "error" only at the start of a word.
      - The ac cases of ``tests/test_benches.py``.
+
+Findings of the layout
+----------------------
+
+These came up while the layout of ``gmc_lpf`` was drawn and signed off. The
+figures are in "gmc_lpf", section "Sign-off of the layout".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+   * - LY1
+     - low
+     - Magic extracts 35.8 fF between the plates of each MIM unit and 2.1 fF to the
+       substrate, beside the MIM device. With the wiring that adds 815.6 fF to n1
+       and 391.1 fF to vout, against the sizer's 10 fF a node, so fc on the
+       extraction sits 3.9 to 5.1 % under the schematic's and ``fc_prediction``
+       reads 3.7 to 4.7 %.
+     - Not fixed, as every row passes on the extraction (fc 953 to 963 Hz,
+       ``fc_prediction`` under 10 %). The sizer could count 38 fF a unit.
+     - signoff's spec check on the extraction.
+   * - LY2
+     - low
+     - The sizer's array shape filled units row by row, so a bank could share a
+       column with the other (7 + 3 units in 5 x 2), which the column-by-column
+       interleaving cannot draw.
+     - ``cowgm size`` picks the smallest block among shapes where each bank takes
+       whole columns. The committed 20 + 9 units keep their 6 x 5 array.
+     - ``tests/test_size.py`` (array shapes) and ``tests/test_layout.py`` (plans and
+       blocks of 1 + 1, 7 + 3, 12 + 5 and 5 + 12 units).

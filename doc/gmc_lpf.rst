@@ -178,9 +178,12 @@ repeated or missing figure, and a corner with no card.
 Figures on the schematic
 ------------------------
 
-The table holds the figures of ``make benches`` (signoff's spec check on the
-schematic) on 2026-12-24, from ``build/signoff/gmc_lpf/spec/values.csv``, with
-HD2 and HD3 from the same runs' logs. The margin is the distance from the worst
+The table holds the figures of ``make benches`` (signoff's spec check) on
+2026-12-24, run before the layout existed, when signoff judged the schematic. They
+come from ``build/signoff/gmc_lpf/spec/values.csv``, with HD2 and HD3 from the same
+runs' logs. Now that the layout exists, ``make benches`` judges the extraction, and
+``signoff sim signoff/gmc_lpf.toml BENCH --corner C --schematic`` repeats a
+schematic figure. The margin is the distance from the worst
 corner to the limit.
 
 .. list-table::
@@ -246,13 +249,12 @@ corner to the limit.
      -
      -
      -
-     - waits for the layout
+     - see "Layout"
 
 Every row holds on the schematic at tt, ss and ff. Two rows of our own tighten
 the specification on mismatch: every one of 40 samples at tt must keep fc inside
 850 to 1150 Hz (``fc_mismatch``) and Q inside 0.64 to 0.78 (``q_mismatch``). The
-samples give fc from 965.0 to 1054.1 Hz and Q from 0.683 to 0.715. Until the
-layout exists each row is open in ``signoff/pending`` as waiting for it.
+samples give fc from 965.0 to 1054.1 Hz and Q from 0.683 to 0.715.
 
 The benches against the prediction
 ----------------------------------
@@ -363,3 +365,146 @@ two OTAs. Together these give a sigma of about 1.9 % at tt against the 2.1 %
 measured. The comparison of the prediction with ngspice in
 ``tests/test_against_ngspice.py`` fails by the same factor (2.83 % against
 6.35 %) and is listed as ``miss:against_ngspice_filter_fc_mismatch_tt``.
+
+Layout
+------
+
+``cowgm layout design/gmc_lpf/sizing.json`` writes ``build/gds/gmc_lpf.gds`` after
+``gmc_ota.gds``, from the same sizing, with no other input. The block is
+137.16 x 137.19 um (18,816 um2). From the bottom up it holds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - part
+     - contents
+   * - lower channel
+     - met3 buses for ``vin`` and ``ibias``
+   * - row
+     - X1 and X2 (two instances of the ``gmc_ota`` cell that is signed off alone)
+       and the bias diode (cell ``gmc_lpf_bias``, nfet 16 / 8 in a p-tap ring,
+       drawn by the same row writer as the OTA), at least 1.38 um apart with their
+       vss rails in line
+   * - upper channel
+     - met3 buses for ``vdd``, ``n1`` and ``vout``
+   * - array
+     - a met3 sheet, which is vss, under 6 columns of 5 MIM units (20 x 20 um at a
+       pitch of 23.06 x 22.00 um)
+
+The columns are C1 C2 C1 C1 C2 C1 from the left, so both banks have their centroid
+on the array's middle and a gradient across the array moves both alike. C1 fills
+four columns with 20 units. C2 has 5 units in its left column and 4 in its right,
+and the slot left over holds a dummy whose top plate is tied to its own met3 plate.
+Every unit's met3 plate lies on the sheet. The top plates of a column are joined in
+met4 from unit to unit, and each column's lowest unit drops a met4 strap onto the
+n1 or vout bus.
+
+Each port of a child leaves its met1 through a stack of via1, via2 and via3 and
+runs vertically in met4 to its bus. Met3 runs only horizontally and met4 only
+vertically, so wires cross without touching. The writer places each stack on the
+port's met1 where it clears the child's met1, met2 and via1 and every other met4
+wire, and draws the met1 out along the port where the label's own spot is crowded.
+The rails of the nfet rings rise in met4 to the sheet, so vss is the only net that
+taps the substrate. The port labels sit on met3 in the top cell. Before it writes
+the GDS the writer checks the spacing of every metal and via from met1 to met4 and
+the block's area against the specification's 20,000 um2. A refused build leaves
+the earlier GDS in place.
+
+The array's shape comes from ``cowgm size``. It is the shape with the smallest
+block in which each column holds one bank, so a bank of n units takes
+ceil(n / rows) columns. The columns of the smaller bank are spread evenly among
+the others.
+
+Sign-off of the layout
+----------------------
+
+``signoff run signoff/gmc_lpf.toml`` on 2026-12-24, at the commit that adds the
+layout, ended in SIGNOFF PASS. DRC (KLayout's deck and Magic's full rules) found no
+violation in either cell. LVS matched 40 devices and 5 ports of ``gmc_lpf``. The
+extraction holds 1317 fF of wiring capacitance, and every row of the specification
+passed on it at tt, ss and ff.
+
+.. list-table:: Capacitance that the extraction adds to each signal node
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - node
+     - total
+     - to vss
+     - from the MIM units alone
+   * - n1
+     - 815.6 fF
+     - 795.9 fF
+     - 758 fF (20 units)
+   * - vout
+     - 391.1 fF
+     - 374.8 fF
+     - 341 fF (9 units)
+
+Magic extracts one MIM unit on its own with 35.8 fF between its plates (the met4
+over the met3 plate) and 2.1 fF from the top plate to the substrate, beside the
+MIM device itself (812 fF at tt). Those 37.9 fF a unit are most of what the
+extraction adds. The straps, bridges, buses and risers add the other 58 fF on n1
+and 50 fF on vout, against the 10 fF a node that the sizer allows for wiring.
+
+The figures of the same run on the extraction, next to the schematic (the table
+above) and the prediction, as layout / schematic / tool:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - supply current (nA)
+     - 15.71 / 15.71 / 15.70
+     - 21.25 / 21.20 / 21.18
+     - 10.80 / 10.80 / 10.79
+   * - fc (Hz)
+     - 957.3 / 1002.9 / 1000.0
+     - 962.8 / 1002.0 / 999.9
+     - 953.0 / 1004.2 / 1000.0
+   * - fc_prediction (%)
+     - 4.27 / 0.29
+     - 3.71 / 0.20
+     - 4.70 / 0.42
+   * - Q
+     - 0.7000 / 0.6978 / 0.7038
+     - 0.6953 / 0.6933 / 0.6989
+     - 0.7064 / 0.7039 / 0.7104
+   * - thd (dB)
+     - -78.09 / -78.51 / -79.56
+     - -78.72 / -79.07 / -80.06
+     - -77.10 / -77.57 / -78.61
+   * - HD3 (dB)
+     - -106.21 / -107.52 / -106.4
+     - -109.82 / -110.96 / -109.7
+     - -101.51 / -103.01 / -102.0
+   * - noise (uVrms)
+     - 50.51 / 51.54 / 50.22
+     - 53.65 / 54.61 / 54.45
+     - 46.10 / 47.17 / 44.66
+
+On 40 mismatch samples at tt the extraction gives fc from 917.8 to 1003.5 Hz and
+Q from 0.675 to 0.717. The offset's mean +- 3 sigma is -3.49 to 3.86 mV. The
+samples use the same seeds as on the schematic, but ngspice draws the mismatch in
+netlist order and the extracted netlist lists its devices in another order, so
+each device gets other draws.
+
+Two figures move by more than 2 % on the extraction:
+
+- fc falls by 4.5 % at tt, 3.9 % at ss and 5.1 % at ff. The extraction adds about
+  5 % to both C1 and C2, and fc goes as 1 / sqrt(C1 C2). The MIM unit is 914 fF at
+  ss and 716 fF at ff, so the same 38 fF a unit weighs least at ss and most at ff.
+  ``fc_prediction`` grows from 0.2 to 0.4 % to 3.7 to 4.7 %, still inside its 10 %.
+  The sizer could take the extraction's 38 fF a unit into the unit's capacitance,
+  which would raise the bias current by about 5 % and bring fc back to 1 kHz on the
+  extraction.
+- The noise falls by 2.0 % at tt, 1.8 % at ss and 2.3 % at ff. The added
+  capacitance lowers the kT/C part of the noise, which goes as 1 / sqrt(C).
+
+Q moves by 0.3 to 0.4 % and the harmonics by at most 1.5 dB, and the supply current
+by under 0.3 %.

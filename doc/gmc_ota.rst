@@ -133,7 +133,8 @@ device shorter than about 0.5 um the gate's via would crowd the source and drain
 stubs, so the gate strip is carried out past the source in met1 and the via sits
 there. A gate strip that no wire reaches is widened to the met1 area rule. The
 writer checks met1, met2 and via1 spacing before it writes the GDS, and a failed
-run leaves the earlier GDS in place. Port labels sit on met1 in the top cell.
+run leaves the earlier GDS in place. Port labels sit on met1 in the top cell. The
+same command then draws ``gmc_lpf`` around two instances of this cell ("gmc_lpf").
 
 Sign-off
 --------

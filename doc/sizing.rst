@@ -130,8 +130,10 @@ diode, differing only in Vds (the pair's source against the diode's own Vgs).
 The area is the capacitor array of Magic's generator (box 21.86 x 20.40 um, pitch
 23.06 x 22.00 um, read from ``magic::gencell`` arrays of 1 x 1, 2 x 1, 6 x 4 and 4 x 6
 units of 20 um) in the shape that gives the smallest block, plus a row 30 um high
-and at least 140 um wide for the two OTAs and the bias diode. The row is an
-allowance until the layout of ``gmc_lpf`` exists.
+and at least 140 um wide for the two OTAs and the bias diode. In that shape each
+column holds units of one bank, so a bank of n units takes ceil(n / rows) columns,
+because the layout interleaves the banks by column. The drawn block is smaller than
+the estimate (18,816 against 19,380 um2, "gmc_lpf").
 
 Result
 ------

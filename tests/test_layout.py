@@ -1,3 +1,4 @@
+import itertools
 import shutil
 
 import klayout.db as db
@@ -6,7 +7,12 @@ import pytest
 from cowgm import CowgmError, layout, sizes
 from cowgm.cli import main
 from cowgm.circuit import PORTS
+from cowgm.layout import capacitors, row
+from cowgm.layout.devices import _classify
+from cowgm.layout.wiring import CAPM
 from conftest import REMOVE, SIZING, edited_sizing, judge_case
+
+OTA_ONLY = ("gmc_ota",)
 
 
 def edited(tmp_path, role, key, value, name="sizing.json"):
@@ -20,14 +26,13 @@ def ota(path):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    gds = layout.build(ota(SIZING), build)
-    return build, gds
+    return build, layout.build(sizes.load(SIZING), build)
 
 
-def labels(path):
+def labels(path, cell=None):
     ly = db.Layout()
     ly.read(str(path))
-    top = ly.top_cell()
+    top = ly.cell(cell) if cell else ly.top_cell()
     found = {}
     for index in ly.layer_indexes():
         info = ly.get_info(index)
@@ -85,17 +90,24 @@ def test_garbled_device_is_refused(tmp_path, edits, message):
 
 def test_layout_labels_every_port_on_met1_in_top_cell(built):
     _, gds = built
-    name, found = labels(gds)
+    name, found = labels(gds["gmc_ota"])
     assert name == "gmc_ota"
     assert {port: found.get(port) for port in PORTS["gmc_ota"]} == \
         {port: layout.MET1_LABEL for port in PORTS["gmc_ota"]}
 
 
+def test_block_labels_every_port_on_met3_in_top_cell(built):
+    _, gds = built
+    name, found = labels(gds["gmc_lpf"], "gmc_lpf")
+    assert name == "gmc_lpf"
+    assert found == {port: layout.MET3_LABEL for port in PORTS["gmc_lpf"]}
+
+
 def test_layout_follows_the_pair_width(tmp_path):
     # both pair widths above every other device's, so the pair sets the height
     widest = max(device.w for device in ota(SIZING).devices.values())
-    gds = [layout.build(ota(edited(tmp_path, "pair", "w", widest + extra, f"wide_{extra}.json")),
-                        tmp_path / f"build_{extra}")
+    gds = [layout.build(sizes.load(edited(tmp_path, "pair", "w", widest + extra, f"wide_{extra}.json")),
+                        tmp_path / f"build_{extra}", OTA_ONLY)["gmc_ota"]
            for extra in (4.0, 8.0)]
 
     def height(path):
@@ -111,7 +123,7 @@ def test_layout_follows_the_pair_width(tmp_path):
 def test_short_device_builds(tmp_path, role, length):
     """Every length the kit allows should give a layout; the writer refuses what it can't wire."""
     try:
-        layout.build(ota(edited(tmp_path, role, "l", length)), tmp_path / "build")
+        layout.build(sizes.load(edited(tmp_path, role, "l", length)), tmp_path / "build", OTA_ONLY)
         problem = None
     except CowgmError as error:
         problem = str(error)
@@ -128,9 +140,9 @@ def test_failed_build_leaves_earlier_gds_untouched(tmp_path, built, monkeypatch)
     def refuse(*args):
         raise CowgmError("met2 spacing errors")
 
-    monkeypatch.setattr(layout, "_check_spacing", refuse)
+    monkeypatch.setattr(row, "check_spacing", refuse)
     with pytest.raises(CowgmError, match="spacing"):
-        layout.build(ota(edited(tmp_path, "pair", "w", 6.0)), copy)
+        layout.build(sizes.load(edited(tmp_path, "pair", "w", 6.0)), copy)
 
     after = {path.name: path.read_bytes() for path in (copy / "gds").iterdir()}
     assert after == before
@@ -148,21 +160,21 @@ def test_command_refuses_bad_size_and_writes_nothing(tmp_path, capsys, role, key
 def test_unknown_kit_writes_no_gds(tmp_path):
     path = edited_sizing(tmp_path, {"kit": "nokit"})
     with pytest.raises(CowgmError, match="kit 'nokit' is not supported"):
-        layout.build(ota(path), tmp_path / "build")
+        layout.build(sizes.load(path), tmp_path / "build", OTA_ONLY)
     assert not list((tmp_path / "build").rglob("*.gds"))
 
 
 def test_missing_pdk_root_is_refused(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(CowgmError, match="PDK_ROOT is not set"):
-        layout.build(ota(SIZING), tmp_path / "build")
+        layout.build(sizes.load(SIZING), tmp_path / "build", OTA_ONLY)
     assert not list((tmp_path / "build").rglob("*.gds"))
 
 
 def test_missing_magic_is_refused(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CowgmError, match="magic is not on PATH"):
-        layout.build(ota(SIZING), tmp_path / "build")
+        layout.build(sizes.load(SIZING), tmp_path / "build", OTA_ONLY)
     assert not list((tmp_path / "build").rglob("*.gds"))
 
 
@@ -189,7 +201,7 @@ def _device_strips():
 @pytest.mark.parametrize("order", [1, -1])
 def test_classify_in_both_orders(order):
     strips = _device_strips()[::order]
-    terminals, ring = layout._classify("M1", "nfet", strips, db.Box(-85, -115, 9515, 9655))
+    terminals, ring = _classify("M1", "nfet", strips, db.Box(-85, -115, 9515, 9655))
     assert terminals["source"].x == 570
     assert terminals["drain"].x == 8860
     assert terminals["gate_below"].y_low == 395
@@ -199,4 +211,82 @@ def test_classify_in_both_orders(order):
 
 def test_classify_refuses_a_missing_strip():
     with pytest.raises(CowgmError, match="expected a ring strip"):
-        layout._classify("M1", "nfet", _device_strips()[:-1], db.Box(-85, -115, 9515, 9655))
+        _classify("M1", "nfet", _device_strips()[:-1], db.Box(-85, -115, 9515, 9655))
+
+
+# the capacitor array
+
+def plates(path):
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.cell("gmc_lpf")
+    return db.Region(top.begin_shapes_rec(ly.layer(*CAPM))).merged().count()
+
+
+@pytest.mark.parametrize("c1, c2", [(1, 1), (7, 3), (12, 5), (5, 12), (20, 9)])
+def test_array_plan_keeps_each_bank_in_whole_columns(c1, c2):
+    columns, rows = shape(c1, c2)
+    plan = capacitors.plan({"C1": c1, "C2": c2}, columns, rows)
+
+    placed = {"C1": 0, "C2": 0}
+    for column, row_index, bank in plan.slots:
+        if bank is not None:
+            placed[bank] += 1
+            assert plan.columns[column] == bank
+            # a column fills from the bus side, so its lowest slot always holds a unit
+            assert all(other_bank == bank for other_column, other_row, other_bank in plan.slots
+                       if other_column == column and other_row < row_index)
+    assert placed == {"C1": c1, "C2": c2}
+    assert len(plan.slots) == columns * rows
+
+
+def centroid_gap(order):
+    def centroid(bank):
+        where = [index for index, owner in enumerate(order) if owner == bank]
+        return sum(where) / len(where)
+    return abs(centroid("C1") - centroid("C2"))
+
+
+@pytest.mark.parametrize("first, second", [(4, 2), (2, 4), (3, 1), (1, 3), (1, 1), (5, 2)])
+def test_column_order_brings_the_centroids_as_close_as_any_order(first, second):
+    order = capacitors.column_order(first, second)
+    total = first + second
+    best = min(centroid_gap(["C2" if index in chosen else "C1" for index in range(total)])
+               for chosen in itertools.combinations(range(total), second))
+
+    assert (order.count("C1"), order.count("C2")) == (first, second)
+    assert centroid_gap(order) == pytest.approx(best)
+
+
+def test_array_plan_refuses_a_shape_that_splits_a_bank():
+    with pytest.raises(CowgmError, match="need 8 columns, not 6"):
+        capacitors.plan({"C1": 20, "C2": 9}, 6, 4)
+
+
+@pytest.mark.parametrize("c1, c2", [(1, 1), (7, 3), (12, 5), (5, 12)])
+def test_block_builds_any_unit_count(tmp_path, c1, c2):
+    path = edited_sizing(tmp_path, {"capacitors.c1_units": c1, "capacitors.c2_units": c2})
+    gds = layout.build(sizes.load(path), tmp_path / "build")
+
+    assert plates(gds["gmc_lpf"]) == len(capacitors.plan({"C1": c1, "C2": c2}, *shape(c1, c2)).slots)
+
+
+def shape(c1, c2):
+    from cowgm import size
+    _, targets = size.read_sizing(SIZING)
+    columns, rows, _, _ = size.array_shape(c1, c2, targets.unit, targets.row)
+    return columns, rows
+
+
+def test_block_over_the_area_is_refused_and_keeps_the_earlier_gds(tmp_path, built):
+    build, _ = built
+    copy = tmp_path / "build"
+    shutil.copytree(build / "gds", copy / "gds")
+    before = {path.name: path.read_bytes() for path in (copy / "gds").iterdir()}
+
+    path = edited_sizing(tmp_path, {"capacitors.c1_units": 24, "capacitors.c2_units": 11})
+    with pytest.raises(CowgmError, match="over the specification's area of 20000 um2"):
+        layout.build(sizes.load(path), copy)
+
+    after = {path.name: path.read_bytes() for path in (copy / "gds").iterdir()}
+    assert after == before

@@ -302,28 +302,26 @@ def edges(columns, rows, unit=UNIT):
     return unit.box[0] + (columns - 1) * unit.pitch[0], unit.box[1] + (rows - 1) * unit.pitch[1]
 
 
-@pytest.mark.parametrize("units, columns, rows", [
-    (1, 1, 1),
-    # one row of 7 (160.22 x 20.4, 8075 um2) beats 4 x 2 (140 x 72.4, 10136 um2)
-    (7, 7, 1),
-    # 5 x 2 and 6 x 2 both fill the 140 um row, and 5 x 2 is squarer
-    (10, 5, 2),
-    # 7 x 4 (160.22 x 116.4, 18650 um2) beats 6 x 5 (140 x 138.4, 19376 um2)
-    (25, 7, 4),
-    # 6 x 5 (19376 um2) beats 8 x 4 (21334 um2) and 7 x 5
-    (29, 6, 5),
+@pytest.mark.parametrize("c1, c2, columns, rows", [
+    (1, 1, 2, 1),
+    # one row of 7 (160.22 x 20.4, 8075 um2) beats 2 + 2 columns of 2 (140 x 72.4, 10136 um2)
+    (3, 4, 7, 1),
+    # 4 + 2 columns of 3 (140 x 94.4, 13216 um2) beat 6 + 3 of 2 and 3 + 2 of 4
+    (12, 5, 6, 3),
+    (5, 12, 6, 3),
+    # 4 + 2 columns of 5 (19376 um2) beat 5 + 3 of 4 (21334 um2) and 4 + 2 of 6
+    (20, 9, 6, 5),
 ])
-def test_array_shape(units, columns, rows):
+def test_array_shape(c1, c2, columns, rows):
     width, height = edges(columns, rows)
 
-    assert size.array_shape(units, UNIT, ROW) == pytest.approx((columns, rows, width, height))
+    assert size.array_shape(c1, c2, UNIT, ROW) == pytest.approx((columns, rows, width, height))
+    assert math.ceil(c1 / rows) + math.ceil(c2 / rows) == columns
 
 
-def test_array_shape_tie_goes_to_later_squarer_count():
-    # tall units under a 100 um row: 6 to 10 columns give 2 rows and the same area, and 10 x 2 is square
-    unit = size.Unit("cap_mim_m3_1", 10.0, 50.0, (10.0, 50.0), (10.0, 50.0))
-
-    assert size.array_shape(12, unit, (100.0, 500.0)) == pytest.approx((10, 2, 100.0, 100.0))
+def test_array_shape_refuses_an_empty_bank():
+    with pytest.raises(CowgmError, match="a unit in each bank"):
+        size.array_shape(0, 3, UNIT, ROW)
 
 
 def test_block_area_follows_array(corner_cards):

@@ -4,9 +4,9 @@ cowgm sizes subthreshold gm-C filters on sky130A and draws them. Its first block
 is `gmc_lpf`, a second-order gm-C low-pass (1 kHz, Q 0.707, 1.8 V) built from two
 five-transistor OTAs (`gmc_ota`) and MIM capacitors. Today `cowgm fit` builds
 model cards of the kit's transistors and MIM capacitor at every corner, `cowgm size`
-sizes the filter from its cutoff, Q and noise budget and predicts its figures, the
-filter's benches hold its schematic to every row of the specification, and the OTA
-goes all the way through layout and sign-off. The filter's layout follows.
+sizes the filter from its cutoff, Q and noise budget and predicts its figures,
+`cowgm layout` draws the OTA and the whole filter, and the filter's benches hold
+its extracted layout to every row of the specification.
 
 ## Quick start
 
@@ -53,7 +53,8 @@ met and every part of the plan not yet built.
 `make models` fits the model cards of the sizing corners into build/models/ (about
 22 s on 8 cores). `make views` runs `cowgm size design/gmc_lpf.toml`, which writes
 `design/gmc_lpf/sizing.json`, `prediction.json` and `search.svg` (about 10 s), then
-the netlist, the schematics and their xschem netlists, and `make layout` the GDS.
+the netlist, the schematics and their xschem netlists, and `make layout` the GDS
+of `gmc_ota` and `gmc_lpf` (about 3 s).
 The generated files are committed, and CI fails when a rebuild changes them.
 `cowgm size --q 0.5 --out DIR` sizes for another Q (also `--fc` and `--noise` in
 uVrms), and `cowgm bias --process ss --temp 85 --vdd 1.62 --res high --cap high`
@@ -63,6 +64,6 @@ more corner, and `cowgm card CARD nfet --w 8 --l 8 --ids 1e-9 --vsb 0.45` prints
 device's figures from a card.
 
 `make benches` runs every bench at tt, ss and ff and the 40 mismatch samples at tt
-on the schematic (signoff's spec check alone, about 15 s on 8 cores), and
-`signoff sim signoff/gmc_lpf.toml ac --corner ss --schematic` runs one bench at one
-corner. `make open` prints the open items.
+on the extracted layout (signoff's spec check alone, about 20 s on 8 cores), and
+`signoff sim signoff/gmc_lpf.toml ac --corner ss` runs one bench at one corner on the
+extraction (`--schematic` on the schematic). `make open` prints the open items.
