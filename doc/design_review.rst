@@ -226,7 +226,8 @@ figures and runs behind them are in "Sizing gmc_lpf".
        20 + 9 units, predicts 5.14 mV at ff 85 C 1.98 V and 3.84 mV at tt.
      - The offset row is a stretch row, so the sizer holds the offset as a goal and
        takes the design inside the area that comes nearest. The shortfall stays in
-       ``miss:offset_ff_hot``, where the offset bench gives 5.50 mV.
+       ``miss:offset_ff_hot``, where the offset bench gives 5.50 mV (5.23 mV on
+       the extraction).
      - ``prediction.json`` notes; the offset figures against ngspice (systematic at
        tt and ff 85 C, sigma on 40 samples) in ``tests/test_against_ngspice.py``.
    * - SZ2
@@ -294,7 +295,7 @@ reasoning are in "gmc_ota", section "Review cases on the first sizes".
      - The first sizes' misses (``miss:review_ota_offset_tt``, ``_ss_hot``,
        ``_ff_hot``). The sized filter's systematic offset at tt and ff 85 C against
        ngspice, within 0.06 mV. The offset bench at ff 85 C 1.98 V gives 5.50 mV
-       on 40 samples (``miss:offset_ff_hot``).
+       on 40 samples, 5.23 mV on the extraction (``miss:offset_ff_hot``).
 
 Findings of the benches
 -----------------------

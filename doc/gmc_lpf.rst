@@ -348,9 +348,11 @@ printed.
 
 The offset row is a stretch row at the specification's three corners, and it
 holds there. At ff 85 C 1.98 V, where the systematic offset peaks (1.18 mV with
-no mismatch), mean plus 3 sigma reaches 5.50 mV. ``cowgm size`` predicted
-5.14 mV there and could not meet its own 3.85 mV goal inside the area. This stays
-open as ``miss:offset_ff_hot``. The mirror's mismatch dominates, and a larger
+no mismatch), mean plus 3 sigma reaches 5.50 mV, and 5.23 mV on the extraction
+(``signoff sim signoff/gmc_lpf_crossings.toml offset --corner ff_hot --samples 40``,
+mean 1.13 mV, sigma 1.37 mV). ``cowgm size`` predicted 5.14 mV there and could not
+meet its own 3.85 mV goal inside the area. This stays open as
+``miss:offset_ff_hot``. The mirror's mismatch dominates, and a larger
 mirror would lower its pole below 50 fc at the cold corner.
 
 3 sigma of fc is 6.3 % at tt, 5.7 % at ss and 7.9 % at ff, against the 15 % that
