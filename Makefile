@@ -11,7 +11,7 @@ COWGM := $(BIN)/python -m cowgm
 LIMITS := signoff/gmc_lpf.limits.toml
 DESIGN := design/gmc_lpf.toml
 
-.PHONY: all setup models views layout benches test open clean
+.PHONY: all setup models views layout benches test open clean unit-capacitance
 
 all: models views layout
 
@@ -67,6 +67,11 @@ layout: setup build/gds/gmc_ota.gds build/gds/gmc_lpf.gds
 build/gds/gmc_ota.gds build/gds/gmc_lpf.gds &: $(SIZING) $(DESIGN) $(wildcard cowgm/layout/*.py) cowgm/circuit.py \
 		cowgm/sizes.py cowgm/size.py | setup
 	$(COWGM) layout $(SIZING)
+
+# capacitance that extraction adds beside each MIM unit, measured on a small array in build/unitcap
+# (not part of all), whose last line is the one to store in the design file's [capacitor] table
+unit-capacitance: setup
+	$(COWGM) unitcap $(DESIGN) --build build
 
 # every bench at every corner, as signoff's spec check runs them
 benches: models views

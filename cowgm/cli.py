@@ -62,11 +62,12 @@ def _size(args):
 def _bias(args):
     from cowgm import corner, size
     point = corner.Corner(args.process, args.temp, args.vdd, args.res, args.cap)
-    ibias, tail, fc = size.bias_at(args.sizing, point, args.models)
+    ibias, tail, fc, fc_schematic = size.bias_at(args.sizing, point, args.models)
     print(f"corner = {point.name}")
     print(f"ibias = {ibias:.4g}")
     print(f"tail = {tail:.4g}")
     print(f"fc_pred = {fc:.6g}")
+    print(f"fc_pred_schematic = {fc_schematic:.6g}")
 
 
 def _layout(args):
@@ -84,6 +85,11 @@ def _schematic(args):
     from cowgm import schematic, sizes
     for path in schematic.write(sizes.load(args.sizing), args.out):
         print(f"wrote {path}")
+
+
+def _unitcap(args):
+    from cowgm import extraction
+    print(extraction.report(*extraction.measure(args.design, args.build)))
 
 
 def main(argv=None):
@@ -148,6 +154,13 @@ def main(argv=None):
     command.add_argument("sizing", help="sizing file, such as design/gmc_lpf/sizing.json")
     command.add_argument("--out", default="xschem", help="folder for .sch and .sym (default: xschem)")
     command.set_defaults(run=_schematic)
+
+    command = commands.add_parser("unitcap", help="extract a small MIM array in Magic and print the capacitance "
+                                  "each unit adds beside its device")
+    command.add_argument("design", nargs="?", default="design/gmc_lpf.toml",
+                         help="design file (default design/gmc_lpf.toml)")
+    command.add_argument("--build", default="build", help="build folder, worked in at FOLDER/unitcap (default: build)")
+    command.set_defaults(run=_unitcap)
 
     args = parser.parse_args(argv)
     try:

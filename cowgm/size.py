@@ -1,9 +1,10 @@
 """Sizing of the gm-C low-pass: capacitor units, device sizes and bias, with the predicted figures.
 
 Both OTAs are equal, so C2 / C1 = Q^2 sets Q and the tail current sets fc. The
-sizer takes the smallest C2 count at which noise, the mirror pole, Q and the area
-hold at every corner (the offset too, or as near as the area allows), and for each
-corner it solves the bias that puts the predicted -3 dB point on the target.
+sizer takes the smallest C2 count at which the supply current, noise, area and its
+own rules hold at every corner (the offset and Q range goals too, or as near as the
+rest allows), and for each corner it solves the bias that puts the predicted -3 dB
+point of the extracted layout on the target.
 """
 
 import functools
@@ -57,13 +58,20 @@ class Targets:
     noise: float          # V rms, the limit over its margin
     offset: float         # V, the limit over its margin
     area: float           # um2, the limit
+    supply: float         # A, the limit over its margin
     noise_limit: float
     offset_limit: float
+    supply_limit: float
     offset_goal: bool     # the offset row is a stretch row, so the sizer aims at it but may miss
+    q_range: tuple        # the q row's least and greatest Q
+    q_goal: bool
     mirror_ratio: float
     fc_mismatch: float
+    fc_spread: float      # 3 sigma of fc from every device's mismatch, as a fraction
     q_error: float
     unit: Unit
+    unit_added: float     # F that extraction adds to each unit beside the MIM device
+    unit_added_by: str
     wiring: float
     row: tuple
     thd_amplitude: float  # V peak
@@ -128,13 +136,26 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
     # limits
     limits_path = Path(data["limits"])
     limits = read_toml(limits_path, "limits file")
-    noise_row = _spec(limits, "noise", f"limits file {limits_path}")
-    offset_row = _spec(limits, "offset", f"limits file {limits_path}")
-    area_row = _spec(limits, "area", f"limits file {limits_path}")
-    thd_row = _spec(limits, "thd", f"limits file {limits_path}")
+    rows = {name: _spec(limits, name, f"limits file {limits_path}")
+            for name in ("noise", "offset", "area", "thd", "supply_current", "fc", "q")}
+    noise_row, offset_row, area_row, thd_row = (rows[name] for name in ("noise", "offset", "area", "thd"))
     margins = _table(data, "margins", where)
+    _known(margins, {"noise", "offset", "supply_current", "mirror_pole", "fc_mismatch_pct", "fc_spread",
+                     "q_error_pct"}, f"{where} [margins]")
     noise_limit = _positive(noise_row.get("max"), f"limits file {limits_path}: noise max") * 1e-6
     offset_limit = min(abs(_number(offset_row, "max", limits_path)), abs(_number(offset_row, "min", limits_path))) * 1e-3
+    supply_limit = _positive(rows["supply_current"].get("max"), f"limits file {limits_path}: supply_current max") * 1e-9
+
+    # The fc row is the block's, so its window is taken relative to the design file's
+    # own cutoff and then held at whatever cutoff is asked.
+    nominal = _positive(data.get("fc_hz"), "the cutoff fc (Hz)")
+    fc_window = min(1 - _number(rows["fc"], "min", limits_path) / nominal,
+                    _number(rows["fc"], "max", limits_path) / nominal - 1)
+    if fc_window <= 0:
+        raise CowgmError(f"limits file {limits_path}: the fc row does not hold the design file's "
+                         f"fc_hz = {nominal:g}; a block at another cutoff needs a limits file of its own, "
+                         f"or keep the design file's cutoff and give the new one with --fc")
+    q_range = (_number(rows["q"], "min", limits_path), _number(rows["q"], "max", limits_path))
     if noise_uvrms is None:
         noise = noise_limit / _positive(margins.get("noise"), f"{where}: margins.noise")
     else:
@@ -144,10 +165,9 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
         raise CowgmError(f"limits file {limits_path}: the thd row does not say its test point "
                          f"as 'N mVpp sine at F Hz'")
 
-    _known(margins, {"noise", "offset", "mirror_pole", "fc_mismatch_pct", "q_error_pct"}, f"{where} [margins]")
     unit_table = _table(data, "capacitor", where)
-    _known(unit_table, {"model", "w", "l", "box_x_um", "box_y_um", "pitch_x_um", "pitch_y_um"},
-           f"{where} [capacitor]")
+    _known(unit_table, {"model", "w", "l", "box_x_um", "box_y_um", "pitch_x_um", "pitch_y_um",
+                        "extracted_added_f", "extracted_by"}, f"{where} [capacitor]")
     if unit_table.get("model") != "cap_mim_m3_1":
         raise CowgmError(f"{where}: the capacitor model must be 'cap_mim_m3_1', not {unit_table.get('model')!r}")
     unit = Unit(
@@ -157,6 +177,14 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
         tuple(_positive(unit_table.get(key), f"{where}: capacitor.{key}") for key in ("box_x_um", "box_y_um")),
         tuple(_positive(unit_table.get(key), f"{where}: capacitor.{key}") for key in ("pitch_x_um", "pitch_y_um")),
     )
+    if "extracted_added_f" not in unit_table:
+        raise CowgmError(f"{where}: capacitor.extracted_added_f is missing; measure it with "
+                         f"cowgm unitcap {sizes.shown(path)} and write it there")
+    unit_added = _positive(unit_table["extracted_added_f"], f"{where}: capacitor.extracted_added_f")
+    unit_added_by = unit_table.get("extracted_by")
+    if not isinstance(unit_added_by, str) or not unit_added_by.strip():
+        raise CowgmError(f"{where}: capacitor.extracted_by must give the command that measured "
+                         f"extracted_added_f, not {unit_added_by!r}")
     allowance = _table(data, "allowance", where)
     _known(allowance, {"wiring_f", "row_width_um", "row_height_um"}, f"{where} [allowance]")
 
@@ -177,11 +205,15 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
         source=path, kit=kit, models=Path(data["models"]), fc=fc, q=q,
         noise=noise, offset=offset_limit / _positive(margins.get("offset"), f"{where}: margins.offset"),
         area=_positive(area_row.get("max"), f"limits file {limits_path}: area max"),
-        noise_limit=noise_limit, offset_limit=offset_limit, offset_goal=offset_row.get("stretch") is True,
+        supply=supply_limit / _positive(margins.get("supply_current"), f"{where}: margins.supply_current"),
+        noise_limit=noise_limit, offset_limit=offset_limit, supply_limit=supply_limit,
+        offset_goal=offset_row.get("stretch") is True,
+        q_range=q_range, q_goal=rows["q"].get("stretch") is True,
         mirror_ratio=_positive(margins.get("mirror_pole"), f"{where}: margins.mirror_pole"),
         fc_mismatch=_positive(margins.get("fc_mismatch_pct"), f"{where}: margins.fc_mismatch_pct") / 100,
+        fc_spread=fc_window / _positive(margins.get("fc_spread"), f"{where}: margins.fc_spread"),
         q_error=_positive(margins.get("q_error_pct"), f"{where}: margins.q_error_pct") / 100,
-        unit=unit,
+        unit=unit, unit_added=unit_added, unit_added_by=unit_added_by.strip(),
         wiring=_positive(allowance.get("wiring_f"), f"{where}: allowance.wiring_f"),
         row=(_positive(allowance.get("row_width_um"), f"{where}: allowance.row_width_um"),
              _positive(allowance.get("row_height_um"), f"{where}: allowance.row_height_um")),
@@ -439,17 +471,40 @@ def _threshold_sigma(coefficient, size):
     return coefficient / math.sqrt(size.w * size.l)
 
 
-def fc_mismatch(card, design, tail, coefficients):
-    """3 sigma of fc from both tails and the shared bias diode, as a fraction.
+def _cutoff_sensitivity(q):
+    """d ln fc / d ln Gm of OTA1 and of OTA2 in the ideal biquad at Q.
 
-    fc follows the geometric mean of the two tail currents, and both tails copy the
-    one diode, so ln fc moves by kappa / VT times (mean of the tail errors - diode error).
+    w0 goes as sqrt(Gm1 Gm2) and Q as sqrt(Gm1 / Gm2), and the -3 dB point over w0
+    moves with Q by d ln fc / d ln Q, which is 1 at Q 0.707. There fc follows OTA1's
+    Gm alone.
     """
-    kappa = card.device("nfet").kappa(design.tail.w, design.tail.l, tail, 0.0)
+    a = 1 - 1 / (2 * q ** 2)
+    root = math.sqrt(a ** 2 + 1)
+    slope = (1 + a / root) / (2 * (a + root) * q ** 2)
+    return (1 + slope) / 2, (1 - slope) / 2
+
+
+def fc_mismatch(card, design, tail, coefficients, q):
+    """3 sigma of fc from mismatch, as fractions: the share of the tails and the bias diode,
+    and the whole with both mirrors.
+
+    Each tail copies the one diode, so ln Gm of each OTA moves by kappa / VT times (diode
+    error - its tail's error), with the diode's part common to both. A mirror whose
+    ratio is off by e leaves the pair unbalanced and moves its OTA's Gm by e / 2.
+    """
+    first, second = _cutoff_sensitivity(q)
+    nfet, pfet = card.device("nfet"), card.device("pfet")
+    vt = card.thermal_voltage
+    tail_gain = nfet.kappa(design.tail.w, design.tail.l, tail, 0.0) / vt
+    mirror_gain = pfet.kappa(design.mirror.w, design.mirror.l, tail / 2, 0.0) / vt
     sigma_tail = _threshold_sigma(coefficients["nfet"], design.tail)
     sigma_diode = _threshold_sigma(coefficients["nfet"], design.diode)
-    sigma = kappa / card.thermal_voltage * math.sqrt(sigma_tail ** 2 / 2 + sigma_diode ** 2)
-    return 3 * sigma
+    sigma_mirror = _threshold_sigma(coefficients["pfet"], design.mirror)
+
+    tails = tail_gain ** 2 * ((first ** 2 + second ** 2) * sigma_tail ** 2 + (first + second) ** 2 * sigma_diode ** 2)
+    # the ratio error of a mirror has sigma sqrt(2) sigma_mirror kappa / VT, and half of it reaches Gm
+    mirrors = (first ** 2 + second ** 2) * (mirror_gain * sigma_mirror) ** 2 / 2
+    return 3 * math.sqrt(tails), 3 * math.sqrt(tails + mirrors)
 
 
 def distortion(point, filter_, amplitude, frequency, vt):
@@ -484,21 +539,28 @@ def _bias_ratio(card, design, tail, vs):
     return model.saturation(vgs, v0, vt) / model.saturation(vs, v0, vt)
 
 
-def _capacitors(card, design, unit):
-    each = card.mim_capacitance(unit.w, unit.l)
+def _capacitors(card, design, targets, extracted=True):
+    """C1 and C2 from the card's unit, with what extraction adds to each unit unless extracted is False."""
+    each = card.mim_capacitance(targets.unit.w, targets.unit.l)
+    if extracted:
+        each += targets.unit_added
     return design.c1_units * each, design.c2_units * each
+
+
+def filter_at(card, design, targets, point, extracted=True):
+    c1, c2 = _capacitors(card, design, targets, extracted)
+    return Filter(point, c1, c2, targets.wiring)
 
 
 def fc_at(card, design, targets, vdd, tail):
     point = operating_point(card, design, tail, vdd)
-    c1, c2 = _capacitors(card, design, targets.unit)
-    filter_ = Filter(point, c1, c2, targets.wiring)
+    filter_ = filter_at(card, design, targets, point)
     return filter_.fc(), point, filter_
 
 
 def solve_tail(card, design, targets, vdd):
-    """Tail current that puts the predicted -3 dB point on the target."""
-    c1, c2 = _capacitors(card, design, targets.unit)
+    """Tail current that puts the predicted -3 dB point of the extracted layout on the target."""
+    c1, c2 = _capacitors(card, design, targets)
     tail = 2 * card.thermal_voltage * 2 * math.pi * targets.fc * math.sqrt(c1 * c2) / 0.7
     for _ in range(40):
         fc, _, _ = fc_at(card, design, targets, vdd, tail)
@@ -518,8 +580,10 @@ class CornerFigures:
     label: str
     ibias: float
     tail: float
-    fc: float
+    fc: float            # of the extracted layout, on which the bias is solved
     q: float
+    fc_schematic: float  # at the same bias, with the card's unit alone
+    q_schematic: float
     noise: float
     hd2: float
     hd3: float
@@ -528,6 +592,7 @@ class CornerFigures:
     offset_sigma: float
     mirror_ratio: float
     gain: float
+    fc_mismatch_tails: float
     fc_mismatch: float
     point: Point
 
@@ -564,14 +629,17 @@ def predict_corner(card, design, targets, vdd, label, coefficients):
     vt = card.thermal_voltage
     ibias, tail, fc, point, filter_ = bias(card, design, targets, vdd)
     _, q = filter_.fc_and_q()
+    fc_schematic, q_schematic = filter_at(card, design, targets, point, extracted=False).fc_and_q()
     systematic, sigma = offset(card, design, point, vdd, coefficients)
     hd2, hd3 = distortion(point, filter_, targets.thd_amplitude, targets.thd_frequency, vt)
+    tails, spread = fc_mismatch(card, design, tail, coefficients, q)
     return CornerFigures(
         corner=card.corner_name, label=label, ibias=ibias, tail=tail, fc=fc, q=q,
+        fc_schematic=fc_schematic, q_schematic=q_schematic,
         noise=output_noise(card, design, point, filter_), hd2=hd2, hd3=hd3,
         itotal=ibias + 2 * tail, offset_systematic=systematic, offset_sigma=sigma,
         mirror_ratio=point.pole / (2 * math.pi * targets.fc), gain=point.gm / point.go,
-        fc_mismatch=fc_mismatch(card, design, tail, coefficients), point=point)
+        fc_mismatch_tails=tails, fc_mismatch=spread, point=point)
 
 
 # Search
@@ -585,6 +653,7 @@ class Result:
     tried: list          # (c1, c2, [failed constraints]) of every count tried
     notes: list
     search: list = field(default_factory=list)   # worst noise, offset and area of each count predicted
+    verdicts: dict = field(default_factory=dict)
 
 
 def _grid(card_list):
@@ -592,23 +661,57 @@ def _grid(card_list):
     return [float(value) for value in first.widths], [float(value) for value in first.lengths]
 
 
-def _pick_pair(card_list, smaller_each, smaller_units, rough_tails, vdds):
-    """Longest fitted L, and the widest fitted W whose gate load stays a small share of the
-    smaller capacitor, which the pair's gates load most in proportion."""
+def _pick_pair(card_list, smaller_each, smaller_units, rough_tails, vdds, length=PAIR_LENGTH):
+    """The widest fitted W at length whose gate load stays a small share of the smaller
+    capacitor, which the pair's gates load most in proportion."""
     widths, _ = _grid(card_list)
     for width in reversed(widths):
         try:
             # the source sits near vdd / 2 - 0.45 V, close enough for a gate capacitance
-            loads = [card.device("nfet").cgg(width, PAIR_LENGTH, tail / 2, vdd / 2 - 0.45)
+            loads = [card.device("nfet").cgg(width, length, tail / 2, vdd / 2 - 0.45)
                      for card, tail, vdd in zip(card_list, rough_tails, vdds)]
         except CowgmError:
             continue
         if max(loads) <= PAIR_LOAD * smaller_units * min(smaller_each):
-            return Size("nfet", width, PAIR_LENGTH)
-    return Size("nfet", widths[0], PAIR_LENGTH)
+            return Size("nfet", width, length)
+    return Size("nfet", widths[0], length)
 
 
-def _pick_bias(card_list, tails, coefficients, limit, pair, mirror, units):
+def _pair_candidates(card_list, smaller_each, smaller_units, rough_tails, vdds):
+    """Pairs from the longest fitted L down, each at its widest W that the gate-load share allows."""
+    _, lengths = _grid(card_list)
+    seen = set()
+    for length in sorted((value for value in lengths if value <= PAIR_LENGTH), reverse=True):
+        pair = _pick_pair(card_list, smaller_each, smaller_units, rough_tails, vdds, length)
+        if pair not in seen:
+            seen.add(pair)
+            yield pair
+
+
+def _design_at(c2, pair, bias, smallest_mirror, card_list, targets, vdds, coefficients):
+    """C1, the mirror and every figure for a C2 count and pair, as (design, figures, verdicts,
+    failed), or the reason in words when no design can be predicted."""
+    try:
+        c1 = _pick_c1(c2, pair, smallest_mirror, bias, card_list[:1], targets, vdds[:1])
+        mirrors = _pick_mirror(Design(c1, c2, pair, smallest_mirror, bias, bias), card_list, targets,
+                               vdds, coefficients)
+    except CowgmError as error:
+        return f"prediction: {error}"
+    if not mirrors:
+        return "mirror pole"
+
+    # C1 again with the chosen mirror's doublet, then the full prediction, which
+    # moves the pole a little, so the next mirror may be needed
+    for mirror in mirrors:
+        c1 = _pick_c1(c2, pair, mirror, bias, card_list[:1], targets, vdds[:1])
+        design = Design(c1, c2, pair, mirror, bias, bias)
+        figures, verdicts, failed = _evaluate(design, card_list, targets, coefficients)
+        if "mirror pole" not in failed:
+            break
+    return design, figures, verdicts, failed
+
+
+def _pick_bias(card_list, tails, coefficients, limit, pair, mirror, units, q):
     """Narrowest fitted W at the longest L whose tail and diode mismatch keep fc inside limit."""
     widths, _ = _grid(card_list)
     worst = None
@@ -616,7 +719,8 @@ def _pick_bias(card_list, tails, coefficients, limit, pair, mirror, units):
         size = Size("nfet", width, BIAS_LENGTH)
         design = Design(*units, pair, mirror, size, size)
         try:
-            spread = max(fc_mismatch(card, design, tail, coefficients) for card, tail in zip(card_list, tails))
+            spread = max(fc_mismatch(card, design, tail, coefficients, q)[0]
+                         for card, tail in zip(card_list, tails))
         except CowgmError:
             continue
         worst = (spread, size)
@@ -648,8 +752,7 @@ def _pick_c1(c2, pair, mirror, bias, card_list, targets, vdds):
         error = 0.0
         for card, vdd in zip(card_list, vdds):
             point = operating_point(card, design, solve_tail(card, design, targets, vdd), vdd)
-            c_1, c_2 = _capacitors(card, design, targets.unit)
-            _, q = Filter(point, c_1, c_2, targets.wiring).fc_and_q()
+            _, q = filter_at(card, design, targets, point).fc_and_q()
             error = max(error, abs(q / targets.q - 1))
         if best is None or error < best[0]:
             best = (error, c1)
@@ -676,61 +779,126 @@ def _pick_mirror(design, card_list, targets, vdds, coefficients):
     return [candidate for _, _, candidate in sorted(ranked, key=lambda entry: entry[:2])]
 
 
-# Each constraint: its name, the worst figure of a design over the corners, whether
-# that figure meets the target, and how a refusal words both. Q is held at the first
-# (typical) corner, because the others move with the mirror doublet.
+@dataclass(frozen=True)
+class Constraint:
+    """A bound on one predicted figure, judged at the corner where the figure is worst.
+
+    kind is "row" for a row of the specification (over its margin), "rule" for one of
+    the sizer's own, and "goal" for a stretch row, which a design may miss.
+    """
+    name: str
+    kind: str
+    figure: object         # CornerFigures -> value
+    unit: str
+    scale: float           # value * scale is in unit
+    least: float = None
+    most: float = None
+    first_only: bool = False
+    asked: str = ""
+
+    def excess(self, value):
+        """How far value lies outside the bounds, as a fraction of the bound; 0 or less inside."""
+        parts = []
+        if self.least is not None:
+            parts.append((self.least - value) / abs(self.least))
+        if self.most is not None:
+            parts.append((value - self.most) / abs(self.most))
+        return max(parts)
+
+    def worst(self, figures):
+        """The worst figure over the corners and the label of its corner."""
+        judged = figures[:1] if self.first_only else figures
+        corner = max(judged, key=lambda f: self.excess(self.figure(f)))
+        return self.figure(corner), corner.label
+
+    def meets(self, value):
+        return bool(self.excess(value) <= 0)
+
+    def shown(self, value):
+        return f"{value * self.scale:.4g}{' ' + self.unit if self.unit else ''}"
+
+    def reached(self, value):
+        word = "nearest" if self.least is not None and self.most is not None else (
+            "highest" if self.least is not None else "lowest")
+        return f"the {word} reachable is {self.shown(value)}"
+
+
+# Q is held at the first (typical) corner, because the others move with the mirror doublet.
 def _constraints(targets):
+    offset_kind = "goal" if targets.offset_goal else "row"
+    q_kind = "goal" if targets.q_goal else "row"
+    low, high = targets.q_range
     return (
-        ("noise", lambda figures: max(f.noise for f in figures), lambda worst: worst <= targets.noise,
-         f"the noise budget is {targets.noise * 1e6:.4g} uVrms",
-         lambda worst: f"the lowest reachable is {worst * 1e6:.4g} uVrms"),
-        ("offset", lambda figures: max(f.offset_worst for f in figures), lambda worst: worst <= targets.offset,
-         f"the offset budget is {targets.offset * 1e3:.4g} mV",
-         lambda worst: f"the lowest reachable |systematic| + 3 sigma is {worst * 1e3:.4g} mV"),
-        ("mirror pole", lambda figures: min(f.mirror_ratio for f in figures),
-         lambda worst: worst >= targets.mirror_ratio,
-         f"the mirror pole must sit at {targets.mirror_ratio:g} fc",
-         lambda worst: f"the highest reachable is {worst:.4g} fc"),
-        ("Q", lambda figures: figures[0].q, lambda q: abs(q / targets.q - 1) <= targets.q_error,
-         f"Q {targets.q:g} is asked within {targets.q_error * 100:g} %",
-         lambda q: f"the nearest reachable Q is {q:.4g}"),
-        ("fc mismatch", lambda figures: max(f.fc_mismatch for f in figures),
-         lambda worst: worst <= targets.fc_mismatch,
-         f"3 sigma of fc from tail mismatch must stay under {targets.fc_mismatch * 100:g} %",
-         lambda worst: f"the lowest reachable is {worst * 100:.3g} %"),
+        Constraint("supply current", "row", lambda f: f.itotal, "nA", 1e9, most=targets.supply,
+                   asked=f"the supply current budget is {targets.supply * 1e9:.4g} nA (the "
+                         f"{targets.supply_limit * 1e9:g} nA row over its margin)"),
+        Constraint("noise", "row", lambda f: f.noise, "uVrms", 1e6, most=targets.noise,
+                   asked=f"the noise budget is {targets.noise * 1e6:.4g} uVrms"),
+        Constraint("mirror pole", "rule", lambda f: f.mirror_ratio, "fc", 1.0, least=targets.mirror_ratio,
+                   asked=f"the mirror pole must sit at {targets.mirror_ratio:g} fc"),
+        Constraint("Q", "rule", lambda f: f.q, "", 1.0, least=targets.q * (1 - targets.q_error),
+                   most=targets.q * (1 + targets.q_error), first_only=True,
+                   asked=f"Q {targets.q:g} is asked within {targets.q_error * 100:g} %"),
+        Constraint("fc mismatch", "rule", lambda f: f.fc_mismatch_tails, "%", 100.0, most=targets.fc_mismatch,
+                   asked=f"3 sigma of fc from tail mismatch must stay under {targets.fc_mismatch * 100:g} %"),
+        Constraint("fc spread", "rule", lambda f: f.fc_mismatch, "%", 100.0, most=targets.fc_spread,
+                   asked=f"3 sigma of fc from all mismatch must stay under {targets.fc_spread * 100:.3g} %"),
+        Constraint("offset", offset_kind, lambda f: f.offset_worst, "mV", 1e3, most=targets.offset,
+                   asked=f"the offset budget (|systematic| + 3 sigma) is {targets.offset * 1e3:.4g} mV"),
+        Constraint("Q range", q_kind, lambda f: f.q, "", 1.0, least=low, most=high,
+                   asked=f"Q must lie within {low:g} to {high:g} at every corner"),
     )
 
 
-def _nearer(name, figure, best, targets):
-    """Whether figure comes nearer its target than best does."""
-    if best is None:
-        return True
-    if name == "mirror pole":
-        return figure > best
-    if name == "Q":
-        return abs(figure / targets.q - 1) < abs(best / targets.q - 1)
-    return figure < best
+@dataclass(frozen=True)
+class Verdict:
+    constraint: Constraint
+    figure: float
+    label: str
+
+    @property
+    def met(self):
+        return self.constraint.meets(self.figure)
+
+
+def judge(figures, targets):
+    """Each constraint's worst figure over the corners, as {name: Verdict}."""
+    verdicts = {}
+    for constraint in _constraints(targets):
+        figure, label = constraint.worst(figures)
+        verdicts[constraint.name] = Verdict(constraint, figure, label)
+    return verdicts
+
+
+def _nearer(verdict, best):
+    """Whether a verdict comes nearer its bound than the best one so far."""
+    return best is None or verdict.constraint.excess(verdict.figure) < best.constraint.excess(best.figure)
 
 
 def _evaluate(design, card_list, targets, coefficients):
-    """Predicted figures at every corner, each constraint's worst figure, and those it breaks."""
+    """Predicted figures at every corner, the verdict of each constraint, and those it breaks."""
     figures = [predict_corner(card, design, targets, corner.vdd, label, coefficients)
                for card, corner, label in zip(card_list, targets.corners, targets.labels)]
-    worst = {name: measure(figures) for name, measure, *_ in _constraints(targets)}
-    failed = [name for name, _, meets, *_ in _constraints(targets) if not meets(worst[name])]
-    return figures, worst, failed
+    verdicts = judge(figures, targets)
+    failed = [name for name, verdict in verdicts.items() if not verdict.met]
+    return figures, verdicts, failed
 
 
 def _goals(targets):
-    return {"offset"} if targets.offset_goal else set()
+    return {constraint.name for constraint in _constraints(targets) if constraint.kind == "goal"}
+
+
+def _goal_distance(verdicts, goals):
+    """How far a design misses its goals: the sum of each missed goal's excess over its bound."""
+    return sum(max(0.0, verdicts[name].constraint.excess(verdicts[name].figure)) for name in sorted(goals))
 
 
 def size(targets, log=None):
     """The smallest design that meets every constraint at every corner.
 
-    A constraint from a stretch row of the specification (the offset) is a goal. When
-    no design inside the area meets it, the design inside the area that comes nearest
-    is taken, and the result says so.
+    A constraint from a stretch row of the specification (the offset, the Q range) is a
+    goal. When no design that meets every row and rule meets the goals too, the one
+    that comes nearest them is taken, and the result says so.
     """
     say = log or (lambda text: None)
     coefficients = mismatch_coefficients(targets.kit)
@@ -740,7 +908,7 @@ def size(targets, log=None):
     goals = _goals(targets)
     tried = []
     search = []
-    best = {}          # the figure nearest its target of each constraint, inside the area
+    best = {}          # the verdict nearest its bound of each constraint, with its counts, inside the area
     nearest = None     # the design nearest the goals among those meeting every other constraint
 
     for c2 in range(1, MAX_UNITS + 1):
@@ -748,70 +916,88 @@ def size(targets, log=None):
         if block_area(Design(c1_guess, c2, None, None, None, None), targets) > targets.area:
             break
 
-        # pair, bias devices and C1 from rough tails, then the mirror at the solved tails
+        # pair and bias devices from rough tails, then C1 and the mirror. A shorter pair is
+        # tried only when the supply current fails, since the pair's gates load both
+        # capacitors and a shorter pair trades offset for current.
         rough = [_rough_tail(card, c1_guess, c2, targets.unit, targets.fc) for card in card_list]
         each = [card.mim_capacitance(targets.unit.w, targets.unit.l) for card in card_list]
-        pair = _pick_pair(card_list, each, min(c1_guess, c2), rough, vdds)
-        bias, _ = _pick_bias(card_list, rough, coefficients, targets.fc_mismatch, pair, smallest_mirror, (1, c2))
-        try:
-            c1 = _pick_c1(c2, pair, smallest_mirror, bias, card_list[:1], targets, vdds[:1])
-            mirrors = _pick_mirror(Design(c1, c2, pair, smallest_mirror, bias, bias), card_list, targets,
-                                   vdds, coefficients)
-        except CowgmError as error:
-            tried.append((None, c2, [f"prediction: {error}"]))
-            say(f"C2 {c2} units: {error}")
-            continue
-        if not mirrors:
-            tried.append((c1, c2, ["mirror pole"]))
-            say(f"C1 {c1} + C2 {c2} units: no fitted mirror keeps its pole at {targets.mirror_ratio:g} fc")
-            continue
-
-        # C1 again with the chosen mirror's doublet, then the full prediction, which
-        # moves the pole a little, so the next mirror may be needed
-        for mirror in mirrors:
-            c1 = _pick_c1(c2, pair, mirror, bias, card_list[:1], targets, vdds[:1])
-            design = Design(c1, c2, pair, mirror, bias, bias)
-            figures, worst, failed = _evaluate(design, card_list, targets, coefficients)
-            if "mirror pole" not in failed:
+        bias, _ = _pick_bias(card_list, rough, coefficients, targets.fc_mismatch, None, smallest_mirror, (1, c2),
+                             targets.q)
+        outcomes = []
+        for pair in _pair_candidates(card_list, each, min(c1_guess, c2), rough, vdds):
+            outcome = _design_at(c2, pair, bias, smallest_mirror, card_list, targets, vdds, coefficients)
+            outcomes.append(outcome)
+            if not isinstance(outcome, str) and not set(outcome[3]) - goals:
                 break
+            if len(outcomes) == 1 and (isinstance(outcome, str) or "supply current" not in outcome[3]):
+                break
+        designs = [outcome for outcome in outcomes if not isinstance(outcome, str)]
+        over_current = bool(designs) and all("supply current" in outcome[3] for outcome in designs)
+        chosen = next((outcome for outcome in designs if not set(outcome[3]) - goals), outcomes[0])
+        if isinstance(chosen, str):
+            tried.append((None if chosen.startswith("prediction") else c1_guess, c2, [chosen]))
+            say(f"C2 {c2} units: {chosen}")
+            continue
+        design, figures, verdicts, failed = chosen
+        c1, pair, mirror, bias = design.c1_units, design.pair, design.mirror, design.tail
         area = block_area(design, targets)
         inside = area <= targets.area
         if not inside:
             failed.append("area")
 
         say(f"C1 {c1} + C2 {c2} units: pair W {pair.w:g} L {pair.l:g}, mirror W {mirror.w:g} L {mirror.l:g}, "
-            f"tail W {bias.w:g} L {bias.l:g}: noise {worst['noise'] * 1e6:.1f} uVrms, "
-            f"offset {worst['offset'] * 1e3:.2f} mV, Q {worst['Q']:.4f}"
+            f"tail W {bias.w:g} L {bias.l:g}: noise {verdicts['noise'].figure * 1e6:.1f} uVrms, "
+            f"offset {verdicts['offset'].figure * 1e3:.2f} mV, Q {verdicts['Q'].figure:.4f}, "
+            f"supply {verdicts['supply current'].figure * 1e9:.1f} nA"
             f"{'; fails ' + ', '.join(failed) if failed else ''}")
         tried.append((c1, c2, failed))
         search.append({"c1_units": c1, "c2_units": c2, "fails": list(failed),
-                       "onoise_uvrms": significant(worst["noise"] * 1e6),
-                       "offset_worst_mv": significant(worst["offset"] * 1e3),
+                       "onoise_uvrms": significant(verdicts["noise"].figure * 1e6),
+                       "offset_worst_mv": significant(verdicts["offset"].figure * 1e3),
+                       "itotal_worst_na": significant(verdicts["supply current"].figure * 1e9),
                        "area_um2": significant(area)})
         if not inside:
             continue
-        for name, figure in worst.items():
-            if _nearer(name, figure, best.get(name, (None,))[0], targets):
-                best[name] = (figure, c1, c2)
+        for name, verdict in verdicts.items():
+            if _nearer(verdict, best.get(name, (None,))[0]):
+                best[name] = (verdict, c1, c2)
         if not failed:
-            return Result(design, figures, area, _binding(tried), tried, [], search)
-        if set(failed) <= goals and (nearest is None or worst["offset"] < nearest[0]):
-            nearest = (worst["offset"], design, figures, area)
+            return Result(design, figures, area, _binding(tried), tried, [], search, verdicts)
+        if set(failed) <= goals:
+            distance = _goal_distance(verdicts, goals)
+            if nearest is None or distance < nearest[0]:
+                nearest = (distance, design, figures, area, verdicts, len(tried) - 1)
+        if over_current:
+            # more capacitance only takes more current
+            break
 
     if nearest is not None:
-        worst_offset, design, figures, area = nearest
-        label = max(figures, key=lambda f: f.offset_worst).label
-        note = (f"offset goal unmet: |systematic| + 3 sigma reaches {worst_offset * 1e3:.2f} mV at {label} "
-                f"against {targets.offset * 1e3:.2f} mV (the offset row over its margin); no design inside "
-                f"{targets.area:g} um2 meets it, so the one nearest to it is taken")
-        return Result(design, figures, area, "area", tried, [note], search)
+        _, design, figures, area, verdicts, index = nearest
+        notes = []
+        for name in sorted(goals):
+            verdict = verdicts[name]
+            if not verdict.met:
+                notes.append(f"{name} goal unmet: {verdict.constraint.shown(verdict.figure)} at {verdict.label}; "
+                             f"{verdict.constraint.asked}, and no design that meets every row and rule inside "
+                             f"{targets.area:g} um2 comes nearer")
+        return Result(design, figures, area, _binding_after(tried, index, goals), tried, notes, search, verdicts)
     raise CowgmError(_infeasible(targets, best, goals, tried))
 
 
 def _binding(tried):
+    """What the count before the chosen one broke: it keeps the design from being smaller."""
     if len(tried) < 2:
         return "none: the smallest array meets every constraint"
     return ", ".join(tried[-2][2])
+
+
+def _binding_after(tried, index, goals):
+    """What the first larger count breaks apart from the goals: it keeps a goal from being met."""
+    for _, _, failed in tried[index + 1:]:
+        hard = [name for name in failed if name not in goals]
+        if hard:
+            return ", ".join(hard)
+    return "area"
 
 
 def _infeasible(targets, best, goals, tried):
@@ -824,11 +1010,13 @@ def _infeasible(targets, best, goals, tried):
         return message + "; not one unit count inside the area could be predicted" + (
             f" ({'; '.join(reasons)})" if reasons else "")
     parts = []
-    for name, _, meets, asked, reached in _constraints(targets):
-        if name in goals or name not in best or meets(best[name][0]):
+    for constraint in _constraints(targets):
+        if constraint.name in goals or constraint.name not in best:
             continue
-        figure, c1, c2 = best[name]
-        parts.append(f"{asked} and {reached(figure)} ({c1} + {c2} units)")
+        verdict, c1, c2 = best[constraint.name]
+        if verdict.met:
+            continue
+        parts.append(f"{constraint.asked} and {constraint.reached(verdict.figure)} ({c1} + {c2} units)")
     if not parts:
         parts.append("each constraint is met by some count, but no count meets them all")
     return message + "; " + "; ".join(parts)
@@ -848,6 +1036,26 @@ def _device(size):
     return {"type": size.type, "w": _length(size.w), "l": _length(size.l)}
 
 
+def constraint_data(result, targets):
+    """Each constraint and goal of the chosen design: its bounds, worst figure and corner, met, binding."""
+    binding = set(result.binding.split(", "))
+    entries = {}
+    for name, verdict in result.verdicts.items():
+        constraint = verdict.constraint
+        entry = {"kind": constraint.kind, "unit": constraint.unit}
+        if constraint.least is not None:
+            entry["least"] = significant(constraint.least * constraint.scale)
+        if constraint.most is not None:
+            entry["most"] = significant(constraint.most * constraint.scale)
+        entry.update({"figure": significant(verdict.figure * constraint.scale), "at": verdict.label,
+                      "met": verdict.met, "binds": name in binding})
+        entries[name] = entry
+    entries["area"] = {"kind": "row", "unit": "um2", "most": significant(targets.area),
+                       "figure": significant(result.area), "met": result.area <= targets.area,
+                       "binds": "area" in binding}
+    return entries
+
+
 def sizing_data(result, targets):
     design = result.design
     return {
@@ -856,13 +1064,15 @@ def sizing_data(result, targets):
         "kit": targets.kit,
         "cell": "gmc_lpf",
         "targets": {"design": sizes.shown(targets.source), "fc_hz": significant(targets.fc),
-                    "q": significant(targets.q), "noise_budget_uvrms": significant(targets.noise * 1e6)},
+                    "q": significant(targets.q), "noise_budget_uvrms": significant(targets.noise * 1e6),
+                    "unit_added_f": significant(targets.unit_added)},
         "binding": result.binding,
+        "constraints": constraint_data(result, targets),
         "devices": {role: _device(getattr(design, role)) for role in ("pair", "mirror", "tail", "diode")},
         "capacitors": {"model": targets.unit.model, "w": _length(targets.unit.w), "l": _length(targets.unit.l),
                        "c1_units": design.c1_units, "c2_units": design.c2_units},
         "bias": {f.corner: {"ibias_a": significant(f.ibias), "tail_a": significant(f.tail),
-                            "fc_hz": significant(f.fc)}
+                            "fc_hz": significant(f.fc), "fc_schematic_hz": significant(f.fc_schematic)}
                  for f in result.figures},
     }
 
@@ -876,11 +1086,13 @@ def prediction_data(result, targets):
         figures = {
             "label": f.label,
             "ibias_a": f.ibias, "tail_a": f.tail, "itotal_na": f.itotal * 1e9,
-            "fc_hz": f.fc, "q": f.q, "onoise_uvrms": f.noise * 1e6,
+            "fc_hz": f.fc, "q": f.q, "fc_schematic_hz": f.fc_schematic, "q_schematic": f.q_schematic,
+            "onoise_uvrms": f.noise * 1e6,
             "hd2_db": _db(f.hd2), "hd3_db": _db(f.hd3), "thd_db": _db(f.thd),
             "offset_systematic_mv": f.offset_systematic * 1e3, "offset_sigma_mv": f.offset_sigma * 1e3,
             "offset_worst_mv": f.offset_worst * 1e3,
             "fc_mismatch_3sigma_pct": f.fc_mismatch * 100,
+            "fc_mismatch_tails_3sigma_pct": f.fc_mismatch_tails * 100,
             "mirror_pole_over_fc": f.mirror_ratio, "ota_gain": f.gain,
             "pair_vsb_v": p.vs, "pair_kappa": p.kappa, "pair_gm_s": p.gm, "mirror_kappa": p.kappa_mirror,
             "mirror_vsg_v": p.vsg, "mirror_node_f": p.c_mirror, "pair_gate_f": p.c_pair, "ota_output_f": p.c_out,
@@ -895,8 +1107,10 @@ def prediction_data(result, targets):
         "budgets": {"onoise_uvrms": significant(targets.noise * 1e6),
                     "offset_worst_mv": significant(targets.offset * 1e3),
                     "area_um2": significant(targets.area),
+                    "itotal_na": significant(targets.supply * 1e9),
                     "mirror_pole_over_fc": significant(targets.mirror_ratio),
-                    "fc_mismatch_3sigma_pct": significant(targets.fc_mismatch * 100),
+                    "fc_mismatch_tails_3sigma_pct": significant(targets.fc_mismatch * 100),
+                    "fc_mismatch_3sigma_pct": significant(targets.fc_spread * 100),
                     "q_error_pct": significant(targets.q_error * 100)},
         "block": {"area_um2": significant(result.area), "c1_units": design.c1_units,
                   "c2_units": design.c2_units, "array_columns": columns, "array_rows": rows,
@@ -934,12 +1148,27 @@ def report(result, targets):
         f"binding: {result.binding}",
     ]
     lines += [f"note: {note}" for note in result.notes]
-    header = (f"{'corner':32} {'Ibias nA':>9} {'fc Hz':>8} {'Q':>6} {'noise uV':>9} {'HD2 dB':>7} "
+
+    # constraints and goals
+    lines += ["", f"{'constraint':15} {'kind':5} {'bound':>22} {'worst':>14} {'at':>8}  verdict"]
+    for name, entry in constraint_data(result, targets).items():
+        unit = f" {entry['unit']}" if entry["unit"] else ""
+        if "least" in entry and "most" in entry:
+            bound = f"{entry['least']:g} to {entry['most']:g}{unit}"
+        elif "least" in entry:
+            bound = f"at least {entry['least']:g}{unit}"
+        else:
+            bound = f"at most {entry['most']:g}{unit}"
+        verdict = ("met" if entry["met"] else "missed") + (", binds" if entry["binds"] else "")
+        lines.append(f"{name:15} {entry['kind']:5} {bound:>22} {entry['figure']:>11g}{unit:6} "
+                     f"{entry.get('at', ''):>8}  {verdict}")
+
+    header = (f"{'corner':32} {'Ibias nA':>9} {'fc Hz':>8} {'sch Hz':>8} {'Q':>6} {'noise uV':>9} {'HD2 dB':>7} "
               f"{'HD3 dB':>7} {'Itot nA':>8} {'Vos mV':>7} {'3sig mV':>8} {'pole/fc':>8}")
     lines += ["", header]
     for f in result.figures:
-        lines.append(f"{f.corner:32} {f.ibias * 1e9:9.3f} {f.fc:8.1f} {f.q:6.3f} {f.noise * 1e6:9.1f} "
-                     f"{_db(f.hd2):7.1f} {_db(f.hd3):7.1f} {f.itotal * 1e9:8.2f} "
+        lines.append(f"{f.corner:32} {f.ibias * 1e9:9.3f} {f.fc:8.1f} {f.fc_schematic:8.1f} {f.q:6.3f} "
+                     f"{f.noise * 1e6:9.1f} {_db(f.hd2):7.1f} {_db(f.hd3):7.1f} {f.itotal * 1e9:8.2f} "
                      f"{f.offset_systematic * 1e3:7.2f} {3 * f.offset_sigma * 1e3:8.2f} {f.mirror_ratio:8.1f}")
     return "\n".join(lines)
 
@@ -959,11 +1188,12 @@ def read_sizing(path):
 
 
 def bias_at(sizing_path, corner, models=None):
-    """Bias current and predicted fc of the sized filter at any corner that has a card."""
+    """Bias and tail current of the sized filter at any corner that has a card, with its predicted
+    fc on the extracted layout and on the schematic."""
     design, targets = read_sizing(sizing_path)
     card = cards.for_corner(corner, targets.models if models is None else models)
-    ibias, tail, fc, _, _ = bias(card, design, targets, corner.vdd)
-    return ibias, tail, fc
+    ibias, tail, fc, point, _ = bias(card, design, targets, corner.vdd)
+    return ibias, tail, fc, filter_at(card, design, targets, point, extracted=False).fc()
 
 
 def search_plot(result, targets):

@@ -27,7 +27,7 @@ ROLES = {
 }
 
 # Keys that cowgm size writes for other readers
-IGNORED_KEYS = {"targets", "binding", "bias"}
+IGNORED_KEYS = {"targets", "binding", "constraints", "bias"}
 TEXT_KEYS = {"generated", "note"}
 TOP_KEYS = {"format", "kit", "cell", "devices", "capacitors"} | IGNORED_KEYS | TEXT_KEYS
 

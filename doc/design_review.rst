@@ -223,11 +223,11 @@ figures and runs behind them are in "Sizing gmc_lpf".
      - No design inside 20,000 um2 meets the offset goal (the offset row's 5 mV over
        the 1.3 margin) at every sizing corner. The mirror's mismatch dominates, and
        the 50 fc pole caps the mirror's area at the coldest corner. The best count,
-       20 + 9 units, predicts 5.14 mV at ff 85 C 1.98 V and 3.84 mV at tt.
+       20 + 9 units, predicts 5.10 mV at ff 85 C 1.98 V and 3.77 mV at tt.
      - The offset row is a stretch row, so the sizer holds the offset as a goal and
-       takes the design inside the area that comes nearest. The shortfall stays in
-       ``miss:offset_ff_hot``, where the offset bench gives 5.50 mV (5.23 mV on
-       the extraction).
+       takes the design nearest it among those that meet every row and rule. The
+       shortfall stays in ``miss:offset_ff_hot``, where the offset bench gives
+       5.45 mV on the schematic and on the extraction.
      - ``prediction.json`` notes; the offset figures against ngspice (systematic at
        tt and ff 85 C, sigma on 40 samples) in ``tests/test_against_ngspice.py``.
    * - SZ2
@@ -249,7 +249,7 @@ figures and runs behind them are in "Sizing gmc_lpf".
      - medium
      - ``cowgm size --q 5`` finds no design inside the area. The OTA gain of about
        220 damps the resonator, so C2 / C1 must exceed Q^2 by about a third, and the
-       peak lifts the noise to 139.4 uVrms. The nearest Q is 4.44 at 1 + 29 units.
+       peak lifts the noise to 138.4 uVrms. The nearest Q is 4.23 at 1 + 25 units.
      - Not fixed. Kept as two failing cases.
      - ``miss:size_q_5`` (``tests/test_size.py``) and
        ``miss:against_ngspice_filter_sized_q5``.
@@ -280,10 +280,9 @@ reasoning are in "gmc_ota", section "Review cases on the first sizes".
        under 5 % at every corner. It picks W 16 L 8 and predicts 3.6 % at ff,
        -40 C, where the deck gave 3.7 %.
      - The review decks (W 4, 8 and 16 at L 8). The ac bench on 40 samples at tt
-       (rows ``fc_mismatch`` and ``q_mismatch``) gives fc from 965 to 1054 Hz, and
-       at ss and ff, outside CI, 970 to 1047 and 956 to 1069 Hz. The layout draws
-       the diode at the sizer's W 16 L 8, and on the extraction the samples give
-       918 to 1004 Hz at tt. The 3 sigma prediction itself is low, see BN1.
+       (rows ``fc_mismatch`` and ``q_mismatch``) gives fc from 948 to 1045 Hz on
+       the extraction, and on the schematic outside CI 1011 to 1089 Hz at ss and
+       1008 to 1124 Hz at ff. The 3 sigma prediction with the mirrors, see BN1.
    * - SR2
      - high
      - The systematic offset peaks at ff, 85 C, 1.98 V (1.65 mV, no corner covered
@@ -294,8 +293,9 @@ reasoning are in "gmc_ota", section "Review cases on the first sizes".
        SZ1.
      - The first sizes' misses (``miss:review_ota_offset_tt``, ``_ss_hot``,
        ``_ff_hot``). The sized filter's systematic offset at tt and ff 85 C against
-       ngspice, within 0.06 mV. The offset bench at ff 85 C 1.98 V gives 5.50 mV
-       on 40 samples, 5.23 mV on the extraction (``miss:offset_ff_hot``).
+       ngspice, within 0.06 mV. The offset bench at ff 85 C 1.98 V gives 5.45 mV
+       on 40 samples, on the schematic and on the extraction
+       (``miss:offset_ff_hot``).
 
 Findings of the benches
 -----------------------
@@ -319,10 +319,13 @@ schematic. The figures and runs are in "gmc_lpf".
        7.9 %. The mirror's ratio error moves each OTA's Gm by half of it, and the
        -3 dB point follows Q one for one, so fc follows the first OTA's Gm whole.
        The tails were sized for 5 % against a figure that is low by a factor of 2.2.
-     - Not fixed. The fc row (15 %) holds on every sample at tt, ss and ff. The
-       prediction must take in the mirror and the Q term before the next sizing.
-     - ``miss:against_ngspice_filter_fc_mismatch_tt``
-       (``tests/test_against_ngspice.py``).
+     - Fixed. The sizer takes both mirrors (half the ratio error each) and the
+       -3 dB point's sensitivity to each OTA's Gm at the realised Q. It predicts
+       5.6 % at tt against 6.1 % from the schematic's 40 samples and 6.3 % from
+       the extraction's. The tails and diode are still sized for their own share
+       under 5 %, and the whole is held under the fc row's window over 1.2.
+     - ``test_filter_fc_mismatch`` in ``tests/test_against_ngspice.py``, within
+       25 % (-7.7 %), and ``test_fc_mismatch_by_hand`` in ``tests/test_size.py``.
    * - BN2
      - low
      - The ngspice runner took any line with "error" in it for an error, so the ac
@@ -352,9 +355,12 @@ figures are in "gmc_lpf", section "Sign-off of the layout".
        and 391.1 fF to vout, against the sizer's 10 fF a node, so fc on the
        extraction sits 3.9 to 5.1 % under the schematic's and ``fc_prediction``
        reads 3.7 to 4.7 %.
-     - Not fixed, as every row passes on the extraction (fc 953 to 963 Hz,
-       ``fc_prediction`` under 10 %). The sizer could count 38 fF a unit.
-     - signoff's spec check on the extraction.
+     - Fixed. ``cowgm unitcap`` measures the added capacitance on a 3 x 3 fixture
+       (38.7 fF a unit), the design file stores it, and the sizer solves the bias
+       on it. ``fc_prediction`` now reads 0.25 to 0.38 %.
+     - ``tests/test_extraction.py`` (the fixture against the stored value, and a
+       geometry estimate), and the ``fc_prediction_goal`` row at 2 % in
+       signoff's spec check.
    * - LY2
      - low
      - The sizer's array shape filled units row by row, so a bank could share a
@@ -364,3 +370,85 @@ figures are in "gmc_lpf", section "Sign-off of the layout".
        whole columns. The committed 20 + 9 units keep their 6 x 5 array.
      - ``tests/test_size.py`` (array shapes) and ``tests/test_layout.py`` (plans and
        blocks of 1 + 1, 7 + 3, 12 + 5 and 5 + 12 units).
+   * - LY3
+     - low
+     - Of the 38.7 fF that Magic adds to a unit, about 32 fF is its met4-to-met3
+       area term under the whole top plate. In silicon the capm plate lies between
+       the two and is tied to the met4, so by our reading most of that term is
+       shielded, and a part may show fc up to about 4 % above the extracted figure.
+     - Not changed. Sign-off judges the extraction, and 4 % sits well inside the
+       fc row's 15 %.
+     - The geometry estimate in ``tests/test_extraction.py``, which counts the term
+       on its own.
+
+Findings of the sizer across the range
+--------------------------------------
+
+These came up when ``cowgm size`` was mended for other targets. The figures are in
+"Sizing gmc_lpf".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+   * - SZ5
+     - high
+     - The sizer held no supply current. At fc = 10 kHz it kept 20 + 9 units for the
+       offset goal and predicted 171 nA at tt and 230 nA at ss against the 100 nA
+       row.
+     - The supply current at every corner is a row held under the limit over 1.2.
+       Rows and rules bind, and the offset and Q range goals take only what they
+       leave. ``sizing.json`` lists every constraint with its figure, met or missed,
+       and what binds. At 10 kHz the sizer keeps 7 + 3 units at 82.9 nA.
+     - ``tests/test_size.py``: each constraint just past and just inside its bound
+       at two corners in both orders, a budget just under and just over the
+       committed design's current, and the 10 kHz request.
+   * - SZ6
+     - medium
+     - With the bias solved on the extracted unit, the 10 kHz request at 7 + 3 units
+       drew 83.6 nA at ss with the L 8 pair, 0.3 % over its budget, and 5 + 2
+       units missed Q, so no design met every row.
+     - A count over its current budget tries the pair at shorter fitted lengths,
+       whose gates load the capacitors less. W 7 L 7 meets 82.9 nA.
+     - The 10 kHz request in ``tests/test_size.py``.
+
+Findings of the second plan's review
+------------------------------------
+
+The second review's findings are in "Design review of the second plan". These rows
+are the ones the sizer's repair touches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+   * - R1
+     - high
+     - Adding the extracted 38 fF to the card's unit moves the bias and the
+       prediction to the extracted layout, so a schematic run sits 4 to 5 % above
+       the prediction and the 2 % schematic comparison fails on a clean build.
+     - The sizer writes two fc at one bias, ``fc_hz`` with the extracted unit
+       (handed to the benches as ``fc_pred``) and ``fc_schematic_hz`` with the
+       card's unit alone, and the same for Q.
+     - fc and Q at tt and ss against the schematic within 2 % (-0.33 to -0.45 %)
+       in ``tests/test_against_ngspice.py``; the two predictions differ by the
+       stored capacitance alone in ``tests/test_size.py``;
+       ``fc_prediction_goal`` at 2 % on the extraction (0.25 to 0.38 %).
+   * - fc spread
+     - medium
+     - A 40-sample sigma carries about 11 % of sampling error, so a 20 % match
+       between the predicted 3 sigma of fc and the bench would fail by chance,
+       while the fault to catch is a factor of 2.
+     - The comparison is held within 25 %.
+     - ``test_filter_fc_mismatch`` in ``tests/test_against_ngspice.py`` (5.62 %
+       against 6.09 %).

@@ -33,7 +33,7 @@ Ports
      - filtered signal, high impedance (it is the C2 node)
    * - ibias
      - input
-     - bias current into the diode, from ``cowgm bias`` for the corner (5.187 nA at tt)
+     - bias current into the diode, from ``cowgm bias`` for the corner (5.436 nA at tt)
 
 Circuit
 -------
@@ -47,7 +47,7 @@ Circuit
      - size
    * - X1
      - vdd vss vin vout n1 ibias
-     - ``gmc_ota`` (pair nfet 16 / 8, mirror pfet 3 / 7, tail nfet 16 / 8)
+     - ``gmc_ota`` (pair nfet 16 / 8, mirror pfet 4 / 6, tail nfet 16 / 8)
    * - X2
      - vdd vss n1 vout vout ibias
      - ``gmc_ota``
@@ -178,13 +178,10 @@ repeated or missing figure, and a corner with no card.
 Figures on the schematic
 ------------------------
 
-The table holds the figures of ``make benches`` (signoff's spec check) on
-2026-12-24, run before the layout existed, when signoff judged the schematic. They
-come from ``build/signoff/gmc_lpf/spec/values.csv``, with HD2 and HD3 from the same
-runs' logs. Now that the layout exists, ``make benches`` judges the extraction, and
-``signoff sim signoff/gmc_lpf.toml BENCH --corner C --schematic`` repeats a
-schematic figure. The margin is the distance from the worst
-corner to the limit.
+The table holds the figures of ``signoff sim signoff/gmc_lpf.toml BENCH --corner C
+--schematic`` for every bench at tt, ss and ff on 2026-12-24, on the sizing of
+"Sizing gmc_lpf" (mirror W 4 L 6, bias solved on the extracted unit). The margin is
+the distance from the worst corner to the limit.
 
 .. list-table::
    :header-rows: 1
@@ -198,69 +195,71 @@ corner to the limit.
      - margin
    * - supply_current (nA)
      - at most 100
-     - 15.71
-     - 21.20
-     - 10.80
-     - 78.8 nA
+     - 16.46
+     - 22.10
+     - 11.38
+     - 77.9 nA
    * - fc (Hz)
      - 850 to 1150
-     - 1002.9
-     - 1002.0
-     - 1004.2
-     - 145.8 Hz
+     - 1050.4
+     - 1044.2
+     - 1058.1
+     - 91.9 Hz
    * - q (stretch)
      - 0.64 to 0.78
-     - 0.6978
-     - 0.6933
-     - 0.7039
-     - 0.053
+     - 0.6985
+     - 0.6939
+     - 0.7050
+     - 0.054
    * - fc_prediction (%)
      - at most 10
-     - 0.29
-     - 0.20
-     - 0.42
-     - 9.58 points
+     - 5.04
+     - 4.42
+     - 5.79
+     - 4.21 points
    * - thd (dB)
      - at most -40
-     - -78.51
-     - -79.07
-     - -77.57
-     - 37.6 dB
+     - -78.92
+     - -79.43
+     - -78.03
+     - 38.0 dB
    * - HD2, HD3 (dB)
      -
-     - -78.52, -107.52
-     - -79.07, -110.96
-     - -77.59, -103.01
+     - -78.92, -108.78
+     - -79.43, -112.14
+     - -78.04, -104.38
      -
    * - noise (uVrms)
      - at most 150
-     - 51.54
-     - 54.61
-     - 47.17
+     - 51.45
+     - 54.64
+     - 46.98
      - 95.4 uVrms
    * - offset (mV, stretch), mean +- 3 sigma of 40 samples at tt
      - -5 to 5
-     - -3.81 to 4.13
+     - -3.63 to 4.05
      -
      -
-     - 0.87 mV
-   * - area
-     - at most 20000 um2
-     -
-     -
-     -
-     - see "Layout"
+     - 0.95 mV
 
-Every row holds on the schematic at tt, ss and ff. Two rows of our own tighten
-the specification on mismatch: every one of 40 samples at tt must keep fc inside
-850 to 1150 Hz (``fc_mismatch``) and Q inside 0.64 to 0.78 (``q_mismatch``). The
-samples give fc from 965.0 to 1054.1 Hz and Q from 0.683 to 0.715.
+Every row holds on the schematic. ``fc_prediction`` reads 4 to 6 % there, and the
+stretch row ``fc_prediction_goal`` (2 %) is missed, because the benches are given
+the fc predicted for the extracted layout: the schematic has none of the 38.7 fF
+that extraction adds to each MIM unit, so its fc sits above the target by about
+that share of the unit. The schematic is held to the tool's schematic prediction
+instead ("The benches against the prediction" below).
+
+Two rows of our own tighten the specification on mismatch: every one of 40 samples
+at tt must keep fc inside 850 to 1150 Hz (``fc_mismatch``) and Q inside 0.64 to
+0.78 (``q_mismatch``). On the schematic the samples give fc from 1011.2 to
+1102.1 Hz and Q from 0.685 to 0.715.
 
 The benches against the prediction
 ----------------------------------
 
-``cowgm size`` predicts each of these figures ("Sizing gmc_lpf"). The benches of
-the run above against ``design/gmc_lpf/prediction.json``:
+``cowgm size`` predicts each of these figures ("Sizing gmc_lpf"). The schematic
+runs above against ``design/gmc_lpf/prediction.json``, as bench / tool, with fc and
+Q against the tool's schematic figures:
 
 .. list-table::
    :header-rows: 1
@@ -271,42 +270,43 @@ the run above against ``design/gmc_lpf/prediction.json``:
      - ss
      - ff
    * - supply current (nA)
-     - 15.71 / 15.70
-     - 21.20 / 21.18
-     - 10.80 / 10.79
+     - 16.46 / 16.45
+     - 22.10 / 22.09
+     - 11.38 / 11.37
    * - fc (Hz)
-     - 1002.9 / 1000.0
-     - 1002.0 / 999.9
-     - 1004.2 / 1000.0
+     - 1050.4 / 1047
+     - 1044.2 / 1042
+     - 1058.1 / 1054
    * - Q
-     - 0.6978 / 0.7038
-     - 0.6933 / 0.6989
-     - 0.7039 / 0.7104
+     - 0.6985 / 0.7046
+     - 0.6939 / 0.6995
+     - 0.7050 / 0.7116
    * - noise (uVrms)
-     - 51.54 / 50.22
-     - 54.61 / 54.45
-     - 47.17 / 44.66
+     - 51.45 / 49.16
+     - 54.64 / 53.44
+     - 46.98 / 43.58
    * - HD2 (dB)
-     - -78.52 / -79.57
-     - -79.07 / -80.06
-     - -77.59 / -78.63
+     - -78.92 / -79.58
+     - -79.43 / -80.06
+     - -78.04 / -78.65
    * - HD3 (dB)
-     - -107.52 / -106.4
-     - -110.96 / -109.7
-     - -103.01 / -102.0
+     - -108.78 / -106.4
+     - -112.14 / -109.7
+     - -104.38 / -102.0
    * - vout - vin, no mismatch (mV)
-     - 0.241 / 0.228
-     - 0.247 / 0.232
-     - 0.107 / 0.101
+     - 0.291 / 0.276
+     - 0.307 / 0.290
+     - 0.142 / 0.134
 
-The benches agree with the prediction as closely as the comparisons with ngspice
-in "Sizing gmc_lpf" do. Q reads 0.8 to 0.9 % under it and fc 0.2 to 0.4 % over it.
+fc reads 0.2 to 0.4 % over the schematic prediction and Q 0.8 to 0.9 % under it, as
+in the comparisons of "Sizing gmc_lpf". The tool's noise sits 2 to 7 % under the
+schematic's, about 2 % of it because the tool takes the extracted unit.
 
 Mismatch
 --------
 
 signoff runs the mismatch samples at tt. The same benches were run at ss, ff and
-ff 85 C 1.98 V outside CI with ``signoff sim ... --schematic --samples 40`` on
+ff 85 C 1.98 V outside CI with ``signoff sim ... --schematic`` (40 samples) on
 2026-12-24 (ff 85 C comes from ``signoff/gmc_lpf_crossings.toml``, corner
 ``ff_hot``). Mean and sigma are taken from the 3 sigma limits that signoff
 printed.
@@ -321,52 +321,53 @@ printed.
      - ff
      - ff 85 C 1.98 V
    * - fc (Hz), least to greatest
-     - 965.0 to 1054.1
-     - 969.5 to 1047.1
-     - 956.4 to 1068.9
-     -
+     - 1011.2 to 1102.1
+     - 1010.8 to 1089.8
+     - 1008.4 to 1123.5
+     - 1018.3 to 1098.6
    * - fc sigma (Hz)
-     - 21.2
-     - 18.9
-     - 26.4
-     -
+     - 21.3
+     - 19.1
+     - 26.6
+     - 19.3
+   * - 3 sigma of fc (%), bench / tool
+     - 6.08 / 5.62
+     - 5.49 / 5.17
+     - 7.54 / 6.68
+     - 5.50 / 5.22
    * - Q, least to greatest
-     - 0.683 to 0.715
-     - 0.680 to 0.709
-     - 0.686 to 0.725
-     -
+     - 0.685 to 0.715
+     - 0.681 to 0.709
+     - 0.689 to 0.725
+     - 0.683 to 0.711
    * - offset mean, sigma (mV)
-     - 0.16, 1.32
-     - 0.15, 1.48
-     - 0.03, 1.22
-     - 1.08, 1.47
+     - 0.21, 1.28
+     - 0.22, 1.44
+     - 0.07, 1.17
+     - 1.14, 1.43
    * - offset mean +- 3 sigma (mV)
-     - -3.81 to 4.13
-     - -4.27 to 4.58
-     - -3.63 to 3.69
-     - -3.33 to 5.50
+     - -3.63 to 4.05
+     - -4.10 to 4.53
+     - -3.43 to 3.57
+     - -3.16 to 5.45
 
 The offset row is a stretch row at the specification's three corners, and it
-holds there. At ff 85 C 1.98 V, where the systematic offset peaks (1.18 mV with
-no mismatch), mean plus 3 sigma reaches 5.50 mV, and 5.23 mV on the extraction
+holds there. At ff 85 C 1.98 V, where the systematic offset peaks (1.23 mV with no
+mismatch on the extraction), mean plus 3 sigma reaches 5.45 mV on the schematic
+and 5.45 mV on the extraction
 (``signoff sim signoff/gmc_lpf_crossings.toml offset --corner ff_hot --samples 40``,
-mean 1.13 mV, sigma 1.37 mV). ``cowgm size`` predicted 5.14 mV there and could not
+mean 1.21 mV, sigma 1.41 mV). ``cowgm size`` predicted 5.10 mV there and could not
 meet its own 3.85 mV goal inside the area. This stays open as
-``miss:offset_ff_hot``. The mirror's mismatch dominates, and a larger
-mirror would lower its pole below 50 fc at the cold corner.
+``miss:offset_ff_hot``. The mirror's mismatch dominates, and a larger mirror would
+lower its pole below 50 fc at the cold corner.
 
-3 sigma of fc is 6.3 % at tt, 5.7 % at ss and 7.9 % at ff, against the 15 % that
-the fc row allows. ``cowgm size`` predicted 2.8 %, 2.4 % and 3.6 %, because it
-counts only the tails and the bias diode. Two effects are missing from the
-prediction. First, a mirror whose ratio is off by e makes the pair settle
-unbalanced, which moves the OTA's Gm by about e / 2. The W 3 L 7 pfet mirror
-gives e a sigma of about 3 %. Second, the -3 dB point of a biquad near Q 0.707
-moves one for one with Q (d ln fc / d ln Q = 1). Q goes as sqrt(Gm1 / Gm2) and
-the resonance as sqrt(Gm1 Gm2), so fc follows Gm1 whole and does not average the
-two OTAs. Together these give a sigma of about 1.9 % at tt against the 2.1 %
-measured. The comparison of the prediction with ngspice in
-``tests/test_against_ngspice.py`` fails by the same factor (2.83 % against
-6.35 %) and is listed as ``miss:against_ngspice_filter_fc_mismatch_tt``.
+3 sigma of fc is 5.5 to 7.5 % against the 15 % that the fc row allows. The tool's
+figure counts the tails, the bias diode and both mirrors. A mirror whose ratio is
+off by e makes the pair settle unbalanced, which moves the OTA's Gm by e / 2, and
+near Q 0.707 the -3 dB point follows the first OTA's Gm whole ("Sizing gmc_lpf").
+The tool is 6 to 11 % under the bench at every corner, inside the sampling error of
+a 40-sample sigma (about 11 %). Before the mirror was counted the tool gave 2.8 %
+at tt, low by a factor of 2.2.
 
 Layout
 ------
@@ -421,11 +422,12 @@ the others.
 Sign-off of the layout
 ----------------------
 
-``signoff run signoff/gmc_lpf.toml`` on 2026-12-24, at the commit that adds the
-layout, ended in SIGNOFF PASS. DRC (KLayout's deck and Magic's full rules) found no
-violation in either cell. LVS matched 40 devices and 5 ports of ``gmc_lpf``. The
-extraction holds 1317 fF of wiring capacitance, and every row of the specification
-passed on it at tt, ss and ff.
+``signoff run signoff/gmc_lpf.toml`` on 2026-12-24, on the re-sized block (mirror
+W 4 L 6, bias solved on the extracted unit), ended in SIGNOFF PASS with all three
+faults caught. DRC (KLayout's deck and Magic's full rules) found no violation in
+either cell. LVS matched both cells. ``gmc_ota`` takes 1047.6 um2 and ``gmc_lpf``
+18,816 um2. The extraction holds 1315 fF of wiring capacitance, and every row of
+the specification passed on it at tt, ss and ff, the stretch rows included.
 
 .. list-table:: Capacitance that the extraction adds to each signal node
    :header-rows: 1
@@ -436,22 +438,22 @@ passed on it at tt, ss and ff.
      - to vss
      - from the MIM units alone
    * - n1
-     - 815.6 fF
-     - 795.9 fF
-     - 758 fF (20 units)
+     - 815.5 fF
+     - 795.8 fF
+     - 774 fF (20 units of 38.7 fF)
    * - vout
-     - 391.1 fF
-     - 374.8 fF
-     - 341 fF (9 units)
+     - 391.0 fF
+     - 374.7 fF
+     - 348 fF (9 units of 38.7 fF)
 
-Magic extracts one MIM unit on its own with 35.8 fF between its plates (the met4
-over the met3 plate) and 2.1 fF from the top plate to the substrate, beside the
-MIM device itself (812 fF at tt). Those 37.9 fF a unit are most of what the
-extraction adds. The straps, bridges, buses and risers add the other 58 fF on n1
-and 50 fF on vout, against the 10 fF a node that the sizer allows for wiring.
+``cowgm unitcap`` measures 38.7 fF a unit on a 3 x 3 fixture ("Sizing gmc_lpf",
+section "Extracted unit capacitance"), and the sizer now counts it. The straps,
+bridges, buses and risers add the other 42 fF on n1 and 43 fF on vout, against
+the 10 fF a node that the sizer allows for wiring, which moves fc by about 0.4 %.
 
-The figures of the same run on the extraction, next to the schematic (the table
-above) and the prediction, as layout / schematic / tool:
+The figures of the same run on the extraction, next to the schematic runs above
+and the tool, as layout / schematic / tool. The tool's fc is the one it hands the
+benches, for the extracted layout:
 
 .. list-table::
    :header-rows: 1
@@ -462,51 +464,82 @@ above) and the prediction, as layout / schematic / tool:
      - ss
      - ff
    * - supply current (nA)
-     - 15.71 / 15.71 / 15.70
-     - 21.25 / 21.20 / 21.18
-     - 10.80 / 10.80 / 10.79
+     - 16.46 / 16.46 / 16.45
+     - 22.16 / 22.10 / 22.09
+     - 11.38 / 11.38 / 11.37
    * - fc (Hz)
-     - 957.3 / 1002.9 / 1000.0
-     - 962.8 / 1002.0 / 999.9
-     - 953.0 / 1004.2 / 1000.0
+     - 1002.5 / 1050.4 / 1000.0
+     - 1003.3 / 1044.2 / 1000.0
+     - 1003.9 / 1058.1 / 1000.0
    * - fc_prediction (%)
-     - 4.27 / 0.29
-     - 3.71 / 0.20
-     - 4.70 / 0.42
+     - 0.25 / 5.04
+     - 0.33 / 4.42
+     - 0.38 / 5.79
    * - Q
-     - 0.7000 / 0.6978 / 0.7038
-     - 0.6953 / 0.6933 / 0.6989
-     - 0.7064 / 0.7039 / 0.7104
+     - 0.7006 / 0.6985 / 0.7029
+     - 0.6957 / 0.6939 / 0.6982
+     - 0.7073 / 0.7050 / 0.7095
    * - thd (dB)
-     - -78.09 / -78.51 / -79.56
-     - -78.72 / -79.07 / -80.06
-     - -77.10 / -77.57 / -78.61
+     - -78.49 / -78.92 / -79.57
+     - -79.07 / -79.43 / -80.06
+     - -77.56 / -78.03 / -78.65
    * - HD3 (dB)
-     - -106.21 / -107.52 / -106.4
-     - -109.82 / -110.96 / -109.7
-     - -101.51 / -103.01 / -102.0
+     - -107.49 / -108.78 / -106.4
+     - -111.08 / -112.14 / -109.7
+     - -102.92 / -104.38 / -102.0
    * - noise (uVrms)
-     - 50.51 / 51.54 / 50.22
-     - 53.65 / 54.61 / 54.45
-     - 46.10 / 47.17 / 44.66
+     - 50.42 / 51.45 / 49.16
+     - 53.66 / 54.64 / 53.44
+     - 45.91 / 46.98 / 43.58
 
-On 40 mismatch samples at tt the extraction gives fc from 917.8 to 1003.5 Hz and
-Q from 0.675 to 0.717. The offset's mean +- 3 sigma is -3.49 to 3.86 mV. The
-samples use the same seeds as on the schematic, but ngspice draws the mismatch in
-netlist order and the extracted netlist lists its devices in another order, so
-each device gets other draws.
+On 40 mismatch samples at tt the extraction gives fc from 948.4 to 1045.4 Hz
+(sigma 21.0 Hz, 3 sigma 6.27 % against the tool's 5.62 %) and Q from 0.683 to
+0.716. The offset's mean +- 3 sigma is -3.48 to 4.00 mV. The samples use the same
+seeds as on the schematic, but ngspice draws the mismatch in netlist order and the
+extracted netlist lists its devices in another order, so each device gets other
+draws.
 
-Two figures move by more than 2 % on the extraction:
+What the re-sizing moved
+------------------------
 
-- fc falls by 4.5 % at tt, 3.9 % at ss and 5.1 % at ff. The extraction adds about
-  5 % to both C1 and C2, and fc goes as 1 / sqrt(C1 C2). The MIM unit is 914 fF at
-  ss and 716 fF at ff, so the same 38 fF a unit weighs least at ss and most at ff.
-  ``fc_prediction`` grows from 0.2 to 0.4 % to 3.7 to 4.7 %, still inside its 10 %.
-  The sizer could take the extraction's 38 fF a unit into the unit's capacitance,
-  which would raise the bias current by about 5 % and bring fc back to 1 kHz on the
-  extraction.
-- The noise falls by 2.0 % at tt, 1.8 % at ss and 2.3 % at ff. The added
-  capacitance lowers the kT/C part of the noise, which goes as 1 / sqrt(C).
+The sizer now holds the supply current, solves the bias on the extracted unit and
+counts the mirrors in the fc spread. On ``gmc_lpf`` the supply current binds
+nowhere (22.1 nA against 83.3 nA), so the search still ends on the area at 20 + 9
+units with the pair, tails and diode as before. The bias rises by 4.3 to 5.4 % to
+charge the extra 38.7 fF a unit, which moves the mirror pole up, and the mirror
+with the least offset under the 50 fc pole becomes W 4 L 6 (W 3 L 7 before). Both
+runs are ``signoff run signoff/gmc_lpf.toml`` of 2026-12-24, before and after the
+change.
 
-Q moves by 0.3 to 0.4 % and the harmonics by at most 1.5 dB, and the supply current
-by under 0.3 %.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure, extraction
+     - tt
+     - ss
+     - ff
+   * - bias current (nA), before / after
+     - 5.187 / 5.436
+     - 7.003 / 7.303
+     - 3.570 / 3.764
+   * - supply current (nA), before / after
+     - 15.71 / 16.46
+     - 21.25 / 22.16
+     - 10.80 / 11.38
+   * - fc (Hz), before / after
+     - 957.3 / 1002.5
+     - 962.8 / 1003.3
+     - 953.0 / 1003.9
+   * - fc_prediction (%), before / after
+     - 4.27 / 0.25
+     - 3.71 / 0.33
+     - 4.70 / 0.38
+   * - noise (uVrms), before / after
+     - 50.51 / 50.42
+     - 53.65 / 53.66
+     - 46.10 / 45.91
+
+The stretch row ``fc_prediction_goal`` (2 %) is met at every corner. What is left
+of the error comes from the wiring beyond the 10 fF allowance and the tool's fc,
+which reads 0.2 to 0.4 % under a schematic simulation.

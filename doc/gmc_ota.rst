@@ -56,12 +56,12 @@ the layout are all written from it.
      - flicker noise and matching, at a gate load under a tenth of C2
    * - M3, M4
      - mirror mirror vdd vdd, out mirror vdd vdd
-     - pfet 3 / 7
+     - pfet 4 / 6
      - least offset with the mirror pole at 50 fc or more at every corner
    * - M5
      - common tail vss vss
      - nfet 16 / 8
-     - 3 sigma of fc under 5 % from tail and bias-diode mismatch
+     - their share of 3 sigma of fc under 5 %
 
 First look in ngspice
 ---------------------
@@ -98,19 +98,19 @@ below are from that test on the committed sizes, run with ``pytest -s`` on
      - 27.46 nS (kappa 0.695)
      - 15 %
    * - -3 dB point of the mirror node, driven from the inputs
-     - 50.65 kHz
-     - 32.91 kHz
-     - 41.11 kHz
+     - 45.43 kHz
+     - 31.74 kHz
+     - 35.97 kHz
      - 25 %, extracted only
 
 The model card gives Gm = 28.97 nS at this tail (kappa 0.733 at the pair's own
 density and Vsb), 0.2 % from the schematic. The hand value of the mirror pole takes
 kappa 0.695 and Cgg = (1 - kappa) Cox W L for the pfet, where the card gives kappa
-0.485 and Cgg 48 fF for a W 3 L 7 device at 1 nA. The two errors partly cancel, and
-the extracted figure lands 20 % under the hand value. The sizer's own figure for
-this node is 30.5 kHz at a 2.044 nA tail, with junctions and overlaps but no wiring.
+0.508 and Cgg 53 fF for a W 4 L 6 device at 1 nA. The two errors partly cancel, and
+the extracted figure lands 12 % under the hand value. The sizer's own figure for
+this node is 29.2 kHz at a 2.044 nA tail, with junctions and overlaps but no wiring.
 Its comparison with a direct measurement of the node's impedance is in
-``tests/test_against_ngspice.py`` (see "Sizing gmc_lpf"). The schematic's 50.65 kHz
+``tests/test_against_ngspice.py`` (see "Sizing gmc_lpf"). The schematic's 45.43 kHz
 is where the mirror node's response to the inputs falls by 3 dB. Without junction
 areas in the LVS netlist it sits well above the extracted figure.
 
@@ -141,8 +141,8 @@ Sign-off
 
 ``signoff run signoff/gmc_lpf.toml`` runs DRC (KLayout's deck and Magic's full
 rules), LVS against the xschem netlist and extraction on ``gmc_ota``. A run on the
-committed sizes (2026-12-24) gave no DRC violation, 5 devices and 6 ports matched,
-an area of 1086.2 um2 and 63.6 fF of wiring capacitance. The first hand-picked
+committed sizes (2026-12-24, mirror W 4 L 6) gave no DRC violation, LVS matched,
+an area of 1047.6 um2 and 63.0 fF of wiring capacitance. The first hand-picked
 sizes (pair 8 / 8, mirror 4 / 4, tail 4 / 8) gave 587.23 um2 and 45.1 fF.
 
 The writer was also run on edited copies of the first sizing file, each rebuilt with

@@ -1,5 +1,6 @@
 import json
 import math
+import os
 import re
 import subprocess
 import sys
@@ -656,6 +657,8 @@ SUPPLY_LIMIT = 0.05
 OFFSET_LIMIT_MV = 0.3
 OFFSET_LIMIT_SHARE = 0.3
 SIGMA_LIMIT = 0.3
+# a sigma over 40 samples carries about 11 % of sampling error, and the fault to catch is a factor of 2
+FC_SPREAD_LIMIT = 0.25
 MIRROR_POLE_LIMIT = 0.1
 
 # Halving the input lowers HD2 by 6 dB and HD3 by 12 dB. A numerical floor near a
@@ -1221,8 +1224,10 @@ def test_filter_decks_take_every_value():
 
 # Filter cases
 
+# The schematic has no extracted capacitance, so it is held to the tool's schematic figures.
 @pytest.mark.parametrize("process", ["tt", "ss"])
-@pytest.mark.parametrize("figure, key, limit", [("fc", "fc_hz", FC_LIMIT), ("q", "q", Q_LIMIT)], ids=["fc", "q"])
+@pytest.mark.parametrize("figure, key, limit", [("fc", "fc_schematic_hz", FC_LIMIT), ("q", "q_schematic", Q_LIMIT)],
+                         ids=["fc", "q"])
 def test_filter_response(process, figure, key, limit, filter_points):
     corner = CORNERS[process]
     measured = getattr(filter_points(corner), figure)
@@ -1269,6 +1274,33 @@ def test_filter_supply_current(filter_points):
                             point.block_na + point.bias_na, SUPPLY_LIMIT))
 
 
+def run_op_bench(corner, netlist, folder):
+    """benches/run op on a netlist at a corner, started as signoff starts it, with a header of the corner's models."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "corner.spice"
+    header.write_text(corner.header(KIT) + f"\n.param vdd={corner.vdd:g}\n")
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment.update({"SIGNOFF_DIR": str(folder / "op"), "SIGNOFF_HEADER": str(header),
+                        "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_PROCESS": corner.process,
+                        "SIGNOFF_TEMP": f"{corner.temp:g}", "SIGNOFF_VDD": f"{corner.vdd:g}",
+                        "SIGNOFF_RES": corner.res, "SIGNOFF_CAP": corner.cap})
+    result = subprocess.run([str(REPO / "benches" / "run"), "op"], cwd=REPO, env=environment, capture_output=True,
+                            text=True, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        pytest.fail(f"benches/run op at {corner.name} failed:\n{result.stderr}", pytrace=False)
+    return spice.printed(result.stdout, ("itotal_na",), f"benches/run op at {corner.name}")["itotal_na"]
+
+
+@pytest.mark.parametrize("process", ["tt", "ss"])
+def test_filter_supply_current_against_op_bench(process, lpf_netlist, tmp_path):
+    corner = CORNERS[process]
+    measured = run_op_bench(corner, lpf_netlist, tmp_path)
+    print(f"\nop bench on the schematic at {process}: {measured:.4f} nA")
+    judge_case(f"against_ngspice_filter_supply_op_{process}",
+               judge_filter(f"gmc_lpf supply current in nA from the op bench, {process}",
+                            predicted(corner).get("itotal_na"), measured, SUPPLY_LIMIT))
+
+
 @pytest.mark.parametrize("label", ["tt", "ff_hot"])
 def test_filter_systematic_offset(label, filter_points):
     corner = {"tt": CORNERS["tt"], "ff_hot": FF_HOT}[label]
@@ -1288,7 +1320,7 @@ def test_filter_fc_mismatch(filter_fc_mismatch):
     judge_case("against_ngspice_filter_fc_mismatch_tt",
                judge_filter(f"gmc_lpf 3 sigma of fc in % over {MISMATCH_SAMPLES} samples, tt",
                             predicted(CORNERS["tt"]).get("fc_mismatch_3sigma_pct"), filter_fc_mismatch,
-                            SIGMA_LIMIT))
+                            FC_SPREAD_LIMIT))
 
 
 def test_filter_mirror_pole(filter_mirror_pole):

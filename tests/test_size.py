@@ -1,4 +1,5 @@
 import contextlib
+import dataclasses
 import io
 import json
 import math
@@ -143,6 +144,8 @@ def test_q_at_range_ends_is_read(value):
     ("fc_hz", r"^fc_hz = .*$", "fc"),
     ("q", r"^q = .*$", "Q"),
     ("noise", r"^noise = .*$", "margins.noise"),
+    ("supply_current", r"^supply_current = .*$", "margins.supply_current"),
+    ("fc_spread", r"^fc_spread = .*$", "margins.fc_spread"),
 ])
 @pytest.mark.parametrize("literal, shown", [("0", "0"), ("-1000.0", "-1000.0"), ("nan", "nan"),
                                             ('"1000"', "'1000'")])
@@ -174,6 +177,25 @@ def test_garbled_design_file(edit, named, earlier, tmp_path):
     err = refused([design_copy(tmp_path, edit)], earlier)
 
     assert named in err, err
+
+
+@pytest.mark.parametrize("row", ["supply_current", "fc", "q"])
+def test_limits_without_a_row(row, earlier, tmp_path):
+    limits = (REPO / "signoff" / "gmc_lpf.limits.toml").read_text()
+    kept = [block for block in limits.split("[[spec]]") if f'name = "{row}"\n' not in block]
+    assert len(kept) == limits.count("[[spec]]"), f"no single {row} row to take out"
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]]".join(kept))
+
+    err = refused([design_copy(tmp_path, (r"^limits = .*$", f'limits = "{path}"'))], earlier)
+
+    assert f"has no single spec row '{row}'" in err, err
+
+
+def test_fc_row_must_hold_the_design_cutoff(earlier, tmp_path):
+    err = refused([design_copy(tmp_path, (r"^fc_hz = .*$", "fc_hz = 2000.0"))], earlier)
+
+    assert "the fc row does not hold the design file's fc_hz = 2000" in err, err
 
 
 # Missing cards
@@ -290,6 +312,108 @@ def test_q_at_range_ends_is_sized(q, tmp_path):
     c1, c2 = sizing["capacitors"]["c1_units"], sizing["capacitors"]["c2_units"]
     assert (c1 > c2) if q < 1 else (c2 > c1), (c1, c2)
     assert abs(c2 / c1 / q ** 2 - 1) <= 0.2, f"C1 {c1} and C2 {c2} units for Q {q}"
+
+
+# Supply current held under the row over its margin
+
+def worst_current(folder):
+    prediction = json.loads((folder / "prediction.json").read_text())
+    return max(corner["itotal_na"] for corner in prediction["corners"].values())
+
+
+def devices_of(folder):
+    sizing = json.loads((folder / "sizing.json").read_text())
+    return sizing["devices"], sizing["capacitors"]
+
+
+@pytest.mark.parametrize("side", [-1, 1], ids=["budget_just_under", "budget_just_over"])
+def test_supply_budget_at_committed_design(side, baseline, tmp_path):
+    """A budget just under the baseline's worst current refuses that design, one just over keeps it."""
+    worst = worst_current(baseline[0])
+    # 2e-3 clears the rounding of itotal_na to four digits
+    margin = 100.0 / (worst * (1 + side * 2e-3))
+    path = design_copy(tmp_path, (r"^supply_current = .*$", f"supply_current = {margin:.6f}"), models=MODELS)
+
+    status, out, err = run(["size", path, "--out", tmp_path / "out"])
+
+    assert status == 0, err
+    sizing = json.loads((tmp_path / "out" / "sizing.json").read_text())
+    held = sizing["constraints"]["supply current"]
+    assert held["met"] and held["figure"] <= held["most"]
+    assert worst_current(tmp_path / "out") <= 100.0 / margin
+    if side < 0:
+        assert devices_of(tmp_path / "out") != devices_of(baseline[0])
+    else:
+        assert devices_of(tmp_path / "out") == devices_of(baseline[0])
+
+
+def test_10khz_request_holds_supply_current(tmp_path):
+    status, out, err = run(["size", "--fc", "10000", "--out", tmp_path / "out"])
+
+    assert status == 0, err
+    prediction = json.loads((tmp_path / "out" / "prediction.json").read_text())
+    sizing = json.loads((tmp_path / "out" / "sizing.json").read_text())
+    budget = prediction["budgets"]["itotal_na"]
+    assert budget == pytest.approx(100 / 1.2, rel=1e-3)
+    for name, corner in prediction["corners"].items():
+        assert corner["itotal_na"] <= budget, f"{name}: {corner['itotal_na']} nA against {budget} nA"
+        assert corner["fc_hz"] == pytest.approx(10000, rel=1e-3)
+    held = sizing["constraints"]["supply current"]
+    assert held["met"] and held["binds"], held
+    assert "supply current" in sizing["binding"]
+    for name, entry in sizing["constraints"].items():
+        assert entry["met"] or entry["kind"] == "goal", (name, entry)
+
+
+def test_constraints_say_met_figure_and_binding(baseline):
+    sizing = json.loads((baseline[0] / "sizing.json").read_text())
+    constraints = sizing["constraints"]
+    limits = {"supply current": "row", "noise": "row", "area": "row", "offset": "goal", "Q range": "goal",
+              "mirror pole": "rule", "Q": "rule", "fc mismatch": "rule", "fc spread": "rule"}
+
+    assert {name: entry["kind"] for name, entry in constraints.items()} == limits
+    for name, entry in constraints.items():
+        inside = (entry.get("least", -math.inf) <= entry["figure"] <= entry.get("most", math.inf))
+        assert entry["met"] == inside, (name, entry)
+    assert [name for name, entry in constraints.items() if entry["binds"]] == sizing["binding"].split(", ")
+
+
+# The extracted unit capacitance
+
+@pytest.mark.parametrize("edit, named", [
+    ((r"^extracted_added_f = .*\n", ""), "capacitor.extracted_added_f is missing"),
+    ((r"^extracted_added_f = .*$", "extracted_added_f = 0"), "must be a positive number, not 0"),
+    ((r"^extracted_added_f = .*$", "extracted_added_f = -3.87e-14"), "must be a positive number"),
+    ((r"^extracted_added_f = .*$", 'extracted_added_f = "38 fF"'), "must be a positive number, not '38 fF'"),
+    ((r"^extracted_added_f = .*$", "extracted_added_f = nan"), "must be a positive number, not nan"),
+    ((r"^extracted_by = .*\n", ""), "capacitor.extracted_by must give the command"),
+    ((r"^extracted_by = .*$", 'extracted_by = ""'), "capacitor.extracted_by must give the command"),
+], ids=["missing", "zero", "negative", "text", "nan", "no_command", "empty_command"])
+def test_unit_capacitance_entry_refused(edit, named, earlier, tmp_path):
+    err = refused([design_copy(tmp_path, edit)], earlier)
+
+    assert named in err, err
+
+
+def test_schematic_and_extracted_differ_by_unit_capacitance_only(corner_cards):
+    targets, card_list, _ = corner_cards
+    design, _ = size.read_sizing(REPO / "design" / "gmc_lpf" / "sizing.json")
+    card, vdd = card_list[0], targets.corners[0].vdd
+    ibias, tail, fc, point, filter_ = size.bias(card, design, targets, vdd)
+    schematic = size.filter_at(card, design, targets, point, extracted=False)
+    each = card.mim_capacitance(targets.unit.w, targets.unit.l)
+
+    # the two filters differ by the stored capacitance on each unit, and by nothing else
+    assert filter_.c_n1 - schematic.c_n1 == pytest.approx(design.c1_units * targets.unit_added, rel=1e-9)
+    assert filter_.c_out - schematic.c_out == pytest.approx(design.c2_units * targets.unit_added, rel=1e-9)
+    without = dataclasses.replace(targets, unit_added=1e-30)
+    assert size.filter_at(card, design, without, point).fc() == pytest.approx(schematic.fc(), rel=1e-9)
+
+    # fc goes nearly as 1 / sqrt(C1 C2), so the schematic sits above the extraction by about that ratio
+    ratio = math.sqrt(filter_.c_n1 * filter_.c_out / (schematic.c_n1 * schematic.c_out))
+    assert fc == pytest.approx(targets.fc, rel=1e-3)
+    assert schematic.fc() / fc == pytest.approx(ratio, rel=0.01)
+    assert ratio - 1 == pytest.approx(targets.unit_added / each, rel=0.2)
 
 
 # Capacitor array
@@ -429,18 +553,60 @@ NARROW = size.Size("nfet", 4.0, 8.0)
 MIRROR = size.Size("pfet", 2.0, 8.0)
 
 
-def test_fc_mismatch_by_hand():
+def lowpass_fc(q):
+    """-3 dB point over w0 of the ideal second-order low-pass at Q."""
+    middle = 2 - 1 / q ** 2
+    return math.sqrt((middle + math.sqrt(middle ** 2 + 4)) / 2)
+
+
+@pytest.mark.parametrize("q", [0.5, 0.707, 2.0])
+def test_cutoff_sensitivity_against_biquad(q):
+    # ln fc = ln w0 + ln lowpass_fc(Q), w0 ~ sqrt(Gm1 Gm2), Q ~ sqrt(Gm1 / Gm2)
+    step = 1e-4
+    slope = (math.log(lowpass_fc(q * math.exp(step))) - math.log(lowpass_fc(q * math.exp(-step)))) / (2 * step)
+
+    first, second = size._cutoff_sensitivity(q)
+
+    assert first == pytest.approx((1 + slope) / 2, rel=1e-6)
+    assert second == pytest.approx((1 - slope) / 2, abs=1e-6)
+    if q == 0.707:
+        assert (first, second) == pytest.approx((1.0, 0.0), abs=1e-3)
+
+
+# sigma = A / sqrt(W L) of 5 mV um (nfet) and 6 mV um (pfet), kappa / VT = 0.7 / 0.025 = 28
+@pytest.mark.parametrize("q", [0.707, 2.0])
+@pytest.mark.parametrize("tail, diode", [(WIDE, NARROW), (NARROW, WIDE)], ids=["wide_tails", "narrow_tails"])
+def test_fc_mismatch_by_hand(q, tail, diode):
     card = FlatCard()
     coefficients = {"nfet": 0.005, "pfet": 0.006}
-    wide_tails = size.Design(20, 9, WIDE, MIRROR, WIDE, NARROW)
-    narrow_tails = size.Design(20, 9, WIDE, MIRROR, NARROW, WIDE)
+    design = size.Design(20, 9, WIDE, MIRROR, tail, diode)
+    sigma_tail, sigma_diode = 0.005 / math.sqrt(tail.area), 0.005 / math.sqrt(diode.area)
+    sigma_mirror = 0.006 / math.sqrt(MIRROR.area)
 
-    # 3 kappa / VT sqrt(sigma_tail^2 / 2 + sigma_diode^2), sigma = 5 mV um / sqrt(W L)
-    assert size.fc_mismatch(card, wide_tails, 5e-9, coefficients) == pytest.approx(
-        3 * 0.7 / 0.025 * math.sqrt(0.005 ** 2 / 128 / 2 + 0.005 ** 2 / 32), rel=1e-9)
-    assert size.fc_mismatch(card, narrow_tails, 5e-9, coefficients) == pytest.approx(
-        3 * 0.7 / 0.025 * math.sqrt(0.005 ** 2 / 32 / 2 + 0.005 ** 2 / 128), rel=1e-9)
-    assert size.fc_mismatch(card, wide_tails, 5e-9, coefficients) == pytest.approx(0.07875, rel=1e-9)
+    # ln fc moves by s1 d ln Gm1 + s2 d ln Gm2; both tails share the diode's error, and a
+    # mirror's ratio error of sqrt(2) 28 sigma_mirror moves its Gm by half of that
+    s1, s2 = size._cutoff_sensitivity(q)
+    tails = 28 ** 2 * ((s1 ** 2 + s2 ** 2) * sigma_tail ** 2 + (s1 + s2) ** 2 * sigma_diode ** 2)
+    mirrors = (s1 ** 2 + s2 ** 2) * (math.sqrt(2) * 28 * sigma_mirror / 2) ** 2
+
+    share, whole = size.fc_mismatch(card, design, 5e-9, coefficients, q)
+
+    assert share == pytest.approx(3 * math.sqrt(tails), rel=1e-9)
+    assert whole == pytest.approx(3 * math.sqrt(tails + mirrors), rel=1e-9)
+    if q == 0.707:
+        # fc follows OTA1 alone: its tail, the diode and half its mirror's error
+        assert whole == pytest.approx(3 * 28 * math.sqrt(sigma_tail ** 2 + sigma_diode ** 2 + sigma_mirror ** 2 / 2),
+                                      rel=1e-3)
+
+
+def test_fc_mismatch_tells_tail_from_diode():
+    card = FlatCard()
+    coefficients = {"nfet": 0.005, "pfet": 0.006}
+    wide_tails = size.fc_mismatch(card, size.Design(20, 9, WIDE, MIRROR, WIDE, NARROW), 5e-9, coefficients, 2.0)
+    narrow_tails = size.fc_mismatch(card, size.Design(20, 9, WIDE, MIRROR, NARROW, WIDE), 5e-9, coefficients, 2.0)
+
+    # at Q 2 both OTAs count, so the shared diode weighs more than either tail
+    assert wide_tails[0] > narrow_tails[0]
 
 
 @pytest.mark.parametrize("nfet_v0, pfet_v0", [(20.0, 10.0), (20.0, 1e9), (1e9, 10.0)],
@@ -484,7 +650,8 @@ def bias_spreads(card_list, tails, coefficients):
     for width in card_list[0].widths:
         tail = size.Size("nfet", float(width), size.BIAS_LENGTH)
         design = size.Design(1, 9, WIDE, MIRROR, tail, tail)
-        values = [size.fc_mismatch(card, design, current, coefficients) for card, current in zip(card_list, tails)]
+        values = [size.fc_mismatch(card, design, current, coefficients, 0.707)[0]
+                  for card, current in zip(card_list, tails)]
         spreads[float(width)] = (min(values), max(values))
     return spreads
 
@@ -496,7 +663,7 @@ def test_pick_bias_narrowest_that_holds(corner_cards, reverse):
     first, second, third = list(spreads)[:3]
 
     def pick(limit):
-        return size._pick_bias(card_list, tails, coefficients, limit, WIDE, MIRROR, (1, 9))
+        return size._pick_bias(card_list, tails, coefficients, limit, WIDE, MIRROR, (1, 9), 0.707)
 
     # one corner alone would let the narrowest width through
     limit = (spreads[first][1] + spreads[second][1]) / 2
@@ -514,7 +681,7 @@ def test_pick_bias_none_holds(corner_cards, reverse):
     card_list, tails, coefficients = bias_cards(corner_cards, reverse)
     spreads = bias_spreads(card_list, tails, coefficients)
 
-    chosen, spread = size._pick_bias(card_list, tails, coefficients, 1e-6, WIDE, MIRROR, (1, 9))
+    chosen, spread = size._pick_bias(card_list, tails, coefficients, 1e-6, WIDE, MIRROR, (1, 9), 0.707)
 
     assert spread > 1e-6
     assert spread == pytest.approx(min(greatest for _, greatest in spreads.values()), rel=1e-12)
@@ -525,7 +692,7 @@ def test_pick_bias_outside_every_window(corner_cards):
     card_list, _, coefficients = bias_cards(corner_cards, False)
 
     with pytest.raises(CowgmError, match="no fitted tail size"):
-        size._pick_bias(card_list, [1e-3, 1e-3], coefficients, 0.05, WIDE, MIRROR, (1, 9))
+        size._pick_bias(card_list, [1e-3, 1e-3], coefficients, 0.05, WIDE, MIRROR, (1, 9), 0.707)
 
 
 @pytest.fixture(scope="module")
@@ -591,6 +758,95 @@ def test_binding_of_smallest_array():
     assert size._binding([(2, 1, [])]).startswith("none")
 
 
+@pytest.mark.parametrize("tried, index, binding", [
+    ([(7, 3, ["offset"]), (9, 4, ["offset", "supply current"]), (11, 5, ["offset", "area"])], 0, "supply current"),
+    ([(7, 3, ["offset"]), (9, 4, ["offset"]), (11, 5, ["offset", "area"])], 0, "area"),
+    ([(7, 3, ["offset"]), (9, 4, ["Q range", "offset"])], 1, "area"),
+])
+def test_binding_after_names_what_stops_the_goals(tried, index, binding):
+    assert size._binding_after(tried, index, {"offset", "Q range"}) == binding
+
+
+# Judging a design: every constraint at its worst corner, in either order of the corners
+
+class Figures:
+    """Predicted figures of one corner, each in the middle of what the design file asks."""
+
+    def __init__(self, targets, label, **changes):
+        self.label = label
+        self.itotal = targets.supply / 2
+        self.noise = targets.noise / 2
+        self.mirror_ratio = targets.mirror_ratio * 2
+        self.q = targets.q
+        self.fc_mismatch_tails = targets.fc_mismatch / 2
+        self.fc_mismatch = targets.fc_spread / 2
+        self.offset_worst = targets.offset / 2
+        for key, value in changes.items():
+            setattr(self, key, value)
+
+
+EDGE = 1e-6
+
+
+def bounds(constraint):
+    """(attribute, value just inside, value just past) at each bound of a constraint."""
+    attribute = {"supply current": "itotal", "noise": "noise", "mirror pole": "mirror_ratio", "Q": "q",
+                 "fc mismatch": "fc_mismatch_tails", "fc spread": "fc_mismatch", "offset": "offset_worst",
+                 "Q range": "q"}[constraint.name]
+    cases = []
+    if constraint.least is not None:
+        cases.append((attribute, constraint.least * (1 + EDGE), constraint.least * (1 - EDGE)))
+    if constraint.most is not None:
+        cases.append((attribute, constraint.most * (1 - EDGE), constraint.most * (1 + EDGE)))
+    return cases
+
+
+def judged(targets, name, attribute, ss_value, tt_value, ss_first):
+    pairs = [("ss", ss_value), ("tt", tt_value)]
+    if not ss_first:
+        pairs.reverse()
+    return size.judge([Figures(targets, label, **{attribute: value}) for label, value in pairs], targets)[name]
+
+
+@pytest.mark.parametrize("name", ["supply current", "noise", "mirror pole", "fc mismatch", "fc spread", "offset",
+                                  "Q range"])
+@pytest.mark.parametrize("ss_first", [False, True], ids=["tt_first", "ss_first"])
+def test_judge_finds_worst_corner(name, ss_first, corner_cards):
+    targets = corner_cards[0]
+    constraint = next(c for c in size._constraints(targets) if c.name == name)
+    for attribute, inside, past in bounds(constraint):
+        # ss just past its bound, tt just inside
+        verdict = judged(targets, name, attribute, past, inside, ss_first)
+        assert not verdict.met, (attribute, past)
+        assert (verdict.label, verdict.figure) == ("ss", past)
+
+        # both inside, ss the nearer its bound
+        farther = inside + (inside - past) * 1000
+        verdict = judged(targets, name, attribute, inside, farther, ss_first)
+        assert verdict.met, (attribute, inside)
+        assert (verdict.label, verdict.figure) == ("ss", inside)
+
+
+@pytest.mark.parametrize("past_first", [False, True], ids=["past_second", "past_first"])
+def test_judge_holds_q_at_first_corner_only(past_first, corner_cards):
+    targets = corner_cards[0]
+    past = targets.q * (1 + targets.q_error) * (1 + EDGE)
+    values = [past, targets.q] if past_first else [targets.q, past]
+    figures = [Figures(targets, label, q=value) for label, value in zip(["tt", "ss"], values)]
+
+    verdict = size.judge(figures, targets)["Q"]
+
+    assert verdict.met is not past_first
+    assert verdict.label == "tt"
+
+
+def test_supply_budget_is_the_row_over_its_margin(corner_cards):
+    targets = corner_cards[0]
+
+    assert targets.supply_limit == pytest.approx(100e-9, rel=1e-12)
+    assert targets.supply == pytest.approx(100e-9 / 1.2, rel=1e-12)
+
+
 # cowgm bias
 
 def bias_lines(out):
@@ -599,7 +855,7 @@ def bias_lines(out):
         key, separator, value = line.partition(" = ")
         assert separator, f"cannot read {line!r}"
         figures[key] = value
-    assert set(figures) == {"corner", "ibias", "tail", "fc_pred"}, out
+    assert set(figures) == {"corner", "ibias", "tail", "fc_pred", "fc_pred_schematic"}, out
     return figures
 
 
@@ -616,6 +872,7 @@ def test_bias_matches_sizing(name, baseline):
     assert float(figures["ibias"]) == entry["ibias_a"]
     assert float(figures["tail"]) == pytest.approx(entry["tail_a"], rel=1e-3)
     assert float(figures["fc_pred"]) == pytest.approx(entry["fc_hz"], rel=1e-3)
+    assert float(figures["fc_pred_schematic"]) == pytest.approx(entry["fc_schematic_hz"], rel=1e-3)
 
 
 def test_bias_without_card_names_corner(baseline):

@@ -4,7 +4,8 @@ cowgm sizes subthreshold gm-C filters on sky130A and draws them. Its first block
 is `gmc_lpf`, a second-order gm-C low-pass (1 kHz, Q 0.707, 1.8 V) built from two
 five-transistor OTAs (`gmc_ota`) and MIM capacitors. Today `cowgm fit` builds
 model cards of the kit's transistors and MIM capacitor at every corner, `cowgm size`
-sizes the filter from its cutoff, Q and noise budget and predicts its figures,
+sizes the filter from its cutoff, Q and noise budget, holds its supply current and
+noise under the specification over their margins, and predicts its figures,
 `cowgm layout` draws the OTA and the whole filter, and the filter's benches hold
 its extracted layout to every row of the specification.
 
@@ -37,6 +38,7 @@ met and every part of the plan not yet built.
 ## Layout
 
     cowgm/            the tool: device model, ngspice runner, fit and model cards, sizing,
+                      extraction of the MIM fixture,
                       circuit topology, netlist, schematic and layout writers
     design/           targets (gmc_lpf.toml) and the generated sizing in gmc_lpf/
     xschem/           generated schematics and symbols, and the netlisting script
@@ -57,9 +59,14 @@ the netlist, the schematics and their xschem netlists, and `make layout` the GDS
 of `gmc_ota` and `gmc_lpf` (about 3 s).
 The generated files are committed, and CI fails when a rebuild changes them.
 `cowgm size --q 0.5 --out DIR` sizes for another Q (also `--fc` and `--noise` in
-uVrms), and `cowgm bias --process ss --temp 85 --vdd 1.62 --res high --cap high`
-prints the bias current and predicted fc of the committed sizing at a corner that has
-a card. `cowgm fit --process ss --temp -40 --vdd 1.62 --res high --cap high` fits one
+uVrms), and prints every constraint and goal with its worst corner and what binds.
+`cowgm bias --process ss --temp 85 --vdd 1.62 --res high --cap high` prints the bias
+current of the committed sizing at a corner that has a card, with the predicted fc of
+the extracted layout (`fc_pred`, which the benches get) and of the schematic.
+`make unit-capacitance` (`cowgm unitcap design/gmc_lpf.toml`) draws a 3 x 3 MIM
+array, extracts it with Magic as signoff's pex does and prints the capacitance that
+extraction adds to each unit (about 1 s); the design file stores that figure as
+`extracted_added_f`, and the sizer solves the bias on it. `cowgm fit --process ss --temp -40 --vdd 1.62 --res high --cap high` fits one
 more corner, and `cowgm card CARD nfet --w 8 --l 8 --ids 1e-9 --vsb 0.45` prints one
 device's figures from a card.
 
