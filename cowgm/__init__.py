@@ -22,6 +22,47 @@ def read_toml(path, what):
         raise CowgmError(f"{what} {path} is not valid TOML: {error}") from None
 
 
+# Paths inside our files
+
+PROJECT_MARKER = "pyproject.toml"
+
+
+def project_root(path):
+    """The nearest folder at or above path's folder that holds pyproject.toml, or None."""
+    folder = Path(path).resolve().parent
+    for candidate in (folder, *folder.parents):
+        if (candidate / PROJECT_MARKER).is_file():
+            return candidate
+    return None
+
+
+def resolve(value, named_by):
+    """A path written inside the file named_by, as an absolute path.
+
+    A relative path is taken from the project's root above that file (the folder that
+    holds pyproject.toml), or from the file's own folder outside a project, so the
+    file reads the same from any working folder.
+    """
+    path = Path(value)
+    if path.is_absolute():
+        return path
+    base = project_root(named_by) or Path(named_by).resolve().parent
+    return base / path
+
+
+def path_text(path, written_to):
+    """How a file written to written_to names path: from the project's root when both lie
+    in the same project, else absolute."""
+    path = Path(path).resolve()
+    root = project_root(written_to)
+    if root is not None:
+        try:
+            return path.relative_to(root).as_posix()
+        except ValueError:
+            pass
+    return path.as_posix()
+
+
 def write_files(texts):
     """Write each {path: text} through a temporary file, renaming them only once every one is written."""
     temporaries = {}

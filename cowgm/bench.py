@@ -1,14 +1,18 @@
-"""signoff's command bench for gmc_lpf: one deck of benches/ at the corner that signoff names."""
+"""The benches of gmc_lpf: one deck of benches/ at one corner, for signoff or for a designer's sizing."""
 
+import argparse
 import contextlib
 import io
+import math
 import os
 import re
 import shutil
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from cowgm import CowgmError, cli, sizes, spice
+from cowgm import CowgmError, cli, netlist, project_root, size, sizes, spice, write_files
+from cowgm.corner import Corner
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -17,6 +21,22 @@ SIZING = ROOT / "design" / "gmc_lpf" / "sizing.json"
 FIGURES = re.compile(r"^\*\s*figures:(.*)$", re.MULTILINE)
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 CORNER = ("PROCESS", "TEMP", "VDD", "RES", "CAP")
+
+# What cowgm bias prints, one 'name = value unit' line each, the corner without a unit
+BIAS_LINE = re.compile(r"^([a-z_]+) = (.*)$")
+QUANTITY = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?) (\S+)$")
+BIAS_UNITS = {"ibias": "A", "tail": "A", "fc_pred": "Hz", "fc_pred_schematic": "Hz"}
+
+
+@dataclass
+class Plan:
+    """One bench run: its folder, sizing and corner, and the files the decks include."""
+    folder: Path
+    sizing: Path
+    kit: str
+    corner: Corner
+    copies: dict = field(default_factory=dict)
+    texts: dict = field(default_factory=dict)
 
 
 def figures_of(deck, where):
@@ -30,13 +50,85 @@ def figures_of(deck, where):
     return names
 
 
+def bench_names():
+    return sorted(path.stem for path in BENCHES.glob("*.sp"))
+
+
+def deck_of(bench):
+    """The deck of a bench and the figures it prints."""
+    path = BENCHES / f"{bench}.sp"
+    if not NAME.match(bench) or not path.is_file():
+        raise CowgmError(f"there is no bench '{bench}'; the benches are {', '.join(bench_names())}")
+    deck = path.read_text()
+    return deck, figures_of(deck, str(path))
+
+
+def read_bias(text, corner):
+    """ibias in A and fc_pred in Hz from what cowgm bias printed at corner."""
+    found = {}
+    for line in text.splitlines():
+        match = BIAS_LINE.match(line)
+        if not match or match.group(1) not in {"corner", *BIAS_UNITS}:
+            raise CowgmError(f"cowgm bias printed {line!r}, which is not one of its lines "
+                             f"'corner = NAME' or 'NAME = VALUE UNIT'")
+        name, value = match.groups()
+        if name in found:
+            raise CowgmError(f"cowgm bias printed {name} twice")
+        found[name] = value
+    missing = [name for name in ("corner", *BIAS_UNITS) if name not in found]
+    if missing:
+        raise CowgmError(f"cowgm bias printed no {', '.join(missing)}")
+    if found["corner"] != corner.name:
+        raise CowgmError(f"cowgm bias answered for corner {found['corner']}, not {corner.name}")
+
+    values = {}
+    for name, unit in BIAS_UNITS.items():
+        match = QUANTITY.match(found[name])
+        if not match:
+            raise CowgmError(f"cowgm bias printed '{name} = {found[name]}', not a number, one space "
+                             f"and the unit {unit}")
+        if match.group(2) != unit:
+            raise CowgmError(f"cowgm bias printed {name} in {match.group(2)}, not {unit}")
+        value = float(match.group(1))
+        if not math.isfinite(value) or value <= 0:
+            raise CowgmError(f"cowgm bias printed {name} = {found[name]}, which is not positive")
+        values[name] = value
+    return values["ibias"], values["fc_pred"]
+
+
+def ask_bias(sizing, corner):
+    """cowgm bias's answer for a sizing at a corner: the text it printed, ibias in A and fc_pred in Hz."""
+    command = ["bias", "--process", corner.process, "--temp", str(corner.temp), "--vdd", str(corner.vdd),
+               "--res", corner.res, "--cap", corner.cap, "--sizing", str(sizing)]
+    printed, complaint = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(complaint):
+        try:
+            status = cli.main(command)
+        except SystemExit as stop:
+            status = stop.code
+    if status != 0:
+        said = complaint.getvalue().strip().splitlines()
+        raise CowgmError(said[-1] if said else f"cowgm bias exited {status}")
+    return (printed.getvalue(), *read_bias(printed.getvalue(), corner))
+
+
+def number(value, name):
+    try:
+        return float(value)
+    except ValueError:
+        raise CowgmError(f"{name} must be a number, not {value!r}") from None
+
+
+# signoff's form
+
 def settings(environment):
     """signoff's run folder, header, netlist and corner, from its SIGNOFF_ variables."""
     values = {}
     for key in ("DIR", "HEADER", "NETLIST", *CORNER):
         value = environment.get(f"SIGNOFF_{key}", "")
         if not value:
-            raise CowgmError(f"SIGNOFF_{key} is not set; benches/run is started by signoff")
+            raise CowgmError(f"SIGNOFF_{key} is not set; benches/run is started by signoff, "
+                             f"or by a designer with --sizing")
         values[key] = value
     for key in ("HEADER", "NETLIST"):
         if not Path(values[key]).is_file():
@@ -44,17 +136,61 @@ def settings(environment):
     return values
 
 
-def ask_bias(values):
-    """cowgm bias's answer for the corner: the text it printed, ibias in A and fc_pred in Hz."""
-    command = ["bias", "--process", values["PROCESS"], "--temp", values["TEMP"], "--vdd", values["VDD"],
-               "--res", values["RES"], "--cap", values["CAP"], "--sizing", str(SIZING)]
-    printed, complaint = io.StringIO(), io.StringIO()
-    with contextlib.redirect_stdout(printed), contextlib.redirect_stderr(complaint):
-        status = cli.main(command)
-    if status != 0:
-        raise CowgmError(complaint.getvalue().strip() or f"cowgm bias exited {status}")
-    answer = spice.printed(printed.getvalue(), ["ibias", "fc_pred"], "cowgm bias")
-    return printed.getvalue(), answer["ibias"], answer["fc_pred"]
+def signoff_plan(environment):
+    values = settings(environment)
+    corner = Corner(values["PROCESS"], number(values["TEMP"], "SIGNOFF_TEMP"),
+                    number(values["VDD"], "SIGNOFF_VDD"), values["RES"], values["CAP"])
+    return Plan(Path(values["DIR"]), SIZING, sizes.load(SIZING).kit, corner,
+                copies={"header.spice": Path(values["HEADER"]), "cells.spice": Path(values["NETLIST"])})
+
+
+# a designer's form
+
+def chosen_corner(args, targets):
+    """The corner of --corner, or of --process, --temp and --vdd."""
+    single = (args.process, args.temp, args.vdd)
+    if args.corner is not None:
+        if any(value is not None for value in (*single, args.res, args.cap)):
+            raise CowgmError("give --corner, or --process, --temp and --vdd, not both")
+        if args.corner not in targets.labels:
+            raise CowgmError(f"corner '{args.corner}' is not in {sizes.shown(targets.source)}; "
+                             f"its corners are {', '.join(targets.labels)}")
+        return targets.corners[targets.labels.index(args.corner)]
+    if any(value is None for value in single):
+        raise CowgmError("name the corner: --corner LABEL, or --process, --temp and --vdd "
+                         "(with --res and --cap for a passive corner)")
+    return Corner(args.process, args.temp, args.vdd, args.res or "typ", args.cap or "typ")
+
+
+def default_runs(sizing):
+    """Beside the sizing, unless it lies in the project outside build/ (a committed sizing),
+    whose runs go to the project's build/benches."""
+    root = project_root(sizing)
+    if root is not None:
+        try:
+            sizing.resolve().relative_to(root / "build")
+        except ValueError:
+            return root / "build" / "benches"
+    return sizing.parent / "benches"
+
+
+def designer_plan(args, bench, caller):
+    sizing = caller / args.sizing
+    if args.out is not None and (caller / args.out).exists() and not (caller / args.out).is_dir():
+        raise CowgmError(f"--out {args.out} is a file, not a folder")
+    loaded = sizes.load(sizing)
+    _, targets = size.read_sizing(sizing)
+    corner = chosen_corner(args, targets)
+
+    parent = caller / args.out if args.out is not None else default_runs(sizing)
+    folder = parent / f"{bench}_{corner.name}"
+    if folder.exists() and not folder.is_dir():
+        raise CowgmError(f"run folder {folder} is a file, not a folder")
+
+    # Each text is made before anything is written, so a refused run leaves no files.
+    header = corner.header(loaded.kit) + f"\n.param vdd={corner.vdd:g}\n"
+    cells = netlist.netlist(loaded)
+    return Plan(folder, sizing, loaded.kit, corner, texts={"header.spice": header, "cells.spice": cells})
 
 
 def place(source, target):
@@ -62,42 +198,72 @@ def place(source, target):
         shutil.copyfile(source, target)
 
 
-def run(bench, environment):
-    """The figures of one bench at signoff's corner, as {name: value}."""
-    deck_path = BENCHES / f"{bench}.sp"
-    if not deck_path.is_file():
-        raise CowgmError(f"there is no bench {deck_path}")
-    deck = deck_path.read_text()
-    names = figures_of(deck, str(deck_path))
-    values = settings(environment)
-    folder = Path(values["DIR"])
-    folder.mkdir(parents=True, exist_ok=True)
+def run(bench, deck, names, plan):
+    """The figures of one bench at the plan's corner, as {name: value}."""
+    text, ibias, fc_pred = ask_bias(plan.sizing, plan.corner)
 
     # The decks include bias.spice, header.spice and cells.spice from their run folder,
-    # so that each one also runs by hand in a folder that signoff left.
-    text, ibias, fc_pred = ask_bias(values)
-    (folder / "bias.txt").write_text(text)
-    (folder / "bias.spice").write_text(
-        f"* bias of gmc_lpf from cowgm bias, {text.splitlines()[0]}\n"
-        f".param ibias={ibias!r} fc_pred={fc_pred!r}\n")
-    place(Path(values["HEADER"]), folder / "header.spice")
-    place(Path(values["NETLIST"]), folder / "cells.spice")
+    # so that each one also runs by hand in a folder that a run left.
+    folder = plan.folder
+    folder.mkdir(parents=True, exist_ok=True)
+    texts = {"bias.txt": text,
+             "bias.spice": f"* bias of gmc_lpf from cowgm bias, {text.splitlines()[0]}\n"
+                           f".param ibias={ibias!r} fc_pred={fc_pred!r}\n",
+             **plan.texts}
+    write_files({folder / name: words for name, words in texts.items()})
+    for name, source in plan.copies.items():
+        place(source, folder / name)
 
-    output = spice.run(deck, folder, sizes.load(SIZING).kit, name=bench)
+    output = spice.run(deck, folder, plan.kit, name=bench)
     return spice.printed(output, names, f"bench {bench} in {folder}")
 
 
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        print(f"benches/run: {message}", file=sys.stderr)
+        sys.exit(2)
+
+
+def arguments(argv):
+    parser = Parser(prog="benches/run", description="Run one bench of gmc_lpf at one corner.")
+    parser.add_argument("bench", help="a deck benches/BENCH.sp: " + ", ".join(bench_names()))
+    parser.add_argument("--sizing", help="a designer's sizing file; without it the SIGNOFF_ variables name the run")
+    parser.add_argument("--corner", help="a corner label of the sizing's design file, such as tt, ss, ff or ff_hot")
+    parser.add_argument("--process", help="tt, ss, ff, sf or fs, in place of --corner")
+    parser.add_argument("--temp", type=float, help="temperature in C")
+    parser.add_argument("--vdd", type=float, help="supply in V")
+    parser.add_argument("--res", help="typ, low or high (default typ)")
+    parser.add_argument("--cap", help="typ, low or high (default typ)")
+    parser.add_argument("--out", help="folder of the run folders (default: benches/ beside the sizing)")
+    args = parser.parse_args(argv)
+    options = [args.corner, args.process, args.temp, args.vdd, args.res, args.cap, args.out]
+    if args.sizing is None and any(value is not None for value in options):
+        parser.error("--corner, --process, --temp, --vdd, --res, --cap and --out go with --sizing")
+    return args
+
+
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: benches/run BENCH (a deck benches/BENCH.sp)", file=sys.stderr)
-        return 2
+    args = arguments(sys.argv[1:] if argv is None else argv)
+
+    # A designer's paths are taken from the folder the command was given in, signoff's from
+    # the repository.
+    caller = Path.cwd()
     os.chdir(ROOT)
     try:
-        figures = run(argv[0], os.environ)
+        # a stopped run ends its ngspice first
+        with spice.signals_raise():
+            deck, names = deck_of(args.bench)
+            if args.sizing is None:
+                plan = signoff_plan(os.environ)
+            else:
+                plan = designer_plan(args, args.bench, caller)
+            figures = run(args.bench, deck, names, plan)
     except CowgmError as error:
-        print(f"benches/run {argv[0]}: {error}", file=sys.stderr)
+        print(f"benches/run {args.bench}: {error}", file=sys.stderr)
         return 1
+    except spice.Interrupted as interrupt:
+        print(f"benches/run {args.bench}: {interrupt}", file=sys.stderr)
+        return 128 + interrupt.signum
     for name, value in figures.items():
         print(f"{name} = {value:.10g}")
     return 0

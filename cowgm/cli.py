@@ -1,9 +1,49 @@
 """The cowgm command."""
 
 import argparse
+import os
+import signal
 import sys
+from pathlib import Path
 
 from cowgm import CowgmError
+
+Q_HELP = "Q, in place of the design file's; the sizer takes 0.5 to 5, and inside 20,000 um2 it reaches about 4.2"
+FC_HELP = ("cutoff in Hz, in place of the design file's; the committed cards and the 20,000 um2 area hold "
+           "about 10 Hz to 10 kHz at Q 0.707")
+NOISE_HELP = ("output noise budget in uVrms, in place of the noise row over its margin (115.4 uVrms for gmc_lpf); "
+              "at 1 kHz the lowest reachable inside the area is about 56 uVrms")
+
+
+def _stderr(quiet, command):
+    if quiet:
+        return None
+    return lambda text: print(f"cowgm {command}: {text}", file=sys.stderr, flush=True)
+
+
+# Outputs are checked before any work, so a bad one costs nothing
+
+def writable_folder(value, option):
+    """The folder that option names, refused when it is a file or cannot be made."""
+    path = Path(value)
+    if path.exists() and not path.is_dir():
+        raise CowgmError(f"{option} {value} is a file, not a folder")
+    ancestor = path
+    while not ancestor.exists():
+        ancestor = ancestor.parent
+    if not ancestor.is_dir():
+        raise CowgmError(f"{option} {value} cannot be made, because {ancestor} is a file")
+    if not os.access(ancestor, os.W_OK | os.X_OK):
+        raise CowgmError(f"{option} {value} cannot be written, because {ancestor} is not writable")
+    return path
+
+
+def writable_file(value, option):
+    path = Path(value)
+    if path.is_dir():
+        raise CowgmError(f"{option} {value} is a folder, not a file")
+    writable_folder(path.parent, f"{option}'s folder")
+    return path
 
 
 def _fit(args):
@@ -24,7 +64,12 @@ def _fit(args):
                          "(with --res and --cap for a passive corner)")
     if args.jobs is not None and args.jobs < 1:
         raise CowgmError(f"--jobs must be 1 or more, not {args.jobs}")
-    for path in fit.fit(corners, args.kit, args.out, args.runs, args.jobs):
+    writable_folder(args.out, "--out")
+    writable_folder(args.runs, "--runs")
+    tell = _stderr(args.quiet, "fit")
+    progress = None if tell is None else (
+        lambda done, total, what: tell(f"{done} of {total} decks done ({what})"))
+    for path in fit.fit(corners, args.kit, args.out, args.runs, args.jobs, progress=progress):
         print(f"wrote {path}")
 
 
@@ -45,15 +90,16 @@ def _card(args):
         ("Cdg", f"{device.cdg(w, l, ids, vsb):.4g}", "F"),
         ("Cdb", f"{device.drain_junction(w, device.vds):.4g}", f"F at {device.vds:g} V reverse"),
     ]
-    print(f"{model_card.corner_name} {args.device} W {w:g} L {l:g} um, Ids {ids:.4g} A, Vsb {vsb:g} V")
+    print(f"{model_card.corner_name} {args.device} W {w:g} um L {l:g} um, Ids {ids:.4g} A, Vsb {vsb:g} V")
     for name, value, unit in figures:
         print(f"  {name:6} {value:>12} {unit}")
 
 
 def _size(args):
     from cowgm import size
+    writable_folder(args.out, "--out")
     targets = size.load_targets(args.design, fc=args.fc, q=args.q, noise_uvrms=args.noise)
-    result = size.size(targets, log=print if args.verbose else None)
+    result = size.size(targets, log=print if args.verbose else None, progress=_stderr(args.quiet, "size"))
     print(size.report(result, targets))
     for path in size.write(result, targets, args.out):
         print(f"wrote {path}")
@@ -64,110 +110,139 @@ def _bias(args):
     point = corner.Corner(args.process, args.temp, args.vdd, args.res, args.cap)
     ibias, tail, fc, fc_schematic = size.bias_at(args.sizing, point, args.models)
     print(f"corner = {point.name}")
-    print(f"ibias = {ibias:.4g}")
-    print(f"tail = {tail:.4g}")
-    print(f"fc_pred = {fc:.6g}")
-    print(f"fc_pred_schematic = {fc_schematic:.6g}")
+    print(f"ibias = {ibias:.4g} A")
+    print(f"tail = {tail:.4g} A")
+    print(f"fc_pred = {fc:.6g} Hz")
+    print(f"fc_pred_schematic = {fc_schematic:.6g} Hz")
 
 
 def _layout(args):
     from cowgm import layout, sizes
+    writable_folder(args.build, "--build")
     for gds in layout.build(sizes.load(args.sizing), args.build).values():
         print(f"wrote {gds}")
 
 
 def _netlist(args):
     from cowgm import netlist, sizes
+    writable_file(args.out, "--out")
     print(f"wrote {netlist.write(sizes.load(args.sizing), args.out)}")
 
 
 def _schematic(args):
     from cowgm import schematic, sizes
+    writable_folder(args.out, "--out")
     for path in schematic.write(sizes.load(args.sizing), args.out):
         print(f"wrote {path}")
 
 
 def _unitcap(args):
     from cowgm import extraction
+    writable_folder(args.build, "--build")
     print(extraction.report(*extraction.measure(args.design, args.build)))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cowgm", description=__doc__)
+class _Help(argparse.HelpFormatter):
+    """Help that gives each option's default, where it has one."""
+
+    def _get_help_string(self, action):
+        if action.default in (None, False, argparse.SUPPRESS) or not action.help:
+            return action.help
+        return action.help + " (default: %(default)s)"
+
+
+def _parser():
+    parser = argparse.ArgumentParser(
+        prog="cowgm", description="Sizes subthreshold gm-C filters on sky130A and draws them. The kit is "
+        "read from PDK_ROOT, or from /opt/pdk when PDK_ROOT is unset.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("fit", help="fit model cards of the kit's devices to ngspice")
+    def add(name, run, help_text):
+        command = commands.add_parser(name, help=help_text, description=help_text,
+                                      formatter_class=_Help)
+        command.set_defaults(run=run)
+        return command
+
+    command = add("fit", _fit, "fit model cards of the kit's devices to ngspice")
     command.add_argument("--limits", help="fit every corner of a limits file, such as signoff/gmc_lpf.limits.toml")
     command.add_argument("--design", help="fit every sizing corner of a design file, such as design/gmc_lpf.toml")
     command.add_argument("--process", help="one corner: tt, ss, ff, sf or fs")
-    command.add_argument("--temp", type=float, help="one corner: temperature in C")
-    command.add_argument("--vdd", type=float, help="one corner: supply in V")
-    command.add_argument("--res", default="typ", help="one corner: typ, low or high (default typ)")
-    command.add_argument("--cap", default="typ", help="one corner: typ, low or high (default typ)")
-    command.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT (default sky130A)")
-    command.add_argument("--out", default="build/models", help="folder of the cards (default build/models)")
-    command.add_argument("--runs", default="build/fit", help="folder of the ngspice runs (default build/fit)")
+    command.add_argument("--temp", type=float, help="one corner: temperature in C, -55 to 150")
+    command.add_argument("--vdd", type=float, help="one corner: supply in V, 0.5 to 2.2")
+    command.add_argument("--res", default="typ", help="one corner: typ, low or high")
+    command.add_argument("--cap", default="typ", help="one corner: typ, low or high")
+    command.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT")
+    command.add_argument("--out", default="build/models", help="folder of the cards")
+    command.add_argument("--runs", default="build/fit", help="folder of the ngspice runs")
     command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one a core)")
-    command.set_defaults(run=_fit)
+    command.add_argument("--quiet", action="store_true", help="print no progress on stderr")
 
-    command = commands.add_parser("card", help="print a device's figures from a model card")
+    command = add("card", _card, "print a device's figures from a model card")
     command.add_argument("card", help="model card, such as build/models/tt_27C_1v80_res-typ_cap-typ.json")
-    command.add_argument("device", choices=("nfet", "pfet"))
+    command.add_argument("device", choices=("nfet", "pfet"), help="device type")
     command.add_argument("--w", type=float, required=True, help="width in um")
-    command.add_argument("--l", type=float, required=True, help="length in um")
+    command.add_argument("--l", type=float, required=True, help="length in um, 0.5 to 8")
     command.add_argument("--ids", type=float, required=True, help="drain current in A")
-    command.add_argument("--vsb", type=float, default=0.0, help="source-bulk voltage in V (default 0)")
-    command.set_defaults(run=_card)
+    command.add_argument("--vsb", type=float, default=0.0, help="source-bulk voltage in V, 0 to 0.8")
 
-    command = commands.add_parser("size", help="size gmc_lpf for a cutoff, Q and noise budget")
-    command.add_argument("design", nargs="?", default="design/gmc_lpf.toml",
-                         help="design file (default design/gmc_lpf.toml)")
-    command.add_argument("--fc", type=float, help="cutoff in Hz, in place of the design file's")
-    command.add_argument("--q", type=float, help="Q, in place of the design file's")
-    command.add_argument("--noise", type=float, help="noise budget in uVrms, in place of the limit over its margin")
-    command.add_argument("--out", default="design/gmc_lpf", help="folder of sizing.json and prediction.json")
+    command = add("size", _size, "size gmc_lpf for a cutoff, Q and noise budget")
+    command.add_argument("design", nargs="?", default="design/gmc_lpf.toml", help="design file")
+    command.add_argument("--fc", type=float, help=FC_HELP)
+    command.add_argument("--q", type=float, help=Q_HELP)
+    command.add_argument("--noise", type=float, help=NOISE_HELP)
+    command.add_argument("--out", default="build/sizing",
+                         help="folder of sizing.json, prediction.json and search.svg; the committed sizing "
+                              "is written only when named, as design/gmc_lpf")
     command.add_argument("--verbose", action="store_true", help="print every unit count tried")
-    command.set_defaults(run=_size)
+    command.add_argument("--quiet", action="store_true", help="print no progress on stderr")
 
-    command = commands.add_parser("bias", help="print the bias current and predicted fc at one corner")
+    command = add("bias", _bias, "print the bias current and predicted fc at one corner")
     command.add_argument("--process", required=True, help="tt, ss, ff, sf or fs")
     command.add_argument("--temp", type=float, required=True, help="temperature in C")
     command.add_argument("--vdd", type=float, required=True, help="supply in V")
-    command.add_argument("--res", default="typ", help="typ, low or high (default typ)")
-    command.add_argument("--cap", default="typ", help="typ, low or high (default typ)")
+    command.add_argument("--res", default="typ", help="typ, low or high")
+    command.add_argument("--cap", default="typ", help="typ, low or high")
     command.add_argument("--sizing", default="design/gmc_lpf/sizing.json", help="sizing file")
     command.add_argument("--models", help="folder of the model cards (default: the design file's)")
-    command.set_defaults(run=_bias)
 
-    command = commands.add_parser("layout", help="draw gmc_ota and gmc_lpf: devices in Magic, placed and wired in klayout.db")
+    command = add("layout", _layout, "draw gmc_ota and gmc_lpf: devices in Magic, placed and wired in klayout.db")
     command.add_argument("sizing", help="sizing file, such as design/gmc_lpf/sizing.json")
-    command.add_argument("--build", default="build", help="build folder (default: build)")
-    command.set_defaults(run=_layout)
+    command.add_argument("--build", default="build", help="build folder; the GDS go to BUILD/gds")
 
-    command = commands.add_parser("netlist", help="write the SPICE netlist of gmc_lpf and gmc_ota")
+    command = add("netlist", _netlist, "write the SPICE netlist of gmc_lpf and gmc_ota")
     command.add_argument("sizing", help="sizing file, such as design/gmc_lpf/sizing.json")
-    command.add_argument("--out", default="netlist/gmc_lpf.spice",
-                         help="netlist file (default: netlist/gmc_lpf.spice)")
-    command.set_defaults(run=_netlist)
+    command.add_argument("--out", default="build/netlist/gmc_lpf.spice",
+                         help="netlist file; the committed netlist is written only when named, as "
+                              "netlist/gmc_lpf.spice")
 
-    command = commands.add_parser("schematic", help="write the xschem schematics and symbols of gmc_ota and gmc_lpf")
+    command = add("schematic", _schematic, "write the xschem schematics and symbols of gmc_ota and gmc_lpf")
     command.add_argument("sizing", help="sizing file, such as design/gmc_lpf/sizing.json")
-    command.add_argument("--out", default="xschem", help="folder for .sch and .sym (default: xschem)")
-    command.set_defaults(run=_schematic)
+    command.add_argument("--out", default="build/xschem",
+                         help="folder for .sch and .sym; the committed schematics are written only when "
+                              "named, as xschem")
 
-    command = commands.add_parser("unitcap", help="extract a small MIM array in Magic and print the capacitance "
-                                  "each unit adds beside its device")
-    command.add_argument("design", nargs="?", default="design/gmc_lpf.toml",
-                         help="design file (default design/gmc_lpf.toml)")
-    command.add_argument("--build", default="build", help="build folder, worked in at FOLDER/unitcap (default: build)")
-    command.set_defaults(run=_unitcap)
+    command = add("unitcap", _unitcap, "extract a small MIM array in Magic and print the capacitance each unit "
+                  "adds beside its device")
+    command.add_argument("design", nargs="?", default="design/gmc_lpf.toml", help="design file")
+    command.add_argument("--build", default="build", help="build folder, worked in at BUILD/unitcap")
+    return parser
 
-    args = parser.parse_args(argv)
+
+def main(argv=None):
+    from cowgm import spice
+    args = _parser().parse_args(argv)
     try:
-        args.run(args)
+        with spice.signals_raise():
+            args.run(args)
     except CowgmError as error:
         print(f"cowgm {args.command}: {error}", file=sys.stderr)
         return 1
+    except spice.Interrupted as interrupt:
+        print(f"cowgm {args.command}: {interrupt}", file=sys.stderr)
+        return 128 + interrupt.signum
+    except KeyboardInterrupt:
+        print(f"cowgm {args.command}: stopped by SIGINT", file=sys.stderr)
+        return 128 + signal.SIGINT
     return 0
 
 

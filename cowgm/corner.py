@@ -43,6 +43,8 @@ class Corner:
                 raise CowgmError(f"{key} must be a number, not {value!r}")
             if not low <= value <= high:
                 raise CowgmError(f"{key} = {value} is outside {low} to {high}")
+            # 27 from a TOML file and 27.0 from the command line name one corner, and write one card
+            object.__setattr__(self, key, float(value))
 
     @property
     def name(self):

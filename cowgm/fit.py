@@ -2,10 +2,13 @@
 
 import json
 import math
+import multiprocessing
 import os
+import signal
 import tempfile
-from concurrent.futures import ProcessPoolExecutor
+import traceback
 from dataclasses import dataclass
+from multiprocessing.connection import wait
 from pathlib import Path
 
 import numpy as np
@@ -496,6 +499,17 @@ class Job:
             return f"{self.device_type}_junction"
         return "mim"
 
+    @property
+    def description(self):
+        corner = self.corner.name
+        if self.kind == "sweep":
+            return f"{self.device_type} L {self.length:g} um at {corner}"
+        if self.kind == "noise":
+            return f"{self.device_type} noise at {corner}"
+        if self.kind == "junction":
+            return f"{self.device_type} drain junctions at {corner}"
+        return f"MIM units at {corner}"
+
 
 def _deck(job, kit):
     if job.kind == "sweep":
@@ -585,23 +599,158 @@ def default_jobs():
     return len(os.sched_getaffinity(0))
 
 
-def fit(corners, kit, out, runs, jobs=None):
-    """Fits a card for every corner, and writes them only once every deck has succeeded."""
+NOTE = "interrupted.txt"
+
+
+def fit(corners, kit, out, runs, jobs=None, progress=None):
+    """Fits a card for every corner, and writes them only once every deck has succeeded.
+
+    progress, when given, is called after each deck as progress(done, total, description).
+    SIGTERM and SIGINT end the workers and their ngspice runs and raise spice.Interrupted.
+    """
     kit_path(kit)
     for corner in corners:
         corner.model_files(kit)
+    for corner in corners:
+        (Path(runs) / corner.name / NOTE).unlink(missing_ok=True)
     work = [job for corner in corners for job in jobs_for(corner)]
-    # Processes, not threads, because reading the sweeps takes longer than running them.
-    with ProcessPoolExecutor(max_workers=jobs or default_jobs()) as pool:
-        futures = {job: pool.submit(_run, job, kit, runs) for job in work}
-        results = {}
-        failures = []
-        for job, future in futures.items():
-            try:
-                results[job] = future.result()
-            except CowgmError as error:
-                failures.append(str(error))
-    if failures:
-        raise CowgmError("\n".join(failures))
-    cards = [card_from(corner, kit, results) for corner in corners]
-    return [write_card(card, out) for card in cards]
+    outcomes = {}
+    with spice.signals_raise():
+        try:
+            with _Workers(min(jobs or default_jobs(), len(work)), kit, runs) as workers:
+                for job, outcome in workers.run(work):
+                    outcomes[job] = outcome
+                    if progress is not None:
+                        progress(len(outcomes), len(work), job.description)
+        except spice.Interrupted as interruption:
+            _note_interruption(corners, work, outcomes, runs, interruption.signum)
+            raise
+
+        failures = [outcomes[job][1] for job in work if outcomes[job][0] == "failed"]
+        if failures:
+            raise CowgmError("\n".join(failures))
+        results = {job: value for job, (_, value) in outcomes.items()}
+        cards = [card_from(corner, kit, results) for corner in corners]
+        return [write_card(card, out) for card in cards]
+
+
+def _note_interruption(corners, work, outcomes, runs, signum):
+    """Says in each corner's runs folder which decks did not finish, as their folders are partly rewritten."""
+    for corner in corners:
+        unfinished = [job.folder_name for job in work if job.corner == corner and job not in outcomes]
+        if not unfinished:
+            continue
+        folder = Path(runs) / corner.name
+        folder.mkdir(parents=True, exist_ok=True)
+        finished = sum(job.corner == corner for job in outcomes)
+        lines = [f"cowgm fit was stopped by {signal.Signals(signum).name} after {finished} of "
+                 f"{finished + len(unfinished)} decks of {corner.name}, so no card was written.",
+                 "These folders hold partial output of that fit or output of an earlier one:",
+                 *unfinished]
+        (folder / NOTE).write_text("\n".join(lines) + "\n")
+
+
+# Worker processes
+# Processes, not threads, because reading the sweeps takes longer than running them.
+# We keep our own processes and pipes rather than a multiprocessing.Pool, because
+# Pool.terminate waits on a lock of its task queue that an idle worker holds, so a
+# worker ended by a Ctrl-C to the process group hangs it, and a Pool waits forever
+# for the job of a worker that died. ProcessPoolExecutor cannot end its workers.
+
+class _Workers:
+    """Processes that run jobs one at a time, ended with the fit however it ends."""
+
+    def __init__(self, count, kit, runs):
+        self.count = count
+        self.kit = kit
+        self.runs = runs
+        self.processes = []
+        self.connections = []
+
+    def __enter__(self):
+        try:
+            self._start()
+        except BaseException:
+            self._end(False)
+            raise
+        return self
+
+    def __exit__(self, kind, error, trace):
+        self._end(kind is None)
+
+    def _start(self):
+        context = multiprocessing.get_context("fork")
+        for _ in range(self.count):
+            ours, theirs = context.Pipe()
+            self.connections.append(ours)
+            process = context.Process(target=_serve, args=(theirs, self.connections, self.kit, self.runs),
+                                      daemon=True)
+            process.start()
+            theirs.close()
+            self.processes.append(process)
+
+    def _end(self, finished):
+        try:
+            if finished:
+                for connection in self.connections:
+                    connection.send(None)
+                for process in self.processes:
+                    process.join()
+        finally:
+            for process in self.processes:
+                if process.exitcode is None:
+                    process.terminate()
+            for process in self.processes:
+                process.join()
+            for connection in self.connections:
+                connection.close()
+
+    def run(self, work):
+        """Yields (job, outcome) as each job ends, where outcome is ("done", result) or ("failed", message)."""
+        waiting = list(work)
+        running = {}
+        for connection in self.connections:
+            if waiting:
+                running[connection] = waiting.pop(0)
+                connection.send(running[connection])
+        while running:
+            for connection in wait(list(running)):
+                job = running.pop(connection)
+                try:
+                    outcome = connection.recv()
+                except EOFError:
+                    process = self.processes[self.connections.index(connection)]
+                    process.join()
+                    raise CowgmError(f"the worker that ran {job.description} ended without an answer "
+                                     f"(exit {process.exitcode})") from None
+                if outcome[0] == "crashed":
+                    raise RuntimeError(f"the worker that ran {job.description} failed:\n{outcome[1]}")
+                if waiting:
+                    running[connection] = waiting.pop(0)
+                    connection.send(running[connection])
+                yield job, outcome
+
+
+def _serve(connection, inherited, kit, runs):
+    spice.end_on_signals()
+    # Close the other workers' pipes, so that each worker sees the end of its own
+    # pipe when the fit's process is gone.
+    for other in inherited:
+        other.close()
+    while True:
+        try:
+            job = connection.recv()
+        except EOFError:
+            return
+        if job is None:
+            return
+        try:
+            outcome = ("done", _run(job, kit, runs))
+        except CowgmError as error:
+            outcome = ("failed", str(error))
+        except Exception:
+            outcome = ("crashed", traceback.format_exc())
+        try:
+            connection.send(outcome)
+        except BrokenPipeError:
+            return

@@ -17,13 +17,15 @@ DEVICE_LIMITS = {
 }
 
 
+DEFAULT_PDK_ROOT = "/opt/pdk"
+
+
 def pdk_root():
-    root = os.environ.get("PDK_ROOT", "")
-    if not root:
-        raise CowgmError("PDK_ROOT is not set; point it at the folder that holds sky130A")
+    """PDK_ROOT, or /opt/pdk when it is unset or empty, as in the Makefile."""
+    root = os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT
     path = Path(root)
     if not path.is_dir():
-        raise CowgmError(f"PDK_ROOT={root} is not a folder")
+        raise CowgmError(f"PDK_ROOT={root} is not a folder; point PDK_ROOT at the folder that holds sky130A")
     return path
 
 

@@ -8,6 +8,7 @@ point of the extracted layout on the target.
 """
 
 import functools
+import html
 import json
 import math
 import re
@@ -16,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from cowgm import CowgmError, card as cards, corner as corners, model, read_toml, sizes, write_files
+from cowgm import CowgmError, card as cards, corner as corners, model, path_text, read_toml, resolve, sizes, write_files
 from cowgm.kit import kit_path, mismatch_coefficients
 
 SIZING_FORMAT = 1
@@ -24,9 +25,11 @@ SIZING_FORMAT = 1
 Q_RANGE = (0.5, 5.0)
 MAX_UNITS = 200
 
-# Frequencies of the benches: fc and Q against the gain at 10 Hz, noise from 1 Hz to 10 kHz
-REFERENCE_HZ = 10.0
-NOISE_BAND_HZ = (1.0, 1e4)
+# Frequencies of the benches, as multiples of fc: fc and Q against the gain at fc / 100,
+# noise from 1 Hz to 10 fc (10 Hz and 1 Hz to 10 kHz at 1 kHz)
+REFERENCE_PER_FC = 0.01
+NOISE_FROM_HZ = 1.0
+NOISE_TO_PER_FC = 10.0
 NOISE_POINTS_PER_DECADE = 50
 
 # Fitted sizes the search may pick (the card refuses sizes between some of them)
@@ -76,6 +79,8 @@ class Targets:
     row: tuple
     thd_amplitude: float  # V peak
     thd_frequency: float
+    reference: float      # Hz, where the gain that fc and Q are taken against is read
+    noise_band: tuple     # Hz
     corners: list = field(default_factory=list)
     labels: list = field(default_factory=list)
 
@@ -134,7 +139,7 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
                          f"Q the sizer takes is {nearest:g}")
 
     # limits
-    limits_path = Path(data["limits"])
+    limits_path = resolve(data["limits"], path)
     limits = read_toml(limits_path, "limits file")
     rows = {name: _spec(limits, name, f"limits file {limits_path}")
             for name in ("noise", "offset", "area", "thd", "supply_current", "fc", "q")}
@@ -179,7 +184,7 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
     )
     if "extracted_added_f" not in unit_table:
         raise CowgmError(f"{where}: capacitor.extracted_added_f is missing; measure it with "
-                         f"cowgm unitcap {sizes.shown(path)} and write it there")
+                         f"cowgm unitcap {path} and write it there")
     unit_added = _positive(unit_table["extracted_added_f"], f"{where}: capacitor.extracted_added_f")
     unit_added_by = unit_table.get("extracted_by")
     if not isinstance(unit_added_by, str) or not unit_added_by.strip():
@@ -202,7 +207,7 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
         labels.append(table.get("name", added.name))
 
     return Targets(
-        source=path, kit=kit, models=Path(data["models"]), fc=fc, q=q,
+        source=path, kit=kit, models=resolve(data["models"], path), fc=fc, q=q,
         noise=noise, offset=offset_limit / _positive(margins.get("offset"), f"{where}: margins.offset"),
         area=_positive(area_row.get("max"), f"limits file {limits_path}: area max"),
         supply=supply_limit / _positive(margins.get("supply_current"), f"{where}: margins.supply_current"),
@@ -218,7 +223,8 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
         row=(_positive(allowance.get("row_width_um"), f"{where}: allowance.row_width_um"),
              _positive(allowance.get("row_height_um"), f"{where}: allowance.row_height_um")),
         thd_amplitude=float(match.group(1)) * 1e-3 / 2,
-        thd_frequency=float(match.group(2)),
+        thd_frequency=float(match.group(2)) * fc / nominal,
+        reference=REFERENCE_PER_FC * fc, noise_band=(NOISE_FROM_HZ, NOISE_TO_PER_FC * fc),
         corners=sizing_corners, labels=labels)
 
 
@@ -358,8 +364,9 @@ def operating_point(card, design, tail, vdd):
 class Filter:
     """Small-signal filter at one operating point: nodes n1 and vout, driven by vin."""
 
-    def __init__(self, point, c1, c2, wiring):
+    def __init__(self, point, c1, c2, wiring, reference):
         self.point = point
+        self.reference = reference
         self.c_n1 = c1 + point.c_out + point.c_pair + wiring
         self.c_out = c2 + point.c_out + 2 * point.c_pair + wiring
 
@@ -392,7 +399,8 @@ class Filter:
         _, from_out = self._solve(frequency, lambda s, gm: (0 * s, 1 + 0 * s))
         return from_n1, from_out
 
-    def _crossing(self, quantity, target, low=REFERENCE_HZ, high=1e6):
+    def _crossing(self, quantity, target):
+        low, high = self.reference, self.reference * 1e5
         grid = np.logspace(math.log10(low), math.log10(high), 2001)
         values = quantity(grid)
         above = np.nonzero(values < target)[0]
@@ -408,7 +416,7 @@ class Filter:
         return math.sqrt(a * b)
 
     def _reference(self):
-        return abs(self.response(np.array([REFERENCE_HZ]))[0][0])
+        return abs(self.response(np.array([self.reference]))[0][0])
 
     def fc(self):
         reference = self._reference()
@@ -417,7 +425,7 @@ class Filter:
     def fc_and_q(self):
         reference = self._reference()
         fc = self.fc()
-        phase = lambda f: np.unwrap(np.angle(self.response(np.concatenate(([REFERENCE_HZ], f)))[0]))[1:]
+        phase = lambda f: np.unwrap(np.angle(self.response(np.concatenate(([self.reference], f)))[0]))[1:]
         f90 = self._crossing(lambda f: np.degrees(phase(f)), -90.0)
         q = abs(self.response(np.array([f90]))[0][0]) / reference
         return fc, q
@@ -430,9 +438,10 @@ def _device_noise(device_card, size, ids, gm, frequency):
     return white + flicker
 
 
-def output_noise(card, design, point, filter_):
-    frequency = np.logspace(math.log10(NOISE_BAND_HZ[0]), math.log10(NOISE_BAND_HZ[1]),
-                            int(round(NOISE_POINTS_PER_DECADE * math.log10(NOISE_BAND_HZ[1] / NOISE_BAND_HZ[0]))) + 1)
+def output_noise(card, design, point, filter_, band):
+    low, high = band
+    frequency = np.logspace(math.log10(low), math.log10(high),
+                            int(round(NOISE_POINTS_PER_DECADE * math.log10(high / low))) + 1)
     half = point.tail / 2
     pair = _device_noise(card.device("nfet"), design.pair, half, point.gm, frequency)
     mirror = _device_noise(card.device("pfet"), design.mirror, half, point.gm_mirror, frequency)
@@ -549,7 +558,7 @@ def _capacitors(card, design, targets, extracted=True):
 
 def filter_at(card, design, targets, point, extracted=True):
     c1, c2 = _capacitors(card, design, targets, extracted)
-    return Filter(point, c1, c2, targets.wiring)
+    return Filter(point, c1, c2, targets.wiring, targets.reference)
 
 
 def fc_at(card, design, targets, vdd, tail):
@@ -636,7 +645,7 @@ def predict_corner(card, design, targets, vdd, label, coefficients):
     return CornerFigures(
         corner=card.corner_name, label=label, ibias=ibias, tail=tail, fc=fc, q=q,
         fc_schematic=fc_schematic, q_schematic=q_schematic,
-        noise=output_noise(card, design, point, filter_), hd2=hd2, hd3=hd3,
+        noise=output_noise(card, design, point, filter_, targets.noise_band), hd2=hd2, hd3=hd3,
         itotal=ibias + 2 * tail, offset_systematic=systematic, offset_sigma=sigma,
         mirror_ratio=point.pole / (2 * math.pi * targets.fc), gain=point.gm / point.go,
         fc_mismatch_tails=tails, fc_mismatch=spread, point=point)
@@ -702,12 +711,15 @@ def _design_at(c2, pair, bias, smallest_mirror, card_list, targets, vdds, coeffi
 
     # C1 again with the chosen mirror's doublet, then the full prediction, which
     # moves the pole a little, so the next mirror may be needed
-    for mirror in mirrors:
-        c1 = _pick_c1(c2, pair, mirror, bias, card_list[:1], targets, vdds[:1])
-        design = Design(c1, c2, pair, mirror, bias, bias)
-        figures, verdicts, failed = _evaluate(design, card_list, targets, coefficients)
-        if "mirror pole" not in failed:
-            break
+    try:
+        for mirror in mirrors:
+            c1 = _pick_c1(c2, pair, mirror, bias, card_list[:1], targets, vdds[:1])
+            design = Design(c1, c2, pair, mirror, bias, bias)
+            figures, verdicts, failed = _evaluate(design, card_list, targets, coefficients)
+            if "mirror pole" not in failed:
+                break
+    except CowgmError as error:
+        return f"prediction: {error}"
     return design, figures, verdicts, failed
 
 
@@ -893,7 +905,36 @@ def _goal_distance(verdicts, goals):
     return sum(max(0.0, verdicts[name].constraint.excess(verdicts[name].figure)) for name in sorted(goals))
 
 
-def size(targets, log=None):
+def tail_window(card_list, length=BIAS_LENGTH):
+    """The tail currents that the widest fitted nfet at length holds at Vsb 0 in every card's
+    window, in A. The widest holds the least current, and it is the tail with the least mismatch."""
+    low, high = 0.0, math.inf
+    for card in card_list:
+        table = card.device("nfet").tables["kappa"]
+        row, column = list(card.lengths).index(length), len(card.widths) - 1
+        fitted = np.nonzero(~np.isnan(table[row, column, 0]))[0]
+        if not len(fitted):
+            raise CowgmError(f"model card {card.path}: no fitted nfet at W {card.widths[-1]:g} L {length:g} um")
+        squares = card.widths[-1] / length
+        low = max(low, 10.0 ** card.log_density[fitted[0]] * squares)
+        high = min(high, 10.0 ** card.log_density[fitted[-1]] * squares)
+    return low, high
+
+
+def supported_fc(card_list, targets):
+    """The cutoffs whose rough tail current lies in the tails' window, from the smallest array
+    to the largest inside the area, as (lowest, highest) in Hz."""
+    low, high = tail_window(card_list)
+    largest = 1
+    while block_area(Design(max(1, round((largest + 1) / targets.q ** 2)), largest + 1, None, None, None, None),
+                     targets) <= targets.area and largest < MAX_UNITS:
+        largest += 1
+    per_hz = [max(_rough_tail(card, max(1, round(count / targets.q ** 2)), count, targets.unit, 1.0)
+                  for card in card_list) for count in (1, largest)]
+    return low / per_hz[1], high / per_hz[0]
+
+
+def size(targets, log=None, progress=None):
     """The smallest design that meets every constraint at every corner.
 
     A constraint from a stretch row of the specification (the offset, the Q range) is a
@@ -901,13 +942,23 @@ def size(targets, log=None):
     that comes nearest them is taken, and the result says so.
     """
     say = log or (lambda text: None)
+    tell = progress or (lambda text: None)
     coefficients = mismatch_coefficients(targets.kit)
     card_list = [cards.for_corner(corner, targets.models) for corner in targets.corners]
     vdds = [corner.vdd for corner in targets.corners]
+    lowest, highest = supported_fc(card_list, targets)
+    if not lowest <= targets.fc <= highest:
+        window = tail_window(card_list)
+        side, edge = ("least", lowest) if targets.fc < lowest else ("most", highest)
+        raise CowgmError(f"fc = {targets.fc:g} Hz is outside what the model cards support: a tail inside "
+                         f"their fitted window of {window[0]:.3g} to {window[1]:.3g} A puts fc at {side} "
+                         f"{edge:.3g} Hz at Q {targets.q:g} inside {targets.area:g} um2")
     smallest_mirror = _mirror_candidates(card_list)[-1]
     goals = _goals(targets)
     tried = []
     search = []
+    predicted = 0
+    nearest_miss = None   # the count inside the area that breaks the fewest rows and rules
     best = {}          # the verdict nearest its bound of each constraint, with its counts, inside the area
     nearest = None     # the design nearest the goals among those meeting every other constraint
 
@@ -921,8 +972,13 @@ def size(targets, log=None):
         # capacitors and a shorter pair trades offset for current.
         rough = [_rough_tail(card, c1_guess, c2, targets.unit, targets.fc) for card in card_list]
         each = [card.mim_capacitance(targets.unit.w, targets.unit.l) for card in card_list]
-        bias, _ = _pick_bias(card_list, rough, coefficients, targets.fc_mismatch, None, smallest_mirror, (1, c2),
-                             targets.q)
+        try:
+            bias, _ = _pick_bias(card_list, rough, coefficients, targets.fc_mismatch, None, smallest_mirror,
+                                 (1, c2), targets.q)
+        except CowgmError as error:
+            tried.append((None, c2, [f"prediction: {error}"]))
+            say(f"C2 {c2} units: {error}")
+            continue
         outcomes = []
         for pair in _pair_candidates(card_list, each, min(c1_guess, c2), rough, vdds):
             outcome = _design_at(c2, pair, bias, smallest_mirror, card_list, targets, vdds, coefficients)
@@ -932,6 +988,8 @@ def size(targets, log=None):
             if len(outcomes) == 1 and (isinstance(outcome, str) or "supply current" not in outcome[3]):
                 break
         designs = [outcome for outcome in outcomes if not isinstance(outcome, str)]
+        predicted += len(designs)
+        tell(f"C2 {c2} units searched, {predicted} candidate designs predicted")
         over_current = bool(designs) and all("supply current" in outcome[3] for outcome in designs)
         chosen = next((outcome for outcome in designs if not set(outcome[3]) - goals), outcomes[0])
         if isinstance(chosen, str):
@@ -961,6 +1019,9 @@ def size(targets, log=None):
         for name, verdict in verdicts.items():
             if _nearer(verdict, best.get(name, (None,))[0]):
                 best[name] = (verdict, c1, c2)
+        hard = [name for name in failed if name not in goals]
+        if nearest_miss is None or len(hard) < nearest_miss[0]:
+            nearest_miss = (len(hard), c1, c2, verdicts)
         if not failed:
             return Result(design, figures, area, _binding(tried), tried, [], search, verdicts)
         if set(failed) <= goals:
@@ -981,7 +1042,7 @@ def size(targets, log=None):
                              f"{verdict.constraint.asked}, and no design that meets every row and rule inside "
                              f"{targets.area:g} um2 comes nearer")
         return Result(design, figures, area, _binding_after(tried, index, goals), tried, notes, search, verdicts)
-    raise CowgmError(_infeasible(targets, best, goals, tried))
+    raise CowgmError(_infeasible(targets, best, goals, tried, nearest_miss))
 
 
 def _binding(tried):
@@ -1000,15 +1061,16 @@ def _binding_after(tried, index, goals):
     return "area"
 
 
-def _infeasible(targets, best, goals, tried):
+def _infeasible(targets, best, goals, tried, nearest_miss=None):
     """The message of a search that found nothing: each hard constraint and the nearest figure."""
     message = f"no design inside the area limit of {targets.area:g} um2 meets every constraint"
     if not best:
         if tried and all(failed == ["mirror pole"] for _, _, failed in tried):
             return message + f"; no fitted mirror keeps its pole at {targets.mirror_ratio:g} fc at any count"
-        reasons = sorted({reason for _, _, failed in tried for reason in failed})
-        return message + "; not one unit count inside the area could be predicted" + (
-            f" ({'; '.join(reasons)})" if reasons else "")
+        reasons = [reason for _, _, failed in tried for reason in failed]
+        return (f"fc = {targets.fc:g} Hz at Q {targets.q:g}: not one unit count inside {targets.area:g} um2 "
+                f"could be predicted from the model cards"
+                + (f"; the last refusal: {reasons[-1].removeprefix('prediction: ')}" if reasons else ""))
     parts = []
     for constraint in _constraints(targets):
         if constraint.name in goals or constraint.name not in best:
@@ -1017,7 +1079,14 @@ def _infeasible(targets, best, goals, tried):
         if verdict.met:
             continue
         parts.append(f"{constraint.asked} and {constraint.reached(verdict.figure)} ({c1} + {c2} units)")
-    if not parts:
+    if not parts and nearest_miss is not None:
+        _, c1, c2, verdicts = nearest_miss
+        missed = [f"{name} ({verdict.constraint.shown(verdict.figure)} at {verdict.label}; "
+                  f"{verdict.constraint.asked})"
+                  for name, verdict in verdicts.items() if not verdict.met and name not in goals]
+        parts.append(f"each constraint is met by some count, but none meets them all; the nearest, "
+                     f"{c1} + {c2} units, misses {' and '.join(missed)}")
+    elif not parts:
         parts.append("each constraint is met by some count, but no count meets them all")
     return message + "; " + "; ".join(parts)
 
@@ -1056,14 +1125,15 @@ def constraint_data(result, targets):
     return entries
 
 
-def sizing_data(result, targets):
+def sizing_data(result, targets, folder):
     design = result.design
     return {
         "generated": f"generated by cowgm size from {sizes.shown(targets.source)}, do not edit",
         "format": SIZING_FORMAT,
         "kit": targets.kit,
         "cell": "gmc_lpf",
-        "targets": {"design": sizes.shown(targets.source), "fc_hz": significant(targets.fc),
+        "targets": {"design": path_text(targets.source, Path(folder) / "sizing.json"),
+                    "fc_hz": significant(targets.fc),
                     "q": significant(targets.q), "noise_budget_uvrms": significant(targets.noise * 1e6),
                     "unit_added_f": significant(targets.unit_added)},
         "binding": result.binding,
@@ -1131,7 +1201,7 @@ def json_text(data):
 def write(result, targets, folder):
     """Write sizing.json, prediction.json and search.svg; a failure before the renames leaves the earlier files."""
     folder = Path(folder)
-    texts = {folder / "sizing.json": json_text(sizing_data(result, targets)),
+    texts = {folder / "sizing.json": json_text(sizing_data(result, targets, folder)),
              folder / "prediction.json": json_text(prediction_data(result, targets)),
              folder / "search.svg": search_plot(result, targets)}
     write_files(texts)
@@ -1143,8 +1213,8 @@ def report(result, targets):
     lines = [
         f"C1 {design.c1_units} + C2 {design.c2_units} units of {targets.unit.model} "
         f"{targets.unit.w:g} x {targets.unit.l:g} um, block {result.area:.0f} um2",
-        f"pair nfet W {design.pair.w:g} L {design.pair.l:g}, mirror pfet W {design.mirror.w:g} "
-        f"L {design.mirror.l:g}, tail and bias diode nfet W {design.tail.w:g} L {design.tail.l:g}",
+        f"pair nfet W {design.pair.w:g} um L {design.pair.l:g} um, mirror pfet W {design.mirror.w:g} um "
+        f"L {design.mirror.l:g} um, tail and bias diode nfet W {design.tail.w:g} um L {design.tail.l:g} um",
         f"binding: {result.binding}",
     ]
     lines += [f"note: {note}" for note in result.notes]
@@ -1163,13 +1233,22 @@ def report(result, targets):
         lines.append(f"{name:15} {entry['kind']:5} {bound:>22} {entry['figure']:>11g}{unit:6} "
                      f"{entry.get('at', ''):>8}  {verdict}")
 
-    header = (f"{'corner':32} {'Ibias nA':>9} {'fc Hz':>8} {'sch Hz':>8} {'Q':>6} {'noise uV':>9} {'HD2 dB':>7} "
-              f"{'HD3 dB':>7} {'Itot nA':>8} {'Vos mV':>7} {'3sig mV':>8} {'pole/fc':>8}")
-    lines += ["", header]
+    header = (f"{'corner':32} {'Ibias':>7} {'supply':>7} {'fc':>7} {'fc sch':>7} {'Q':>6} {'noise':>6} "
+              f"{'HD2':>6} {'HD3':>7} {'Vos':>6} {'3sigma':>6} {'pole':>6}")
+    units = (f"{'':32} {'nA':>7} {'nA':>7} {'Hz':>7} {'Hz':>7} {'':>6} {'uVrms':>6} "
+             f"{'dB':>6} {'dB':>7} {'mV':>6} {'mV':>6} {'x fc':>6}")
+    lines += ["", header, units]
     for f in result.figures:
-        lines.append(f"{f.corner:32} {f.ibias * 1e9:9.3f} {f.fc:8.1f} {f.fc_schematic:8.1f} {f.q:6.3f} "
-                     f"{f.noise * 1e6:9.1f} {_db(f.hd2):7.1f} {_db(f.hd3):7.1f} {f.itotal * 1e9:8.2f} "
-                     f"{f.offset_systematic * 1e3:7.2f} {3 * f.offset_sigma * 1e3:8.2f} {f.mirror_ratio:8.1f}")
+        lines.append(f"{f.corner:32} {f.ibias * 1e9:7.3f} {f.itotal * 1e9:7.2f} {f.fc:7.1f} {f.fc_schematic:7.1f} "
+                     f"{f.q:6.3f} {f.noise * 1e6:6.1f} {_db(f.hd2):6.1f} {_db(f.hd3):7.1f} "
+                     f"{f.offset_systematic * 1e3:6.2f} {3 * f.offset_sigma * 1e3:6.2f} {f.mirror_ratio:6.1f}")
+    band = f"{targets.noise_band[0]:g} Hz to {targets.noise_band[1]:g} Hz"
+    lines += ["",
+              f"Ibias: the bias reference current; supply: vdd current plus Ibias; fc: -3 dB point of the "
+              f"extracted layout, and of the schematic (fc sch), against the gain at {targets.reference:g} Hz; "
+              f"noise: output noise from {band}; HD2, HD3: at {2 * targets.thd_amplitude * 1e3:g} mVpp and "
+              f"{targets.thd_frequency:g} Hz; Vos: systematic offset; 3sigma: 3 sigma of the random offset; "
+              f"pole: the mirror pole over fc"]
     return "\n".join(lines)
 
 
@@ -1184,7 +1263,7 @@ def read_sizing(path):
     asked = json.loads(Path(path).read_text()).get("targets")
     if not isinstance(asked, dict) or not isinstance(asked.get("design"), str):
         raise CowgmError(f"sizing file {path} does not name its design file in targets.design")
-    return design, load_targets(asked["design"], fc=asked.get("fc_hz"), q=asked.get("q"))
+    return design, load_targets(resolve(asked["design"], path), fc=asked.get("fc_hz"), q=asked.get("q"))
 
 
 def bias_at(sizing_path, corner, models=None):
@@ -1197,13 +1276,15 @@ def bias_at(sizing_path, corner, models=None):
 
 
 def search_plot(result, targets):
-    """SVG of the worst-corner noise and the block area against the C2 count of each step."""
+    """SVG of the worst-corner noise and the block area against the C2 count of each step, with
+    their limits and a mark on the chosen design."""
     points = [entry for entry in result.search if entry["c1_units"] is not None]
-    width, height, left, right, top, bottom = 480, 260, 60, 70, 20, 45
+    width, height, left, right, top, bottom = 480, 300, 60, 70, 58, 45
     counts = [entry["c2_units"] for entry in points]
     low, high = min(counts), max(max(counts), min(counts) + 1)
     noise_top = max([entry["onoise_uvrms"] for entry in points] + [targets.noise * 1e6]) * 1.1
     area_top = max([entry["area_um2"] for entry in points] + [targets.area]) * 1.1
+    noise_colour, area_colour = "#1f5fa8", "#b5471b"
 
     def x(count):
         return left + (count - low) / (high - low) * (width - left - right)
@@ -1216,33 +1297,62 @@ def search_plot(result, targets):
                         for index, entry in enumerate(points))
 
     plot_bottom = height - bottom
+    title = (f"cowgm size: fc {targets.fc:g} Hz, Q {targets.q:g}, C1 {result.design.c1_units} + "
+             f"C2 {result.design.c2_units} units chosen, {result.binding} binding")
     lines = [
         f"<!-- generated by cowgm size from {sizes.shown(targets.source)}, do not edit -->",
         f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
         f'font-family="sans-serif" font-size="11">',
+        f"<title>{html.escape(title)}</title>",
+        f'<text x="{width / 2:.0f}" y="16" text-anchor="middle" font-weight="bold">{html.escape(title)}</text>',
         f'<rect x="{left}" y="{top}" width="{width - left - right}" height="{plot_bottom - top}" '
         f'fill="none" stroke="black"/>',
-        f'<path d="{path("onoise_uvrms", noise_top)}" fill="none" stroke="#1f5fa8" stroke-width="2"/>',
-        f'<path d="{path("area_um2", area_top)}" fill="none" stroke="#b5471b" stroke-width="2"/>',
+        f'<path d="{path("onoise_uvrms", noise_top)}" fill="none" stroke="{noise_colour}" stroke-width="2"/>',
+        f'<path d="{path("area_um2", area_top)}" fill="none" stroke="{area_colour}" stroke-width="2"/>',
         f'<line x1="{left}" x2="{width - right}" y1="{y(targets.noise * 1e6, noise_top):.1f}" '
-        f'y2="{y(targets.noise * 1e6, noise_top):.1f}" stroke="#1f5fa8" stroke-dasharray="4 3"/>',
+        f'y2="{y(targets.noise * 1e6, noise_top):.1f}" stroke="{noise_colour}" stroke-dasharray="4 3"/>',
         f'<line x1="{left}" x2="{width - right}" y1="{y(targets.area, area_top):.1f}" '
-        f'y2="{y(targets.area, area_top):.1f}" stroke="#b5471b" stroke-dasharray="4 3"/>',
+        f'y2="{y(targets.area, area_top):.1f}" stroke="{area_colour}" stroke-dasharray="4 3"/>',
     ]
+
+    # the chosen design
+    chosen = next((entry for entry in points if entry["c2_units"] == result.design.c2_units
+                   and entry["c1_units"] == result.design.c1_units), None)
+    if chosen is not None:
+        at = x(chosen["c2_units"])
+        lines += [
+            f'<line x1="{at:.1f}" x2="{at:.1f}" y1="{top}" y2="{plot_bottom}" stroke="black" '
+            f'stroke-dasharray="1 3"/>',
+            f'<circle cx="{at:.1f}" cy="{y(chosen["onoise_uvrms"], noise_top):.1f}" r="4" fill="{noise_colour}"/>',
+            f'<circle cx="{at:.1f}" cy="{y(chosen["area_um2"], area_top):.1f}" r="4" fill="{area_colour}"/>',
+            f'<text x="{at - 4:.1f}" y="{top + 12}" text-anchor="end">chosen</text>',
+        ]
+
+    # legend
+    legend = ((noise_colour, "", "worst-corner noise"), (noise_colour, "4 3", "noise budget"),
+              (area_colour, "", "block area"), (area_colour, "4 3", "area limit"))
+    for index, (colour, dashes, label) in enumerate(legend):
+        row, column = divmod(index, 2)
+        x0, y0 = left + column * 190, 32 + row * 13
+        dashed = f' stroke-dasharray="{dashes}"' if dashes else ""
+        lines += [f'<line x1="{x0}" x2="{x0 + 22}" y1="{y0 - 4}" y2="{y0 - 4}" stroke="{colour}" '
+                  f'stroke-width="2"{dashed}/>',
+                  f'<text x="{x0 + 28}" y="{y0}">{label}</text>']
+
     for count in counts:
         lines.append(f'<text x="{x(count):.1f}" y="{plot_bottom + 15}" text-anchor="middle">{count}</text>')
     for fraction in (0, 0.25, 0.5, 0.75, 1):
         lines.append(f'<text x="{left - 6}" y="{y(fraction * noise_top, noise_top) + 4:.1f}" '
-                     f'text-anchor="end" fill="#1f5fa8">{fraction * noise_top:.0f}</text>')
+                     f'text-anchor="end" fill="{noise_colour}">{fraction * noise_top:.0f}</text>')
         lines.append(f'<text x="{width - right + 6}" y="{y(fraction * area_top, area_top) + 4:.1f}" '
-                     f'fill="#b5471b">{fraction * area_top:.0f}</text>')
+                     f'fill="{area_colour}">{fraction * area_top:.0f}</text>')
     lines += [
         f'<text x="{(left + width - right) / 2:.0f}" y="{height - 8}" text-anchor="middle">C2 units</text>',
         f'<text x="14" y="{(top + plot_bottom) / 2:.0f}" transform="rotate(-90 14 {(top + plot_bottom) / 2:.0f})" '
-        f'text-anchor="middle" fill="#1f5fa8">worst-corner noise, uVrms</text>',
+        f'text-anchor="middle" fill="{noise_colour}">worst-corner noise, uVrms</text>',
         f'<text x="{width - 8}" y="{(top + plot_bottom) / 2:.0f}" '
         f'transform="rotate(90 {width - 8} {(top + plot_bottom) / 2:.0f})" text-anchor="middle" '
-        f'fill="#b5471b">block area, um2</text>',
+        f'fill="{area_colour}">block area, um2</text>',
         "</svg>",
     ]
     return "\n".join(lines) + "\n"

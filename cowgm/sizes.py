@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cowgm import CowgmError
+from cowgm import CowgmError, path_text
 from cowgm.circuit import BANKS
 from cowgm.kit import DEVICE_LIMITS, GRID_UM, on_grid
 
@@ -79,14 +79,9 @@ def size_text(value):
 
 
 def shown(path):
-    """A sizing file's path as the views' first lines give it, relative to the working folder if inside it."""
-    path = Path(path)
-    if path.is_absolute():
-        try:
-            path = path.relative_to(Path.cwd())
-        except ValueError:
-            pass
-    return path.as_posix()
+    """A file's path as generated files name their source: from its project's root, or absolute
+    outside a project, so the text does not depend on the working folder."""
+    return path_text(path, path)
 
 
 class _DuplicateKey(ValueError):

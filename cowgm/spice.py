@@ -1,10 +1,13 @@
 """Running ngspice decks, one thread each, in run folders of their own."""
 
+import contextlib
 import math
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
 from pathlib import Path
 
 from cowgm import CowgmError
@@ -27,6 +30,28 @@ TROUBLE = re.compile(
 
 PRINTED = re.compile(r"^\s*([A-Za-z_][\w.\[\]@()]*)\s*=\s*(\S+)\s*$")
 
+ENDING_SIGNALS = (signal.SIGTERM, signal.SIGINT)
+
+
+class Interrupted(BaseException):
+    """A run stopped by SIGTERM or SIGINT, raised in place of the signal.
+
+    It derives from BaseException, as KeyboardInterrupt does, so that no handler of
+    ordinary errors takes it for one.
+    """
+
+    def __init__(self, signum):
+        self.signum = signum
+        super().__init__(f"stopped by {signal.Signals(signum).name}")
+
+
+# Running ngspice child
+# A signal that comes while Popen is starting ngspice is held until the child is known,
+# because ending the process then would leave the new ngspice running on its own.
+_child = None
+_starting = False
+_held = []
+
 
 def spiceinit(kit):
     path = kit_path(kit) / "libs.tech" / "combined" / "spinit"
@@ -46,15 +71,95 @@ def run(deck, folder, kit, name="deck"):
 
     # HOME is the run folder so that no user start-up file takes part
     environment = {**os.environ, "HOME": str(folder.resolve()), "OMP_NUM_THREADS": "1"}
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                            text=True, stdin=subprocess.DEVNULL, env=environment)
-    output = result.stdout + result.stderr
+    stdout, stderr, returncode = _ngspice(["ngspice", "-b", f"{name}.sp"], folder, environment)
+    output = stdout + stderr
     (folder / f"{name}.out").write_text(output)
     trouble = [line.strip() for line in output.splitlines() if TROUBLE.search(line)]
-    if result.returncode != 0 or trouble:
+    if returncode != 0 or trouble:
         shown = "\n".join(trouble[:10] or output.splitlines()[-10:])
-        raise CowgmError(f"ngspice failed on {folder / name}.sp (exit {result.returncode}):\n{shown}")
+        raise CowgmError(f"ngspice failed on {folder / name}.sp (exit {returncode}):\n{shown}")
     return output
+
+
+def _ngspice(command, folder, environment):
+    global _child, _starting
+    _starting = True
+    try:
+        _child = subprocess.Popen(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                  stderr=subprocess.PIPE, text=True, env=environment)
+    finally:
+        _starting = False
+        if _held:
+            _end(_held[0], None)
+
+    process = _child
+    try:
+        stdout, stderr = process.communicate()
+    except BaseException:
+        process.kill()
+        process.wait()
+        raise
+    finally:
+        _child = None
+    return stdout, stderr, process.returncode
+
+
+@contextlib.contextmanager
+def signals_raise():
+    """Turns the first SIGTERM or SIGINT in the block into Interrupted, and restores the handlers after it.
+
+    Later signals are ignored until the block ends, so that they cannot cut short the
+    ending of the workers. Outside the main thread the block changes nothing, because
+    only the main thread can set handlers.
+    """
+    owner = os.getpid()
+    raised = []
+
+    def interrupt(signum, frame):
+        # A worker forked before it set its own handlers gets this one, and then has
+        # no ngspice run to end.
+        if os.getpid() != owner:
+            os._exit(128 + signum)
+        if not raised:
+            raised.append(signum)
+            raise Interrupted(signum)
+
+    previous = {}
+    if threading.current_thread() is threading.main_thread():
+        for number in ENDING_SIGNALS:
+            previous[number] = signal.signal(number, interrupt)
+    try:
+        yield
+    finally:
+        # getsignal gives None for a handler that was not set from Python
+        for number, handler in previous.items():
+            signal.signal(number, signal.SIG_DFL if handler is None else handler)
+
+
+def end_on_signals():
+    """Makes SIGTERM and SIGINT end this process's ngspice run and then the process.
+
+    This is for worker processes only, because the process exits at once, without
+    unwinding or flushing.
+    """
+    for number in ENDING_SIGNALS:
+        signal.signal(number, _end)
+
+
+def _end(signum, frame):
+    if _starting:
+        _held.append(signum)
+        return
+    # Kill and reap through the pid, not the Popen object, because the signal may have
+    # come while Popen held its own lock to wait for the child.
+    child = _child
+    if child is not None and child.returncode is None:
+        try:
+            os.kill(child.pid, signal.SIGKILL)
+            os.waitpid(child.pid, 0)
+        except (ProcessLookupError, ChildProcessError):
+            pass
+    os._exit(128 + signum)
 
 
 def printed(output, names, where):

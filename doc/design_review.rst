@@ -452,3 +452,46 @@ are the ones the sizer's repair touches.
      - The comparison is held within 25 %.
      - ``test_filter_fc_mismatch`` in ``tests/test_against_ngspice.py`` (5.62 %
        against 6.09 %).
+
+Findings of the tool as a designer meets it
+-------------------------------------------
+
+These came up while the tool was repaired for designers' own sizings, paths,
+interrupts and messages. The figures are in "Sizing gmc_lpf" and "gmc_lpf".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+   * - TL1
+     - high
+     - The sizer took fc and Q against the gain at 10 Hz and the noise from 1 Hz to
+       10 kHz whatever the cutoff. At fc = 10 Hz the predicted -3 dB point stayed
+       near 11.9 Hz at any tail current, and the bias solve ran the tail down to a
+       few pA, out of the cards' windows.
+     - The sizer takes the gain at fc / 100, the noise from 1 Hz to 10 fc and the
+       THD tone at the limits row's frequency scaled by fc, which is the 1 kHz
+       block's 10 Hz, 10 kHz and 100 Hz. A 10 Hz request now sizes.
+     - ``tests/test_cli.py`` (cutoffs at 5 Hz, 2 Hz and out of range) and the
+       rebuilt sizing of ``gmc_lpf``, byte for byte.
+   * - TL2
+     - medium
+     - The launcher's refusal tests only checked that a bench failed. While
+       ``cowgm bias`` printed figures the launcher could not read, three of them
+       passed for that reason and not for the fault they plant.
+     - Each refusal test names the message it expects.
+     - ``tests/test_benches.py``.
+   * - TL3
+     - medium
+     - A fit stopped by SIGTERM left its pool workers hung on a pipe for 35 s or
+       more and their ngspice runs going.
+     - The fit runs its decks in workers of its own, which kill their ngspice run
+       on SIGTERM or SIGINT, and waits for them before it exits with 128 plus the
+       signal's number.
+     - ``tests/test_fit_interrupt.py`` (a real fit stopped by SIGTERM, by SIGINT and
+       by SIGINT to its process group).

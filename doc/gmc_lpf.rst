@@ -119,6 +119,84 @@ and ``make benches`` runs signoff's spec check alone, every bench at every corne
 Each run folder that signoff leaves under ``build/signoff/`` holds the deck,
 ``bias.spice``, the header and the cells, so ``ngspice ac.sp`` there repeats the run.
 
+The same launcher runs a bench on a sizing of your own, at any corner that has a
+model card. After ``cowgm size --fc 2000 --q 1 --out build/f2k`` the ac bench at ss
+is run with::
+
+    benches/run ac --sizing build/f2k/sizing.json --corner ss
+
+The launcher writes the sizing's netlist (as ``cowgm netlist`` writes it) to
+``cells.spice``, the corner's models and ``.param vdd`` to ``header.spice``, and the
+bias that ``cowgm bias`` gives for that sizing to ``bias.spice``. It then runs the
+deck and prints its figures as it does for signoff. The run folder is
+``build/f2k/benches/ac_ss_85C_1v62_res-high_cap-high/``, and nothing is written
+outside it. A sizing that lies in the project outside ``build/``, such as the
+committed one, has its runs in ``build/benches/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - option
+     - meaning
+   * - ``--sizing FILE``
+     - the sizing to simulate; with it the SIGNOFF_ variables are ignored
+   * - ``--corner LABEL``
+     - a corner of the design file's limits file (tt, ss, ff) or of its own
+       [[corner]] tables (ff_hot)
+   * - ``--process P --temp T --vdd V``
+     - any other corner, with ``--res`` and ``--cap`` (typ by default)
+   * - ``--out FOLDER``
+     - the folder that holds the run folders
+
+Relative paths are taken from the folder the command is given in. A missing or
+garbled sizing file, an unknown corner label or bench, a corner with no card and an
+``--out`` that is a file are each refused with one line and exit 1, before anything
+is written. The netlist is the schematic, so ``fc_error_pct`` reads about 5 % there
+against the fc predicted for the extracted layout, and ``bias.txt`` holds the
+schematic prediction as ``fc_pred_schematic``. Note that the decks keep the 1 kHz
+block's test points (the gain at 10 Hz, a 100 Hz tone, noise up to 10 kHz) at every
+cutoff. The schematics of a sizing are netlisted with a third argument that names
+their folder::
+
+    cowgm schematic build/f2k/sizing.json --out build/f2k/xschem
+    xschem/netlist.sh gmc_lpf build/f2k/schematic build/f2k/xschem
+
+On 2026-12-24 a sizing at 2 kHz and Q 1 (``cowgm size --fc 2000 --q 1``) gave, with
+the ac, noise and thd benches on its schematic:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 14 16 14
+
+   * - corner
+     - fc (Hz)
+     - q
+     - fc_error_pct
+     - noise (uVrms)
+     - thd (dB)
+   * - tt
+     - 2114.5
+     - 0.9966
+     - 5.73
+     - 49.08
+     - -85.73
+   * - ss
+     - 2100.8
+     - 0.9911
+     - 5.01
+     - 51.75
+     - -86.16
+   * - ff
+     - 2132.1
+     - 1.0035
+     - 6.61
+     - 45.09
+     - -84.96
+
+The tool's schematic fc for that sizing is 2092.0 Hz at tt, 1.1 % under the bench,
+against 0.2 to 0.4 % for the 1 kHz block.
+
 The measurements are checked in ``tests/test_benches.py`` on fixtures of ideal
 elements in ``tests/cases/bench_*.spice``, each launched as signoff launches the
 benches. The table gives the figures of the run of 2026-12-24:
@@ -360,6 +438,14 @@ mean 1.21 mV, sigma 1.41 mV). ``cowgm size`` predicted 5.10 mV there and could n
 meet its own 3.85 mV goal inside the area. This stays open as
 ``miss:offset_ff_hot``. The mirror's mismatch dominates, and a larger mirror would
 lower its pole below 50 fc at the cold corner.
+
+A draw of 300 samples on the extraction (``signoff sim signoff/gmc_lpf.toml ac
+--corner tt --samples 300`` and the same for the offset, 2026-12-24) gives at tt fc
+from 947.4 to 1065.2 Hz with 3 sigma / mean of 6.17 % (95 % interval 5.71 to
+6.71 %), Q from 0.682 to 0.723 and an offset of -3.29 to 3.77 mV (mean +- 3 sigma),
+so no sample leaves the fc, Q or offset limits. At ff 85 C 1.98 V the same draw
+gives mean + 3 sigma of 5.17 mV, and samples 185 and 202 read +5.44 and +5.34 mV,
+the only two of 300 outside 5 mV.
 
 3 sigma of fc is 5.5 to 7.5 % against the 15 % that the fc row allows. The tool's
 figure counts the tails, the bias diode and both mirrors. A mirror whose ratio is

@@ -584,7 +584,18 @@ fits the corners of a limits file alone. One corner at a time, for example a
 crossing, is fitted with
 ``cowgm fit --process ss --temp -40 --vdd 1.62 --res high --cap high``. Each run
 writes its decks and ngspice output under ``build/fit/``, and ``--jobs`` sets how
-many decks run at once (one a core by default).
+many decks run at once (one a core by default). The fit prints one line on stderr
+as each deck finishes (``12 of 27 decks done (nfet L 4 um at tt_27C_1v80_res-typ_cap-typ)``),
+which ``--quiet`` silences.
+
+The decks run in worker processes of our own, each fed one deck at a time. When
+the fit is stopped by SIGTERM or Ctrl-C, each worker kills its ngspice run and
+exits, the fit waits for every worker, writes no card and exits with 128 plus the
+signal's number (143 or 130) after one line on stderr. Cards are only written once
+every deck has passed, each through a temporary file, so an earlier card stays
+whole. A stopped fit leaves ``interrupted.txt`` in the corner's folder under
+``build/fit/``, which names the signal and the deck folders that hold partial or
+older output, and the next fit of that corner removes it.
 
 As a benchmark, ``make models`` took 21.9 s of wall time and 143 s of CPU time on
 8 cores on 2026-12-24. Four corners make 108 decks (22 sweep decks, 2 noise decks,

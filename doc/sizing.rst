@@ -45,7 +45,20 @@ rebuild:
      - the plot of noise and area against the C2 count (below)
 
 ``--fc``, ``--q`` and ``--noise`` (uVrms) take the place of the design file's
-figures. ``cowgm bias --process P --temp T --vdd V --res R --cap C`` prints the bias
+figures. Without ``--out`` the sizing goes to ``build/sizing``, so a designer's own
+run never touches the committed views, which ``make views`` writes by naming them.
+The sizer prints the unit counts searched and the candidate designs predicted on
+stderr as it goes (``--quiet`` silences them), and ``--verbose`` prints the figures
+of every count on stdout. With the committed cards and the 20,000 um2 area it sizes
+fc from about 10 Hz to 10 kHz at Q 0.707 (runs of 2026-12-24 at 5, 10, 10k and
+15k Hz). Below, the tail currents fall under the cards' fitted windows, and above,
+no count meets the supply current, Q and fc spread together.
+
+Paths inside a design file (``limits``, ``models``) and a sizing file
+(``targets.design``) are taken from the project's root, the nearest folder above
+the file that holds ``pyproject.toml``, or from the file's own folder outside a
+project. The generated files name their sources the same way, so every command
+gives the same output from any working folder. ``cowgm bias --process P --temp T --vdd V --res R --cap C`` prints the bias
 current of the committed sizing at any corner that has a card, with the predicted fc
 of the extracted layout (``fc_pred``, which the benches are given) and of the
 schematic (``fc_pred_schematic``).
@@ -500,9 +513,12 @@ Bad input
 ---------
 
 A cutoff, Q or noise budget that is not a positive number, a Q outside 0.5 to 5, a
-kit the tool does not know (the tests use ``nokit``), a garbled or incomplete
-design file, a missing card and a noise budget that no design inside the area can
-meet all stop ``cowgm size`` with a message that names the problem and, where
-there is one, the nearest feasible value (for example the lowest noise reachable
-inside the area). The three files are written through temporary files after the
+cutoff whose tail current falls outside the cards' fitted windows, a kit the tool
+does not know (the tests use ``nokit``), a garbled or incomplete design file (an
+unknown key is named as such), a missing card, an output that is a file or cannot
+be made, and a budget that no design inside the area can meet all stop
+``cowgm size`` with one line that names the problem and, where there is one, the
+nearest feasible value (for example the lowest noise reachable inside the area).
+The output folder is checked before the search starts. Ctrl-C ends the command
+with one line and exit code 130, and SIGTERM with exit code 143. The three files are written through temporary files after the
 whole search has passed, so a refused run leaves the earlier ones in place.

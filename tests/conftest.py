@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from cowgm import schematic, sizes
+from cowgm import resolve, schematic, sizes
 
 REPO = Path(__file__).resolve().parent.parent
 SIZING = REPO / "design" / "gmc_lpf" / "sizing.json"
@@ -19,6 +19,9 @@ REMOVE = object()
 def edited_sizing(folder, edits, name="sizing.json", base=SIZING):
     """A copy of a sizing file with {dotted.key: value} edits, such as {"capacitors.c1_units": 3}."""
     data = json.loads(Path(base).read_text())
+    # the copy lies outside the project, so it names the design file in full
+    if isinstance(data.get("targets"), dict) and isinstance(data["targets"].get("design"), str):
+        data["targets"]["design"] = str(resolve(data["targets"]["design"], base))
     for dotted, value in edits.items():
         *parents, key = dotted.split(".")
         table = data

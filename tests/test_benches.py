@@ -32,11 +32,11 @@ def filled(tmp_path, name, **values):
     return path
 
 
-def launch(tmp_path, bench, netlist, unset=(), path=None, **corner):
+def launch(tmp_path, bench, netlist, unset=(), path=None, header=HEADER, **corner):
     """benches/run BENCH started the way signoff starts it, in a fresh run folder."""
     folder = tmp_path / f"run_{next(RUNS)}"
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    settings = {**CORNER, **corner, "DIR": str(folder), "HEADER": str(HEADER), "NETLIST": str(netlist)}
+    settings = {**CORNER, **corner, "DIR": str(folder), "HEADER": str(header), "NETLIST": str(netlist)}
     environment.update({f"SIGNOFF_{key}": value for key, value in settings.items() if key not in unset})
     if path is not None:
         environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
@@ -58,10 +58,12 @@ def measure(tmp_path, bench, netlist):
     return figures, folder
 
 
-def refused(result):
+def refused(result, reason):
+    """A launch that failed for reason (text its stderr must hold) and printed no figure."""
     printed = [line for line in result.stdout.splitlines() if "=" in line]
     assert result.returncode != 0, f"benches/run passed:\n{result.stdout}"
     assert not printed, f"benches/run failed but printed {printed}"
+    assert reason in result.stderr, f"benches/run failed for another reason than {reason!r}:\n{result.stderr}"
 
 
 def bias(folder):
@@ -129,7 +131,7 @@ def test_ac_refuses_a_single_pole(tmp_path):
     # The phase of one RC only nears -90 degrees, so the Q measure finds no crossing.
     resistance = 100e3
     netlist = filled(tmp_path, "rc", resistance=resistance, capacitance=1 / (2 * math.pi * 1e3 * resistance))
-    refused(launch(tmp_path, "ac", netlist)[0])
+    refused(launch(tmp_path, "ac", netlist)[0], "meas ac f_90 when phase_deg=-9.000000e+01 fall=1 failed")
 
 
 # noise
@@ -192,40 +194,40 @@ def test_op_supply_current(tmp_path):
 # launcher failures
 
 def test_launcher_missing_netlist(tmp_path):
-    refused(launch(tmp_path, "op", tmp_path / "missing.spice")[0])
+    refused(launch(tmp_path, "op", tmp_path / "missing.spice")[0], "missing.spice, which does not exist")
 
 
 def test_launcher_unset_run_folder(tmp_path):
-    refused(launch(tmp_path, "op", filled(tmp_path, "load", resistance=1e6), unset=("DIR",))[0])
+    refused(launch(tmp_path, "op", filled(tmp_path, "load", resistance=1e6), unset=("DIR",))[0],
+            "SIGNOFF_DIR is not set")
 
 
 def test_launcher_garbled_netlist(tmp_path):
-    refused(launch(tmp_path, "op", CASES / "bench_garbled.spice")[0])
+    refused(launch(tmp_path, "op", CASES / "bench_garbled.spice")[0], "unknown parameter (ten)")
 
 
 def test_launcher_unknown_bench(tmp_path):
-    refused(launch(tmp_path, "pz", filled(tmp_path, "load", resistance=1e6))[0])
+    refused(launch(tmp_path, "pz", filled(tmp_path, "load", resistance=1e6))[0], "there is no bench 'pz'")
 
 
-@pytest.mark.parametrize("printed", [
-    "fc_hz = abc\nq = 0.7\nfc_error_pct = 1\n",
-    "fc_hz = 1000\nq = 0.7\nfc_error_pct = 1\n" * 2,
-    "",
+@pytest.mark.parametrize("printed, reason", [
+    ("fc_hz = abc\nq = 0.7\nfc_error_pct = 1\n", "cannot read 'abc' as a number"),
+    ("fc_hz = 1000\nq = 0.7\nfc_error_pct = 1\n" * 2, "fc_hz is printed twice"),
+    ("", "ngspice printed no fc_hz, q, fc_error_pct"),
 ], ids=["garbled", "twice", "nothing"])
-def test_launcher_fake_ngspice(tmp_path, printed):
+def test_launcher_fake_ngspice(tmp_path, printed, reason):
     folder = tmp_path / "bin"
     folder.mkdir()
     fake = folder / "ngspice"
     fake.write_text(f"#!/bin/sh\ncat <<'END'\n{printed}END\n")
     fake.chmod(0o755)
-    refused(launch(tmp_path, "ac", filled(tmp_path, "load", resistance=1e6), path=folder)[0])
+    refused(launch(tmp_path, "ac", filled(tmp_path, "load", resistance=1e6), path=folder)[0], reason)
 
 
 def test_launcher_corner_without_card(tmp_path):
     result, _ = launch(tmp_path, "op", filled(tmp_path, "load", resistance=1e6),
                        PROCESS="ss", TEMP="-40", VDD="1.62")
-    refused(result)
-    assert "ss_n40C_1v62_res-typ_cap-typ" in result.stderr, result.stderr
+    refused(result, "no model card for corner ss_n40C_1v62_res-typ_cap-typ")
 
 
 # figures line of a deck

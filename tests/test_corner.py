@@ -89,7 +89,13 @@ def test_model_files_refuses_unknown_kit():
         Corner("tt", 27, 1.8).model_files("nokit")
 
 
-def test_model_files_refuses_unset_pdk_root(monkeypatch):
+def test_model_files_take_opt_pdk_when_pdk_root_is_unset(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(CowgmError, match="PDK_ROOT is not set"):
+    files = Corner("tt", 27, 1.8).model_files("sky130A")
+    assert all(str(path).startswith("/opt/pdk/sky130A/") for path in files)
+
+
+def test_model_files_refuse_pdk_root_that_is_no_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "none"))
+    with pytest.raises(CowgmError, match=f"PDK_ROOT={tmp_path / 'none'} is not a folder"):
         Corner("tt", 27, 1.8).model_files("sky130A")

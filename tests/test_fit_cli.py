@@ -31,11 +31,11 @@ def test_fit_refuses(tmp_path, capsys, arguments, problem):
     assert not out.exists()
 
 
-def test_fit_refuses_unset_pdk_root(tmp_path, capsys, monkeypatch):
-    monkeypatch.delenv("PDK_ROOT")
+def test_fit_refuses_pdk_root_that_is_no_folder(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "none"))
     out = tmp_path / "models"
     assert main(["fit", *TT, "--out", str(out), "--runs", str(tmp_path / "runs")]) == 1
-    assert "PDK_ROOT is not set" in capsys.readouterr().err
+    assert f"PDK_ROOT={tmp_path / 'none'} is not a folder" in capsys.readouterr().err
     assert not out.exists()
 
 

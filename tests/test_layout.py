@@ -165,8 +165,8 @@ def test_unknown_kit_writes_no_gds(tmp_path):
 
 
 def test_missing_pdk_root_is_refused(tmp_path, monkeypatch):
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(CowgmError, match="PDK_ROOT is not set"):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "none"))
+    with pytest.raises(CowgmError, match="is not a folder"):
         layout.build(sizes.load(SIZING), tmp_path / "build", OTA_ONLY)
     assert not list((tmp_path / "build").rglob("*.gds"))
 

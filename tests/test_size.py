@@ -56,6 +56,9 @@ def design_copy(folder, *edits, models=None):
         models = folder / "no_cards"
         models.mkdir(exist_ok=True)
     edits = edits + ((r'^models = .*$', f'models = "{models}"'),)
+    # the copy lies outside the project, so its limits file is named in full
+    if not any(pattern.startswith("^limits") for pattern, _ in edits):
+        edits += ((r'^limits = "(.*)"$', f'limits = "{REPO}/\\1"'),)
     for pattern, replacement in edits:
         text, count = re.subn(pattern, replacement, text, flags=re.M)
         assert count == 1, f"{pattern!r} matches {count} lines of {DESIGN}"
@@ -475,7 +478,7 @@ def test_filter_against_biquad(c1, c2, c_pair, c_out, wiring):
     f0 = 1000.0
     gm = 2 * math.pi * f0 * math.sqrt(ca * cb)
     q = math.sqrt(cb / ca)
-    filter_ = size.Filter(hand_point(gm=gm, c_pair=c_pair, c_out=c_out), c1, c2, wiring)
+    filter_ = size.Filter(hand_point(gm=gm, c_pair=c_pair, c_out=c_out), c1, c2, wiring, 10.0)
 
     # |H|^2 = 1 / ((1 - x)^2 + x / Q^2) with x = (f / f0)^2, taken against 10 Hz
     def denominator(x):
@@ -849,13 +852,20 @@ def test_supply_budget_is_the_row_over_its_margin(corner_cards):
 
 # cowgm bias
 
+BIAS_UNITS = {"corner": None, "ibias": "A", "tail": "A", "fc_pred": "Hz", "fc_pred_schematic": "Hz"}
+
+
 def bias_lines(out):
+    """cowgm bias's figures without their units, each unit checked."""
     figures = {}
     for line in out.splitlines():
         key, separator, value = line.partition(" = ")
-        assert separator, f"cannot read {line!r}"
+        assert separator and key in BIAS_UNITS, f"cannot read {line!r}"
+        if BIAS_UNITS[key]:
+            value, _, unit = value.partition(" ")
+            assert unit == BIAS_UNITS[key], f"{line!r} does not end in {BIAS_UNITS[key]}"
         figures[key] = value
-    assert set(figures) == {"corner", "ibias", "tail", "fc_pred", "fc_pred_schematic"}, out
+    assert set(figures) == set(BIAS_UNITS), out
     return figures
 
 

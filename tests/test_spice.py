@@ -1,3 +1,9 @@
+import multiprocessing
+import os
+import signal
+import time
+from pathlib import Path
+
 import pytest
 
 from cowgm import CowgmError, spice
@@ -133,3 +139,61 @@ def test_run_refuses_missing_ngspice(tmp_path, monkeypatch):
 ])
 def test_trouble_takes_error_only_as_a_word(line, trouble):
     assert bool(spice.TROUBLE.search(line)) == trouble
+
+
+# Signals
+
+STOP_GUARD_S = 60
+
+
+def fake_ngspice(folder):
+    """An ngspice that writes its pid to ngspice.pid in its run folder and then never ends."""
+    folder.mkdir()
+    fake = folder / "ngspice"
+    fake.write_text("#!/bin/sh\necho $$ > ngspice.pid\nexec sleep infinity\n")
+    fake.chmod(0o755)
+    return folder
+
+
+def run_in_worker(folder):
+    spice.end_on_signals()
+    spice.run(DIVIDER, folder, KIT)
+
+
+@pytest.mark.parametrize("signum", [signal.SIGTERM, signal.SIGINT], ids=["sigterm", "sigint"])
+def test_worker_ends_its_ngspice_on_signal(tmp_path, monkeypatch, signum):
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path / 'bin')}{os.pathsep}{os.environ['PATH']}")
+    folder = tmp_path / "run"
+    worker = multiprocessing.get_context("fork").Process(target=run_in_worker, args=(folder,))
+    worker.start()
+    try:
+        deadline = time.monotonic() + STOP_GUARD_S
+        while not (folder / "ngspice.pid").is_file() or not (folder / "ngspice.pid").read_text().strip():
+            if time.monotonic() > deadline:
+                pytest.fail(f"the fake ngspice did not start within {STOP_GUARD_S} s")
+            time.sleep(0.02)
+        child = int((folder / "ngspice.pid").read_text())
+
+        os.kill(worker.pid, signum)
+        worker.join(STOP_GUARD_S)
+        assert worker.exitcode == 128 + signum
+        # reaped by the worker, so not even a zombie is left
+        assert not Path(f"/proc/{child}").exists()
+    finally:
+        if worker.exitcode is None:
+            worker.kill()
+            worker.join()
+
+
+def test_signals_raise_once_and_restore_handlers():
+    before = {number: signal.getsignal(number) for number in spice.ENDING_SIGNALS}
+    with pytest.raises(spice.Interrupted) as raised:
+        with spice.signals_raise():
+            try:
+                os.kill(os.getpid(), signal.SIGTERM)
+            finally:
+                # a second signal while the first is handled is ignored
+                os.kill(os.getpid(), signal.SIGINT)
+    assert raised.value.signum == signal.SIGTERM
+    assert str(raised.value) == "stopped by SIGTERM"
+    assert {number: signal.getsignal(number) for number in spice.ENDING_SIGNALS} == before

@@ -1,9 +1,9 @@
 #!/bin/sh
-# Netlist xschem/CELL.sch into OUTDIR/CELL.spice as a subcircuit, for LVS and testbenches
+# Netlist CELL.sch of SCHEMATICS (default: this folder) into OUTDIR/CELL.spice as a subcircuit
 set -eu
 
-if [ $# -ne 2 ]; then
-    echo "usage: $0 CELL OUTDIR" >&2
+if [ $# -lt 2 ] || [ $# -gt 3 ]; then
+    echo "usage: $0 CELL OUTDIR [SCHEMATICS]" >&2
     exit 2
 fi
 cell=$1
@@ -11,8 +11,15 @@ out=$2
 kit=sky130A
 
 here=$(cd "$(dirname "$0")" && pwd)
-schematic=$here/$cell.sch
-rcfile=${PDK_ROOT:?PDK_ROOT is not set}/$kit/libs.tech/xschem/xschemrc
+folder=${3:-$here}
+if [ ! -d "$folder" ]; then
+    echo "netlist.sh: $folder is not a folder" >&2
+    exit 1
+fi
+folder=$(CDPATH= cd -- "$folder" && pwd)
+schematic=$folder/$cell.sch
+# PDK_ROOT defaults to /opt/pdk, as in cowgm and the Makefile
+rcfile=${PDK_ROOT:-/opt/pdk}/$kit/libs.tech/xschem/xschemrc
 for file in "$schematic" "$rcfile"; do
     if [ ! -f "$file" ]; then
         echo "netlist.sh: $file does not exist" >&2
@@ -27,9 +34,10 @@ mkdir -p "$work/home/.xschem" "$work/netlist"
 
 # xschem can exit 1 without a netlist when HOME has no .xschem folder, so it
 # gets a fresh HOME with one. The kit's xschemrc would also open TCP port
-# 2022 for waveform viewers, which parallel runs would fight over.
+# 2022 for waveform viewers, which parallel runs would fight over. The
+# children's symbols and schematics come from the same folder as the cell.
 if ! HOME=$work/home \
-    XSCHEM_USER_LIBRARY_PATH=$here \
+    XSCHEM_USER_LIBRARY_PATH=$folder \
     xschem -n -s -q -x -r --rcfile "$rcfile" \
         --tcl 'set undo_type memory; set bespice_listen_port {}; set lvs_netlist 1; set top_is_subckt 1' \
         -o "$work/netlist" -N "$cell.spice" "$schematic" \

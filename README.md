@@ -44,7 +44,8 @@ met and every part of the plan not yet built.
     xschem/           generated schematics and symbols, and the netlisting script
     netlist/          the generated SPICE netlist of gmc_lpf
     benches/          the ngspice decks of gmc_lpf (op, ac, thd, noise, offset) and run,
-                      the launcher that signoff starts for each corner and sample
+                      the launcher that signoff starts for each corner and sample, and
+                      that a designer starts on a sizing of their own
     signoff/          sign-off configuration, the specification and the open items
     tests/            pytest; cases/ for inputs we write, fixtures/ for files from elsewhere,
                       faults/ for planted faults
@@ -53,22 +54,46 @@ met and every part of the plan not yet built.
                       (gmc_lpf.rst) and the design review
 
 `make models` fits the model cards of the sizing corners into build/models/ (about
-22 s on 8 cores). `make views` runs `cowgm size design/gmc_lpf.toml`, which writes
-`design/gmc_lpf/sizing.json`, `prediction.json` and `search.svg` (about 10 s), then
-the netlist, the schematics and their xschem netlists, and `make layout` the GDS
-of `gmc_ota` and `gmc_lpf` (about 3 s).
-The generated files are committed, and CI fails when a rebuild changes them.
-`cowgm size --q 0.5 --out DIR` sizes for another Q (also `--fc` and `--noise` in
-uVrms), and prints every constraint and goal with its worst corner and what binds.
-`cowgm bias --process ss --temp 85 --vdd 1.62 --res high --cap high` prints the bias
-current of the committed sizing at a corner that has a card, with the predicted fc of
-the extracted layout (`fc_pred`, which the benches get) and of the schematic.
-`make unit-capacitance` (`cowgm unitcap design/gmc_lpf.toml`) draws a 3 x 3 MIM
-array, extracts it with Magic as signoff's pex does and prints the capacitance that
-extraction adds to each unit (about 1 s); the design file stores that figure as
-`extracted_added_f`, and the sizer solves the bias on it. `cowgm fit --process ss --temp -40 --vdd 1.62 --res high --cap high` fits one
-more corner, and `cowgm card CARD nfet --w 8 --l 8 --ids 1e-9 --vsb 0.45` prints one
-device's figures from a card.
+22 s on 8 cores). `make views` runs `cowgm size design/gmc_lpf.toml --out
+design/gmc_lpf`, which writes `sizing.json`, `prediction.json` and `search.svg` (about
+10 s), then the netlist, the schematics and their xschem netlists, and `make layout`
+the GDS of `gmc_ota` and `gmc_lpf` (about 3 s). The generated files are committed,
+and CI fails when a rebuild changes them. `make unit-capacitance`
+(`cowgm unitcap design/gmc_lpf.toml`) draws a 3 x 3 MIM array, extracts it with Magic
+as signoff's pex does and prints the capacitance that extraction adds to each unit
+(about 1 s); the design file stores that figure as `extracted_added_f`, and the
+sizer solves the bias on it.
+
+## Sizing a filter of your own
+
+Every command takes its paths from the command line as given and the paths inside
+design and sizing files from the project's root, so it runs from any folder. The
+kit comes from `PDK_ROOT`, or from `/opt/pdk` when that is unset. Without `--out`
+each writer puts its files under `build/`, and a committed view is only written
+when `--out` names it, as the Makefile does.
+
+    cowgm size --fc 2000 --q 1 --out build/f2k      # sizing.json, prediction.json, search.svg
+    cowgm netlist build/f2k/sizing.json --out build/f2k/gmc_lpf.spice
+    cowgm schematic build/f2k/sizing.json --out build/f2k/xschem
+    xschem/netlist.sh gmc_lpf build/f2k/schematic build/f2k/xschem
+    cowgm layout build/f2k/sizing.json --build build/f2k
+    benches/run ac --sizing build/f2k/sizing.json --corner ss
+
+`cowgm size` takes `--fc` (Hz), `--q` and `--noise` (uVrms) in place of the design
+file's. With the committed cards and the 20,000 um2 area it sizes fc from about
+10 Hz to 10 kHz at Q 0.707, Q from 0.5 to about 4.2 (5 is refused), and at 1 kHz
+no noise budget under about 56 uVrms. It prints its progress on stderr
+(`--quiet` silences it) and every constraint and goal with its worst corner and what
+binds. `cowgm bias --process ss --temp 85 --vdd 1.62 --res high --cap high --sizing
+FILE` prints the bias current of a sizing at a corner that has a card, with the
+predicted fc of the extracted layout (`fc_pred`, which the benches get) and of the
+schematic. `benches/run BENCH --sizing FILE --corner LABEL` (or `--process`, `--temp`,
+`--vdd`) runs one bench on that sizing and prints the figures that signoff gets; its
+run folder is `build/f2k/benches/BENCH_CORNER/` here. `cowgm fit --process ss --temp
+-40 --vdd 1.62 --res high --cap high` fits one more corner, and `cowgm card CARD nfet
+--w 8 --l 8 --ids 1e-9 --vsb 0.45` prints one device's figures from a card. Each
+command's `--help` gives its defaults. Bad input ends in one line on stderr and exit
+code 1, Ctrl-C in exit code 130 and SIGTERM in 143.
 
 `make benches` runs every bench at tt, ss and ff and the 40 mismatch samples at tt
 on the extracted layout (signoff's spec check alone, about 20 s on 8 cores), and
