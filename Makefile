@@ -11,7 +11,7 @@ COWGM := $(BIN)/python -m cowgm
 LIMITS := signoff/gmc_lpf.limits.toml
 DESIGN := design/gmc_lpf.toml
 
-.PHONY: all setup models views layout benches test open clean unit-capacitance
+.PHONY: all setup models views layout benches test open clean unit-capacitance datasheet
 
 all: models views layout
 
@@ -72,6 +72,10 @@ build/gds/gmc_ota.gds build/gds/gmc_lpf.gds &: $(SIZING) $(DESIGN) $(wildcard co
 # (not part of all), whose last line is the one to store in the design file's [capacitor] table
 unit-capacitance: setup
 	$(COWGM) unitcap $(DESIGN) --build build
+
+# the datasheet and its plots from the newest signoff run; refused when the run is not of this commit
+datasheet: setup
+	$(COWGM) datasheet gmc_lpf --out doc
 
 # every bench at every corner, as signoff's spec check runs them
 benches: models views

@@ -21,9 +21,18 @@ xdut vdd 0 vin vout ibias gmc_lpf
 .control
 set num_threads=1
 set numdgt=10
+set wr_singlescale
+set wr_vecnames
 ac dec 50 1 100k
 let gain_db = vdb(vout)
 let phase_deg = 180/pi*cph(v(vout))
+
+* curve for the datasheet
+* wrdata only complains on stderr when it cannot write, so the old file is removed
+* first and the new one checked, to avoid a stale curve beside fresh figures.
+shell rm -f ac_gain.txt
+wrdata ac_gain.txt gain_db phase_deg
+shell test -f ac_gain.txt || echo "error: ngspice wrote no ac_gain.txt"
 
 * fc: the first fall through 3 dB below the gain at 10 Hz
 meas ac gain_10hz_db find gain_db at=10

@@ -20,7 +20,18 @@ xdut vdd 0 vin vout ibias gmc_lpf
 .control
 set num_threads=1
 set numdgt=10
+set wr_singlescale
+set wr_vecnames
 noise v(vout) vin dec 20 1 10k
+
+* density for the datasheet, in V/sqrt(Hz)
+* As in the ac bench, the file is removed first and checked after, because wrdata
+* only complains on stderr when it cannot write.
+setplot noise1
+shell rm -f noise_density.txt
+wrdata noise_density.txt onoise_spectrum
+shell test -f noise_density.txt || echo "error: ngspice wrote no noise_density.txt"
+
 setplot noise2
 let onoise_uvrms = 1e6*onoise_total
 print onoise_uvrms

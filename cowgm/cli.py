@@ -142,6 +142,17 @@ def _unitcap(args):
     print(extraction.report(*extraction.measure(args.design, args.build)))
 
 
+def _datasheet(args):
+    from cowgm import datasheet
+    writable_folder(args.out, "--out")
+    config = Path(args.config or f"signoff/{args.cell}.toml")
+    run = Path(args.run_folder or f"build/signoff/{args.cell}")
+    root = datasheet.root_of(config)
+    commit = datasheet.commit_of(root, run)
+    for path in datasheet.write(root, args.cell, config, run, commit, args.out):
+        print(f"wrote {path}")
+
+
 class _Help(argparse.HelpFormatter):
     """Help that gives each option's default, where it has one."""
 
@@ -225,6 +236,13 @@ def _parser():
                   "adds beside its device")
     command.add_argument("design", nargs="?", default="design/gmc_lpf.toml", help="design file")
     command.add_argument("--build", default="build", help="build folder, worked in at BUILD/unitcap")
+
+    command = add("datasheet", _datasheet, "write a block's datasheet and its plots from the newest signoff run "
+                  "of its configuration")
+    command.add_argument("cell", help="the block, such as gmc_lpf")
+    command.add_argument("--config", help="signoff configuration (default: signoff/CELL.toml)")
+    command.add_argument("--run", dest="run_folder", metavar="RUN", help="signoff's run folder of the configuration (default: build/signoff/CELL)")
+    command.add_argument("--out", default="doc", help="folder of CELL_datasheet.rst and its plots in CELL_datasheet/")
     return parser
 
 

@@ -124,14 +124,17 @@ Findings of the first review
      - ``make models`` fitted only the three sign-off corners, so the four crossings
        (ss -40 C 1.62 V, ff 85 C 1.62 V, ss caps low, ff caps high) had no card and
        the launcher had nothing to read.
-     - A card is named by its whole corner. ``make crossings`` fits the crossing
-       cards and runs the crossings from a configuration of its own. The launcher
-       stops with a clear error when a card is missing.
+     - A card is named by its whole corner. The five crossings (the four above and
+       ff 85 C 1.98 V) are corners of ``signoff/gmc_lpf.toml`` and of
+       ``design/gmc_lpf.toml``, so ``make models`` fits their cards and CI signs the
+       filter off at eight corners; the plan's separate ``make crossings`` was not
+       needed. The launcher stops with a clear error when a card is missing.
      - Cards are named by the whole corner (``tests/test_corner.py``), and the tool
        refuses a corner with no card (``tests/test_card.py``). ``benches/run`` at
-       ss -40 C 1.62 V fails and names the corner
-       (``tests/test_benches.py``). The crossings run is not done yet
-       (``plan:crossings``).
+       ss -40 C 1.62 V with res and cap typ, which has no card, fails and names the
+       corner (``tests/test_benches.py``, ``tests/test_bench_designer.py``). The
+       crossings with their headroom: "Characterisation", section "gmc_lpf", from
+       the signoff run it names.
    * - DR10
      - medium
      - The budgets assumed 8 + 16 units at 4.4 nA, but the plan's own C2 rule
@@ -227,7 +230,8 @@ figures and runs behind them are in "Sizing gmc_lpf".
      - The offset row is a stretch row, so the sizer holds the offset as a goal and
        takes the design nearest it among those that meet every row and rule. The
        shortfall stays in ``miss:offset_ff_hot``, where the offset bench gives
-       5.45 mV on the schematic and on the extraction.
+       5.45 mV on the schematic and on the extraction. CI prints it from our own
+       stretch row ``offset_ff_hot``.
      - ``prediction.json`` notes; the offset figures against ngspice (systematic at
        tt and ff 85 C, sigma on 40 samples) in ``tests/test_against_ngspice.py``.
    * - SZ2
@@ -295,7 +299,8 @@ reasoning are in "gmc_ota", section "Review cases on the first sizes".
        ``_ff_hot``). The sized filter's systematic offset at tt and ff 85 C against
        ngspice, within 0.06 mV. The offset bench at ff 85 C 1.98 V gives 5.45 mV
        on 40 samples, on the schematic and on the extraction
-       (``miss:offset_ff_hot``).
+       (``miss:offset_ff_hot``); on the extraction it runs in CI as the stretch row
+       ``offset_ff_hot`` of ``signoff/gmc_lpf.toml``.
 
 Findings of the benches
 -----------------------
@@ -495,3 +500,38 @@ interrupts and messages. The figures are in "Sizing gmc_lpf" and "gmc_lpf".
        signal's number.
      - ``tests/test_fit_interrupt.py`` (a real fit stopped by SIGTERM, by SIGINT and
        by SIGINT to its process group).
+
+Findings of the characterisation
+--------------------------------
+
+These came up while the crossings went into CI and the datasheet was built. The
+figures are in "Characterisation", "gmc_lpf" and "gmc_lpf datasheet".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+   * - CH1
+     - medium
+     - ngspice's ``wrdata`` reports a file it cannot write on stderr only and goes
+       on, so a curve left by an earlier run would have been drawn beside fresh
+       figures.
+     - The ac and noise decks remove the old curve first and print an error, which
+       fails the bench, when no new file appears.
+     - ``tests/test_benches.py`` (a run folder where the curve cannot be written
+       fails the bench).
+   * - CH2
+     - medium
+     - The dynamic range needs the largest tone under 1 % THD, and a bisection whose
+       bracket does not hold the answer would print one of its ends as the figure.
+     - The thd bench checks both ends first: it fails when THD reaches 1 % at the
+       10 mV test tone or stays under it at vdd/2.
+     - ``tests/test_benches.py`` (polynomial fixtures with a known limit, and one
+       past each end); the bench against the tool's HD2 and HD3 grown to 1 % at tt
+       (431.6 against 384.8 mV on the schematic, within 30 %) in
+       ``tests/test_against_ngspice.py``.

@@ -87,8 +87,10 @@ Each bench is an ngspice deck in ``benches/``. signoff runs them through
        crosses -90 degrees over the gain at 10 Hz), ``fc_error_pct`` (against
        ``cowgm bias``'s fc for the corner)
    * - thd
-     - transient, 10 mV peak at 100 Hz, 70 ms at a 10 us step
-     - ``thd_db`` (harmonics 2 to 10), ``hd2_db``, ``hd3_db``
+     - transient, 10 mV peak at 100 Hz, 70 ms at a 10 us step, then the same
+       transient at up to 13 more amplitudes
+     - ``thd_db`` (harmonics 2 to 10), ``hd2_db``, ``hd3_db`` of the 10 mV tone;
+       ``thd_limit_mvpk``, the peak amplitude where THD reaches 1 %
    * - noise
      - output noise, 1 Hz to 10 kHz, 20 points per decade
      - ``onoise_uvrms``
@@ -109,6 +111,35 @@ reference hangs from a supply of its own, so the op bench measures both currents
 The thd deck uses ngspice's ``fourier`` with a 20 Hz fundamental. Its last period
 is then 20 ms to 70 ms, which is the five periods of the tone after two periods of
 settling, and the tone's harmonics are its multiples of 5.
+
+The largest tone the block takes is found by bisection in the same deck. The tone's
+amplitude is a parameter that ``alterparam`` changes between runs. The 10 mV test
+tone is the bottom of the bracket and vdd/2 its top, where the input already spans
+the whole supply. The bench fails when THD reaches 1 % at the bottom or stays under
+it at the top, so a figure outside the bracket is never printed. Twelve halvings of
+the bracket in log amplitude follow, which leave even the widest one (10 mV to 990 mV
+at 1.98 V) 0.11 % wide, and ``thd_limit_mvpk`` is its middle. The search adds
+about 6 s to the bench at each corner. Row ``thd_limit`` of
+``signoff/gmc_lpf.toml`` (our own, at least 10 mV) holds it to the thd row's own
+tone.
+
+The ac and noise benches also write their curves for the datasheet into their run
+folders with ``wrdata``. Each deck removes the old file first and fails when no new
+one appears, because ``wrdata`` only complains on stderr when it cannot write.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 64
+
+   * - file
+     - bench
+     - columns
+   * - ``ac_gain.txt``
+     - ac
+     - frequency (Hz), ``gain_db``, ``phase_deg``, 1 Hz to 100 kHz
+   * - ``noise_density.txt``
+     - noise
+     - frequency (Hz), ``onoise_spectrum`` (V/sqrt(Hz)), 1 Hz to 10 kHz
 
 To run one bench while designing::
 
@@ -143,7 +174,7 @@ committed one, has its runs in ``build/benches/``.
      - the sizing to simulate; with it the SIGNOFF_ variables are ignored
    * - ``--corner LABEL``
      - a corner of the design file's limits file (tt, ss, ff) or of its own
-       [[corner]] tables (ff_hot)
+       [[corner]] tables (the five crossings, such as ff_hot)
    * - ``--process P --temp T --vdd V``
      - any other corner, with ``--res`` and ``--cap`` (typ by default)
    * - ``--out FOLDER``
@@ -383,11 +414,11 @@ schematic's, about 2 % of it because the tool takes the extracted unit.
 Mismatch
 --------
 
-signoff runs the mismatch samples at tt. The same benches were run at ss, ff and
-ff 85 C 1.98 V outside CI with ``signoff sim ... --schematic`` (40 samples) on
-2026-12-24 (ff 85 C comes from ``signoff/gmc_lpf_crossings.toml``, corner
-``ff_hot``). Mean and sigma are taken from the 3 sigma limits that signoff
-printed.
+signoff runs the mismatch samples at tt, and the offset's again at ``ff_hot``
+(ff 85 C 1.98 V, our own stretch row ``offset_ff_hot``). The same benches were run
+at ss, ff and ff 85 C 1.98 V outside CI with ``signoff sim ... --schematic`` (40
+samples) on 2026-12-24. Mean and sigma are taken from the 3 sigma limits that
+signoff printed.
 
 .. list-table::
    :header-rows: 1
@@ -433,8 +464,9 @@ The offset row is a stretch row at the specification's three corners, and it
 holds there. At ff 85 C 1.98 V, where the systematic offset peaks (1.23 mV with no
 mismatch on the extraction), mean plus 3 sigma reaches 5.45 mV on the schematic
 and 5.45 mV on the extraction
-(``signoff sim signoff/gmc_lpf_crossings.toml offset --corner ff_hot --samples 40``,
-mean 1.21 mV, sigma 1.41 mV). ``cowgm size`` predicted 5.10 mV there and could not
+(``signoff sim signoff/gmc_lpf.toml offset --corner ff_hot --samples 40``,
+mean 1.21 mV, sigma 1.41 mV, and the same figure from row ``offset_ff_hot`` in
+every CI run). ``cowgm size`` predicted 5.10 mV there and could not
 meet its own 3.85 mV goal inside the area. This stays open as
 ``miss:offset_ff_hot``. The mirror's mismatch dominates, and a larger mirror would
 lower its pole below 50 fc at the cold corner.
@@ -513,7 +545,10 @@ W 4 L 6, bias solved on the extracted unit), ended in SIGNOFF PASS with all thre
 faults caught. DRC (KLayout's deck and Magic's full rules) found no violation in
 either cell. LVS matched both cells. ``gmc_ota`` takes 1047.6 um2 and ``gmc_lpf``
 18,816 um2. The extraction holds 1315 fF of wiring capacitance, and every row of
-the specification passed on it at tt, ss and ff, the stretch rows included.
+the specification passed on it at tt, ss and ff, the stretch rows included. The
+same configuration now runs the five crossings as well; "Characterisation" records
+the eight corners with their headroom, and the datasheet ("gmc_lpf datasheet")
+every row at every corner.
 
 .. list-table:: Capacitance that the extraction adds to each signal node
    :header-rows: 1
@@ -577,6 +612,17 @@ benches, for the extracted layout:
      - 50.42 / 51.45 / 49.16
      - 53.66 / 54.64 / 53.44
      - 45.91 / 46.98 / 43.58
+   * - 1 % THD amplitude (mV peak)
+     - 361.8 / 384.8 / 431.6
+     - 440.1 / 470.9 /
+     - 283.6 / 303.6 /
+
+The 1 % THD amplitude is the thd bench's bisection (``thd_limit_mvpk``), on the
+extraction from the signoff run with eight corners and on the schematic from
+``signoff sim signoff/gmc_lpf.toml thd --schematic`` of 2026-12-24. The tool gives
+no such figure; the 431.6 mV at tt is its HD2 and HD3 at the 10 mV tone grown as A
+and A squared to 1 %, the hand figure of ``tests/test_against_ngspice.py``, which
+sits 12 % over the schematic because near 1 % the bench also sees higher orders.
 
 On 40 mismatch samples at tt the extraction gives fc from 948.4 to 1045.4 Hz
 (sigma 21.0 Hz, 3 sigma 6.27 % against the tool's 5.62 %) and Q from 0.683 to

@@ -63,9 +63,12 @@ current of the committed sizing at any corner that has a card, with the predicte
 of the extracted layout (``fc_pred``, which the benches are given) and of the
 schematic (``fc_pred_schematic``).
 
-The sizing corners are the specification's tt, ss and ff and one more, ff at 85 C
-and 1.98 V (``ff_hot``), where the systematic offset peaks. ``make models`` fits all
-four cards (``cowgm fit --design design/gmc_lpf.toml``).
+The sizing corners are the specification's tt, ss and ff and the five crossings
+that ``signoff/gmc_lpf.toml`` also runs ("Characterisation"): ss -40 C 1.62 V with res
+and cap high, ff 85 C 1.62 V with both low, ss 85 C 1.62 V with both low, ff -40 C
+1.98 V with both high, and ff 85 C 1.98 V (``ff_hot``), where the systematic offset
+peaks. ``make models`` fits all eight cards (``cowgm fit --design
+design/gmc_lpf.toml``).
 
 Procedure
 ---------

@@ -14,7 +14,7 @@ import pytest
 from scipy.interpolate import CubicSpline
 
 from conftest import REPO, SIZING, judge_case
-from cowgm import CowgmError, card, fit, model, sizes, spice
+from cowgm import CowgmError, card, fit, model, size, sizes, spice
 from cowgm.corner import PARAMETER_FILE, Corner
 from cowgm.kit import DEVICE_LIMITS, kit_path
 
@@ -660,6 +660,14 @@ SIGMA_LIMIT = 0.3
 # a sigma over 40 samples carries about 11 % of sampling error, and the fault to catch is a factor of 2
 FC_SPREAD_LIMIT = 0.25
 MIRROR_POLE_LIMIT = 0.1
+# Both still catch a factor of 2. The amplitude's is the wider because the hand figure grows
+# the tool's HD2 and HD3 as A and A^2 alone, while near 1 % the bench also sees higher orders.
+THD_AMPLITUDE_LIMIT = 0.3
+NOISE_DENSITY_LIMIT = 0.2
+
+# The thd bench's thd_limit_mvpk is the amplitude at which THD reaches this
+THD_AT_LIMIT = 0.01
+NOISE_DENSITY_HZ = 10e3
 
 # Halving the input lowers HD2 by 6 dB and HD3 by 12 dB. A numerical floor near a
 # harmonic shows as a smaller drop, so a drop further than this from its ideal means
@@ -866,6 +874,43 @@ def judge_halving(label, full_db, half_db, drop_db, tolerance_db=HALVING_TOLERAN
     return None
 
 
+# Hand figures from the tool
+
+def thd_limit_from_harmonics(hd2_db, hd3_db, amplitude):
+    """Amplitude (V peak) at which HD2, growing as A, and HD3, growing as A^2, from their values
+    at amplitude, give sqrt(HD2^2 + HD3^2) = 1 %.
+
+    With x = (A / amplitude)^2 this is hd3^2 x^2 + hd2^2 x = 1 %^2, solved in the form that
+    stays exact when either harmonic is negligible.
+    """
+    if not all(finite(value) for value in (hd2_db, hd3_db, amplitude)) or amplitude <= 0:
+        raise ValueError(f"HD2 {hd2_db!r} dB and HD3 {hd3_db!r} dB at {amplitude!r} V give no amplitude")
+    hd2, hd3 = 10 ** (hd2_db / 20), 10 ** (hd3_db / 20)
+    x = 2 * THD_AT_LIMIT ** 2 / (hd2 ** 2 + math.sqrt(hd2 ** 4 + 4 * hd3 ** 2 * THD_AT_LIMIT ** 2))
+    return amplitude * math.sqrt(x)
+
+
+def schematic_noise_model(corner, sizing=SIZING):
+    """cowgm size's card, design, operating point and schematic filter at a corner, at the bias the benches get."""
+    design, targets = size.read_sizing(sizing)
+    corner_card = card_for(corner)
+    _, _, _, point, _ = size.bias(corner_card, design, targets, corner.vdd)
+    return corner_card, design, point, size.filter_at(corner_card, design, targets, point, extracted=False)
+
+
+def tool_noise_density(noise_model, frequency):
+    """cowgm size's output noise density in V/sqrt(Hz) at frequency.
+
+    The tool gives the noise as an integral only, so this is its integral over one step of
+    its own grid centred on frequency, divided by the step. Over 2 % either side, even a
+    density falling as f^-4 reads under 0.5 % high.
+    """
+    corner_card, design, point, filter_ = noise_model
+    ratio = 10 ** (1 / (2 * size.NOISE_POINTS_PER_DECADE))
+    noise = size.output_noise(corner_card, design, point, filter_, (frequency / ratio, frequency * ratio))
+    return math.sqrt(noise ** 2 / (frequency * (ratio - 1 / ratio)))
+
+
 # Runs
 
 @dataclass(frozen=True)
@@ -909,6 +954,32 @@ def filter_noise(tmp_path_factory, lpf_netlist):
                        points=NOISE_POINTS_PER_DECADE)
     output = spice.run(deck, tmp_path_factory.mktemp("filter_noise"), KIT, name="filter_noise")
     return spice.printed(output, ("onoise_uvrms",), f"gmc_lpf noise at {corner.name}")["onoise_uvrms"]
+
+
+def run_designer_bench(bench, label, folder):
+    """benches/run BENCH on the committed sizing at a corner label, as a designer runs it; what it printed."""
+    command = [str(REPO / "benches" / "run"), bench, "--sizing", str(SIZING), "--corner", label, "--out", str(folder)]
+    result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        pytest.fail(f"benches/run {bench} on {SIZING} at {label} failed:\n{result.stderr}", pytrace=False)
+    return result.stdout
+
+
+@pytest.fixture(scope="module")
+def bench_thd_limit(tmp_path_factory):
+    """The thd bench's amplitude of 1 % THD in mV peak, on the committed schematic at tt."""
+    output = run_designer_bench("thd", "tt", tmp_path_factory.mktemp("bench_thd"))
+    return spice.printed(output, ("thd_limit_mvpk",), "benches/run thd at tt")["thd_limit_mvpk"]
+
+
+@pytest.fixture(scope="module")
+def bench_noise_density(tmp_path_factory):
+    """The noise bench's output density in V/sqrt(Hz) at 10 kHz, on the committed schematic at tt."""
+    corner = CORNERS["tt"]
+    folder = tmp_path_factory.mktemp("bench_noise")
+    run_designer_bench("noise", "tt", folder)
+    data = spice.table(folder / f"noise_{corner.name}" / "noise_density.txt", ["onoise_spectrum"])
+    return value_at(data["scale"], data["onoise_spectrum"], NOISE_DENSITY_HZ)
 
 
 def run_filter_thd(corner, netlist, ibias, amplitude, frequency, folder):
@@ -1144,8 +1215,39 @@ def test_filter_harmonics_refuses_short_or_garbled_record():
         harmonics(time, np.zeros_like(values), 100.0, 0.02, 5, 1000)
 
 
+@pytest.mark.parametrize("hd2_db, hd3_db, limit", [(-60.0, -200.0, 0.1), (-200.0, -60.0, math.sqrt(10) * 0.01)],
+                         ids=["hd2", "hd3"])
+def test_thd_limit_from_either_harmonic(hd2_db, hd3_db, limit):
+    assert thd_limit_from_harmonics(hd2_db, hd3_db, 0.01) == pytest.approx(limit, rel=1e-9)
+
+
+@pytest.mark.parametrize("hd2_db, hd3_db", [(-80.0, -100.0), (-100.0, -80.0)], ids=["hd2_larger", "hd3_larger"])
+def test_thd_limit_from_both_harmonics(hd2_db, hd3_db):
+    amplitude = thd_limit_from_harmonics(hd2_db, hd3_db, 0.01)
+    growth = amplitude / 0.01
+    thd = math.hypot(10 ** (hd2_db / 20) * growth, 10 ** (hd3_db / 20) * growth ** 2)
+    assert thd == pytest.approx(THD_AT_LIMIT, rel=1e-9)
+
+
+@pytest.mark.parametrize("hd2_db, hd3_db, amplitude", [(None, -100.0, 0.01), (-80.0, math.nan, 0.01),
+                                                       (-80.0, -100.0, 0.0), (-80.0, "-100", 0.01)],
+                         ids=["missing", "nan", "no_amplitude", "text"])
+def test_thd_limit_refuses_garbled_harmonics(hd2_db, hd3_db, amplitude):
+    with pytest.raises(ValueError, match="give no amplitude"):
+        thd_limit_from_harmonics(hd2_db, hd3_db, amplitude)
+
+
+def test_tool_noise_density_is_the_integrand():
+    noise_model = schematic_noise_model(CORNERS["tt"])
+    low, high = 2e3, 20e3
+    frequency = np.logspace(math.log10(low), math.log10(high), 201)
+    densities = [tool_noise_density(noise_model, value) ** 2 for value in frequency]
+    whole = size.output_noise(*noise_model, (low, high)) ** 2
+    assert np.trapezoid(densities, frequency) == pytest.approx(whole, rel=0.005)
+
+
 @pytest.mark.parametrize("limit", sorted({FC_LIMIT, Q_LIMIT, NOISE_LIMIT, SUPPLY_LIMIT, SIGMA_LIMIT,
-                                          MIRROR_POLE_LIMIT}))
+                                          MIRROR_POLE_LIMIT, THD_AMPLITUDE_LIMIT, NOISE_DENSITY_LIMIT}))
 @pytest.mark.parametrize("sign", [1, -1], ids=["above", "below"])
 def test_filter_judge_at_limit(limit, sign):
     reference = 1000.0
@@ -1240,6 +1342,24 @@ def test_filter_noise(filter_noise):
     judge_case("against_ngspice_filter_noise_tt",
                judge_filter("gmc_lpf output noise 1 Hz to 10 kHz in uVrms, tt", figures.get("onoise_uvrms"),
                             filter_noise, NOISE_LIMIT))
+
+
+def test_filter_thd_limit(bench_thd_limit):
+    figures = predicted(CORNERS["tt"])
+    try:
+        amplitude = positive(json.loads(PREDICTION.read_text())["block"], "thd_test_vpp", PREDICTION) / 2
+        tool = 1e3 * thd_limit_from_harmonics(figures.get("hd2_db"), figures.get("hd3_db"), amplitude)
+    except (OSError, json.JSONDecodeError, KeyError, ValueError) as error:
+        pytest.fail(f"{PREDICTION} gives no amplitude of 1 % THD: {type(error).__name__} {error}", pytrace=False)
+    judge_case("against_ngspice_filter_thd_limit_tt",
+               judge_filter("gmc_lpf amplitude of 1 % THD in mV peak, tt", tool, bench_thd_limit, THD_AMPLITUDE_LIMIT))
+
+
+def test_filter_noise_density(bench_noise_density):
+    tool = tool_noise_density(schematic_noise_model(CORNERS["tt"]), NOISE_DENSITY_HZ)
+    judge_case("against_ngspice_filter_noise_density_tt",
+               judge_filter("gmc_lpf output noise density at 10 kHz in nV/sqrt(Hz), tt", 1e9 * tool,
+                            1e9 * bench_noise_density, NOISE_DENSITY_LIMIT))
 
 
 @pytest.mark.parametrize("order", [2, 3])

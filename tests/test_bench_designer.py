@@ -118,7 +118,7 @@ def test_corner_label_of_the_design_file(tmp_path):
     (["ac", "--sizing", "build/mine/none.json", "--corner", "tt"], "build/mine/none.json does not exist"),
     (["ac", "--sizing", "build/mine/garbled.json", "--corner", "tt"], "garbled.json is not valid JSON"),
     (["ac", "--sizing", "build/mine/sizing.json", "--corner", "hot"],
-     "corner 'hot' is not in design/gmc_lpf.toml; its corners are tt, ss, ff, ff_hot"),
+     "corner 'hot' is not in design/gmc_lpf.toml; its corners are tt, ss, ff, ss_cold, ff_hot_1v62, ss_hot_rc_low, ff_cold_rc_high, ff_hot"),
     (["ac", "--sizing", "build/mine/sizing.json", "--process", "ss", "--temp", "-40", "--vdd", "1.62"],
      "no model card for corner ss_n40C_1v62_res-typ_cap-typ"),
     (["pz", "--sizing", "build/mine/sizing.json", "--corner", "tt"],

@@ -5,10 +5,12 @@ import re
 import subprocess
 from string import Template
 
+import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from conftest import REPO, judge_case
-from cowgm import CowgmError
+from cowgm import CowgmError, spice
 from cowgm.bench import figures_of
 
 CASES = REPO / "tests" / "cases"
@@ -19,8 +21,13 @@ CORNER = {"PROCESS": "tt", "TEMP": "27", "VDD": "1.8", "RES": "typ", "CAP": "typ
 VDD = 1.8
 KELVIN = 273.15 + 27
 BOLTZMANN = 1.380649e-23
-FIGURES = {"op": ["itotal_na"], "ac": ["fc_hz", "q", "fc_error_pct"], "thd": ["thd_db", "hd2_db", "hd3_db"],
-           "noise": ["onoise_uvrms"], "offset": ["vos_mv"]}
+FIGURES = {"op": ["itotal_na"], "ac": ["fc_hz", "q", "fc_error_pct"],
+           "thd": ["thd_db", "hd2_db", "hd3_db", "thd_limit_mvpk"], "noise": ["onoise_uvrms"], "offset": ["vos_mv"]}
+
+# thd bench: its test tone, the top of its bracket and the THD it looks for
+TEST_AMPLITUDE = 10e-3
+TOP = VDD / 2
+THD_AT_LIMIT = 0.01
 
 RUNS = itertools.count()
 
@@ -32,9 +39,9 @@ def filled(tmp_path, name, **values):
     return path
 
 
-def launch(tmp_path, bench, netlist, unset=(), path=None, header=HEADER, **corner):
-    """benches/run BENCH started the way signoff starts it, in a fresh run folder."""
-    folder = tmp_path / f"run_{next(RUNS)}"
+def launch(tmp_path, bench, netlist, unset=(), path=None, header=HEADER, folder=None, **corner):
+    """benches/run BENCH started the way signoff starts it, in a fresh run folder unless folder is given."""
+    folder = folder or tmp_path / f"run_{next(RUNS)}"
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     settings = {**CORNER, **corner, "DIR": str(folder), "HEADER": str(header), "NETLIST": str(netlist)}
     environment.update({f"SIGNOFF_{key}": value for key, value in settings.items() if key not in unset})
@@ -100,6 +107,34 @@ def biquad(tmp_path, f0, q):
     return filled(tmp_path, "biquad", gm=2 * math.pi * f0 * math.sqrt(c1 * c2), c1=c1, c2=c2)
 
 
+def curve(folder, name, columns, start, stop, per_decade):
+    """A wrdata file that a bench left in its run folder, as frequency and columns, on the bench's sweep."""
+    path = folder / name
+    data = spice.table(path, columns)
+    header = path.read_text().split()[0]
+    assert header == "frequency", f"{path} has {header!r} as its scale, not frequency"
+    frequency = np.array(data["scale"])
+    points = round(per_decade * math.log10(stop / start)) + 1
+    assert len(frequency) == points, f"{path} has {len(frequency)} points, not {points}"
+    assert np.allclose(frequency, np.logspace(math.log10(start), math.log10(stop), points), rtol=1e-6), \
+        f"{path} is not the sweep from {start:g} Hz to {stop:g} Hz at {per_decade} points per decade"
+    return frequency, *(np.array(data[column]) for column in columns)
+
+
+def at(frequency, values, where):
+    """values at the frequency where, linear in log frequency."""
+    return float(np.interp(math.log(where), np.log(frequency), values))
+
+
+def falling(frequency, values, level):
+    """The first frequency at which values fall through level, linear in log frequency."""
+    below = np.nonzero(values < level)[0]
+    assert len(below) and below[0] > 0, f"the curve never falls through {level:g}"
+    index = below[0]
+    share = (values[index - 1] - level) / (values[index - 1] - values[index])
+    return float(frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** share)
+
+
 # ac
 
 def test_ac_two_rc_sections(tmp_path):
@@ -134,6 +169,29 @@ def test_ac_refuses_a_single_pole(tmp_path):
     refused(launch(tmp_path, "ac", netlist)[0], "meas ac f_90 when phase_deg=-9.000000e+01 fall=1 failed")
 
 
+def test_ac_gain_file(tmp_path):
+    figures, folder = measure(tmp_path, "ac", biquad(tmp_path, 1000.0, 0.707))
+    frequency, gain_db, phase_deg = curve(folder, "ac_gain.txt", ["gain_db", "phase_deg"], 1.0, 1e5, 50)
+
+    # The deck interpolates linearly in frequency and this check in log frequency, which
+    # differ by under 1e-3 dB at 50 points per decade.
+    reference = at(frequency, gain_db, 10.0)
+    edge = at(frequency, gain_db, figures["fc_hz"]) - reference
+    quadrature = falling(frequency, phase_deg, -90.0)
+    peak = at(frequency, gain_db, quadrature) - reference
+    judge("bench_ac_gain_file", off("gain at fc_hz over the gain at 10 Hz in dB", edge, -3.0, absolute=0.01),
+          off("gain at -90 degrees over the gain at 10 Hz in dB", peak, 20 * math.log10(figures["q"]),
+              absolute=0.01))
+
+
+@pytest.mark.parametrize("bench, name", [("ac", "ac_gain.txt"), ("noise", "noise_density.txt")])
+def test_curve_that_cannot_be_written(tmp_path, bench, name):
+    # A folder in the file's place stops wrdata, which says so only on stderr.
+    folder = tmp_path / "blocked"
+    (folder / name).mkdir(parents=True)
+    refused(launch(tmp_path, bench, biquad(tmp_path, 1000.0, 0.707), folder=folder)[0], f"ngspice wrote no {name}")
+
+
 # noise
 
 def test_noise_rc(tmp_path):
@@ -144,6 +202,21 @@ def test_noise_rc(tmp_path):
     band = total * 2 / math.pi * (math.atan(high / fc) - math.atan(low / fc))
     judge("bench_noise_rc", off("onoise_uvrms", figures["onoise_uvrms"], 1e6 * math.sqrt(total), relative=0.05),
           off("onoise_uvrms over 1 Hz to 10 kHz", figures["onoise_uvrms"], 1e6 * math.sqrt(band), relative=0.02))
+
+
+def test_noise_density_file(tmp_path):
+    capacitance, fc = 1e-12, 100.0
+    resistance = 1 / (2 * math.pi * fc * capacitance)
+    netlist = filled(tmp_path, "rc", resistance=resistance, capacitance=capacitance)
+    figures, folder = measure(tmp_path, "noise", netlist)
+    frequency, density = curve(folder, "noise_density.txt", ["onoise_spectrum"], 1.0, 10e3, 20)
+
+    # The trapezoid over 20 points per decade reads the RC's power about 0.3 % high.
+    power = float(np.trapezoid(density ** 2, frequency))
+    resistor = math.sqrt(4 * BOLTZMANN * KELVIN * resistance / (1 + (frequency[0] / fc) ** 2))
+    judge("bench_noise_density_file",
+          off("integral of the density squared in uV^2", 1e12 * power, figures["onoise_uvrms"] ** 2, relative=0.02),
+          off("density at 1 Hz in V/sqrt(Hz)", density[0], resistor, relative=0.01))
 
 
 # thd
@@ -162,6 +235,52 @@ def test_thd_polynomial(tmp_path, hd2_target, hd3_target):
             "hd3_db": 20 * math.log10(hd3)}
     judge(f"bench_thd_hd2_{-hd2_target}_hd3_{-hd3_target}",
           *(off(name, figures[name], value, absolute=0.5) for name, value in hand.items()))
+
+
+def polynomial_thd(a2, a3, amplitude):
+    """Exact THD of the polynomial fixture for a tone of amplitude (V peak): its d^2 and d^3 give
+    a2 A^2 / 2 at the second harmonic, a3 A^3 / 4 at the third and 3 a3 A^3 / 4 more fundamental."""
+    fundamental = amplitude + 3 * a3 * amplitude ** 3 / 4
+    return math.hypot(a2 * amplitude ** 2 / 2, a3 * amplitude ** 3 / 4) / abs(fundamental)
+
+
+def polynomial_reaching(limit, ratio):
+    """a2 and a3 whose first-order HD2 (a2 A / 2) and HD3 (a3 A^2 / 4) give 1 % THD at limit
+    (V peak), with HD3 / HD2 = ratio there."""
+    hd2 = THD_AT_LIMIT / math.hypot(1, ratio)
+    return 2 * hd2 / limit, 4 * ratio * hd2 / limit ** 2
+
+
+def one_percent(a2, a3):
+    """The amplitude in V peak at which the fixture's exact THD reaches 1 %."""
+    return brentq(lambda amplitude: polynomial_thd(a2, a3, amplitude) - THD_AT_LIMIT, 1e-4, 10.0, xtol=1e-12)
+
+
+@pytest.mark.parametrize("key, limit, ratio", [
+    ("hd2_dominant", 0.2, 0.3),
+    ("hd3_dominant", 0.2, 3.0),
+    ("over_the_bottom", 1.02 * TEST_AMPLITUDE, 0.3),
+    ("under_the_top", 0.98 * TOP, 0.3),
+])
+def test_thd_limit_polynomial(tmp_path, key, limit, ratio):
+    a2, a3 = polynomial_reaching(limit, ratio)
+    figures, _ = measure(tmp_path, "thd", filled(tmp_path, "polynomial", a2=a2, a3=a3))
+    hand = 1e3 * one_percent(a2, a3)
+    judge(f"bench_thd_limit_{key}", off("thd_limit_mvpk", figures["thd_limit_mvpk"], hand, relative=0.01))
+
+
+def test_thd_limit_over_at_the_test_amplitude(tmp_path):
+    a2, a3 = polynomial_reaching(0.98 * TEST_AMPLITUDE, 0.3)
+    assert polynomial_thd(a2, a3, TEST_AMPLITUDE) > THD_AT_LIMIT
+    result, _ = launch(tmp_path, "thd", filled(tmp_path, "polynomial", a2=a2, a3=a3))
+    refused(result, "error: thd reaches 1 % at the test amplitude of 10 mV peak, the bottom of the bracket")
+
+
+def test_thd_limit_under_at_the_top(tmp_path):
+    a2, a3 = polynomial_reaching(1.02 * TOP, 0.3)
+    assert polynomial_thd(a2, a3, TOP) < THD_AT_LIMIT
+    result, _ = launch(tmp_path, "thd", filled(tmp_path, "polynomial", a2=a2, a3=a3))
+    refused(result, "error: thd stays under 1 % up to 900 mV peak (vdd/2), the top of the bracket")
 
 
 # offset
@@ -222,6 +341,16 @@ def test_launcher_fake_ngspice(tmp_path, printed, reason):
     fake.write_text(f"#!/bin/sh\ncat <<'END'\n{printed}END\n")
     fake.chmod(0o755)
     refused(launch(tmp_path, "ac", filled(tmp_path, "load", resistance=1e6), path=folder)[0], reason)
+
+
+def test_launcher_thd_without_its_limit(tmp_path):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'thd_db = -78.5'\necho 'hd2_db = -78.5'\necho 'hd3_db = -107.5'\n")
+    fake.chmod(0o755)
+    refused(launch(tmp_path, "thd", filled(tmp_path, "load", resistance=1e6), path=folder)[0],
+            "ngspice printed no thd_limit_mvpk")
 
 
 def test_launcher_corner_without_card(tmp_path):

@@ -165,12 +165,12 @@ def test_layout_build_that_is_a_file(tmp_path):
 
 
 @pytest.mark.parametrize("command, option", [("size", "--out"), ("schematic", "--out"), ("unitcap", "--build"),
-                                             ("fit", "--out")])
+                                             ("fit", "--out"), ("datasheet", "--out")])
 def test_output_folder_that_is_a_file(command, option, tmp_path):
     path = tmp_path / "file"
     path.write_text("")
     arguments = {"size": ("size", "--quiet"), "schematic": ("schematic", SIZING), "unitcap": ("unitcap",),
-                 "fit": ("fit", *TT, "--quiet")}[command]
+                 "fit": ("fit", *TT, "--quiet"), "datasheet": ("datasheet", "gmc_lpf")}[command]
 
     # refused before any work, so no progress line comes first
     refused(cowgm(*arguments, option, path), f"{option} {path} is a file, not a folder")
@@ -249,7 +249,8 @@ def test_bias_prints_units():
     assert re.fullmatch(r"fc_pred_schematic = [0-9.e+-]+ Hz", lines[4])
 
 
-@pytest.mark.parametrize("command", ["fit", "card", "size", "bias", "layout", "netlist", "schematic", "unitcap"])
+@pytest.mark.parametrize("command", ["fit", "card", "size", "bias", "layout", "netlist", "schematic", "unitcap",
+                                     "datasheet"])
 def test_help_gives_defaults(command):
     text = passed(cowgm(command, "--help")).stdout
 

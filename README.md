@@ -39,7 +39,8 @@ met and every part of the plan not yet built.
 
     cowgm/            the tool: device model, ngspice runner, fit and model cards, sizing,
                       extraction of the MIM fixture,
-                      circuit topology, netlist, schematic and layout writers
+                      circuit topology, netlist, schematic and layout writers, and the
+                      datasheet writer
     design/           targets (gmc_lpf.toml) and the generated sizing in gmc_lpf/
     xschem/           generated schematics and symbols, and the netlisting script
     netlist/          the generated SPICE netlist of gmc_lpf
@@ -51,7 +52,8 @@ met and every part of the plan not yet built.
                       faults/ for planted faults
     doc/              the device model and cards (model.rst), the sizing (sizing.rst),
                       the OTA cell (gmc_ota.rst), the filter and its benches
-                      (gmc_lpf.rst) and the design review
+                      (gmc_lpf.rst), its datasheet (gmc_lpf_datasheet.rst, generated),
+                      the crossings (characterisation.rst) and the design review
 
 `make models` fits the model cards of the sizing corners into build/models/ (about
 22 s on 8 cores). `make views` runs `cowgm size design/gmc_lpf.toml --out
@@ -95,7 +97,15 @@ run folder is `build/f2k/benches/BENCH_CORNER/` here. `cowgm fit --process ss --
 command's `--help` gives its defaults. Bad input ends in one line on stderr and exit
 code 1, Ctrl-C in exit code 130 and SIGTERM in 143.
 
-`make benches` runs every bench at tt, ss and ff and the 40 mismatch samples at tt
-on the extracted layout (signoff's spec check alone, about 20 s on 8 cores), and
+`make benches` runs every bench at the eight corners of `signoff/gmc_lpf.toml` (the
+specification's tt, ss and ff and five crossings) and the 40 mismatch samples at tt
+on the extracted layout (signoff's spec check alone, about 30 s on 8 cores), and
 `signoff sim signoff/gmc_lpf.toml ac --corner ss` runs one bench at one corner on the
 extraction (`--schematic` on the schematic). `make open` prints the open items.
+
+`make datasheet` (`cowgm datasheet gmc_lpf`) writes `doc/gmc_lpf_datasheet.rst` and
+its SVG plots in `doc/gmc_lpf_datasheet/` from the newest `signoff run
+signoff/gmc_lpf.toml`, whose run folder is `build/signoff/gmc_lpf/`. It refuses a
+run whose inputs differ from the commit, so commit first, run signoff, then write
+the datasheet. A run folder with a missing row, a garbled number or an unknown
+corner ends in one line, and the earlier datasheet stays as it was.
