@@ -59,9 +59,9 @@ filter off at eight corners, and ``design/gmc_lpf.toml`` sizes at the same eight
 Run
 ~~~
 
-``signoff run signoff/gmc_lpf.toml`` on 2026-12-24 at commit RUNCOMMIT ended in
+``signoff run signoff/gmc_lpf.toml`` on 2026-12-24 at commit 238a180 ended in
 ``SIGNOFF PASS``: every binding row holds at all eight corners on the extraction,
-and the three planted faults are caught. The spec check took 28 s on 8 cores. The
+and the three planted faults are caught. The spec check took 30 s on 8 cores. The
 figures below are the run's ``spec/values.csv``; the datasheet ("gmc_lpf
 datasheet") is drawn from the same run.
 
