@@ -190,6 +190,10 @@ Cost in CI
 ~~~~~~~~~~
 
 With three corners, ``.ci/run`` on a clean clone took 7 min 22 s on 8 cores (commit
-fdc3d5f). With eight corners it took CITIME (commit RUNCOMMIT). The spec check
-runs each bench at each corner as its own ngspice process on one thread, so the five
-corners add about CORNERCOST of the run.
+fdc3d5f, pytest 5 min 11 s). With eight corners it took 15 min 28 s (commit
+36ae7e6, the datasheet's commit, whose inputs are those of 238a180). Signoff's spec
+check rose from about 20 s to 39 s and the faults from 62 s to 75 s. Most of the
+rest is pytest, 11 min 36 s for 884 tests on one core: every ``cowgm size`` in the
+tests now predicts at eight corners, the thd bench runs its bisection, and the
+datasheet's tests are new. That leaves room under the 25 minutes, and pytest-xdist
+is the next step when more blocks come.
