@@ -5,11 +5,12 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := gmc_ota gmc_lpf
-SIZING := design/gmc_lpf/sizing.json
+# the blocks, each sized from design/BLOCK.toml, with its OTA named after it
+BLOCKS := gmc_lpf gmc_lpf_100hz gmc_lpf_10khz
+ota = $(subst gmc_lpf,gmc_ota,$(1))
 COWGM := $(BIN)/python -m cowgm
-LIMITS := signoff/gmc_lpf.limits.toml
 DESIGN := design/gmc_lpf.toml
+LIMITS := signoff/gmc_lpf.limits.toml
 
 .PHONY: all setup models views layout benches test open clean unit-capacitance datasheet
 
@@ -22,68 +23,76 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet --editable '.[test]'
 	touch $@
 
-# model cards of the sizing corners: the specification's and the design file's own
+# model cards of the sizing corners; the three blocks size at the same eight corners
 models: setup build/models/.fitted
 
 build/models/.fitted: $(DESIGN) $(LIMITS) cowgm/fit.py cowgm/spice.py cowgm/corner.py cowgm/model.py | setup
 	$(COWGM) fit --design $(DESIGN) --out build/models --runs build/fit
 	touch $@
 
-# the sizing is committed, and a rebuild must write the same bytes
-SIZED := $(addprefix design/gmc_lpf/,sizing.json prediction.json search.svg)
-SIZER := $(DESIGN) $(LIMITS) build/models/.fitted cowgm/size.py cowgm/card.py cowgm/model.py cowgm/kit.py
+SIZER := build/models/.fitted cowgm/size.py cowgm/card.py cowgm/model.py cowgm/kit.py
+SCHEMATIC_WRITER := cowgm/schematic.py cowgm/circuit.py cowgm/sizes.py
+NETLIST_WRITER := cowgm/netlist.py cowgm/schematic.py cowgm/circuit.py cowgm/sizes.py
+LAYOUT_WRITER := $(wildcard cowgm/layout/*.py) cowgm/circuit.py cowgm/sizes.py cowgm/size.py
 
-$(SIZED) &: $(SIZER) | setup
-	$(COWGM) size $(DESIGN) --out design/gmc_lpf
+# One block's views. The sizing, schematics and netlist are committed, and a rebuild
+# must write the same bytes, so each is also written under build/ for the comparison.
+define block
+$(1)_SIZED := $$(addprefix design/$(1)/,sizing.json prediction.json search.svg)
+$(1)_SIZING := design/$(1)/sizing.json
+$(1)_SCHEMATICS := $$(foreach cell,$(call ota,$(1)) $(1),$$(cell).sch $$(cell).sym)
 
-$(addprefix build/,$(SIZED)) &: $(SIZER) | setup
-	$(COWGM) size $(DESIGN) --out build/design/gmc_lpf
+$$($(1)_SIZED) &: design/$(1).toml $$(shell sed -n 's/^limits = "\(.*\)"/\1/p' design/$(1).toml) $$(SIZER) | setup
+	$$(COWGM) size design/$(1).toml --out design/$(1)
 
-# generated schematics and netlist are committed; the rebuilt copies in build/ are compared with them
-SCHEMATICS := $(foreach cell,$(CELLS),$(cell).sch $(cell).sym)
-SCHEMATIC_WRITER := $(SIZING) cowgm/schematic.py cowgm/circuit.py cowgm/sizes.py
-NETLIST_WRITER := $(SIZING) cowgm/netlist.py cowgm/schematic.py cowgm/circuit.py cowgm/sizes.py
+$$(addprefix build/,$$($(1)_SIZED)) &: design/$(1).toml $$(shell sed -n 's/^limits = "\(.*\)"/\1/p' design/$(1).toml) $$(SIZER) | setup
+	$$(COWGM) size design/$(1).toml --out build/design/$(1)
 
-views: setup $(addprefix build/,$(SIZED)) netlist/gmc_lpf.spice build/netlist/gmc_lpf.spice \
-	$(addprefix build/xschem/,$(SCHEMATICS)) $(foreach cell,$(CELLS),build/schematic/$(cell).spice)
+$$(addprefix xschem/,$$($(1)_SCHEMATICS)) &: $$($(1)_SIZING) $$(SCHEMATIC_WRITER) | setup
+	$$(COWGM) schematic $$($(1)_SIZING) --out xschem
 
-$(addprefix xschem/,$(SCHEMATICS)) &: $(SCHEMATIC_WRITER) | setup
-	$(COWGM) schematic $(SIZING) --out xschem
+$$(addprefix build/xschem/,$$($(1)_SCHEMATICS)) &: $$($(1)_SIZING) $$(SCHEMATIC_WRITER) | setup
+	$$(COWGM) schematic $$($(1)_SIZING) --out build/xschem
 
-$(addprefix build/xschem/,$(SCHEMATICS)) &: $(SCHEMATIC_WRITER) | setup
-	$(COWGM) schematic $(SIZING) --out build/xschem
+netlist/$(1).spice build/netlist/$(1).spice: $$($(1)_SIZING) $$(NETLIST_WRITER) | setup
+	$$(COWGM) netlist $$($(1)_SIZING) --out $$@
 
-netlist/gmc_lpf.spice build/netlist/gmc_lpf.spice: $(NETLIST_WRITER) | setup
-	$(COWGM) netlist $(SIZING) --out $@
+# the block's netlist takes its OTA's schematic in too
+build/schematic/$(1).spice: xschem/$(call ota,$(1)).sch xschem/$(call ota,$(1)).sym
+
+build/gds/$(call ota,$(1)).gds build/gds/$(1).gds &: $$($(1)_SIZING) design/$(1).toml $$(LAYOUT_WRITER) | setup
+	$$(COWGM) layout $$($(1)_SIZING)
+
+$(1)-views: setup $$(addprefix build/,$$($(1)_SIZED)) netlist/$(1).spice build/netlist/$(1).spice \
+	$$(addprefix build/xschem/,$$($(1)_SCHEMATICS)) $$(foreach cell,$(call ota,$(1)) $(1),build/schematic/$$(cell).spice)
+$(1)-layout: setup build/gds/$(call ota,$(1)).gds build/gds/$(1).gds
+.PHONY: $(1)-views $(1)-layout
+endef
+$(foreach name,$(BLOCKS),$(eval $(call block,$(name))))
+
+views: $(addsuffix -views,$(BLOCKS))
+layout: $(addsuffix -layout,$(BLOCKS))
 
 build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	xschem/netlist.sh $* build/schematic
-
-# gmc_lpf's netlist takes gmc_ota's schematic in too
-build/schematic/gmc_lpf.spice: xschem/gmc_ota.sch xschem/gmc_ota.sym
-
-layout: setup build/gds/gmc_ota.gds build/gds/gmc_lpf.gds
-
-build/gds/gmc_ota.gds build/gds/gmc_lpf.gds &: $(SIZING) $(DESIGN) $(wildcard cowgm/layout/*.py) cowgm/circuit.py \
-		cowgm/sizes.py cowgm/size.py | setup
-	$(COWGM) layout $(SIZING)
 
 # capacitance that extraction adds beside each MIM unit, measured on a small array in build/unitcap
 # (not part of all), whose last line is the one to store in the design file's [capacitor] table
 unit-capacitance: setup
 	$(COWGM) unitcap $(DESIGN) --build build
 
-# the datasheet and its plots from the newest signoff run; refused when the run is not of this commit
+# the datasheets and their plots from the newest signoff runs; refused when a run is not of this commit
 datasheet: setup
-	$(COWGM) datasheet gmc_lpf --out doc
+	for block in $(BLOCKS); do $(COWGM) datasheet $$block --out doc || exit 1; done
 
 # every bench at every corner, as signoff's spec check runs them
 benches: models views
-	signoff run signoff/gmc_lpf.toml --only spec
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml --only spec || exit 1; done
 
+# the tests spread over the cores, each ngspice run on one thread
 test: all
-	$(BIN)/python -m pytest -q
-	signoff run signoff/gmc_lpf.toml
+	$(BIN)/python -m pytest -q -n auto
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 
 # rows of the pending list; an empty list prints (none) and passes
 PENDING ?= signoff/pending

@@ -1,10 +1,14 @@
 gmc_lpf offset: output minus input at vin = vdd/2
 * figures: vos_mv
 
-* models and netlist
+* models, netlist, bias and test points
+* dut.spice holds the subcircuit dut (vdd vss vin vout ibias), which places the block of
+* the run's sizing, and points.spice the block's test points as .params, both from benches/run.
 .include header.spice
 .include cells.spice
+.include dut.spice
 .include bias.spice
+.include points.spice
 .option gmin=1e-15 reltol=1e-6 abstol=1e-18 vntol=1e-9
 
 * sources
@@ -14,7 +18,7 @@ iref ref ibias {ibias}
 vin vin 0 {vdd/2}
 
 * DUT
-xdut vdd 0 vin vout ibias gmc_lpf
+xdut vdd 0 vin vout ibias dut
 
 * control
 .control

@@ -1,24 +1,31 @@
-gmc_lpf thd: 20 mVpp at 100 Hz, two periods to settle, then five periods analysed, and the amplitude of 1 % THD
+gmc_lpf thd: the block's THD test point, two periods to settle, then five periods analysed, and the amplitude of 1 % THD
 * figures: thd_db hd2_db hd3_db thd_limit_mvpk
 
-* models and netlist
+* models, netlist, bias and test points
+* dut.spice holds the subcircuit dut (vdd vss vin vout ibias), which places the block of
+* the run's sizing, and points.spice the block's test points as .params, both from benches/run.
 .include header.spice
 .include cells.spice
+.include dut.spice
 .include bias.spice
+.include points.spice
+.csparam thd_fundamental = {thd_fundamental}
+.csparam thd_step_us = {thd_step_us}
+.csparam thd_stop = {thd_stop}
 .option gmin=1e-15 reltol=1e-6 abstol=1e-18 vntol=1e-9
 
 * sources
 * The tone's amplitude is a parameter, so that alterparam can change it between runs.
-.param amplitude=10m
+.param amplitude={thd_amplitude}
 .csparam test_amplitude = {amplitude}
 .csparam top = {vdd/2}
 vdd vdd 0 {vdd}
 vref ref 0 {vdd}
 iref ref ibias {ibias}
-vin vin 0 sin({vdd/2} {amplitude} 100)
+vin vin 0 sin({vdd/2} {amplitude} {thd_tone})
 
 * DUT
-xdut vdd 0 vin vout ibias gmc_lpf
+xdut vdd 0 vin vout ibias dut
 
 * control
 .control
@@ -56,13 +63,16 @@ while run lt runs
     alterparam amplitude = $&tried
     reset
   end
-  tran 10u 70m 0 10u
+  * The step is written in us with the suffix u, because ngspice reads 10u one bit away
+  * from 1e-05, and the figures follow the step down to that bit.
+  tran {$&thd_step_us}u $&thd_stop 0 {$&thd_step_us}u
 
-  * The fourier command takes the last period of its fundamental. At 20 Hz that is
-  * 20 to 70 ms, the five periods of the 100 Hz tone, which is then harmonic 5, its
-  * second harmonic 10, and so on up to the tenth at 1 kHz (harmonic 50). Each call
-  * names its vector fourierN1 after its count N, hence the name built from a counter.
-  fourier 20 v(vout)
+  * The fourier command takes the last period of its fundamental, a fifth of the tone.
+  * That period is the five periods of the tone after two of settling (20 to 70 ms for
+  * the 100 Hz tone of a 1 kHz block), so the tone is harmonic 5, its second harmonic 10,
+  * and so on up to its tenth (harmonic 50). Each call names its vector fourierN1 after
+  * its count N, hence the name built from a counter.
+  fourier $&thd_fundamental v(vout)
   let fourier_calls = fourier_calls + 1
   set spectrum = fourier$&fourier_calls
   let magnitude = {$spectrum}1[1]

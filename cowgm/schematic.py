@@ -1,4 +1,4 @@
-"""Writing the xschem schematics and symbols of gmc_ota and gmc_lpf from the sizing file."""
+"""Writing the xschem schematics and symbols of a gmc_lpf block and its OTA from the sizing file."""
 
 import re
 from dataclasses import dataclass
@@ -181,14 +181,14 @@ def _on_segment(point, start, end):
     return False
 
 
-def _parts(cell_sizes):
+def _parts(cell_sizes, names):
     """Every symbol of a cell other than its ports, with its pins and their nets."""
     cell = cell_sizes.cell
     kit = cell_sizes.kit
     parts = []
 
     for instance in INSTANCES[cell]:
-        parts.append(Part(instance.name, f"{instance.cell}.sym", f"name={instance.name}",
+        parts.append(Part(instance.name, f"{names[instance.cell]}.sym", f"name={instance.name}",
                           _pin_places(instance.cell), dict(instance.nets)))
 
     for device in DEVICES[cell]:
@@ -342,7 +342,7 @@ def _drawing(cell_sizes):
     return _lpf_drawing(cell_sizes)
 
 
-def _schematic(cell_sizes):
+def _schematic(cell_sizes, names):
     cell = cell_sizes.cell
     drawing = _drawing(cell_sizes)
     wires = []
@@ -378,7 +378,7 @@ def _schematic(cell_sizes):
         ports.append(f"C {{{PORT_SYMBOLS[cell][port]}}} {x} {y} 0 {flip} {{name=p{index + 1} lab={port}}}\n")
 
     # symbols, each pin on a wire corner of its net or on a short wire with a label
-    parts = _parts(cell_sizes)
+    parts = _parts(cell_sizes, names)
     if set(drawing["parts"]) != {part.name for part in parts}:
         raise CowgmError(f"the drawing of {cell} does not place exactly its {len(parts)} symbols")
     for part in parts:
@@ -470,7 +470,7 @@ def write(sizing, out_folder):
     texts = {}
     for cell in CELLS:
         cell_sizes = sizing.cells[cell]
-        texts[folder / f"{cell}.sch"] = _schematic(cell_sizes)
-        texts[folder / f"{cell}.sym"] = _symbol(cell_sizes)
+        texts[folder / f"{cell_sizes.name}.sch"] = _schematic(cell_sizes, sizing.names)
+        texts[folder / f"{cell_sizes.name}.sym"] = _symbol(cell_sizes)
     write_files(texts)
     return list(texts)

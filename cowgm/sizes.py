@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,6 +12,8 @@ from cowgm.kit import DEVICE_LIMITS, GRID_UM, on_grid
 
 FORMAT = 1
 CELL = "gmc_lpf"
+OTA = "gmc_ota"
+CELL_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 # Limits of one MIM unit from wmin, wmax, lmin and lmax in
 # sky130::sky130_fd_pr__cap_mim_m3_1_defaults of the kit's Magic device generator
@@ -29,7 +32,7 @@ ROLES = {
 # Keys that cowgm size writes for other readers
 IGNORED_KEYS = {"targets", "binding", "constraints", "bias"}
 TEXT_KEYS = {"generated", "note"}
-TOP_KEYS = {"format", "kit", "cell", "devices", "capacitors"} | IGNORED_KEYS | TEXT_KEYS
+TOP_KEYS = {"format", "kit", "cell", "ota", "devices", "capacitors"} | IGNORED_KEYS | TEXT_KEYS
 
 
 @dataclass(frozen=True)
@@ -58,9 +61,10 @@ class CapacitorSize:
 @dataclass(frozen=True)
 class CellSizes:
     kit: str
-    cell: str
+    cell: str             # the cell's kind, gmc_ota or gmc_lpf, which names its topology
     devices: dict
     source: Path
+    name: str = None      # the cell's name in the views
     capacitor: CapacitorSize = None
     units: dict = field(default_factory=dict)
 
@@ -70,6 +74,11 @@ class Sizing:
     kit: str
     source: Path
     cells: dict
+
+    @property
+    def names(self):
+        """{kind: name} of the cells, such as {'gmc_ota': 'gmc_ota_100hz', 'gmc_lpf': 'gmc_lpf_100hz'}."""
+        return {kind: cell.name for kind, cell in self.cells.items()}
 
 
 def size_text(value):
@@ -197,8 +206,15 @@ def load(path):
     kit = data.get("kit")
     if not isinstance(kit, str) or not kit:
         raise CowgmError(f"{path}: 'kit' must name the kit as text, not {kit!r}")
-    if data.get("cell") != CELL:
-        raise CowgmError(f"{path}: cell must be '{CELL}', not {data.get('cell')!r}")
+    names = {}
+    for key, kind in (("cell", CELL), ("ota", OTA)):
+        value = data.get(key)
+        if not isinstance(value, str) or not CELL_NAME.match(value):
+            raise CowgmError(f"{path}: '{key}' must be a cell name of lower-case letters, digits and "
+                             f"underscores, not {value!r}")
+        names[kind] = value
+    if names[CELL] == names[OTA]:
+        raise CowgmError(f"{path}: the block and its OTA cannot both be named {names[CELL]}")
 
     # devices of every cell
     devices = _table(data, "devices", str(path))
@@ -218,7 +234,7 @@ def load(path):
     for cell, cell_roles in ROLES.items():
         cell_devices = {role: sized[role] for role in cell_roles}
         if cell == CELL:
-            cells[cell] = CellSizes(kit, cell, cell_devices, path, capacitor, units)
+            cells[cell] = CellSizes(kit, cell, cell_devices, path, names[cell], capacitor, units)
         else:
-            cells[cell] = CellSizes(kit, cell, cell_devices, path)
+            cells[cell] = CellSizes(kit, cell, cell_devices, path, names[cell])
     return Sizing(kit, path, cells)

@@ -10,6 +10,8 @@ from cowgm import resolve, schematic, sizes
 REPO = Path(__file__).resolve().parent.parent
 SIZING = REPO / "design" / "gmc_lpf" / "sizing.json"
 ODD_SIZING = REPO / "tests" / "cases" / "gmc_lpf_sizing_odd.json"
+# every block of the project, each sized from design/BLOCK.toml
+BLOCKS = ("gmc_lpf", "gmc_lpf_100hz", "gmc_lpf_10khz")
 NETLIST_SCRIPT = REPO / "xschem" / "netlist.sh"
 
 # Stands for a key that edited_sizing takes out

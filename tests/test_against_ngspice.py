@@ -1454,3 +1454,24 @@ def test_filter_mirror_pole(filter_mirror_pole):
     judge_case("against_ngspice_filter_mirror_pole_tt",
                judge_filter("gmc_ota mirror pole in Hz at the tool's tail current, tt", tool, filter_mirror_pole,
                             MIRROR_POLE_LIMIT))
+
+
+# The 10 kHz block is the one the supply current row binds, so its prediction is held to the
+# op bench on its own schematic as well.
+TEN_KHZ = REPO / "design" / "gmc_lpf_10khz"
+
+
+@pytest.mark.parametrize("process", ["tt", "ss"])
+def test_ten_khz_supply_current_against_op_bench(process, tmp_path):
+    corner = CORNERS[process]
+    command = [str(REPO / "benches" / "run"), "op", "--sizing", str(TEN_KHZ / "sizing.json"), "--corner", process,
+               "--out", str(tmp_path)]
+    result = subprocess.run(command, cwd=REPO, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if result.returncode != 0:
+        pytest.fail(f"benches/run op on {TEN_KHZ} at {process} failed:\n{result.stderr}", pytrace=False)
+    measured = spice.printed(result.stdout, ("itotal_na",), f"benches/run op at {process}")["itotal_na"]
+    print(f"\ngmc_lpf_10khz op bench on the schematic at {process}: {measured:.4f} nA")
+    judge_case(f"against_ngspice_ten_khz_supply_op_{process}",
+               judge_filter(f"gmc_lpf_10khz supply current in nA from the op bench, {process}",
+                            predicted(corner, TEN_KHZ / "prediction.json").get("itotal_na"), measured,
+                            SUPPLY_LIMIT))

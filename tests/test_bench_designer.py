@@ -12,6 +12,7 @@ from test_benches import launch
 
 LAUNCHER = REPO / "benches" / "run"
 DESIGN = REPO / "design" / "gmc_lpf.toml"
+CASES = REPO / "tests" / "cases"
 TT = Corner("tt", 27, 1.8)
 SS = Corner("ss", 85, 1.62, "high", "high")
 FF_HOT = Corner("ff", 85, 1.98)
@@ -125,10 +126,17 @@ def test_corner_label_of_the_design_file(tmp_path):
      "there is no bench 'pz'; the benches are ac, noise, offset, op, thd"),
     (["ac", "--sizing", "build/mine/sizing.json", "--corner", "tt", "--out", "build/mine/sizing.json"],
      "--out build/mine/sizing.json is a file, not a folder"),
-], ids=["missing_sizing", "garbled_sizing", "unknown_label", "no_card", "unknown_bench", "out_is_a_file"])
+    (["ac", "--sizing", "build/mine/no_fc.json", "--corner", "tt"],
+     "the cutoff fc (Hz) must be a positive number, not None"),
+    (["thd", "--sizing", "build/mine/far_tone.json", "--corner", "tt"],
+     "the THD tone of 500000 Hz from tests/cases/bench_far_tone.toml lies outside the ac sweep of 1 Hz to 100000 Hz"),
+], ids=["missing_sizing", "garbled_sizing", "unknown_label", "no_card", "unknown_bench", "out_is_a_file",
+        "design_without_fc", "tone_outside_the_sweep"])
 def test_designer_refuses(tmp_path, arguments, message):
     mine(tmp_path)
     (tmp_path / "build" / "mine" / "garbled.json").write_text('{"format": 1,\n')
+    for name, design in (("no_fc.json", "bench_no_fc.toml"), ("far_tone.json", "bench_far_tone.toml")):
+        edited_sizing(tmp_path / "build" / "mine", {"targets.design": str(CASES / design)}, name=name)
     repository, tree = snapshot(REPO), snapshot(tmp_path)
 
     result = designer(arguments, tmp_path)
@@ -138,6 +146,16 @@ def test_designer_refuses(tmp_path, arguments, message):
     assert len(result.stderr.splitlines()) == 1 and message in result.stderr, result.stderr
     assert changed(repository, snapshot(REPO)) == []
     assert changed(tree, snapshot(tmp_path)) == []
+
+
+def test_cell_goes_without_sizing(tmp_path):
+    sizing = mine(tmp_path)
+
+    result = designer(["ac", "--sizing", sizing, "--corner", "tt", "--cell", "gmc_lpf"], tmp_path)
+
+    assert result.returncode == 2 and result.stdout == ""
+    assert "give --cell for signoff's run of a committed sizing, or --sizing, not both" in result.stderr
+    assert not (sizing.parent / "benches").exists()
 
 
 # cowgm bias's answer

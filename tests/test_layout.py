@@ -290,3 +290,29 @@ def test_block_over_the_area_is_refused_and_keeps_the_earlier_gds(tmp_path, buil
 
     after = {path.name: path.read_bytes() for path in (copy / "gds").iterdir()}
     assert after == before
+
+
+# cell names of another block
+
+def test_block_of_other_names_has_its_own_cells(tmp_path):
+    path = edited_sizing(tmp_path, {"cell": "gmc_lpf_10khz", "ota": "gmc_ota_10khz", "capacitors.c1_units": 7,
+                                    "capacitors.c2_units": 3})
+    gds = layout.build(sizes.load(path), tmp_path / "build")
+
+    assert gds == {"gmc_ota": tmp_path / "build" / "gds" / "gmc_ota_10khz.gds",
+                   "gmc_lpf": tmp_path / "build" / "gds" / "gmc_lpf_10khz.gds"}
+    ly = db.Layout()
+    ly.read(str(gds["gmc_lpf"]))
+    names = {cell.name for cell in ly.each_cell()}
+    assert ly.top_cell().name == "gmc_lpf_10khz"
+    assert {"gmc_ota_10khz", "gmc_lpf_10khz_bias", "gmc_lpf_10khz_unit"} <= names
+    assert not {name for name in names if name == "gmc_ota" or name.startswith(("gmc_ota_M", "gmc_lpf_b", "gmc_lpf_u"))}
+    assert sorted(path.name for path in (tmp_path / "build" / "gds").iterdir() if "10khz" not in path.name) == []
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("gmc_ota", "ota_b"), ("gmc_ota_M1", "ota_b_M1"), ("gmc_lpf", "lpf_b"), ("gmc_lpf_bias_M1", "lpf_b_bias_M1"),
+    ("gmc_otax", "gmc_otax"), ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1"),
+])
+def test_renamed_cell(name, expected):
+    assert layout.renamed(name, {"gmc_ota": "ota_b", "gmc_lpf": "lpf_b"}) == expected

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ODD_SIZING, REMOVE, REPO, SIZING, edited_sizing, flatten, netlist, read_netlist
+from conftest import BLOCKS, ODD_SIZING, REMOVE, REPO, SIZING, edited_sizing, flatten, netlist, read_netlist
 from cowgm import CowgmError, cli, sizes
 from cowgm import netlist as netlist_writer
 
@@ -48,29 +48,33 @@ def expected_devices(sizing):
     return expected
 
 
-def devices_of(path):
-    """Devices of gmc_lpf in a netlist, flattened, with W and L as numbers; every multiplier must be 1."""
+def devices_of(path, block="gmc_lpf", ota="gmc_ota"):
+    """Devices of a block in a netlist, flattened, with W and L as numbers; every multiplier must be 1."""
     subckts = read_netlist(path)
-    assert subckts["gmc_lpf"][0] == FILTER_PORTS
-    assert subckts["gmc_ota"][0] == OTA_PORTS
+    assert set(subckts) == {block, ota}
+    assert subckts[block][0] == FILTER_PORTS
+    assert subckts[ota][0] == OTA_PORTS
     for cell, (_, instances) in subckts.items():
         for name, (_, _, parameters) in instances.items():
             for key, value in parameters.items():
                 if key.lower() in ("m", "mult", "mf", "nf"):
                     assert float(value) == 1, f"{path}: {cell} {name} has {key}={value}"
     found = {}
-    for name, (model, nets, parameters) in flatten(subckts, "gmc_lpf").items():
+    for name, (model, nets, parameters) in flatten(subckts, block).items():
         assert set(parameters) <= {"W", "L", "nf", "m"}, f"{path}: {name} has {sorted(parameters)}"
         found[name] = (model, nets, float(parameters["W"]), float(parameters["L"]))
     return found
 
 
 def check_against_xschem(sizing, folder):
-    ours = netlist_writer.write(sizes.load(sizing), Path(folder) / "netlist" / "gmc_lpf.spice")
-    theirs = netlist(sizing, folder, "gmc_lpf")
+    names = sizes.load(sizing).names
+    block, ota = names["gmc_lpf"], names["gmc_ota"]
+    ours = netlist_writer.write(sizes.load(sizing), Path(folder) / "netlist" / f"{block}.spice")
+    theirs = netlist(sizing, folder, block)
     expected = expected_devices(sizing)
 
-    for name, found in (("cowgm netlist", devices_of(ours)), ("xschem netlist", devices_of(theirs))):
+    for name, found in (("cowgm netlist", devices_of(ours, block, ota)),
+                        ("xschem netlist", devices_of(theirs, block, ota))):
         assert sorted(found) == sorted(expected), name
         for device, (model, nets, w, l) in expected.items():
             assert found[device][:2] == (model, nets), f"{name}: {device}"
@@ -84,6 +88,22 @@ def check_against_xschem(sizing, folder):
 @pytest.mark.parametrize("sizing", [SIZING, ODD_SIZING], ids=["committed", "odd"])
 def test_netlist_matches_xschem(tmp_path, sizing):
     check_against_xschem(sizing, tmp_path)
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_each_block_matches_xschem_and_its_committed_netlist(tmp_path, block):
+    sizing = REPO / "design" / block / "sizing.json"
+    ours = check_against_xschem(sizing, tmp_path)
+
+    assert ours.read_text() == (REPO / "netlist" / f"{block}.spice").read_text()
+
+
+def test_renamed_block_keeps_no_other_name(tmp_path):
+    sizing = edited_sizing(tmp_path, {"cell": "lowpass", "ota": "transconductor"})
+    check_against_xschem(sizing, tmp_path)
+
+    text = netlist_writer.netlist(sizes.load(sizing))
+    assert "gmc_" not in text.split("\n", 1)[1]
 
 
 @pytest.mark.parametrize("c1,c2", COUNTS)
@@ -192,9 +212,15 @@ def test_out_folder_that_is_a_file_is_refused(tmp_path):
     ({"Note": "text"}, "unknown keys Note"),
     ({"generated": 1}, "'generated' must be text, not 1"),
     ({"note": None}, "'note' must be text, not None"),
-    ({"cell": "gmc_ota"}, "cell must be 'gmc_lpf', not 'gmc_ota'"),
-    ({"cell": "gmc_lpf "}, "cell must be 'gmc_lpf', not 'gmc_lpf '"),
-    ({"cell": REMOVE}, "cell must be 'gmc_lpf', not None"),
+    ({"cell": "gmc_ota"}, "the block and its OTA cannot both be named gmc_ota"),
+    ({"ota": "gmc_lpf"}, "the block and its OTA cannot both be named gmc_lpf"),
+    ({"cell": "gmc_lpf "}, "'cell' must be a cell name of lower-case letters, digits and underscores, not 'gmc_lpf '"),
+    ({"cell": "Gmc_lpf"}, "'cell' must be a cell name .* not 'Gmc_lpf'"),
+    ({"cell": "1gmc_lpf"}, "'cell' must be a cell name .* not '1gmc_lpf'"),
+    ({"cell": REMOVE}, "'cell' must be a cell name .* not None"),
+    ({"ota": "gmc-ota"}, "'ota' must be a cell name .* not 'gmc-ota'"),
+    ({"ota": 7}, "'ota' must be a cell name .* not 7"),
+    ({"ota": REMOVE}, "'ota' must be a cell name .* not None"),
     ({"kit": 130}, "'kit' must name the kit as text, not 130"),
     ({"kit": ["sky130A"]}, "'kit' must name the kit as text"),
     ({"kit": ""}, "'kit' must name the kit as text, not ''"),
@@ -230,6 +256,9 @@ def test_sizing_refused(tmp_path, edits, message):
 
 @pytest.mark.parametrize("edits,check", [
     ({"format": 1}, lambda s: s.cells["gmc_lpf"].cell == "gmc_lpf"),
+    ({"cell": "gmc_lpf_100hz", "ota": "gmc_ota_100hz"},
+     lambda s: s.names == {"gmc_ota": "gmc_ota_100hz", "gmc_lpf": "gmc_lpf_100hz"}),
+    ({"cell": "a", "ota": "b_9"}, lambda s: s.names == {"gmc_ota": "b_9", "gmc_lpf": "a"}),
     ({"capacitors.c1_units": 1}, lambda s: s.cells["gmc_lpf"].units["C1"] == 1),
     ({"capacitors.c2_units": 1}, lambda s: s.cells["gmc_lpf"].units["C2"] == 1),
     ({"capacitors.c1_units": 3, "capacitors.c2_units": 7}, lambda s: s.cells["gmc_lpf"].units == {"C1": 3, "C2": 7}),

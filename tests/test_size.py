@@ -182,6 +182,39 @@ def test_garbled_design_file(edit, named, earlier, tmp_path):
     assert named in err, err
 
 
+@pytest.mark.parametrize("edit, named", [
+    ((r"^ota = .*\n", ""), "'ota' must be a cell name"),
+    ((r"^cell = .*$", 'cell = "gmc lpf"'), "'cell' must be a cell name of lower-case letters, digits and "
+                                            "underscores, not 'gmc lpf'"),
+    ((r"^ota = .*$", 'ota = "gmc_lpf"'), "the block and its OTA cannot both be named gmc_lpf"),
+], ids=["no_ota", "cell_with_a_space", "same_names"])
+def test_bad_cell_names(edit, named, earlier, tmp_path):
+    err = refused([design_copy(tmp_path, edit)], earlier)
+
+    assert named in err, err
+
+
+@pytest.mark.parametrize("about, tone", [("20 mVpp sine at 100 Hz", 100.0), ("20 mVpp sine at 0.1 kHz", 100.0),
+                                         ("20 mVpp sine at 1 kHz", 1000.0), ("20 mVpp sine at 10 Hz", 10.0)])
+def test_thd_tone_in_hz_or_khz(about, tone, tmp_path):
+    limits = (REPO / "signoff" / "gmc_lpf.limits.toml").read_text()
+    assert limits.count('about = "20 mVpp sine at 100 Hz"') == 1
+    path = tmp_path / "limits.toml"
+    path.write_text(limits.replace('about = "20 mVpp sine at 100 Hz"', f'about = "{about}"'))
+
+    targets = size.load_targets(design_copy(tmp_path, (r"^limits = .*$", f'limits = "{path}"')))
+    assert targets.thd_frequency == pytest.approx(tone)
+
+
+@pytest.mark.parametrize("block, fc, tone, band", [("gmc_lpf", 1e3, 100.0, 1e4), ("gmc_lpf_100hz", 100.0, 10.0, 1e3),
+                                                   ("gmc_lpf_10khz", 1e4, 1e3, 1e5)])
+def test_each_block_reads_its_test_points(block, fc, tone, band):
+    targets = size.load_targets(REPO / "design" / f"{block}.toml")
+
+    assert (targets.cell, targets.fc, targets.thd_frequency, targets.reference, targets.noise_band) == \
+        (block, fc, pytest.approx(tone), pytest.approx(fc / 100), (1.0, pytest.approx(band)))
+
+
 @pytest.mark.parametrize("row", ["supply_current", "fc", "q"])
 def test_limits_without_a_row(row, earlier, tmp_path):
     limits = (REPO / "signoff" / "gmc_lpf.limits.toml").read_text()

@@ -71,13 +71,39 @@ def build(sizing, build_folder="build", cells=CELLS):
                            {"gmc_ota": written[0], "gmc_lpf_bias": written[1], "unit": drawn["gmc_lpf_unit"]},
                            written[-1])
 
+        names = sizing.names
         for path in list(drawn.values()) + written:
-            os.replace(path, gds_folder / path.name)
-        os.replace(work / "devices.tcl", script_folder / "devices.tcl")
+            placed = gds_folder / f"{renamed(path.stem, names)}.gds"
+            if placed.stem == path.stem:
+                os.replace(path, placed)
+            else:
+                rename_cells(path, placed, names)
+        os.replace(work / "devices.tcl", script_folder / f"{names['gmc_lpf']}_devices.tcl")
     finally:
         if not os.environ.get("COWGM_KEEP"):
             shutil.rmtree(work, ignore_errors=True)
-    return {cell: gds_folder / f"{cell}.gds" for cell in cells}
+    return {cell: gds_folder / f"{sizing.names[cell]}.gds" for cell in cells}
+
+
+def renamed(name, names):
+    """A cell's name in a block of other names: gmc_ota_M1 of gmc_ota_100hz becomes gmc_ota_100hz_M1."""
+    for kind, name_of_kind in names.items():
+        if name == kind or name.startswith(f"{kind}_"):
+            return name_of_kind + name[len(kind):]
+    return name
+
+
+def rename_cells(source, target, names):
+    """Copies a GDS with every one of our cells given the block's names."""
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(source))
+    for cell in list(layout.each_cell()):
+        new_name = renamed(cell.name, names)
+        if new_name != cell.name:
+            layout.rename_cell(cell.cell_index(), new_name)
+    layout.write(str(target))
+    os.remove(source)
 
 
 __all__ = ["build", "run_magic", "MET1_LABEL", "MET3_LABEL", "CELLS"]

@@ -14,7 +14,7 @@ its extracted layout to every row of the specification.
 On a fresh chip machine, from a clone of this repository:
 
     make all      # Python environment in .venv, model cards, schematics and layouts in build/
-    make test     # pytest, then signoff run signoff/gmc_lpf.toml
+    make test     # pytest over every core, then signoff run of each block's configuration
 
 `.ci/run` does the same after installing the Debian packages the build calls, and
 then prints the open items.
@@ -28,7 +28,7 @@ then prints the open items.
 | xschem | netlisting the schematics for LVS |
 | ngspice | the model fits and the tests' simulations |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the specification and planted faults |
-| Python 3.11 | the tool, in `.venv` with numpy, scipy, klayout and pytest |
+| Python 3.11 | the tool, in `.venv` with numpy, scipy, matplotlib, klayout, pytest and pytest-xdist |
 
 `signoff` must be installed on the machine; the project does not carry it. Only a
 run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
