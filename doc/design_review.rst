@@ -535,3 +535,60 @@ figures are in "Characterisation", "gmc_lpf" and "gmc_lpf datasheet".
        past each end); the bench against the tool's HD2 and HD3 grown to 1 % at tt
        (431.6 against 384.8 mV on the schematic, within 30 %) in
        ``tests/test_against_ngspice.py``.
+
+Findings of the three sizes
+---------------------------
+
+These came up while ``gmc_lpf_100hz`` and ``gmc_lpf_10khz`` were sized, drawn and
+signed off. The figures are in "gmc_lpf", section "Three sizes".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+   * - TS1
+     - high
+     - Every view named its cells ``gmc_ota`` and ``gmc_lpf``, so a second size
+       would have overwritten the first's GDS and its LVS would have read the wrong
+       OTA.
+     - The design file names the block and its OTA (``cell``, ``ota``), the sizing
+       carries both, and the netlist, schematic and layout writers use them.
+     - ``tests/test_netlist.py`` (each block against xschem and its committed
+       netlist, a renamed block with no other name left), ``tests/test_layout.py``
+       (a renamed block's GDS cells); LVS of all three configurations.
+   * - TS2
+     - high
+     - The decks held the 1 kHz block's test points (gain at 10 Hz, a 100 Hz tone,
+       noise to 10 kHz) and named ``gmc_lpf``.
+     - The launcher writes each block's test points from its design file and a
+       ``dut`` subcircuit that places the block.
+     - ``tests/test_benches.py`` (sweep and reference of each block, a tone outside
+       the sweep and a design file without fc refused); the 1 kHz figures
+       unchanged to the last digit.
+   * - TS3
+     - medium
+     - The limits file of the 10 kHz block gives its tone as "1 kHz", which the
+       sizer could not read.
+     - The tone is read in Hz or kHz.
+     - ``test_thd_tone_in_hz_or_khz`` in ``tests/test_size.py``.
+   * - TS4
+     - medium
+     - At 100 Hz the extracted fc sits 2.2 to 2.8 % over the prediction at the four
+       85 C corners, past the 2 % goal.
+     - Open. A current the cards do not model beside a bias under 1 nA is
+       suspected; no sizer change tried yet.
+     - ``miss:gmc_lpf_100hz_fc_prediction_goal``, from the row
+       ``fc_prediction_goal`` of ``signoff/gmc_lpf_100hz.toml`` in CI.
+   * - TS5
+     - medium
+     - At 10 kHz the supply current binds, and the mirror the 50 fc pole allows
+       leaves 7.41 mV of offset at tt and 8.84 mV at ff_hot against 5 mV.
+     - Open; both rows are stretch rows.
+     - ``miss:gmc_lpf_10khz_offset``, ``miss:gmc_lpf_10khz_offset_ff_hot``; the
+       current against the op bench on the block's schematic in
+       ``tests/test_against_ngspice.py``.

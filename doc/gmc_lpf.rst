@@ -193,6 +193,20 @@ their folder::
     cowgm schematic build/f2k/sizing.json --out build/f2k/xschem
     xschem/netlist.sh gmc_lpf build/f2k/schematic build/f2k/xschem
 
+Every bench runs on one block, named by its sizing, and takes its test points from
+that sizing's design file and limits file. ``benches/run`` writes them beside
+``bias.spice`` in ``points.spice`` as ``.param`` lines. The ac sweep runs from
+fc/1000 to 100 fc at 50 points per decade, and fc and Q are read against the gain
+at fc/100. The THD tone is fc/10 at 10 mV peak, with two periods to settle and five
+analysed at 1000 steps a period. Noise is integrated from 1 Hz to 10 fc. For the
+1 kHz block this gives 1 Hz to 100 kHz, a 100 Hz tone and a 1 Hz to 10 kHz band,
+the same figures as before to the last digit. The launcher also writes
+``dut.spice``, a subcircuit ``dut`` with the ports ``vdd vss vin vout ibias`` that
+places the block, so the decks never name a cell. signoff runs a block's committed
+sizing with ``--cell`` (``benches/run ac --cell gmc_lpf_100hz`` runs
+``design/gmc_lpf_100hz/sizing.json``), and without it the cell is ``gmc_lpf``. A
+cell with no committed sizing is refused, and so is a THD tone outside the ac sweep.
+
 On 2026-12-24 a sizing at 2 kHz and Q 1 (``cowgm size --fc 2000 --q 1``) gave, with
 the ac, noise and thd benches on its schematic:
 
@@ -675,3 +689,100 @@ change.
 The stretch row ``fc_prediction_goal`` (2 %) is met at every corner. What is left
 of the error comes from the wiring beyond the 10 fF allowance and the tool's fc,
 which reads 0.2 to 0.4 % under a schematic simulation.
+
+Three sizes
+-----------
+
+The same tool, design file and layout writer build two more blocks, each signed off
+on its own configuration and limits file. Their design files
+(``design/gmc_lpf_100hz.toml`` and ``design/gmc_lpf_10khz.toml``) differ from
+``design/gmc_lpf.toml`` only in the cutoff, the limits file and the cell names
+(``gmc_lpf_100hz`` with ``gmc_ota_100hz``, ``gmc_lpf_10khz`` with ``gmc_ota_10khz``).
+The unit capacitance that extraction adds was measured again on each
+(``cowgm unitcap``, 38.70 fF a unit, the same array). Both signoff configurations
+carry the eight corners, the 40-sample fc, Q and offset rows, our own
+``thd_limit`` and ``offset_ff_hot`` rows, and ``mim_halved`` planted on the block
+(LVS and ``spec:fc``). ``inverse_kappa`` is the tool's and runs once, in
+``signoff/gmc_lpf.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - figure
+     - gmc_lpf_100hz
+     - gmc_lpf
+     - gmc_lpf_10khz
+   * - units C1 + C2
+     - 19 + 9
+     - 20 + 9
+     - 7 + 3
+   * - pair, mirror (W / L in um)
+     - 16 / 8, 4 / 7
+     - 16 / 8, 4 / 6
+     - 7 / 7, 1.5 / 4
+   * - what binds
+     - area
+     - area
+     - supply current (83.15 of 83.33 nA at ss)
+   * - bias current at tt (nA)
+     - 0.489
+     - 5.44
+     - 20.65
+   * - layout area (um2)
+     - 18,830
+     - 18,816
+     - 9,771
+   * - supply current, worst corner (nA)
+     - 2.06 (ss), limit 5
+     - 22.16 (ss), limit 100
+     - 83.17 (ss), limit 100
+   * - fc at tt (Hz)
+     - 100.31
+     - 1002.5
+     - 10021
+   * - fc_prediction, worst corner (%)
+     - 2.77 (ss_hot_rc_low)
+     - 0.59 (ff_hot)
+     - 0.53 (ff_hot)
+   * - noise, worst corner (uVrms)
+     - 62.95
+     - 59.97
+     - 103.11
+   * - offset at tt, mean + 3 sigma (mV)
+     - 4.67
+     - 4.00
+     - 7.41
+   * - offset at ff_hot, mean + 3 sigma (mV)
+     - 6.10
+     - 5.45
+     - 8.84
+
+The figures are those of ``signoff run`` on each configuration of 2026-12-24 at
+commit d08be8c, all three SIGNOFF PASS with every fault caught. Each block's
+datasheet ("gmc_lpf_100hz datasheet", "gmc_lpf_10khz datasheet") gives every row at
+every corner.
+
+At 100 Hz the bias is under 1 nA, so the capacitors set the area as at 1 kHz and the
+noise sits as far under its budget. The stretch goal ``fc_prediction_goal`` misses
+at the four 85 C corners (2.20 to 2.77 %, the extracted fc above the prediction),
+while the cold and 27 C corners read 0.11 to 0.34 %. At ss the supply current reads
+2.9 % over the prediction where tt agrees, so we suspect a current the cards do not
+model, such as junction leakage, beside a bias of 0.65 nA. This is open as
+``miss:gmc_lpf_100hz_fc_prediction_goal``; no sizer change has been tried yet.
+
+At 10 kHz the supply current binds. The tails run at about 21 nA, and the 50 fc
+mirror pole then caps the mirror at W 1.5 L 4, so the offset goal cannot be met:
+7.41 mV at tt and 8.84 mV at ff_hot against 5 mV, both stretch rows
+(``miss:gmc_lpf_10khz_offset``, ``miss:gmc_lpf_10khz_offset_ff_hot``). Fewer units
+would lower the current for the same fc, but the sizer predicts 104.1 uVrms of noise
+at 7 + 3 against its 115.4 uVrms budget, which leaves little room. The predicted supply current is held to the op bench on this
+block's schematic at tt and ss in ``tests/test_against_ngspice.py`` (61.96 and
+83.15 nA, within 0.01 %).
+
+To size and build one more block, copy a design file, change its cutoff, cell names
+and limits file, add the cell to ``BLOCKS`` in the Makefile and in
+``tests/conftest.py``, and copy a signoff configuration with its cell names, its
+bench commands' ``--cell`` and its fc rows. ``make all`` then builds its views,
+``signoff run signoff/CELL.toml`` signs it off, and ``cowgm datasheet CELL`` writes
+its datasheet.

@@ -103,7 +103,15 @@ on the extracted layout (signoff's spec check alone, about 30 s on 8 cores), and
 `signoff sim signoff/gmc_lpf.toml ac --corner ss` runs one bench at one corner on the
 extraction (`--schematic` on the schematic). `make open` prints the open items.
 
-`make datasheet` (`cowgm datasheet gmc_lpf`) writes `doc/gmc_lpf_datasheet.rst` and
+The project builds three sizes of the filter from the same tool: `gmc_lpf` (1 kHz),
+`gmc_lpf_100hz` (100 Hz, 5 nA) and `gmc_lpf_10khz` (10 kHz), each from its own
+design file and signed off on its own `signoff/CELL.toml`. To size and build one
+more, copy a design file and change its `fc_hz`, `cell`, `ota` and `limits`, add the
+cell to `BLOCKS` in the Makefile and in `tests/conftest.py`, copy a signoff
+configuration with its names and fc rows, then run `make all`, `signoff run
+signoff/CELL.toml` and `cowgm datasheet CELL` ("gmc_lpf", section "Three sizes").
+
+`make datasheet` (`cowgm datasheet gmc_lpf`, and the same for each block) writes `doc/gmc_lpf_datasheet.rst` and
 its SVG plots in `doc/gmc_lpf_datasheet/` from the newest `signoff run
 signoff/gmc_lpf.toml`, whose run folder is `build/signoff/gmc_lpf/`. It refuses a
 run whose inputs differ from the commit, so commit first, run signoff, then write
