@@ -5,9 +5,10 @@ VENV := .venv
 BIN := $(VENV)/bin
 export PDK_ROOT ?= /opt/pdk
 
-# the blocks, each sized from design/BLOCK.toml, with its OTA named after it
+# the blocks, each sized from design/BLOCK.toml, which names its OTA and limits file
 BLOCKS := gmc_lpf gmc_lpf_100hz gmc_lpf_10khz
-ota = $(subst gmc_lpf,gmc_ota,$(1))
+field = $(shell sed -n 's/^$(2) = "\(.*\)"$$/\1/p' design/$(1).toml)
+ota = $(call field,$(1),ota)
 COWGM := $(BIN)/python -m cowgm
 DESIGN := design/gmc_lpf.toml
 LIMITS := signoff/gmc_lpf.limits.toml
@@ -42,10 +43,10 @@ $(1)_SIZED := $$(addprefix design/$(1)/,sizing.json prediction.json search.svg)
 $(1)_SIZING := design/$(1)/sizing.json
 $(1)_SCHEMATICS := $$(foreach cell,$(call ota,$(1)) $(1),$$(cell).sch $$(cell).sym)
 
-$$($(1)_SIZED) &: design/$(1).toml $$(shell sed -n 's/^limits = "\(.*\)"/\1/p' design/$(1).toml) $$(SIZER) | setup
+$$($(1)_SIZED) &: design/$(1).toml $(call field,$(1),limits) $$(SIZER) | setup
 	$$(COWGM) size design/$(1).toml --out design/$(1)
 
-$$(addprefix build/,$$($(1)_SIZED)) &: design/$(1).toml $$(shell sed -n 's/^limits = "\(.*\)"/\1/p' design/$(1).toml) $$(SIZER) | setup
+$$(addprefix build/,$$($(1)_SIZED)) &: design/$(1).toml $(call field,$(1),limits) $$(SIZER) | setup
 	$$(COWGM) size design/$(1).toml --out build/design/$(1)
 
 $$(addprefix xschem/,$$($(1)_SCHEMATICS)) &: $$($(1)_SIZING) $$(SCHEMATIC_WRITER) | setup

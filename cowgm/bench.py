@@ -266,8 +266,8 @@ def run(bench, deck, names, plan):
     """The figures of one bench at the plan's corner, as {name: value}."""
     text, ibias, fc_pred = ask_bias(plan.sizing, plan.corner)
 
-    # The decks include the .spice files of their run folder, so that each one also runs
-    # by hand in a folder that a run left.
+    # The decks include the .spice files of their run folder, so that ngspice started on a
+    # deck in a folder that a run left repeats that run.
     folder = plan.folder
     folder.mkdir(parents=True, exist_ok=True)
     texts = {"bias.txt": text,

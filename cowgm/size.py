@@ -38,7 +38,6 @@ PAIR_LOAD = 0.1       # largest pair gate capacitance as a share of the smaller 
 BIAS_LENGTH = 8.0
 
 THD_POINT = re.compile(r"([0-9.]+)\s*mVpp\s+sine\s+at\s+([0-9.]+)\s*(k?)Hz\b")
-CELL_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 
 # Targets
@@ -124,12 +123,7 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
     unknown = set(data) - known
     if unknown:
         raise CowgmError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
-    for key in ("cell", "ota"):
-        if not isinstance(data.get(key), str) or not CELL_NAME.match(data[key]):
-            raise CowgmError(f"{where}: '{key}' must be a cell name of lower-case letters, digits and "
-                             f"underscores, not {data.get(key)!r}")
-    if data["cell"] == data["ota"]:
-        raise CowgmError(f"{where}: the block and its OTA cannot both be named {data['cell']}")
+    names = sizes.cell_names(data, where)
     kit = data.get("kit")
     if not isinstance(kit, str) or not kit:
         raise CowgmError(f"{where}: 'kit' must name the process kit")
@@ -214,7 +208,7 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
         labels.append(table.get("name", added.name))
 
     return Targets(
-        source=path, kit=kit, cell=data["cell"], ota=data["ota"], models=resolve(data["models"], path), fc=fc, q=q,
+        source=path, kit=kit, cell=names[sizes.CELL], ota=names[sizes.OTA], models=resolve(data["models"], path), fc=fc, q=q,
         noise=noise, offset=offset_limit / _positive(margins.get("offset"), f"{where}: margins.offset"),
         area=_positive(area_row.get("max"), f"limits file {limits_path}: area max"),
         supply=supply_limit / _positive(margins.get("supply_current"), f"{where}: margins.supply_current"),

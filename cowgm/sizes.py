@@ -187,6 +187,20 @@ def _capacitors(table, where):
     return CapacitorSize(capacitor_type, w, l), units
 
 
+def cell_names(data, where):
+    """{kind: name} from the 'cell' and 'ota' keys of a design or sizing file."""
+    names = {}
+    for key, kind in (("cell", CELL), ("ota", OTA)):
+        value = data.get(key)
+        if not isinstance(value, str) or not CELL_NAME.match(value):
+            raise CowgmError(f"{where}: '{key}' must be a cell name of lower-case letters, digits and "
+                             f"underscores, not {value!r}")
+        names[kind] = value
+    if names[CELL] == names[OTA]:
+        raise CowgmError(f"{where}: the block and its OTA cannot both be named {names[CELL]}")
+    return names
+
+
 def load(path):
     """The sizes of gmc_ota and gmc_lpf from a sizing file, as a Sizing with one CellSizes a cell."""
     path = Path(path)
@@ -206,15 +220,7 @@ def load(path):
     kit = data.get("kit")
     if not isinstance(kit, str) or not kit:
         raise CowgmError(f"{path}: 'kit' must name the kit as text, not {kit!r}")
-    names = {}
-    for key, kind in (("cell", CELL), ("ota", OTA)):
-        value = data.get(key)
-        if not isinstance(value, str) or not CELL_NAME.match(value):
-            raise CowgmError(f"{path}: '{key}' must be a cell name of lower-case letters, digits and "
-                             f"underscores, not {value!r}")
-        names[kind] = value
-    if names[CELL] == names[OTA]:
-        raise CowgmError(f"{path}: the block and its OTA cannot both be named {names[CELL]}")
+    names = cell_names(data, path)
 
     # devices of every cell
     devices = _table(data, "devices", str(path))
