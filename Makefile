@@ -24,17 +24,20 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet --editable '.[test]'
 	touch $@
 
-# model cards of the sizing corners; the three blocks size at the same eight corners
+# model cards of the sizing corners: the filters size at eight corners, and ptat_bias adds tt
+# at -40 and 85 C for its temperature ratio
 models: setup build/models/.fitted
 
-build/models/.fitted: $(DESIGN) $(LIMITS) cowgm/fit.py cowgm/spice.py cowgm/corner.py cowgm/model.py | setup
+build/models/.fitted: $(DESIGN) $(LIMITS) cowgm/fit.py cowgm/spice.py cowgm/corner.py cowgm/model.py cowgm/kit.py | setup
 	$(COWGM) fit --design $(DESIGN) --out build/models --runs build/fit
+	$(COWGM) fit --process tt --temp -40 --vdd 1.8 --out build/models --runs build/fit
+	$(COWGM) fit --process tt --temp 85 --vdd 1.8 --out build/models --runs build/fit
 	touch $@
 
-SIZER := build/models/.fitted cowgm/size.py cowgm/card.py cowgm/model.py cowgm/kit.py
+SIZER := build/models/.fitted cowgm/size/__init__.py cowgm/size/filter.py cowgm/card.py cowgm/model.py cowgm/kit.py
 SCHEMATIC_WRITER := cowgm/schematic.py cowgm/circuit.py cowgm/sizes.py
 NETLIST_WRITER := cowgm/netlist.py cowgm/schematic.py cowgm/circuit.py cowgm/sizes.py
-LAYOUT_WRITER := $(wildcard cowgm/layout/*.py) cowgm/circuit.py cowgm/sizes.py cowgm/size.py
+LAYOUT_WRITER := $(wildcard cowgm/layout/*.py) cowgm/circuit.py cowgm/sizes.py cowgm/size/__init__.py cowgm/size/filter.py
 
 # One block's views. The sizing, schematics and netlist are committed, and a rebuild
 # must write the same bytes, so each is also written under build/ for the comparison.

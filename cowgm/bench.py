@@ -11,8 +11,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cowgm import CowgmError, cli, netlist, project_root, size, sizes, spice, write_files
+from cowgm import CowgmError, cli, netlist, project_root, sizes, spice, write_files
 from cowgm.corner import Corner
+from cowgm.size import filter as size
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"

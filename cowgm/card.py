@@ -11,6 +11,7 @@ from scipy.optimize import brentq
 
 from cowgm import CowgmError, model
 from cowgm.fit import CARD_FORMAT, JUNCTION_WIDEST, TABLES
+from cowgm.kit import PNP, XHIGH_PO_0P35
 
 # Largest change of V0 between neighbouring fitted sizes that the card interpolates across
 V0_JUMP = 0.25
@@ -83,6 +84,33 @@ class Card:
             if name not in self.devices:
                 raise CowgmError(f"{where} has no {name}")
         self.thermal_voltage = model.thermal_voltage(self.temp)
+        self._data = data
+        self._pnp = None
+        self._resistor = None
+
+    # The pnp and resistor entries are read when first asked for, so that a card
+    # without them still serves the filter's sizing.
+
+    @property
+    def pnp(self):
+        if self._pnp is None:
+            self._pnp = PnpCard(self, self._entry("pnp"), f"model card {self.path}: pnp entry")
+        return self._pnp
+
+    @property
+    def resistor(self):
+        if self._resistor is None:
+            self._resistor = ResistorCard(self._entry("resistor"), f"model card {self.path}: resistor entry")
+        return self._resistor
+
+    def _entry(self, key):
+        if key not in self._data:
+            raise CowgmError(f"model card {self.path} has no {key} entry; fit its corner again")
+        entry = self._data[key]
+        if not isinstance(entry, dict):
+            raise CowgmError(f"model card {self.path}: {key} entry is garbled, {type(entry).__name__} "
+                             f"in place of a table")
+        return entry
 
     def device(self, device_type):
         if device_type not in self.devices:
@@ -326,3 +354,115 @@ class DeviceCard:
     def flicker_psd(self, w, l, frequency):
         """Gate-referred flicker noise in V^2/Hz, Kf / (W L f^n)."""
         return self.flicker_kf / (w * l * frequency ** self.flicker_exponent)
+
+
+# pnp and resistor entries
+
+def _real(entry, key, where, positive=True):
+    value = entry.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or (positive and not value > 0):
+        kind = "a positive number" if positive else "a number"
+        raise CowgmError(f"{where} is garbled: {key} is {value!r}, not {kind}")
+    return float(value)
+
+
+def _positive_list(entry, key, where):
+    values = entry.get(key)
+    if not isinstance(values, list) or not values or not all(
+            not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+            for value in values):
+        raise CowgmError(f"{where} is garbled: {key} must be a list of positive numbers")
+    return np.asarray(values, dtype=float)
+
+
+def _model(entry, expected, where):
+    if entry.get("model") != expected:
+        raise CowgmError(f"{where} is garbled: its model is {entry.get('model')!r}, not {expected}")
+
+
+def _count(value, label, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise CowgmError(f"{where}: {label} {value!r} is not a whole number of 1 or more")
+    return value
+
+
+def _size(value, label, where):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) or value <= 0:
+        raise CowgmError(f"{where}: {label} {value!r} is not a positive number")
+    return float(value)
+
+
+class PnpCard:
+    """One vertical pnp unit with base and collector grounded, VEB = n VT ln(Ie / Is)."""
+
+    def __init__(self, card, entry, where):
+        self.where = where
+        self.thermal_voltage = card.thermal_voltage
+        _model(entry, PNP, where)
+        self.saturation_current = _real(entry, "saturation_current_a", where)
+        self.emission = _real(entry, "emission", where)
+        self.misfit_mv = _real(entry, "misfit_mv", where, positive=False)
+        self.low = _real(entry, "from_a", where)
+        self.high = _real(entry, "to_a", where)
+        if not self.low < self.high:
+            raise CowgmError(f"{where} is garbled: its window runs from {self.low:g} A to {self.high:g} A")
+        sigmas = entry.get("mismatch_sigma")
+        if not isinstance(sigmas, dict):
+            raise CowgmError(f"{where} is garbled: mismatch_sigma is {sigmas!r}, not a table")
+        self.is_sigma_relative = _real(sigmas, "mm_is", f"{where}, mismatch_sigma")
+        currents = _positive_list(entry, "sigma_currents_a", where)
+        sigma = _positive_list(entry, "veb_sigma_v", where)
+        if len(currents) != len(sigma) or len(currents) < 2 or np.any(np.diff(currents) <= 0):
+            raise CowgmError(f"{where} is garbled: sigma_currents_a must rise and match veb_sigma_v")
+        if abs(currents[0] / self.low - 1) > 1e-6 or abs(currents[-1] / self.high - 1) > 1e-6:
+            raise CowgmError(f"{where} is garbled: sigma_currents_a does not span {self.low:g} A to "
+                             f"{self.high:g} A")
+        self._log_currents = np.log(currents)
+        self._sigma = sigma
+
+    def _unit_current(self, current, units):
+        current = _size(current, "the emitter current", self.where)
+        units = _count(units, "the number of units", self.where)
+        share = current / units
+        if not self.low * (1 - 1e-9) <= share <= self.high * (1 + 1e-9):
+            raise CowgmError(f"{self.where}: {share:.4g} A a unit ({current:.4g} A in {units}) is outside the "
+                             f"fitted {self.low:.4g} A to {self.high:.4g} A")
+        return share
+
+    def veb(self, current, units=1):
+        """Emitter-base voltage in V of units parallel units sharing current."""
+        share = self._unit_current(current, units)
+        return self.emission * self.thermal_voltage * math.log(share / self.saturation_current)
+
+    def veb_sigma(self, current, units=1):
+        """Sigma in V of the VEB of units parallel units at fixed current, from mismatch."""
+        share = self._unit_current(current, units)
+        return float(np.interp(math.log(share), self._log_currents, self._sigma)) / math.sqrt(units)
+
+
+class ResistorCard:
+    """The xhigh_po_0p35 cell, each segment head_ohm plus sheet_per_um times its length."""
+
+    def __init__(self, entry, where):
+        self.where = where
+        _model(entry, XHIGH_PO_0P35, where)
+        self.width = _real(entry, "w_um", where)
+        self.sheet_per_um = _real(entry, "sheet_ohm_per_um", where)
+        self.head_ohm = _real(entry, "head_ohm", where, positive=False)
+        self.body_mismatch = _real(entry, "body_mismatch_um", where)
+
+    def resistance(self, length_um, segments=1):
+        """Resistance in ohm of segments in series, each of length_um."""
+        length = _size(length_um, "the length", self.where)
+        segments = _count(segments, "the number of segments", self.where)
+        each = self.head_ohm + self.sheet_per_um * length
+        if not each > 0:
+            raise CowgmError(f"{self.where}: a segment of {length:g} um is too short to have a resistance")
+        return segments * each
+
+    def sigma_relative(self, length_um, segments=1):
+        """Relative sigma of the body of segments in series, A / sqrt(w l segments)."""
+        length = _size(length_um, "the length", self.where)
+        segments = _count(segments, "the number of segments", self.where)
+        return self.body_mismatch / math.sqrt(self.width * length * segments)

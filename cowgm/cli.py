@@ -55,7 +55,7 @@ def _fit(args):
     if args.limits:
         corners = corner.from_limits(args.limits)
     elif args.design:
-        from cowgm import size
+        from cowgm.size import filter as size
         corners = size.load_targets(args.design).corners
     elif all(value is not None for value in single):
         corners = [corner.Corner(args.process, args.temp, args.vdd, args.res, args.cap)]
@@ -96,8 +96,17 @@ def _card(args):
 
 
 def _size(args):
-    from cowgm import size
+    from cowgm.size import bias, block_of, filter as size
     writable_folder(args.out, "--out")
+    if block_of(args.design) == "ptat_bias":
+        if args.fc is not None or args.q is not None or args.noise is not None:
+            raise CowgmError(f"{args.design} sizes a ptat_bias, which takes no --fc, --q or --noise")
+        targets = bias.load_targets(args.design)
+        result = bias.size(targets)
+        print(bias.report(result, targets))
+        for path in bias.write(result, targets, args.out):
+            print(f"wrote {path}")
+        return
     targets = size.load_targets(args.design, fc=args.fc, q=args.q, noise_uvrms=args.noise)
     result = size.size(targets, log=print if args.verbose else None, progress=_stderr(args.quiet, "size"))
     print(size.report(result, targets))
@@ -106,7 +115,8 @@ def _size(args):
 
 
 def _bias(args):
-    from cowgm import corner, size
+    from cowgm import corner
+    from cowgm.size import filter as size
     point = corner.Corner(args.process, args.temp, args.vdd, args.res, args.cap)
     ibias, tail, fc, fc_schematic = size.bias_at(args.sizing, point, args.models)
     print(f"corner = {point.name}")
@@ -117,22 +127,35 @@ def _bias(args):
 
 
 def _layout(args):
-    from cowgm import layout, sizes
+    from cowgm import bias_netlist, layout, ptat, sizes
     writable_folder(args.build, "--build")
+    if bias_netlist.block_of(args.sizing) == "ptat_bias":
+        from cowgm.layout.bias import build_bias
+        print(f"wrote {build_bias(ptat.load(args.sizing), args.build)}")
+        return
     for gds in layout.build(sizes.load(args.sizing), args.build).values():
         print(f"wrote {gds}")
 
 
 def _netlist(args):
-    from cowgm import netlist, sizes
-    writable_file(args.out, "--out")
-    print(f"wrote {netlist.write(sizes.load(args.sizing), args.out)}")
+    from cowgm import bias_netlist, netlist, ptat, sizes
+    if bias_netlist.block_of(args.sizing) == "ptat_bias":
+        sizing = ptat.load(args.sizing)
+        out = writable_file(args.out or f"build/netlist/{sizing.cell}.spice", "--out")
+        print(f"wrote {bias_netlist.write(sizing, out)}")
+        return
+    out = writable_file(args.out or "build/netlist/gmc_lpf.spice", "--out")
+    print(f"wrote {netlist.write(sizes.load(args.sizing), out)}")
 
 
 def _schematic(args):
-    from cowgm import schematic, sizes
+    from cowgm import bias_netlist, bias_schematic, ptat, schematic, sizes
     writable_folder(args.out, "--out")
-    for path in schematic.write(sizes.load(args.sizing), args.out):
+    if bias_netlist.block_of(args.sizing) == "ptat_bias":
+        paths = bias_schematic.write(ptat.load(args.sizing), args.out)
+    else:
+        paths = schematic.write(sizes.load(args.sizing), args.out)
+    for path in paths:
         print(f"wrote {path}")
 
 
@@ -216,17 +239,20 @@ def _parser():
     command.add_argument("--sizing", default="design/gmc_lpf/sizing.json", help="sizing file")
     command.add_argument("--models", help="folder of the model cards (default: the design file's)")
 
-    command = add("layout", _layout, "draw gmc_ota and gmc_lpf: devices in Magic, placed and wired in klayout.db")
+    command = add("layout", _layout, "draw gmc_ota and gmc_lpf, or ptat_bias: devices in Magic, placed and wired "
+                                      "in klayout.db")
     command.add_argument("sizing", help="sizing file, such as design/gmc_lpf/sizing.json")
     command.add_argument("--build", default="build", help="build folder; the GDS go to BUILD/gds")
 
-    command = add("netlist", _netlist, "write the SPICE netlist of gmc_lpf and gmc_ota")
+    command = add("netlist", _netlist, "write the SPICE netlist of a filter and its OTA, or of ptat_bias")
     command.add_argument("sizing", help="sizing file, such as design/gmc_lpf/sizing.json")
-    command.add_argument("--out", default="build/netlist/gmc_lpf.spice",
-                         help="netlist file; the committed netlist is written only when named, as "
-                              "netlist/gmc_lpf.spice")
+    command.add_argument("--out",
+                         help="netlist file (default: build/netlist/gmc_lpf.spice for a filter, "
+                              "build/netlist/CELL.spice for ptat_bias); the committed netlist is written "
+                              "only when named, as netlist/gmc_lpf.spice")
 
-    command = add("schematic", _schematic, "write the xschem schematics and symbols of gmc_ota and gmc_lpf")
+    command = add("schematic", _schematic, "write the xschem schematics and symbols of a filter and its OTA, "
+                  "or of ptat_bias")
     command.add_argument("sizing", help="sizing file, such as design/gmc_lpf/sizing.json")
     command.add_argument("--out", default="build/xschem",
                          help="folder for .sch and .sym; the committed schematics are written only when "

@@ -4,6 +4,7 @@ import json
 import math
 import multiprocessing
 import os
+import re
 import signal
 import tempfile
 import traceback
@@ -13,8 +14,8 @@ from pathlib import Path
 
 import numpy as np
 
-from cowgm import CowgmError, model, spice
-from cowgm.kit import DEVICE_LIMITS, kit_path
+from cowgm import CowgmError, kit as kits, model, spice
+from cowgm.kit import DEVICE_LIMITS, PNP, XHIGH_PO_0P35, kit_path
 
 CARD_FORMAT = 3
 
@@ -58,6 +59,16 @@ JUNCTION_STEP = 0.05
 JUNCTION_VOLTAGES = tuple(round(JUNCTION_STEP * step, 2) for step in range(41))
 JUNCTION_MISFIT = 0.01
 JUNCTION_WIDEST = 100.0
+
+# pnp and resistor decks
+# The emitter current covers three decades around the PTAT reference's 0.5 nA to 10 nA
+# a unit. The resistors carry 10 nA, a few mV, so the body's voltage coefficient stays out.
+PNP_LOW_A = 1e-10
+PNP_DECADES = 3
+PNP_POINTS_PER_DECADE = 20
+PNP_MISFIT_MV = 2.0
+RESISTOR_LENGTHS = (20.0, 100.0)
+RESISTOR_CURRENT = 1e-8
 
 POLARITY = {"nfet": 1, "pfet": -1}
 
@@ -212,6 +223,96 @@ def mim_deck(corner, kit):
         name = f"{side:g}".replace(".", "p")
         lines.append(f"let c{name} = -imag(i(vc{name})) / (2 * pi * {MIM_HZ:g})")
     lines += ["print " + " ".join(f"c{side:g}".replace(".", "p") for side in MIM_UNITS),
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pnp_currents():
+    steps = PNP_DECADES * PNP_POINTS_PER_DECADE
+    return tuple(PNP_LOW_A * 10 ** (step / PNP_POINTS_PER_DECADE) for step in range(steps + 1))
+
+
+def pnp_copies(pnp):
+    """Names of the pnp copies, each with one use of one mismatch term moved by sigma, as
+    {(term, use): (name of the copy moved up, name of the copy moved down)}."""
+    return {(term.name, use): (f"{term.name}_{use}_up", f"{term.name}_{use}_down")
+            for term in pnp.terms for use in term.uses}
+
+
+def _pnp_copy(pnp, name, moved, use, value):
+    lines = list(pnp.lines)
+    lines[0] = re.sub(rf"\b{pnp.name}\b", name, lines[0])
+    lines[-1] = re.sub(rf"\b{pnp.name}\b", name, lines[-1])
+    for term in pnp.terms:
+        lines[term.definition] = f"+ {term.name} = 0"
+    lines[use] = re.sub(rf"\b{moved}\b", f"({value:.6g})", lines[use])
+    return lines
+
+
+def pnp_columns(pnp):
+    columns = ["i(vmnom)", "v(enom)"]
+    for up, down in pnp_copies(pnp).values():
+        columns += [f"v(e_{up})", f"v(e_{down})"]
+    return columns
+
+
+def pnp_deck(corner, kit, pnp):
+    """One pnp unit's emitter current swept in log steps, base and collector grounded.
+
+    Beside the kit's unit sit copies of its subcircuit, each with one use of a mismatch
+    term moved by one sigma, because ngspice draws such a term afresh at every use.
+    """
+    steps = PNP_DECADES * PNP_POINTS_PER_DECADE
+    current = f"{PNP_LOW_A:g}*exp(v(step)*{math.log(10) / PNP_POINTS_PER_DECADE:.12g})"
+    lines = [
+        f"cowgm fit: {PNP} at {corner.name}",
+        corner.header(kit),
+        spice.OPTIONS,
+        "",
+        f"* vstep counts the points, and every emitter takes {PNP_LOW_A:g} A times "
+        f"10^(step/{PNP_POINTS_PER_DECADE})",
+        "vstep step 0 0",
+        f"bnom 0 inom i = {current}",
+        "vmnom inom enom 0",
+        f"xnom 0 0 enom {PNP}",
+    ]
+    for (moved, use), names in pnp_copies(pnp).items():
+        sigma = next(term.sigma for term in pnp.terms if term.name == moved)
+        for name, value in zip(names, (sigma, -sigma)):
+            lines += ["", *_pnp_copy(pnp, f"cowgm_{name}", moved, use, value),
+                      f"b_{name} 0 e_{name} i = {current}",
+                      f"x_{name} 0 0 e_{name} cowgm_{name}"]
+    columns = pnp_columns(pnp)
+    lines += [
+        "",
+        spice.CONTROL_START,
+        "save " + " ".join(columns),
+        f"dc vstep 0 {steps} 1",
+        "wrdata pnp.txt " + " ".join(columns),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def _resistor_name(length):
+    return f"{length:g}".replace(".", "p")
+
+
+def resistor_deck(corner, kit):
+    """Operating point of two lengths of the xhigh_po cell at RESISTOR_CURRENT."""
+    lines = [f"cowgm fit: {XHIGH_PO_0P35} at {corner.name}", corner.header(kit), spice.OPTIONS, "",
+             "* far end and substrate grounded, so the substrate term of the body is 1"]
+    for length in RESISTOR_LENGTHS:
+        name = _resistor_name(length)
+        lines += [f"i{name} 0 t{name} {RESISTOR_CURRENT:g}",
+                  f"x{name} t{name} 0 0 {XHIGH_PO_0P35} l={length:g}"]
+    lines += ["", spice.CONTROL_START, "op"]
+    lines += [f"let r{_resistor_name(length)} = v(t{_resistor_name(length)}) / {RESISTOR_CURRENT:g}"
+              for length in RESISTOR_LENGTHS]
+    lines += ["print " + " ".join(f"r{_resistor_name(length)}" for length in RESISTOR_LENGTHS),
               "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -480,6 +581,74 @@ def read_mim(output, corner):
     }
 
 
+def read_pnp(folder, corner, pnp):
+    """Is and n of VEB = n VT ln(Ie / Is) over the sweep, and the sigma of VEB at each current."""
+    where = f"pnp at {corner.name}"
+    data = spice.table(Path(folder) / "pnp.txt", pnp_columns(pnp))
+    currents = np.asarray(data["i(vmnom)"])
+    expected = np.asarray(pnp_currents())
+    if len(currents) != len(expected) or np.any(np.abs(currents / expected - 1) > 1e-6):
+        raise CowgmError(f"{where}: the sweep runs over {len(currents)} points from {currents[0]:.4g} A to "
+                         f"{currents[-1]:.4g} A, not {len(expected)} from {expected[0]:.4g} A to "
+                         f"{expected[-1]:.4g} A")
+    veb = np.asarray(data["v(enom)"])
+    if np.any(veb <= 0) or np.any(np.diff(veb) <= 0):
+        bad = int(np.argmax(veb <= 0)) if np.any(veb <= 0) else int(np.argmax(np.diff(veb) <= 0)) + 1
+        raise CowgmError(f"{where}: VEB {veb[bad]:.6g} V at {currents[bad]:.4g} A is not positive and rising")
+
+    vt = model.thermal_voltage(corner.temp)
+    slope, intercept = np.polyfit(np.log(currents), veb, 1)
+    miss = np.abs(veb - (slope * np.log(currents) + intercept))
+    misfit = float(np.max(miss)) * 1e3
+    if misfit > PNP_MISFIT_MV:
+        worst = int(np.argmax(miss))
+        raise CowgmError(f"{where}: n VT ln(Ie / Is) misses VEB at {currents[worst]:.4g} A by {misfit:.3f} mV, "
+                         f"over the {PNP_MISFIT_MV:g} mV allowed")
+
+    # one unit's sigma at fixed current, each use of each term drawn on its own
+    variance = np.zeros(len(currents))
+    for up, down in pnp_copies(pnp).values():
+        shift = (np.asarray(data[f"v(e_{down})"]) - np.asarray(data[f"v(e_{up})"])) / 2
+        variance += shift ** 2
+    sigma = np.sqrt(variance)
+    if not np.all(sigma > 0):
+        bad = int(np.argmax(~(sigma > 0)))
+        raise CowgmError(f"{where}: the mismatch terms do not move VEB at {currents[bad]:.4g} A")
+    return {
+        "model": PNP,
+        "from_a": float(f"{currents[0]:.6g}"),
+        "to_a": float(f"{currents[-1]:.6g}"),
+        "saturation_current_a": float(f"{math.exp(-intercept / slope):.6g}"),
+        "emission": round(float(slope / vt), 6),
+        "misfit_mv": round(misfit, 4),
+        "mismatch_sigma": {term.name: float(f"{term.sigma:.6g}") for term in pnp.terms},
+        "sigma_currents_a": [float(f"{value:.6g}") for value in currents],
+        "veb_sigma_v": [float(f"{value:.6g}") for value in sigma],
+    }
+
+
+def read_resistor(output, corner, width, body_mismatch):
+    """Resistance per um of body and of the rest of one segment, from two lengths."""
+    where = f"xhigh_po resistor at {corner.name}"
+    names = tuple(f"r{_resistor_name(length)}" for length in RESISTOR_LENGTHS)
+    values = spice.printed(output, names, where)
+    short, long = (values[name] for name in names)
+    if not long > short > 0:
+        raise CowgmError(f"{where}: {short:.6g} ohm at {RESISTOR_LENGTHS[0]:g} um and {long:.6g} ohm at "
+                         f"{RESISTOR_LENGTHS[1]:g} um do not grow with length")
+    per_um = (long - short) / (RESISTOR_LENGTHS[1] - RESISTOR_LENGTHS[0])
+    return {
+        "model": XHIGH_PO_0P35,
+        "w_um": width,
+        "lengths_um": list(RESISTOR_LENGTHS),
+        "current_a": RESISTOR_CURRENT,
+        "resistance_ohm": [float(f"{short:.8g}"), float(f"{long:.8g}")],
+        "sheet_ohm_per_um": float(f"{per_um:.8g}"),
+        "head_ohm": float(f"{short - per_um * RESISTOR_LENGTHS[0]:.8g}"),
+        "body_mismatch_um": body_mismatch,
+    }
+
+
 # Running the decks
 
 @dataclass(frozen=True)
@@ -497,6 +666,8 @@ class Job:
             return f"{self.device_type}_noise"
         if self.kind == "junction":
             return f"{self.device_type}_junction"
+        if self.kind in ("pnp", "resistor"):
+            return self.kind
         return "mim"
 
     @property
@@ -508,6 +679,10 @@ class Job:
             return f"{self.device_type} noise at {corner}"
         if self.kind == "junction":
             return f"{self.device_type} drain junctions at {corner}"
+        if self.kind == "pnp":
+            return f"pnp at {corner}"
+        if self.kind == "resistor":
+            return f"xhigh_po resistor at {corner}"
         return f"MIM units at {corner}"
 
 
@@ -518,12 +693,20 @@ def _deck(job, kit):
         return noise_deck(job.device_type, job.corner, kit)
     if job.kind == "junction":
         return junction_deck(job.device_type, job.corner, kit)
+    if job.kind == "pnp":
+        return pnp_deck(job.corner, kit, kits.pnp_model(kit))
+    if job.kind == "resistor":
+        return resistor_deck(job.corner, kit)
     return mim_deck(job.corner, kit)
 
 
 def _run(job, kit, runs):
     folder = Path(runs) / job.corner.name / job.folder_name
     output = spice.run(_deck(job, kit), folder, kit, name="fit")
+    if job.kind == "pnp":
+        return read_pnp(folder, job.corner, kits.pnp_model(kit))
+    if job.kind == "resistor":
+        return read_resistor(output, job.corner, kits.xhigh_po_0p35_width(kit), kits.xhigh_po_mismatch(kit))
     vt = model.thermal_voltage(job.corner.temp)
     if job.kind == "sweep":
         return read_sweeps(folder, job.device_type, job.corner, job.length, vt)
@@ -538,7 +721,7 @@ def jobs_for(corner):
     jobs = [Job(corner, "sweep", device_type, length)
             for device_type in POLARITY for length in LENGTHS]
     jobs += [Job(corner, kind, device_type) for kind in ("noise", "junction") for device_type in POLARITY]
-    jobs.append(Job(corner, "mim"))
+    jobs += [Job(corner, "mim"), Job(corner, "pnp"), Job(corner, "resistor")]
     return jobs
 
 
@@ -574,6 +757,8 @@ def card_from(corner, kit, results):
                  "log10_density": list(LOG_DENSITIES)},
         "devices": devices,
         "mim": results[Job(corner, "mim")],
+        "pnp": results[Job(corner, "pnp")],
+        "resistor": results[Job(corner, "resistor")],
     }
 
 

@@ -574,6 +574,224 @@ current right. The planted fault ``inverse_kappa`` does exactly that. In the
 and gm by +90 % to +133 % and the pair's 90 % point by -47 %. On a patched copy
 outside CI, the two current checks (Ids at the card's Vgs) still passed.
 
+The pnp and the xhigh_po resistor
+---------------------------------
+
+The PTAT reference ``ptat_bias`` is built from vertical pnp units
+(``sky130_fd_pr__pnp_05v5_W3p40L3p40``) and the ``sky130_fd_pr__res_xhigh_po_0p35``
+resistor cell, so every card also holds a ``pnp`` and a ``resistor`` entry. Both
+decks load the corner exactly as the MOS decks do, so the resistor's sheet
+resistance comes from the corner's ``parameters_res`` file.
+
+The pnp deck feeds one unit, base and collector grounded, with an emitter current
+from 0.1 nA to 100 nA in 61 logarithmic steps (20 a decade). The sweep runs over a
+step counter, and a B-source turns each step into 0.1 nA times 10^(step/20). The fit
+puts a least-squares line through VEB against ln Ie, which gives VEB = n VT ln(Ie / Is),
+and refuses a line that misses any point by more than 2 mV. The line is not exact,
+because the emitter current includes the base current of the kit's ``ise`` term
+(emission coefficient 1.64). The local n falls from 1.075 at 0.1 nA to 1.014 at
+100 nA at tt, and the line misses by about 1 mV at both ends of the sweep.
+
+The resistor deck feeds 10 nA into a 20 um and a 100 um cell, far end and substrate
+grounded. At a few mV the body's voltage coefficient and its substrate term stay out.
+A segment of length l then measures ``head_ohm + sheet_ohm_per_um * l``. Note that
+``head_ohm`` is negative (-213 ohm at tt). It holds both heads (112 ohm each at tt)
+less the resistance of the 0.0592 um by which the kit shortens the body.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - holds
+   * - ``pnp``
+     - Is and n of the fitted line, its worst miss (``misfit_mv``), the sweep's
+       ends, the kit's one-unit sigma of each mismatch term, and the sigma of VEB of
+       one unit at each swept current
+   * - ``resistor``
+     - the cell's width (0.35 um, read from the kit's cell), both measured
+       resistances, ``sheet_ohm_per_um``, ``head_ohm`` and the body's mismatch
+       coefficient A in um
+
+``Card.pnp`` and ``Card.resistor`` read these entries when first asked for, so a
+card fitted before they existed still loads and sizes the filter. Asking for either
+one from such a card, or from a card with a garbled entry, stops with the card's
+path and the entry's name. The card format stays 3 for the same reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - call
+     - gives
+   * - ``card.pnp.veb(current, units=1)``
+     - n VT ln(current / (units Is)) in V, refused when current / units lies outside
+       0.1 nA to 100 nA
+   * - ``card.pnp.veb_sigma(current, units=1)``
+     - sigma of VEB in V at fixed current, interpolated in log current, over sqrt(units)
+   * - ``card.resistor.resistance(length_um, segments=1)``
+     - segments (head_ohm + sheet_ohm_per_um length) in ohm, segments in series
+   * - ``card.resistor.sigma_relative(length_um, segments=1)``
+     - A / sqrt(w length segments), the body's relative sigma
+
+For example, the 10.8 Mohm of the reference takes 1464 um of body at tt, such as 15
+segments of 97.6 um. The body's sigma is then 0.20 % (A = 0.0464 um). The heads'
+own mismatch is left out, because the heads are under 0.2 % of even a 20 um
+segment.
+
+Mismatch of the pnp
+~~~~~~~~~~~~~~~~~~~
+
+The kit's pnp draws two mismatch terms, ``mm_is`` with a sigma of
+0.13 times ``sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is`` (0.216 % for one unit)
+and ``mm_bf`` with 0.45 times the ``_bf`` coefficient (2.49 %). The kit module reads
+both from the kit's files (``pnp_model`` and ``pnp_is_sigma``). The card does not
+store VEB's sigma as n VT times the sigma of Is, nor as VT ln(1 + sigma), for two
+reasons:
+
+* In the PTAT reference the emitter current is held, and then ``mm_bf`` matters
+  more than ``mm_is``. It scales ``ise`` and ``bf``, so it moves the base current,
+  which is part of the held emitter current.
+* ngspice draws a random parameter of a subcircuit afresh at every use. A
+  subcircuit whose ``.param`` holds one ``agauss`` draw and whose two resistors both
+  use it gives two different resistors. ``mm_is`` is used by ``is`` and ``xti``,
+  and ``mm_bf`` by ``bf``, ``ise`` and ``vaf``, so ngspice's Monte Carlo makes
+  five independent draws a unit.
+
+The pnp deck therefore also holds ten copies of the kit's subcircuit, built from the
+kit's own text. Each has one use of one term moved up or down by its sigma and every
+other term at 0. Half the difference of each pair is that use's share, and the card
+stores the five shares added in quadrature. At tt and 0.5 nA the shares are 63 uV
+(``ise``), 53 uV (``is``), 35 uV (``bf``) and under 3 uV (``xti`` and ``vaf``). At
+-40 C and 85 C, ``xti`` adds about 57 uV, because it scales Is by (T / Tref)^xti and
+the model's Tref is 30 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - n
+     - Is (A)
+     - misfit (mV)
+     - VEB at 5 nA (mV)
+     - sigma of VEB, 0.625 nA (uV)
+     - sigma, 5 nA (uV)
+     - n VT sigma(Is) (uV)
+   * - tt, 27 C
+     - 1.030
+     - 7.77e-18
+     - 1.04
+     - 540.2
+     - 86.3
+     - 71.3
+     - 57.5
+   * - ss, 85 C, res high
+     - 1.027
+     - 1.44e-14
+     - 0.99
+     - 404.3
+     - 104.8
+     - 93.7
+     - 68.5
+   * - ff, -40 C, res low
+     - 1.036
+     - 1.81e-23
+     - 1.10
+     - 691.8
+     - 105.6
+     - 93.0
+     - 45.0
+   * - ss, -40 C, res high
+     - 1.043
+     - 1.65e-23
+     - 1.34
+     - 698.7
+     - 107.6
+     - 86.1
+     - 45.3
+
+The pnp moves with the res corner too, because the kit divides its ``is`` by
+``sw_func_rdp``, which the res corner moves by 16 % either way. At ff and -40 C, VEB
+at res high lies 5.6 mV to 6.5 mV above that at res low over the sweep.
+Between one unit and eight units at 5 nA the card gives a difference of 55.38 mV at tt,
+against ngspice's 55.47 mV (-0.16 %, and -0.23 % at ff -40 C). Both are 3 % above
+VT ln 8, because n is 1.03.
+
+The resistor and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice applies no tc1 or tc2 to the xhigh_po body. The body is a resistor whose
+value is an expression of its own voltage (the voltage coefficient), and ngspice
+does not apply a model's tc1 and tc2 to such a resistor, while it still applies them
+to the constant heads. ``tests/cases/res_xhigh_po_temperature.sp`` reads 100 um at
+tt as 737.375, 737.381 and 737.365 kohm at -40, 27 and 85 C. The kit's body model
+declares tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6 and tnom = 25 C, which is
+-2.47e-3 /K at 2000 ohm per square and would put the same resistor at 868 kohm at
+-40 C and 638 kohm at 85 C. ``kit.xhigh_po_body_temperature_coefficients(kit,
+sheet_ohm)`` returns the declared (tc1, tc2, tnom). The card follows ngspice, as
+signoff does, so its sheet resistance is the same at every temperature of a res
+corner (8482.3 ohm per um at ss 85 C and at ss -40 C, res high).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sheet (ohm per um)
+     - head_ohm
+     - 100 um (kohm)
+   * - tt, 27 C
+     - 7375.9
+     - -212.9
+     - 737.38
+   * - ss, 85 C, res high
+     - 8482.3
+     - -268.5
+     - 847.96
+   * - ss, 85 C, res low
+     - 6269.5
+     - -189.5
+     - 626.76
+
+Agreement with ngspice
+~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_against_ngspice_bias.py`` compares the cards with fresh ngspice runs
+at points the fit did not use. The mismatch cases run 400 units of one seeded deck
+with mismatch switched on, each unit its own draw. The table gives one run of that
+test with ``pytest -s``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - point
+     - tolerance
+     - tt
+     - ss, 85 C
+     - ff, -40 C
+   * - VEB
+     - 8 units in parallel at 4.2 nA
+     - 2 mV
+     - -0.20 mV
+     - -0.19 mV
+     - -0.21 mV
+   * - resistance
+     - 5 segments of 73 um in series
+     - 1 %
+     - +0.00 %
+     - +0.00 %
+     - +0.00 %
+   * - sigma of VEB
+     - one unit at 0.625 nA, 400 units
+     - 15 %
+     - -2.8 %
+     - -1.4 %
+     - -0.7 %
+   * - sigma of resistance
+     - one 20 um segment, 400 segments
+     - 15 %
+     - +0.9 %
+     - +0.9 %
+     - not run
+
 Running the fit
 ---------------
 
@@ -598,6 +816,6 @@ whole. A stopped fit leaves ``interrupted.txt`` in the corner's folder under
 older output, and the next fit of that corner removes it.
 
 As a benchmark, ``make models`` took 21.9 s of wall time and 143 s of CPU time on
-8 cores on 2026-12-24. Four corners make 108 decks (22 sweep decks, 2 noise decks,
-2 junction decks and a MIM deck each), and reading the sweeps takes longer than
-running them.
+8 cores on 2026-12-24, when four corners made 108 decks (22 sweep decks, 2 noise decks,
+2 junction decks and a MIM deck each). Reading the sweeps takes longer than running
+them. The pnp and resistor decks add two decks a corner of under a second each.

@@ -14,9 +14,10 @@ import pytest
 from scipy.interpolate import CubicSpline
 
 from conftest import REPO, SIZING, judge_case
-from cowgm import CowgmError, card, fit, model, size, sizes, spice
+from cowgm import CowgmError, card, fit, model, sizes, spice
 from cowgm.corner import PARAMETER_FILE, Corner
 from cowgm.kit import DEVICE_LIMITS, kit_path
+from cowgm.size import filter as size
 
 KIT = "sky130A"
 MODELS = REPO / "build" / "models"

@@ -11,15 +11,17 @@ import pytest
 from scipy.optimize import brentq
 
 from conftest import BLOCKS, REPO, SIZING, judge_case
-from cowgm import CowgmError, netlist, size, sizes, spice
+from cowgm import CowgmError, netlist, sizes, spice
 from cowgm.bench import committed_sizing, figures_of, points_of
 from cowgm.corner import Corner
+from cowgm.size import block_of, filter as size
 
 CASES = REPO / "tests" / "cases"
 HEADER = CASES / "bench_header.spice"
 LAUNCHER = REPO / "benches" / "run"
 CORNER = {"PROCESS": "tt", "TEMP": "27", "VDD": "1.8", "RES": "typ", "CAP": "typ"}
-DESIGNS = sorted((REPO / "design").glob("*.toml"))
+# the filters' design files; ptat_bias has benches of its own
+DESIGNS = sorted(path for path in (REPO / "design").glob("*.toml") if block_of(path) == "gmc_lpf")
 
 VDD = 1.8
 KELVIN = 273.15 + 27

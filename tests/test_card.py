@@ -1,3 +1,4 @@
+import copy
 import itertools
 import json
 import math
@@ -21,6 +22,27 @@ JUNCTION = {
              "f_offset": [2.1e-17, 2.1e-17, 2.0e-17, 2.0e-17, 2.0e-17]},
     "pfet": {"f_per_um": [5.5e-16, 4.5e-16, 3.9e-16, 3.5e-16, 3.2e-16],
              "f_offset": [5.8e-17, 5.0e-17, 4.6e-17, 4.2e-17, 4.0e-17]},
+}
+PNP = {
+    "model": "sky130_fd_pr__pnp_05v5_W3p40L3p40",
+    "from_a": 1e-10,
+    "to_a": 1e-7,
+    "saturation_current_a": 7.8e-18,
+    "emission": 1.03,
+    "misfit_mv": 1.04,
+    "mismatch_sigma": {"mm_bf": 0.0249, "mm_is": 0.00216},
+    "sigma_currents_a": [1e-10, 1e-9, 1e-8, 1e-7],
+    "veb_sigma_v": [1.3e-4, 8e-5, 7e-5, 6.8e-5],
+}
+RESISTOR = {
+    "model": "sky130_fd_pr__res_xhigh_po_0p35",
+    "w_um": 0.35,
+    "lengths_um": [20.0, 100.0],
+    "current_a": 1e-8,
+    "resistance_ohm": [147305.8, 737380.7],
+    "sheet_ohm_per_um": 7375.9362,
+    "head_ohm": -212.925,
+    "body_mismatch_um": 0.0464,
 }
 TOO_LARGE = (1 + card.V0_JUMP) * 1.01
 SMALL_ENOUGH = (1 + card.V0_JUMP) * 0.99
@@ -55,7 +77,7 @@ def card_data(tables=None, windows=None):
             **entries,
             "noise": {"white_factor": 1.8, "flicker_kf": 3.2e-10, "flicker_exponent": 0.84},
             "junction": {"length_um": 1.0, "widths_um": [1.0, 2.0, 4.0, 8.0, 16.0], "reverse_v": REVERSE_V,
-                         **JUNCTION[name], "misfit_pct": 0.0},
+                         **copy.deepcopy(JUNCTION[name]), "misfit_pct": 0.0},
             "windows": [],
             "low_vds_error_pct": 0.0,
         }
@@ -68,6 +90,8 @@ def card_data(tables=None, windows=None):
         "grid": {"lengths": LENGTHS, "widths": WIDTHS, "vsb": VSB, "log10_density": LOG_DENSITIES},
         "devices": devices,
         "mim": {"unit_20um_f": 8.12045e-13, "unit_10um_f": 2.06045e-13, "area_f_per_um2": 2e-15, "dw_um": 0.15},
+        "pnp": copy.deepcopy(PNP),
+        "resistor": copy.deepcopy(RESISTOR),
     }
 
 
@@ -460,3 +484,140 @@ def test_load_refuses_junction_not_positive_at_narrowest_width(tmp_path, share, 
     else:
         with pytest.raises(CowgmError, match="junction capacitance is not positive"):
             card.load(write_card(tmp_path, data))
+
+
+# pnp and resistor entries
+
+def loaded(folder, data=None):
+    return card.load(write_card(folder, data or card_data()))
+
+
+@pytest.mark.parametrize("current, units", [(4.2e-9, 8), (5e-9, 1), (1e-7, 1), (8e-10, 8)])
+def test_pnp_veb(tmp_path, current, units):
+    pnp = loaded(tmp_path).pnp
+    vt = model.thermal_voltage(27)
+    assert pnp.veb(current, units) == pytest.approx(1.03 * vt * math.log(current / units / 7.8e-18), rel=1e-12, abs=0)
+    assert pnp.emission == 1.03 and pnp.saturation_current == 7.8e-18 and pnp.is_sigma_relative == 0.00216
+
+
+@pytest.mark.parametrize("current, units, kept", [
+    (1e-10, 1, True), (1e-10 * (1 - 1e-4), 1, False), (1e-7, 1, True), (1e-7 * (1 + 1e-4), 1, False),
+    (8e-7, 8, True), (8e-7 * (1 + 1e-4), 8, False), (8e-10 * (1 - 1e-4), 8, False),
+])
+def test_pnp_window_edges(tmp_path, current, units, kept):
+    pnp = loaded(tmp_path).pnp
+    if kept:
+        assert pnp.veb(current, units) > 0 and pnp.veb_sigma(current, units) > 0
+    else:
+        for figure in (pnp.veb, pnp.veb_sigma):
+            with pytest.raises(CowgmError, match="a unit .* is outside the fitted 1e-10 A to 1e-07 A"):
+                figure(current, units)
+
+
+def test_pnp_veb_sigma_interpolates_in_log_current(tmp_path):
+    pnp = loaded(tmp_path).pnp
+    assert pnp.veb_sigma(1e-9) == pytest.approx(8e-5, rel=1e-12, abs=0)
+    assert pnp.veb_sigma(math.sqrt(1e-9 * 1e-8)) == pytest.approx(7.5e-5, rel=1e-9, abs=0)
+    assert pnp.veb_sigma(8e-9, 8) == pytest.approx(8e-5 / math.sqrt(8), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("current, units, problem", [
+    (0.0, 1, "emitter current 0.0 is not a positive number"), (math.nan, 1, "emitter current"),
+    ("5e-9", 1, "emitter current"), (5e-9, 0, "number of units 0"), (5e-9, 1.5, "number of units 1.5"),
+    (5e-9, True, "number of units True"),
+])
+def test_pnp_refuses_bad_arguments(tmp_path, current, units, problem):
+    with pytest.raises(CowgmError, match=problem):
+        loaded(tmp_path).pnp.veb(current, units)
+
+
+@pytest.mark.parametrize("length, segments", [(20.0, 1), (73.0, 5), (1.0, 3)])
+def test_resistance_of_segments(tmp_path, length, segments):
+    resistor = loaded(tmp_path).resistor
+    expected = segments * (-212.925 + 7375.9362 * length)
+    assert resistor.resistance(length, segments) == pytest.approx(expected, rel=1e-12, abs=0)
+    assert resistor.sheet_per_um == 7375.9362 and resistor.head_ohm == -212.925
+
+
+@pytest.mark.parametrize("share, kept", [(1.0001, True), (0.9999, False)])
+def test_resistance_refuses_segment_shorter_than_its_heads(tmp_path, share, kept):
+    resistor = loaded(tmp_path).resistor
+    length = share * 212.925 / 7375.9362
+    if kept:
+        assert resistor.resistance(length) > 0
+    else:
+        with pytest.raises(CowgmError, match="is too short to have a resistance"):
+            resistor.resistance(length)
+
+
+@pytest.mark.parametrize("length, segments", [(20.0, 1), (100.0, 15)])
+def test_resistor_sigma_relative(tmp_path, length, segments):
+    resistor = loaded(tmp_path).resistor
+    assert resistor.sigma_relative(length, segments) == pytest.approx(
+        0.0464 / math.sqrt(0.35 * length * segments), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("length, segments, problem", [
+    (0.0, 1, "length 0.0"), (-20.0, 1, "length -20.0"), (math.inf, 1, "length inf"), ("20", 1, "length '20'"),
+    (20.0, 0, "number of segments 0"), (20.0, 2.0, "number of segments 2.0"),
+])
+def test_resistor_refuses_bad_arguments(tmp_path, length, segments, problem):
+    resistor = loaded(tmp_path).resistor
+    for figure in (resistor.resistance, resistor.sigma_relative):
+        with pytest.raises(CowgmError, match=problem):
+            figure(length, segments)
+
+
+def drop(entry, key=None):
+    def change(data):
+        if key is None:
+            del data[entry]
+        else:
+            del data[entry][key]
+    return change
+
+
+@pytest.mark.parametrize("change, entry, problem", [
+    (drop("pnp"), "pnp", "has no pnp entry; fit its corner again"),
+    (set_key(["pnp"], "pnp"), "pnp", "pnp entry is garbled, str in place of a table"),
+    (set_key(["pnp", "saturation_current_a"], "7.8e-18"), "pnp", "saturation_current_a is '7.8e-18', not a positive"),
+    (set_key(["pnp", "saturation_current_a"], -7.8e-18), "pnp", "saturation_current_a is -7.8e-18"),
+    (drop("pnp", "emission"), "pnp", "emission is None"),
+    (set_key(["pnp", "emission"], True), "pnp", "emission is True"),
+    (set_key(["pnp", "misfit_mv"], math.nan), "pnp", "misfit_mv is nan, not a number"),
+    (set_key(["pnp", "model"], "sky130_fd_pr__pnp_05v5_W0p68L0p68"), "pnp", "its model is"),
+    (set_key(["pnp", "to_a"], 1e-11), "pnp", "its window runs from 1e-10 A to 1e-11 A"),
+    (set_key(["pnp", "mismatch_sigma"], 0.00216), "pnp", "mismatch_sigma is 0.00216, not a table"),
+    (set_key(["pnp", "mismatch_sigma"], {"mm_bf": 0.0249}), "pnp", "mm_is is None"),
+    (set_key(["pnp", "veb_sigma_v"], [1.3e-4, 8e-5, 7e-5]), "pnp", "must rise and match veb_sigma_v"),
+    (set_key(["pnp", "veb_sigma_v"], [1.3e-4, 8e-5, "7e-5", 6.8e-5]), "pnp", "veb_sigma_v must be a list of positive"),
+    (set_key(["pnp", "veb_sigma_v"], [1.3e-4, 8e-5, 0.0, 6.8e-5]), "pnp", "veb_sigma_v must be a list of positive"),
+    (set_key(["pnp", "sigma_currents_a"], [1e-10, 1e-8, 1e-9, 1e-7]), "pnp", "must rise"),
+    (set_key(["pnp", "sigma_currents_a"], [1e-10, 1e-9, 1e-8, 2e-7]), "pnp", "does not span"),
+    (drop("resistor"), "resistor", "has no resistor entry; fit its corner again"),
+    (set_key(["resistor"], [7375.9]), "resistor", "resistor entry is garbled, list in place of a table"),
+    (set_key(["resistor", "sheet_ohm_per_um"], "7375.9"), "resistor", "sheet_ohm_per_um is '7375.9', not a positive"),
+    (set_key(["resistor", "sheet_ohm_per_um"], -7375.9), "resistor", "sheet_ohm_per_um is -7375.9"),
+    (set_key(["resistor", "head_ohm"], "-212.9"), "resistor", "head_ohm is '-212.9', not a number"),
+    (drop("resistor", "w_um"), "resistor", "w_um is None"),
+    (set_key(["resistor", "body_mismatch_um"], 0.0), "resistor", "body_mismatch_um is 0.0"),
+    (set_key(["resistor", "model"], "sky130_fd_pr__res_xhigh_po_0p69"), "resistor", "its model is"),
+])
+def test_garbled_pnp_or_resistor_entry_is_refused(tmp_path, change, entry, problem):
+    data = card_data()
+    change(data)
+    path = write_card(tmp_path, data)
+    loaded_card = card.load(path)
+    with pytest.raises(CowgmError, match=problem) as refusal:
+        getattr(loaded_card, entry)
+    assert f"model card {path}" in str(refusal.value) and entry in str(refusal.value)
+
+
+def test_card_without_pnp_and_resistor_still_serves_the_filter(tmp_path):
+    data = card_data()
+    del data["pnp"], data["resistor"]
+    loaded_card = loaded(tmp_path, data)
+    assert loaded_card.device("nfet").kappa(1.0, 1.0, ids_at(1.0, 1.0, -10.0), 0.0) > 0
+    assert loaded_card.mim_capacitance(20.0, 20.0) > 0
+    with pytest.raises(CowgmError, match="has no pnp entry"):
+        loaded_card.pnp

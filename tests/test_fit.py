@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from cowgm import CowgmError, fit, model
+from cowgm import CowgmError, fit, kit, model
 from cowgm.corner import Corner
 
 VT = model.thermal_voltage(27)
@@ -574,4 +574,195 @@ def test_jobs_include_junction_of_each_device():
     junctions = [job for job in jobs if job.kind == "junction"]
     assert sorted(job.device_type for job in junctions) == ["nfet", "pfet"]
     assert sorted(job.folder_name for job in junctions) == ["nfet_junction", "pfet_junction"]
-    assert len(jobs) == 2 * len(fit.LENGTHS) + 5
+    assert len(jobs) == 2 * len(fit.LENGTHS) + 7
+
+
+def test_jobs_include_pnp_and_resistor():
+    jobs = fit.jobs_for(CORNER)
+    assert [job.folder_name for job in jobs if job.kind in ("pnp", "resistor")] == ["pnp", "resistor"]
+    assert {job.description for job in jobs if job.kind in ("pnp", "resistor")} == {
+        f"pnp at {CORNER.name}", f"xhigh_po resistor at {CORNER.name}"}
+
+
+# pnp
+
+PNP_EMISSION = 1.03
+PNP_IS = 7.8e-18
+SYNTHETIC_PNP = kit.Subcircuit(kit.PNP, (), (kit.MismatchTerm("mm_is", 2e-3, 1, (3, 4)),
+                                              kit.MismatchTerm("mm_bf", 2.5e-2, 2, (5,))))
+SHIFTS = {("mm_is", 3): 3e-5, ("mm_is", 4): 4e-5, ("mm_bf", 5): 1.2e-4}
+
+
+def pnp_veb(currents=None):
+    currents = np.asarray(fit.pnp_currents() if currents is None else currents)
+    return PNP_EMISSION * VT * np.log(currents / PNP_IS)
+
+
+def write_pnp(folder, veb=None, shifts=None, currents=None, columns=None):
+    """A sweep file whose copies lie shift below (moved up) and above (moved down) the unit's VEB."""
+    currents = np.asarray(fit.pnp_currents() if currents is None else currents)
+    veb = pnp_veb(currents) if veb is None else np.asarray(veb)
+    shifts = SHIFTS if shifts is None else shifts
+    table = [currents, veb]
+    for key in fit.pnp_copies(SYNTHETIC_PNP):
+        table += [veb - shifts[key], veb + shifts[key]]
+    columns = columns or fit.pnp_columns(SYNTHETIC_PNP)
+    lines = ["v-sweep " + " ".join(columns)]
+    lines += [" ".join(f"{value:.12e}" for value in row[:len(columns) + 1])
+              for row in zip(range(len(currents)), *table)]
+    (folder / "pnp.txt").write_text("\n".join(lines) + "\n")
+
+
+def curved_veb(misfit_mv):
+    """The unit's VEB bent by a parabola in ln Ie whose straight-line fit misses by misfit_mv."""
+    logs = np.log(fit.pnp_currents())
+    bend = (logs - logs.mean()) ** 2
+    slope, intercept = np.polyfit(logs, bend, 1)
+    bend *= misfit_mv * 1e-3 / np.max(np.abs(bend - slope * logs - intercept))
+    return pnp_veb() + bend
+
+
+def test_read_pnp_recovers_emission_and_saturation_current(tmp_path):
+    write_pnp(tmp_path)
+    pnp = fit.read_pnp(tmp_path, CORNER, SYNTHETIC_PNP)
+    assert pnp["emission"] == pytest.approx(PNP_EMISSION, rel=1e-6, abs=0)
+    assert pnp["saturation_current_a"] == pytest.approx(PNP_IS, rel=1e-5, abs=0)
+    assert pnp["misfit_mv"] < 1e-6
+    assert (pnp["from_a"], pnp["to_a"]) == (fit.PNP_LOW_A, pytest.approx(fit.PNP_LOW_A * 10 ** fit.PNP_DECADES))
+    assert pnp["mismatch_sigma"] == {"mm_is": 2e-3, "mm_bf": 2.5e-2}
+
+
+def test_read_pnp_adds_every_use_in_quadrature(tmp_path):
+    write_pnp(tmp_path)
+    pnp = fit.read_pnp(tmp_path, CORNER, SYNTHETIC_PNP)
+    assert pnp["veb_sigma_v"] == pytest.approx([1.3e-4] * len(fit.pnp_currents()), rel=1e-5, abs=0)
+    assert pnp["sigma_currents_a"] == pytest.approx(fit.pnp_currents(), rel=1e-5, abs=0)
+
+
+def test_read_pnp_refuses_mismatch_that_moves_nothing(tmp_path):
+    write_pnp(tmp_path, shifts={key: 0.0 for key in SHIFTS})
+    with pytest.raises(CowgmError, match="the mismatch terms do not move VEB at 1e-10 A"):
+        fit.read_pnp(tmp_path, CORNER, SYNTHETIC_PNP)
+
+
+@pytest.mark.parametrize("share, kept", [(0.99, True), (1.01, False)])
+def test_read_pnp_misfit_limit(tmp_path, share, kept):
+    write_pnp(tmp_path, veb=curved_veb(share * fit.PNP_MISFIT_MV))
+    if kept:
+        pnp = fit.read_pnp(tmp_path, CORNER, SYNTHETIC_PNP)
+        assert pnp["misfit_mv"] == pytest.approx(share * fit.PNP_MISFIT_MV, rel=1e-3, abs=0)
+    else:
+        with pytest.raises(CowgmError, match=f"misses VEB at .* by .* mV, over the {fit.PNP_MISFIT_MV:g} mV allowed"):
+            fit.read_pnp(tmp_path, CORNER, SYNTHETIC_PNP)
+
+
+@pytest.mark.parametrize("first, second", [(0.6e-3, 1.2e-3), (1.2e-3, 0.6e-3)])
+def test_read_pnp_keeps_largest_misfit(tmp_path, first, second):
+    veb = pnp_veb()
+    veb[10] += first
+    veb[40] += second
+    write_pnp(tmp_path, veb=veb)
+    logs = np.log(fit.pnp_currents())
+    slope, intercept = np.polyfit(logs, veb, 1)
+    worst = np.max(np.abs(veb - slope * logs - intercept)) * 1e3
+    assert fit.read_pnp(tmp_path, CORNER, SYNTHETIC_PNP)["misfit_mv"] == pytest.approx(worst, abs=1e-4)
+    assert worst == pytest.approx(max(first, second) * 1e3, rel=0.05, abs=0)
+
+
+# Bumps stay under the 3 mV between points, so that VEB still rises
+@pytest.mark.parametrize("first, second, named", [(2.4e-3, 2.9e-3, 40), (2.9e-3, 2.4e-3, 10)])
+def test_read_pnp_names_worst_point(tmp_path, first, second, named):
+    veb = pnp_veb()
+    veb[10] += first
+    veb[40] += second
+    write_pnp(tmp_path, veb=veb)
+    with pytest.raises(CowgmError, match=f"misses VEB at {fit.pnp_currents()[named]:.4g} A"):
+        fit.read_pnp(tmp_path, CORNER, SYNTHETIC_PNP)
+
+
+@pytest.mark.parametrize("currents", [fit.pnp_currents()[:-1], [value * 1.001 for value in fit.pnp_currents()]],
+                         ids=["short", "off-grid"])
+def test_read_pnp_refuses_other_sweep(tmp_path, currents):
+    write_pnp(tmp_path, currents=list(currents))
+    with pytest.raises(CowgmError, match="the sweep runs over"):
+        fit.read_pnp(tmp_path, CORNER, SYNTHETIC_PNP)
+
+
+@pytest.mark.parametrize("point, value", [(20, None), (0, -0.1)], ids=["flat", "negative"])
+def test_read_pnp_refuses_veb_that_does_not_rise(tmp_path, point, value):
+    veb = pnp_veb()
+    veb[point] = veb[point - 1] if value is None else value
+    write_pnp(tmp_path, veb=veb)
+    with pytest.raises(CowgmError, match=f"VEB .* at {fit.pnp_currents()[point]:.4g} A is not positive and rising"):
+        fit.read_pnp(tmp_path, CORNER, SYNTHETIC_PNP)
+
+
+def test_read_pnp_refuses_missing_file(tmp_path):
+    with pytest.raises(CowgmError, match="ngspice wrote no"):
+        fit.read_pnp(tmp_path, CORNER, SYNTHETIC_PNP)
+
+
+def test_read_pnp_refuses_missing_column(tmp_path):
+    write_pnp(tmp_path, columns=fit.pnp_columns(SYNTHETIC_PNP)[:-1])
+    with pytest.raises(CowgmError, match="pnp.txt has columns"):
+        fit.read_pnp(tmp_path, CORNER, SYNTHETIC_PNP)
+
+
+def test_pnp_deck_moves_one_use_in_each_copy():
+    pnp = kit.pnp_model("sky130A")
+    deck = fit.pnp_deck(CORNER, "sky130A", pnp).splitlines()
+    assert f"xnom 0 0 enom {kit.PNP}" in deck
+    assert "set num_threads=1" in deck
+    copies = fit.pnp_copies(pnp)
+    assert len(copies) == sum(len(term.uses) for term in pnp.terms) == 5
+    sigma = {term.name: term.sigma for term in pnp.terms}
+    definitions = {term.definition for term in pnp.terms}
+    for (moved, use), names in copies.items():
+        for name, value in zip(names, (sigma[moved], -sigma[moved])):
+            start = deck.index(next(line for line in deck if line.split()[:2] == [".subckt", f"cowgm_{name}"]))
+            copy = deck[start:start + len(pnp.lines)]
+            assert copy[-1].split() == [".ends", f"cowgm_{name}"]
+            changed = [index for index in range(1, len(pnp.lines) - 1) if copy[index] != pnp.lines[index]]
+            assert set(changed) - definitions == {use}
+            assert f"({value:.6g})" in copy[use] and moved not in copy[use]
+            assert [copy[term.definition] for term in pnp.terms] == [f"+ {term.name} = 0" for term in pnp.terms]
+            assert f"x_{name} 0 0 e_{name} cowgm_{name}" in deck
+
+
+# xhigh_po resistor
+
+SHEET_PER_UM = 7375.9
+HEAD_OHM = -212.9
+
+
+def resistor_output(short=None, long=None):
+    short = SHEET_PER_UM * fit.RESISTOR_LENGTHS[0] + HEAD_OHM if short is None else short
+    long = SHEET_PER_UM * fit.RESISTOR_LENGTHS[1] + HEAD_OHM if long is None else long
+    return f"r20 = {short:.9e}\nr100 = {long:.9e}\n"
+
+
+def test_resistor_deck_feeds_both_lengths():
+    deck = fit.resistor_deck(CORNER, "sky130A").splitlines()
+    for length in ("20", "100"):
+        assert f"i{length} 0 t{length} 1e-08" in deck
+        assert f"x{length} t{length} 0 0 {kit.XHIGH_PO_0P35} l={length}" in deck
+    assert "print r20 r100" in deck and "set num_threads=1" in deck
+
+
+def test_read_resistor_recovers_sheet_and_head():
+    resistor = fit.read_resistor(resistor_output(), CORNER, 0.35, 0.0464)
+    assert resistor["sheet_ohm_per_um"] == pytest.approx(SHEET_PER_UM, rel=1e-7, abs=0)
+    assert resistor["head_ohm"] == pytest.approx(HEAD_OHM, rel=1e-5, abs=0)
+    assert (resistor["w_um"], resistor["body_mismatch_um"]) == (0.35, 0.0464)
+
+
+@pytest.mark.parametrize("short, long", [(737380.0, 147305.0), (147305.0, 147305.0), (-1.0, 737380.0),
+                                         (0.0, 737380.0)])
+def test_read_resistor_refuses_resistance_that_does_not_grow(short, long):
+    with pytest.raises(CowgmError, match="do not grow with length"):
+        fit.read_resistor(resistor_output(short, long), CORNER, 0.35, 0.0464)
+
+
+def test_read_resistor_refuses_missing_value():
+    with pytest.raises(CowgmError, match="ngspice printed no r100"):
+        fit.read_resistor(resistor_output().splitlines()[0], CORNER, 0.35, 0.0464)

@@ -74,3 +74,6 @@ def test_fit_one_corner(tmp_path, capsys):
         device = loaded.device(device_type)
         assert 1e-15 < device.drain_junction(4.0, 0.9) < device.drain_junction(4.0, 0.0) < 4e-15
         assert 0 < device.cgd(8.0, 8.0, 1e-9, 0.0) < 0.1 * device.cgg(8.0, 8.0, 1e-9, 0.0)
+    assert 1.0 < loaded.pnp.emission < 1.1 and loaded.pnp.misfit_mv < 2.0
+    assert 0.4 < loaded.pnp.veb(5e-9) < 0.6 and 0 < loaded.pnp.veb_sigma(5e-9) < 1e-3
+    assert 5e3 < loaded.resistor.sheet_per_um < 1e4 and abs(loaded.resistor.head_ohm) < 1e3

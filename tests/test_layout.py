@@ -272,7 +272,7 @@ def test_block_builds_any_unit_count(tmp_path, c1, c2):
 
 
 def shape(c1, c2):
-    from cowgm import size
+    from cowgm.size import filter as size
     _, targets = size.read_sizing(SIZING)
     columns, rows, _, _ = size.array_shape(c1, c2, targets.unit, targets.row)
     return columns, rows
@@ -309,10 +309,8 @@ def test_block_of_other_names_has_its_own_cells(tmp_path):
     assert not {name for name in names if name == "gmc_ota" or name.startswith(("gmc_ota_M", "gmc_lpf_b", "gmc_lpf_u"))}
     assert sorted(path.name for path in (tmp_path / "build" / "gds").iterdir() if "10khz" not in path.name) == []
 
-
-@pytest.mark.parametrize("name, expected", [
-    ("gmc_ota", "ota_b"), ("gmc_ota_M1", "ota_b_M1"), ("gmc_lpf", "lpf_b"), ("gmc_lpf_bias_M1", "lpf_b_bias_M1"),
-    ("gmc_otax", "gmc_otax"), ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1"),
-])
-def test_renamed_cell(name, expected):
-    assert layout.renamed(name, {"gmc_ota": "ota_b", "gmc_lpf": "lpf_b"}) == expected
+    # every cell is drawn under its block's name, the devices' GDS too
+    for path in (tmp_path / "build" / "gds").iterdir():
+        ly = db.Layout()
+        ly.read(str(path))
+        assert ly.top_cell().name == path.stem

@@ -10,7 +10,8 @@ import numpy as np
 import pytest
 
 from conftest import REPO, judge_case
-from cowgm import CowgmError, card as cards, cli, size
+from cowgm import CowgmError, card as cards, cli
+from cowgm.size import filter as size
 from cowgm.kit import mismatch_coefficients
 
 DESIGN = REPO / "design" / "gmc_lpf.toml"

@@ -2,12 +2,14 @@
 
 Parts: ``devices`` runs the kit's generators and reads their GDS, ``row`` places and
 wires a row of devices (gmc_ota and the bias diode), ``capacitors`` lays out the MIM
-array, and ``top`` puts gmc_lpf together and routes it.
+array, and ``top`` puts gmc_lpf together and routes it. ``bias`` draws ptat_bias from
+``pfet_array``, ``pnp_array`` and ``resistor``, and ``risers`` routes it.
 """
 
 import os
 import shutil
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 from cowgm import CowgmError
@@ -37,73 +39,87 @@ def build(sizing, build_folder="build", cells=CELLS):
     script_folder = build_folder / "layout"
     for folder in (gds_folder, script_folder):
         folder.mkdir(parents=True, exist_ok=True)
-    ota = sizing.cells["gmc_ota"]
-    block = sizing.cells["gmc_lpf"]
-
-    calls = {f"gmc_ota_{device.name}": transistor_call(device.name, ota.devices[device.role])
-             for device in DEVICES["gmc_ota"]}
-    if "gmc_lpf" in cells:
-        from cowgm import size
-        _, targets = size.read_sizing(sizing.source)
-        columns, rows, _, _ = size.array_shape(block.units["C1"], block.units["C2"], targets.unit, targets.row)
-        calls.update({f"gmc_lpf_bias_{device.name}": transistor_call(device.name, block.devices[device.role])
-                      for device in DEVICES["gmc_lpf"]})
-        calls["gmc_lpf_unit"] = capacitor_call("C", block.capacitor)
+    array = block_array(sizing) if "gmc_lpf" in cells else None
+    names = cell_names(sizing.names)
+    calls = device_calls(sizing, cells, names)
 
     work = Path(tempfile.mkdtemp(prefix=".layout-", dir=build_folder)).resolve()
     try:
         drawn = devices.draw(calls, sizing.kit, work)
-        written = [work / "gmc_ota.gds"]
-        row.place_and_wire("gmc_ota", ota.devices,
-                           {device.name: drawn[f"gmc_ota_{device.name}"] for device in DEVICES["gmc_ota"]},
-                           written[-1])
-        if "gmc_lpf" in cells:
-            unit_box = _unit_box_um(drawn["gmc_lpf_unit"])
-            if unit_box != tuple(targets.unit.box):
-                raise CowgmError(f"Magic's MIM unit is {unit_box[0]} x {unit_box[1]} um, but the design file "
-                                 f"gives {targets.unit.box[0]} x {targets.unit.box[1]} um")
-            written.append(work / "gmc_lpf_bias.gds")
-            row.place_and_wire("gmc_lpf_bias", block.devices,
-                               {device.name: drawn[f"gmc_lpf_bias_{device.name}"] for device in DEVICES["gmc_lpf"]},
-                               written[-1])
-            written.append(work / "gmc_lpf.gds")
-            top.draw_block(block.units, (columns, rows), targets.unit.pitch, targets.area,
-                           {"gmc_ota": written[0], "gmc_lpf_bias": written[1], "unit": drawn["gmc_lpf_unit"]},
-                           written[-1])
-
-        names = sizing.names
+        written = draw_cells(sizing, cells, array, names, drawn, work)
         for path in list(drawn.values()) + written:
-            placed = gds_folder / f"{renamed(path.stem, names)}.gds"
-            if placed.stem == path.stem:
-                os.replace(path, placed)
-            else:
-                rename_cells(path, placed, names)
+            os.replace(path, gds_folder / path.name)
         os.replace(work / "devices.tcl", script_folder / f"{names['gmc_lpf']}_devices.tcl")
     finally:
         if not os.environ.get("COWGM_KEEP"):
             shutil.rmtree(work, ignore_errors=True)
-    return {cell: gds_folder / f"{sizing.names[cell]}.gds" for cell in cells}
+    return {cell: gds_folder / f"{names[cell]}.gds" for cell in cells}
 
 
-def renamed(name, names):
-    """A cell's name in a block of other names: gmc_ota_M1 of gmc_ota_100hz becomes gmc_ota_100hz_M1."""
-    for kind, name_of_kind in names.items():
-        if name == kind or name.startswith(f"{kind}_"):
-            return name_of_kind + name[len(kind):]
-    return name
+def cell_names(names):
+    """The name of each cell we draw, by kind, in a block whose OTA and block are named {kind: name}.
+
+    Each device's cell is its row's name and the device's own, such as gmc_ota_100hz_M1
+    or gmc_lpf_100hz_bias_M1.
+    """
+    block = names["gmc_lpf"]
+    return {"gmc_ota": names["gmc_ota"], "gmc_lpf_bias": f"{block}_bias", "gmc_lpf_unit": f"{block}_unit",
+            "gmc_lpf": block}
 
 
-def rename_cells(source, target, names):
-    """Copies a GDS with every one of our cells given the block's names."""
-    import klayout.db as db
-    layout = db.Layout()
-    layout.read(str(source))
-    for cell in list(layout.each_cell()):
-        new_name = renamed(cell.name, names)
-        if new_name != cell.name:
-            layout.rename_cell(cell.cell_index(), new_name)
-    layout.write(str(target))
-    os.remove(source)
+@dataclass(frozen=True)
+class BlockArray:
+    unit: object     # the design file's MIM unit
+    shape: tuple     # columns and rows
+    area: float      # um2, the specification's limit
+
+
+def block_array(sizing):
+    """The MIM unit, array shape and area limit of the block, from the design file its sizing names."""
+    from cowgm.size import filter as filter_sizing
+    _, targets = filter_sizing.read_sizing(sizing.source)
+    block = sizing.cells["gmc_lpf"]
+    columns, rows, _, _ = filter_sizing.array_shape(block.units["C1"], block.units["C2"], targets.unit, targets.row)
+    return BlockArray(targets.unit, (columns, rows), targets.area)
+
+
+def device_calls(sizing, cells, names):
+    """{cell: generator call} of every device the cells hold."""
+    ota = sizing.cells["gmc_ota"]
+    calls = {f"{names['gmc_ota']}_{device.name}": transistor_call(device.name, ota.devices[device.role])
+             for device in DEVICES["gmc_ota"]}
+    if "gmc_lpf" in cells:
+        block = sizing.cells["gmc_lpf"]
+        calls.update({f"{names['gmc_lpf_bias']}_{device.name}":
+                      transistor_call(device.name, block.devices[device.role]) for device in DEVICES["gmc_lpf"]})
+        calls[names["gmc_lpf_unit"]] = capacitor_call("C", block.capacitor)
+    return calls
+
+
+def draw_cells(sizing, cells, array, names, drawn, work):
+    """Draws the OTA, and for the block its bias row and the block itself, into work; returns their GDS paths."""
+    written = {kind: work / f"{names[kind]}.gds" for kind in ("gmc_ota", "gmc_lpf_bias", "gmc_lpf")}
+    draw_row("gmc_ota", sizing.cells["gmc_ota"], names, drawn, written["gmc_ota"])
+    if "gmc_lpf" not in cells:
+        return [written["gmc_ota"]]
+
+    block = sizing.cells["gmc_lpf"]
+    unit = drawn[names["gmc_lpf_unit"]]
+    unit_box = _unit_box_um(unit)
+    if unit_box != tuple(array.unit.box):
+        raise CowgmError(f"Magic's MIM unit is {unit_box[0]} x {unit_box[1]} um, but the design file "
+                         f"gives {array.unit.box[0]} x {array.unit.box[1]} um")
+    draw_row("gmc_lpf_bias", block, names, drawn, written["gmc_lpf_bias"])
+    top.draw_block(block.units, array.shape, array.unit.pitch, array.area,
+                   {"gmc_ota": written["gmc_ota"], "gmc_lpf_bias": written["gmc_lpf_bias"], "unit": unit},
+                   names, written["gmc_lpf"])
+    return list(written.values())
+
+
+def draw_row(kind, cell_sizes, names, drawn, out_path):
+    """Places and wires the row of kind (gmc_ota or gmc_lpf_bias) from its devices' GDS."""
+    device_gds = {device.name: drawn[f"{names[kind]}_{device.name}"] for device in row.ROWS[kind].devices}
+    row.place_and_wire(kind, names[kind], cell_sizes.devices, device_gds, out_path)
 
 
 __all__ = ["build", "run_magic", "MET1_LABEL", "MET3_LABEL", "CELLS"]

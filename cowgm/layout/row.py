@@ -50,51 +50,82 @@ ROWS = {
 }
 
 
-def place_and_wire(cell_name, sizes, device_gds, out_path):
-    """Draws ROWS[cell_name] with {role: size} from the devices' GDS into out_path."""
-    plan = ROWS[cell_name]
-    devices = {device.name: device for device in plan.devices}
-    order = [device.name for device in plan.devices]
+# Half the across-width of a via's met1 pad
+HALF_PAD = VIA_SIZE // 2 + VIA_NARROW
+
+
+@dataclass
+class PlacedRow:
+    devices: dict    # name: circuit Device, in the order of the row
+    views: dict      # name: DeviceView
+    shifts: dict     # name: the device's placement
+    box: object      # the devices' drawn box
+
+    def moved(self, shape, name):
+        return shape.transformed(self.shifts[name])
+
+
+def place_and_wire(kind, cell_name, sizes, device_gds, out_path):
+    """Draws ROWS[kind] as the cell cell_name with {role: size} from the devices' GDS into out_path."""
+    plan = ROWS[kind]
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell_name)
     wiring = Wiring(layout, top)
 
-    views = {}
-    for name in order:
-        size = sizes[devices[name].role]
-        views[name] = read_device(layout, device_gds[name], name, size.type)
+    views = {device.name: read_device(layout, device_gds[device.name], device.name, sizes[device.role].type)
+             for device in plan.devices}
+    placed = place_row(top, plan, views)
+    rails = draw_rails(wiring, cell_name, placed)
+    pad_short_gates(wiring, placed)
+    stubs = terminal_stubs(wiring, plan, placed)
+    check_channels(cell_name, stubs, rails)
 
-    # Row: nfets share a bottom line, pfets a top line
+    label_at = {}
+    for side, entries in stubs.items():
+        draw_channel(wiring, side, entries, placed.box, rails, label_at)
+    for side, (net, y, left) in rails.items():
+        label_at.setdefault(net, (left + 2 * TRACK_PITCH, y))
+    for port in plan.ports:
+        if port not in label_at:
+            raise CowgmError(f"{cell_name}: port {port} has no wire to carry its label")
+        wiring.port(port, *label_at[port])
+
+    check_spacing(layout, top, cell_name)
+    layout.write(str(out_path))
+    return top.bbox()
+
+
+def place_row(top, plan, views):
+    """Places the devices left to right, the nfets on one bottom line and the pfets on one top line."""
     heights = {kind: max((v.box.height() for v in views.values() if v.type == kind), default=0)
                for kind in ("nfet", "pfet")}
     x = 0
-    placed = {}
-    for name in order:
-        view = views[name]
+    shifts = {}
+    for name, view in views.items():
         y = 0 if view.type == "nfet" else heights["pfet"] - view.box.height()
         shift = db.Trans(x - view.box.left, y - view.box.bottom)
         top.insert(db.CellInstArray(view.cell.cell_index(), shift))
-        placed[name] = shift
+        shifts[name] = shift
         x = grid_above(x + view.box.width() + DEVICE_GAP)
 
-    def moved(box, name):
-        return box.transformed(placed[name])
-
     row_box = db.Box()
-    for name in order:
-        row_box += moved(views[name].box, name)
+    for name, view in views.items():
+        row_box += view.box.transformed(shifts[name])
+    return PlacedRow({device.name: device for device in plan.devices}, views, shifts, row_box)
 
-    # Rails from the rings
+
+def draw_rails(wiring, cell_name, placed):
+    """Joins the rings on each side into one rail; returns {side: (net, y, left end)}."""
     rails = {}
     for side in ("below", "above"):
-        members = [n for n in order if RING_SIDE[views[n].type] == side]
+        members = [name for name, view in placed.views.items() if RING_SIDE[view.type] == side]
         if not members:
             continue
-        nets = {devices[n].body for n in members}
+        nets = {placed.devices[name].body for name in members}
         if len(nets) != 1:
             raise CowgmError(f"{cell_name}: rings on the {side} side belong to {sorted(nets)}")
-        rings = [moved(views[n].ring, n) for n in members]
+        rings = [placed.moved(placed.views[name].ring, name) for name in members]
         levels = {(ring.bottom, ring.top) for ring in rings}
         if len(levels) != 1:
             raise CowgmError(f"{cell_name}: the {side} rings are not in line")
@@ -103,12 +134,15 @@ def place_and_wire(cell_name, sizes, device_gds, out_path):
         wiring.track(min(r.left for r in rings), max(r.right for r in rings),
                      (bottom + top_edge) // 2, width=top_edge - bottom)
         rails[side] = (rail_net, (bottom + top_edge) // 2, min(r.left for r in rings))
+    return rails
 
-    # A short gate's strip falls under the met1 area rule when no wire lands on it
-    for name in order:
-        offset = placed[name].disp
+
+def pad_short_gates(wiring, placed):
+    """A short gate's strip falls under the met1 area rule when no wire lands on it, so it is drawn out."""
+    for name, view in placed.views.items():
+        offset = placed.shifts[name].disp
         for key in ("gate_below", "gate_above"):
-            strip = views[name].terminals[key]
+            strip = view.terminals[key]
             height = strip.y_high - strip.y_low
             length = 2 * (strip.x - strip.x_low)
             if length * height < MET1_AREA:
@@ -117,12 +151,13 @@ def place_and_wire(cell_name, sizes, device_gds, out_path):
                 wiring.track(strip.x - half + offset.x, strip.x + half + offset.x,
                              (strip.y_low + strip.y_high) // 2 + offset.y, width=height)
 
-    # Terminals by channel
+
+def terminal_stubs(wiring, plan, placed):
+    """Where each terminal's met2 stub starts, by channel: {side: [(net, x, y, horizontal, where)]}."""
     stubs = {"below": [], "above": []}
-    for name in order:
-        device = devices[name]
-        view = views[name]
-        offset = placed[name].disp
+    for name, view in placed.views.items():
+        device = placed.devices[name]
+        offset = placed.shifts[name].disp
         channel = plan.channel[name]
         for terminal, side in channel.items():
             net = getattr(device, terminal)
@@ -143,7 +178,11 @@ def place_and_wire(cell_name, sizes, device_gds, out_path):
                 x_at = view.terminals["source"].x - STUB_PITCH + offset.x
                 wiring.track(x_at, strip.x_low + offset.x, y_at, width=strip.y_high - strip.y_low)
             stubs[side].append((net, x_at, y_at, strip.horizontal, f"{name}.{terminal}"))
+    return stubs
 
+
+def check_channels(cell_name, stubs, rails):
+    """Refuses a net that the channel plan sends both above and below the row."""
     nets_seen = {}
     for side, entries in stubs.items():
         for net, *_ in entries:
@@ -153,72 +192,65 @@ def place_and_wire(cell_name, sizes, device_gds, out_path):
         if len(sides | rail_sides) > 1:
             raise CowgmError(f"{cell_name}: net {net} would need both channels")
 
-    pad = VIA_SIZE // 2 + VIA_NARROW
-    # Tracks, nearest the row first
-    label_at = {}
-    for side, entries in stubs.items():
-        metal_edge = row_box.top if side == "above" else row_box.bottom
-        clearance = SPACING + pad + VIA_WIDE
-        if side == "above":
-            first = grid_above(metal_edge + clearance)
-            step = TRACK_PITCH
+
+def draw_channel(wiring, side, entries, row_box, rails, label_at):
+    """One channel's met1 tracks and the met2 stubs down to them or to the side's rail."""
+    track_of = draw_tracks(wiring, side, entries, row_box, rails, label_at)
+    landings = {}
+    for net, x_at, y_at, horizontal, _ in entries:
+        if side in rails and rails[side][0] == net:
+            y_to = rails[side][1]
         else:
-            first = grid_below(metal_edge - clearance)
-            step = -TRACK_PITCH
+            y_to = track_of[net]
+        wiring.via(x_at, y_at, met1_horizontal=horizontal)
+        wiring.stub(x_at, y_at, y_to)
+        wiring.via(x_at, y_to, met1_horizontal=True)
+        landings.setdefault((y_to, net), []).append(x_at)
 
-        spans = {}
-        for net, x_at, *_ in entries:
-            if side in rails and rails[side][0] == net:
-                continue
-            low, high = spans.get(net, (x_at, x_at))
-            spans[net] = (min(low, x_at), max(high, x_at))
-        track_ends = []
-        track_of = {}
-        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
-            if high - low < LABEL_LENGTH:
-                middle = (low + high) // 2
-                low, high = middle - LABEL_LENGTH // 2, middle + LABEL_LENGTH // 2
-            low -= pad + VIA_WIDE - VIA_NARROW
-            high += pad + VIA_WIDE - VIA_NARROW
-            for index, end in enumerate(track_ends):
-                if end + SPACING + 2 * VIA_WIDE < low:
-                    track_ends[index] = high
-                    break
-            else:
-                index = len(track_ends)
-                track_ends.append(high)
-            y = first + index * step
-            track_of[net] = y
-            wiring.track(low, high, y)
-            label_at.setdefault(net, ((low + high) // 2, y))
+    # Vias of one net that land close together on a track leave notches
+    # narrower than the spacing rule between their pads, so they are bridged.
+    for (y_to, _), places in landings.items():
+        places.sort()
+        for left, right in zip(places, places[1:]):
+            if right - left < 2 * (HALF_PAD + VIA_WIDE - VIA_NARROW) + SPACING:
+                wiring.bridge(left, right, y_to)
 
-        landings = {}
-        for net, x_at, y_at, horizontal, where in entries:
-            if side in rails and rails[side][0] == net:
-                y_to = rails[side][1]
-            else:
-                y_to = track_of[net]
-            wiring.via(x_at, y_at, met1_horizontal=horizontal)
-            wiring.stub(x_at, y_at, y_to)
-            wiring.via(x_at, y_to, met1_horizontal=True)
-            landings.setdefault((y_to, net), []).append(x_at)
 
-        # Vias of one net that land close together on a track leave notches
-        # narrower than the spacing rule between their pads, so they are bridged.
-        for (y_to, _), places in landings.items():
-            places.sort()
-            for left, right in zip(places, places[1:]):
-                if right - left < 2 * (pad + VIA_WIDE - VIA_NARROW) + SPACING:
-                    wiring.bridge(left, right, y_to)
+def draw_tracks(wiring, side, entries, row_box, rails, label_at):
+    """A met1 track for each net of the channel but its rail's, nearest the row first, sharing a
+    track where spans leave room; returns {net: track y} and puts each net's label place in label_at."""
+    metal_edge = row_box.top if side == "above" else row_box.bottom
+    clearance = SPACING + HALF_PAD + VIA_WIDE
+    if side == "above":
+        first = grid_above(metal_edge + clearance)
+        step = TRACK_PITCH
+    else:
+        first = grid_below(metal_edge - clearance)
+        step = -TRACK_PITCH
 
-    for side, (net, y, left) in rails.items():
-        label_at.setdefault(net, (left + 2 * TRACK_PITCH, y))
-
-    for port in plan.ports:
-        if port not in label_at:
-            raise CowgmError(f"{cell_name}: port {port} has no wire to carry its label")
-        wiring.port(port, *label_at[port])
-
-    check_spacing(layout, top, cell_name)
-    layout.write(str(out_path))
-    return top.bbox()
+    spans = {}
+    for net, x_at, *_ in entries:
+        if side in rails and rails[side][0] == net:
+            continue
+        low, high = spans.get(net, (x_at, x_at))
+        spans[net] = (min(low, x_at), max(high, x_at))
+    track_ends = []
+    track_of = {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        if high - low < LABEL_LENGTH:
+            middle = (low + high) // 2
+            low, high = middle - LABEL_LENGTH // 2, middle + LABEL_LENGTH // 2
+        low -= HALF_PAD + VIA_WIDE - VIA_NARROW
+        high += HALF_PAD + VIA_WIDE - VIA_NARROW
+        for index, end in enumerate(track_ends):
+            if end + SPACING + 2 * VIA_WIDE < low:
+                track_ends[index] = high
+                break
+        else:
+            index = len(track_ends)
+            track_ends.append(high)
+        y = first + index * step
+        track_of[net] = y
+        wiring.track(low, high, y)
+        label_at.setdefault(net, ((low + high) // 2, y))
+    return track_of

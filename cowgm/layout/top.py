@@ -141,61 +141,90 @@ def place_stack(port, bus_y, obstacles, wiring):
     return x
 
 
-def draw_block(units, shape, pitch_um, area_um2, gds, out_path):
-    """Writes gmc_lpf into out_path from the GDS of gmc_ota, the bias row and one MIM unit.
+def draw_block(units, shape, pitch_um, area_um2, gds, names, out_path):
+    """Writes the block into out_path from the GDS of its OTA, the bias row and one MIM unit.
 
-    units is {bank: count}, shape the array's (columns, rows) and gds {"gmc_ota": path,
-    "gmc_lpf_bias": path, "unit": path}. Returns the block's box.
+    units is {bank: count}, shape the array's (columns, rows), gds {"gmc_ota": path,
+    "gmc_lpf_bias": path, "unit": path} and names the cells' names by kind, such as
+    {"gmc_ota": "gmc_ota_100hz", "gmc_lpf_bias": "gmc_lpf_100hz_bias", "gmc_lpf": "gmc_lpf_100hz"}.
+    Returns the block's box.
     """
+    cell_name = names["gmc_lpf"]
     layout = db.Layout()
     layout.dbu = 0.001
-    for name in ("gmc_ota", "gmc_lpf_bias"):
-        layout.read(str(gds[name]))
+    for kind in ("gmc_ota", "gmc_lpf_bias"):
+        layout.read(str(gds[kind]))
     unit = read_capacitor(layout, gds["unit"])
-    top = layout.create_cell("gmc_lpf")
+    top = layout.create_cell(cell_name)
     wiring = Wiring(layout, top)
 
-    # Row: X1, X2 and the bias diode, bottoms in line
-    children = [(instance.name, layout.cell(instance.cell), instance.nets) for instance in INSTANCES["gmc_lpf"]]
-    children.append(("bias", layout.cell("gmc_lpf_bias"), {"ibias": "ibias", "vss": "vss"}))
+    ports = place_children(layout, top, names)
+    row = top.bbox()
+    obstacles = Obstacles(layout, top)
+    bus_y = bus_levels(row, ports)
+    landings = {net: [] for net in bus_y}
+    for port in sorted(ports, key=lambda port: (port.x, port.instance)):
+        if port.net not in bus_y:
+            raise CowgmError(f"{cell_name}: net {port.net} of {port.instance}.{port.name} has no bus")
+        landings[port.net].append(place_stack(port, bus_y[port.net], obstacles, wiring))
+
+    array, sheet = draw_array(layout, top, wiring, unit, capacitors.plan(units, *shape), pitch_um, bus_y[SHEET], row)
+    drop_straps(cell_name, wiring, array, bus_y, obstacles, landings)
+    draw_buses(cell_name, wiring, landings, bus_y, sheet)
+
+    block = top.bbox()
+    area = block.width() * block.height() / 1e6
+    if area > area_um2:
+        raise CowgmError(f"{cell_name}: the layout takes {block.width() / 1000:.2f} x {block.height() / 1000:.2f} um, "
+                         f"{area:.0f} um2, over the specification's area of {area_um2:g} um2")
+    check_spacing(layout, top, cell_name)
+    layout.write(str(out_path))
+    return block
+
+
+def place_children(layout, top, names):
+    """Places X1, X2 and the bias diode in a row, bottoms in line; returns the ports they carry."""
+    children = [(instance.name, layout.cell(names[instance.cell]), instance.nets)
+                for instance in INSTANCES["gmc_lpf"]]
+    children.append(("bias", layout.cell(names["gmc_lpf_bias"]), {"ibias": "ibias", "vss": "vss"}))
     x = 0
     ports = []
     for name, cell, nets in children:
         if cell is None:
-            raise CowgmError(f"gmc_lpf: the GDS holds no cell for {name}")
+            raise CowgmError(f"{top.name}: the GDS holds no cell for {name}")
         trans = db.Trans(x - cell.bbox().left, 0)
         top.insert(db.CellInstArray(cell.cell_index(), trans))
         ports += child_ports(layout, cell, trans, name, nets)
         x = grid_above(x + cell.bbox().width() + DEVICE_GAP)
-    row = top.bbox()
-    obstacles = Obstacles(layout, top)
+    return ports
 
-    # Channels
+
+def bus_levels(row, ports):
+    """The y of each bus in the channels below and above the row, and of the vss sheet above them."""
     reach = MET3_PAD // 2 + UPPER_SPACING + UPPER_WIDTH // 2
     first_above = grid_above(max([row.top] + [port.y + MET3_PAD // 2 for port in ports]) + reach, GRID)
     first_below = grid_below(min([row.bottom] + [port.y - MET3_PAD // 2 for port in ports]) - reach, GRID)
     bus_y = {net: first_above + index * UPPER_PITCH for index, net in enumerate(ABOVE)}
     bus_y.update({net: first_below - index * UPPER_PITCH for index, net in enumerate(BELOW)})
-    sheet_y = bus_y[ABOVE[-1]] + UPPER_PITCH
-    bus_y[SHEET] = sheet_y
+    bus_y[SHEET] = bus_y[ABOVE[-1]] + UPPER_PITCH
+    return bus_y
 
-    landings = {net: [] for net in bus_y}
-    for port in sorted(ports, key=lambda port: (port.x, port.instance)):
-        if port.net not in bus_y:
-            raise CowgmError(f"gmc_lpf: net {port.net} of {port.instance}.{port.name} has no bus")
-        landings[port.net].append(place_stack(port, bus_y[port.net], obstacles, wiring))
 
-    # Array above the sheet's lower edge, its lowest met4 plates clear of the risers' ends
+def draw_array(layout, top, wiring, unit, array_plan, pitch_um, sheet_y, row):
+    """The capacitor array above the sheet's lower edge, its lowest met4 plates clear of the risers'
+    ends, and the met3 sheet under it; returns the array's view and the sheet."""
     pitch = (round(pitch_um[0] * 1000), round(pitch_um[1] * 1000))
-    array_plan = capacitors.plan(units, *shape)
     plate_gap = unit.top_plate.bottom - unit.box.bottom
     origin_y = grid_above(sheet_y + UPPER_WIDTH // 2 + UPPER_SPACING - plate_gap + UPPER_WIDTH, GRID)
     array = capacitors.draw(layout, top, unit, array_plan, (0, origin_y), pitch)
     sheet = box(min(array.box.left, row.left), sheet_y - UPPER_WIDTH // 2, max(array.box.right, row.right),
                 array.box.bottom)
     wiring.draw("met3", sheet)
+    return array, sheet
 
-    # Each column's strap down to its bank's bus
+
+def drop_straps(cell_name, wiring, array, bus_y, obstacles, landings):
+    """Each column's met4 strap down to its bank's bus."""
     for bank, plates in sorted(array.straps.items()):
         net = BANK_NET[bank]
         for low, high, bottom in plates:
@@ -203,20 +232,22 @@ def draw_block(units, shape, pitch_um, area_um2, gds, out_path):
             x = nearest_free(obstacles.riser_blocked(*span), (low + high) // 2,
                              low + UPPER_WIDTH, high - UPPER_WIDTH)
             if x is None:
-                raise CowgmError(f"gmc_lpf: no room for the strap of a {bank} column at x {low / 1000:.3f} um")
+                raise CowgmError(f"{cell_name}: no room for the strap of a {bank} column at x {low / 1000:.3f} um")
             wiring.riser(x, bus_y[net], bottom + UPPER_WIDTH // 2)
             wiring.landing(x, bus_y[net])
             obstacles.risers.append(Riser(net, x, *span))
             landings[net].append(x)
 
-    # Buses, each with its port label
+
+def draw_buses(cell_name, wiring, landings, bus_y, sheet):
+    """Each bus across the risers that land on it, with its port label; vss lands on the sheet."""
     for net, places in landings.items():
         if not places:
-            raise CowgmError(f"gmc_lpf: nothing lands on the {net} bus")
+            raise CowgmError(f"{cell_name}: nothing lands on the {net} bus")
         if net == SHEET:
             for x in places:
                 if not sheet.left + UPPER_WIDTH <= x <= sheet.right - UPPER_WIDTH:
-                    raise CowgmError(f"gmc_lpf: a vss riser at x {x / 1000:.3f} um misses the array's sheet")
+                    raise CowgmError(f"{cell_name}: a vss riser at x {x / 1000:.3f} um misses the array's sheet")
             wiring.upper_port(net, (sheet.left + sheet.right) // 2, sheet.bottom + UPPER_WIDTH // 2)
             continue
         low, high = min(places), max(places)
@@ -226,12 +257,3 @@ def draw_block(units, shape, pitch_um, area_um2, gds, out_path):
         wiring.bus(low, high, bus_y[net])
         if net in ("vin", "ibias", "vdd", "vout"):
             wiring.upper_port(net, grid_below((low + high) // 2, GRID), bus_y[net])
-
-    block = top.bbox()
-    area = block.width() * block.height() / 1e6
-    if area > area_um2:
-        raise CowgmError(f"gmc_lpf: the layout takes {block.width() / 1000:.2f} x {block.height() / 1000:.2f} um, "
-                         f"{area:.0f} um2, over the specification's area of {area_um2:g} um2")
-    check_spacing(layout, top, "gmc_lpf")
-    layout.write(str(out_path))
-    return block

@@ -17,10 +17,10 @@ from pathlib import Path
 
 import numpy as np
 
-from cowgm import CowgmError, card as cards, corner as corners, model, path_text, read_toml, resolve, sizes, write_files
+from cowgm import CowgmError, card as cards, corner as corners, model, path_text, read_toml, resolve, sizes
 from cowgm.kit import kit_path, mismatch_coefficients
-
-SIZING_FORMAT = 1
+from cowgm.size import (SIZING_FORMAT, device_data, generated_line, grid_length, json_text, limit_number, positive,
+                        refuse_unknown_keys, required_table, significant, spec_row, write as write_texts)
 
 Q_RANGE = (0.5, 5.0)
 MAX_UNITS = 200
@@ -87,31 +87,12 @@ class Targets:
     labels: list = field(default_factory=list)
 
 
-def _positive(value, what):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-            or value <= 0:
-        raise CowgmError(f"{what} must be a positive number, not {value!r}")
-    return float(value)
-
-
-def _table(data, key, where):
-    table = data.get(key)
-    if not isinstance(table, dict):
-        raise CowgmError(f"{where}: the [{key}] table is missing")
-    return table
-
-
-def _known(table, keys, where):
-    unknown = set(table) - keys
-    if unknown:
-        raise CowgmError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
-
-
-def _spec(limits, name, where):
-    rows = [row for row in limits.get("spec", []) if isinstance(row, dict) and row.get("name") == name]
-    if len(rows) != 1:
-        raise CowgmError(f"{where} has no single spec row '{name}'")
-    return rows[0]
+SPEC_ROWS = ("noise", "offset", "area", "thd", "supply_current", "fc", "q")
+DESIGN_KEYS = {"kit", "cell", "ota", "limits", "models", "fc_hz", "q", "margins", "capacitor", "allowance", "corner"}
+MARGIN_KEYS = {"noise", "offset", "supply_current", "mirror_pole", "fc_mismatch_pct", "fc_spread", "q_error_pct"}
+CAPACITOR_KEYS = {"model", "w", "l", "box_x_um", "box_y_um", "pitch_x_um", "pitch_y_um", "extracted_added_f",
+                  "extracted_by"}
+ALLOWANCE_KEYS = {"wiring_f", "row_width_um", "row_height_um"}
 
 
 def load_targets(path, fc=None, q=None, noise_uvrms=None):
@@ -119,10 +100,56 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
     path = Path(path)
     data = read_toml(path, "design file")
     where = f"design file {path}"
-    known = {"kit", "cell", "ota", "limits", "models", "fc_hz", "q", "margins", "capacitor", "allowance", "corner"}
-    unknown = set(data) - known
-    if unknown:
-        raise CowgmError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    names, kit = _names_and_kit(data, where)
+    fc = positive(data.get("fc_hz") if fc is None else fc, "the cutoff fc (Hz)")
+    q = _checked_q(data.get("q") if q is None else q)
+
+    # limits
+    limits_path = resolve(data["limits"], path)
+    limits = read_toml(limits_path, "limits file")
+    rows = {name: spec_row(limits, name, f"limits file {limits_path}") for name in SPEC_ROWS}
+    margins = required_table(data, "margins", where)
+    refuse_unknown_keys(margins, MARGIN_KEYS, f"{where} [margins]")
+    noise_limit, offset_limit, supply_limit = _row_limits(rows, limits_path)
+    nominal = positive(data.get("fc_hz"), "the cutoff fc (Hz)")
+    fc_window = _fc_window(rows["fc"], nominal, limits_path)
+    q_range = (limit_number(rows["q"], "min", limits_path), limit_number(rows["q"], "max", limits_path))
+    if noise_uvrms is None:
+        noise = noise_limit / positive(margins.get("noise"), f"{where}: margins.noise")
+    else:
+        noise = positive(noise_uvrms, "the noise budget (uVrms)") * 1e-6
+    thd_amplitude, thd_frequency = _thd_point(rows["thd"], limits_path)
+
+    unit, unit_added, unit_added_by = _capacitor_unit(data, where, path)
+    allowance = required_table(data, "allowance", where)
+    refuse_unknown_keys(allowance, ALLOWANCE_KEYS, f"{where} [allowance]")
+    sizing_corners, labels = _sizing_corners(data, where, limits, limits_path)
+
+    return Targets(
+        source=path, kit=kit, cell=names[sizes.CELL], ota=names[sizes.OTA], models=resolve(data["models"], path),
+        fc=fc, q=q,
+        noise=noise, offset=offset_limit / positive(margins.get("offset"), f"{where}: margins.offset"),
+        area=positive(rows["area"].get("max"), f"limits file {limits_path}: area max"),
+        supply=supply_limit / positive(margins.get("supply_current"), f"{where}: margins.supply_current"),
+        noise_limit=noise_limit, offset_limit=offset_limit, supply_limit=supply_limit,
+        offset_goal=rows["offset"].get("stretch") is True,
+        q_range=q_range, q_goal=rows["q"].get("stretch") is True,
+        mirror_ratio=positive(margins.get("mirror_pole"), f"{where}: margins.mirror_pole"),
+        fc_mismatch=positive(margins.get("fc_mismatch_pct"), f"{where}: margins.fc_mismatch_pct") / 100,
+        fc_spread=fc_window / positive(margins.get("fc_spread"), f"{where}: margins.fc_spread"),
+        q_error=positive(margins.get("q_error_pct"), f"{where}: margins.q_error_pct") / 100,
+        unit=unit, unit_added=unit_added, unit_added_by=unit_added_by,
+        wiring=positive(allowance.get("wiring_f"), f"{where}: allowance.wiring_f"),
+        row=(positive(allowance.get("row_width_um"), f"{where}: allowance.row_width_um"),
+             positive(allowance.get("row_height_um"), f"{where}: allowance.row_height_um")),
+        thd_amplitude=thd_amplitude, thd_frequency=thd_frequency * fc / nominal,
+        reference=REFERENCE_PER_FC * fc, noise_band=(NOISE_FROM_HZ, NOISE_TO_PER_FC * fc),
+        corners=sizing_corners, labels=labels)
+
+
+def _names_and_kit(data, where):
+    """The block's and its OTA's cell names and the kit, once the design file's keys and paths are checked."""
+    refuse_unknown_keys(data, DESIGN_KEYS, where)
     names = sizes.cell_names(data, where)
     kit = data.get("kit")
     if not isinstance(kit, str) or not kit:
@@ -131,70 +158,77 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
     for key in ("limits", "models"):
         if not isinstance(data.get(key), str) or not data[key]:
             raise CowgmError(f"{where}: '{key}' must name a path")
+    return names, kit
 
-    fc = _positive(data.get("fc_hz") if fc is None else fc, "the cutoff fc (Hz)")
-    q = _positive(data.get("q") if q is None else q, "Q")
+
+def _checked_q(value):
+    q = positive(value, "Q")
     if not Q_RANGE[0] <= q <= Q_RANGE[1]:
         nearest = min(max(q, Q_RANGE[0]), Q_RANGE[1])
         raise CowgmError(f"Q = {q:g} is outside {Q_RANGE[0]:g} to {Q_RANGE[1]:g}; the nearest "
                          f"Q the sizer takes is {nearest:g}")
+    return q
 
-    # limits
-    limits_path = resolve(data["limits"], path)
-    limits = read_toml(limits_path, "limits file")
-    rows = {name: _spec(limits, name, f"limits file {limits_path}")
-            for name in ("noise", "offset", "area", "thd", "supply_current", "fc", "q")}
-    noise_row, offset_row, area_row, thd_row = (rows[name] for name in ("noise", "offset", "area", "thd"))
-    margins = _table(data, "margins", where)
-    _known(margins, {"noise", "offset", "supply_current", "mirror_pole", "fc_mismatch_pct", "fc_spread",
-                     "q_error_pct"}, f"{where} [margins]")
-    noise_limit = _positive(noise_row.get("max"), f"limits file {limits_path}: noise max") * 1e-6
-    offset_limit = min(abs(_number(offset_row, "max", limits_path)), abs(_number(offset_row, "min", limits_path))) * 1e-3
-    supply_limit = _positive(rows["supply_current"].get("max"), f"limits file {limits_path}: supply_current max") * 1e-9
 
-    # The fc row is the block's, so its window is taken relative to the design file's
-    # own cutoff and then held at whatever cutoff is asked.
-    nominal = _positive(data.get("fc_hz"), "the cutoff fc (Hz)")
-    fc_window = min(1 - _number(rows["fc"], "min", limits_path) / nominal,
-                    _number(rows["fc"], "max", limits_path) / nominal - 1)
-    if fc_window <= 0:
+def _row_limits(rows, limits_path):
+    """The noise (V rms), offset (V) and supply current (A) limits of the specification's rows."""
+    noise = positive(rows["noise"].get("max"), f"limits file {limits_path}: noise max") * 1e-6
+    offset = min(abs(limit_number(rows["offset"], "max", limits_path)),
+                 abs(limit_number(rows["offset"], "min", limits_path))) * 1e-3
+    supply = positive(rows["supply_current"].get("max"), f"limits file {limits_path}: supply_current max") * 1e-9
+    return noise, offset, supply
+
+
+def _fc_window(row, nominal, limits_path):
+    """How far fc may stray from its target, as a fraction.
+
+    The fc row is the block's, so its window is taken relative to the design file's
+    own cutoff and then held at whatever cutoff is asked.
+    """
+    window = min(1 - limit_number(row, "min", limits_path) / nominal,
+                 limit_number(row, "max", limits_path) / nominal - 1)
+    if window <= 0:
         raise CowgmError(f"limits file {limits_path}: the fc row does not hold the design file's "
                          f"fc_hz = {nominal:g}; a block at another cutoff needs a limits file of its own, "
                          f"or keep the design file's cutoff and give the new one with --fc")
-    q_range = (_number(rows["q"], "min", limits_path), _number(rows["q"], "max", limits_path))
-    if noise_uvrms is None:
-        noise = noise_limit / _positive(margins.get("noise"), f"{where}: margins.noise")
-    else:
-        noise = _positive(noise_uvrms, "the noise budget (uVrms)") * 1e-6
-    match = THD_POINT.search(str(thd_row.get("about", "")))
+    return window
+
+
+def _thd_point(row, limits_path):
+    """The THD test's amplitude (V peak) and frequency (Hz at the design file's cutoff) from the row's words."""
+    match = THD_POINT.search(str(row.get("about", "")))
     if not match:
         raise CowgmError(f"limits file {limits_path}: the thd row does not say its test point "
                          f"as 'N mVpp sine at F Hz' (or F kHz)")
+    return float(match.group(1)) * 1e-3 / 2, float(match.group(2)) * (1e3 if match.group(3) else 1.0)
 
-    unit_table = _table(data, "capacitor", where)
-    _known(unit_table, {"model", "w", "l", "box_x_um", "box_y_um", "pitch_x_um", "pitch_y_um",
-                        "extracted_added_f", "extracted_by"}, f"{where} [capacitor]")
-    if unit_table.get("model") != "cap_mim_m3_1":
-        raise CowgmError(f"{where}: the capacitor model must be 'cap_mim_m3_1', not {unit_table.get('model')!r}")
+
+def _capacitor_unit(data, where, path):
+    """The MIM unit, the capacitance that extraction adds to it, and the command that measured that."""
+    table = required_table(data, "capacitor", where)
+    refuse_unknown_keys(table, CAPACITOR_KEYS, f"{where} [capacitor]")
+    if table.get("model") != "cap_mim_m3_1":
+        raise CowgmError(f"{where}: the capacitor model must be 'cap_mim_m3_1', not {table.get('model')!r}")
     unit = Unit(
-        unit_table["model"],
-        _positive(unit_table.get("w"), f"{where}: capacitor.w"),
-        _positive(unit_table.get("l"), f"{where}: capacitor.l"),
-        tuple(_positive(unit_table.get(key), f"{where}: capacitor.{key}") for key in ("box_x_um", "box_y_um")),
-        tuple(_positive(unit_table.get(key), f"{where}: capacitor.{key}") for key in ("pitch_x_um", "pitch_y_um")),
+        table["model"],
+        positive(table.get("w"), f"{where}: capacitor.w"),
+        positive(table.get("l"), f"{where}: capacitor.l"),
+        tuple(positive(table.get(key), f"{where}: capacitor.{key}") for key in ("box_x_um", "box_y_um")),
+        tuple(positive(table.get(key), f"{where}: capacitor.{key}") for key in ("pitch_x_um", "pitch_y_um")),
     )
-    if "extracted_added_f" not in unit_table:
+    if "extracted_added_f" not in table:
         raise CowgmError(f"{where}: capacitor.extracted_added_f is missing; measure it with "
                          f"cowgm unitcap {path} and write it there")
-    unit_added = _positive(unit_table["extracted_added_f"], f"{where}: capacitor.extracted_added_f")
-    unit_added_by = unit_table.get("extracted_by")
-    if not isinstance(unit_added_by, str) or not unit_added_by.strip():
+    added = positive(table["extracted_added_f"], f"{where}: capacitor.extracted_added_f")
+    added_by = table.get("extracted_by")
+    if not isinstance(added_by, str) or not added_by.strip():
         raise CowgmError(f"{where}: capacitor.extracted_by must give the command that measured "
-                         f"extracted_added_f, not {unit_added_by!r}")
-    allowance = _table(data, "allowance", where)
-    _known(allowance, {"wiring_f", "row_width_um", "row_height_um"}, f"{where} [allowance]")
+                         f"extracted_added_f, not {added_by!r}")
+    return unit, added, added_by.strip()
 
-    # corners of the limits file, then the design file's own
+
+def _sizing_corners(data, where, limits, limits_path):
+    """The corners of the limits file, then the design file's own, with their labels."""
     sizing_corners = corners.from_limits(limits_path)
     labels = [table.get("name", corner.name) for table, corner in zip(limits["corner"], sizing_corners)]
     extra = data.get("corner", [])
@@ -206,34 +240,7 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
             raise CowgmError(f"{where}: corner {added.name} is named twice")
         sizing_corners.append(added)
         labels.append(table.get("name", added.name))
-
-    return Targets(
-        source=path, kit=kit, cell=names[sizes.CELL], ota=names[sizes.OTA], models=resolve(data["models"], path), fc=fc, q=q,
-        noise=noise, offset=offset_limit / _positive(margins.get("offset"), f"{where}: margins.offset"),
-        area=_positive(area_row.get("max"), f"limits file {limits_path}: area max"),
-        supply=supply_limit / _positive(margins.get("supply_current"), f"{where}: margins.supply_current"),
-        noise_limit=noise_limit, offset_limit=offset_limit, supply_limit=supply_limit,
-        offset_goal=offset_row.get("stretch") is True,
-        q_range=q_range, q_goal=rows["q"].get("stretch") is True,
-        mirror_ratio=_positive(margins.get("mirror_pole"), f"{where}: margins.mirror_pole"),
-        fc_mismatch=_positive(margins.get("fc_mismatch_pct"), f"{where}: margins.fc_mismatch_pct") / 100,
-        fc_spread=fc_window / _positive(margins.get("fc_spread"), f"{where}: margins.fc_spread"),
-        q_error=_positive(margins.get("q_error_pct"), f"{where}: margins.q_error_pct") / 100,
-        unit=unit, unit_added=unit_added, unit_added_by=unit_added_by.strip(),
-        wiring=_positive(allowance.get("wiring_f"), f"{where}: allowance.wiring_f"),
-        row=(_positive(allowance.get("row_width_um"), f"{where}: allowance.row_width_um"),
-             _positive(allowance.get("row_height_um"), f"{where}: allowance.row_height_um")),
-        thd_amplitude=float(match.group(1)) * 1e-3 / 2,
-        thd_frequency=float(match.group(2)) * (1e3 if match.group(3) else 1.0) * fc / nominal,
-        reference=REFERENCE_PER_FC * fc, noise_band=(NOISE_FROM_HZ, NOISE_TO_PER_FC * fc),
-        corners=sizing_corners, labels=labels)
-
-
-def _number(row, key, path):
-    value = row.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CowgmError(f"limits file {path}: {row.get('name')} {key} must be a number")
-    return float(value)
+    return sizing_corners, labels
 
 
 # Sizes
@@ -578,10 +585,6 @@ def solve_tail(card, design, targets, vdd):
             return tail
         tail *= targets.fc / fc
     raise CowgmError(f"{card.corner_name}: the bias solve did not settle (fc {fc:.6g} Hz at {tail:.4g} A)")
-
-
-def significant(value, digits=4):
-    return float(f"{value:.{digits}g}")
 
 
 @dataclass
@@ -942,11 +945,48 @@ def size(targets, log=None, progress=None):
     goal. When no design that meets every row and rule meets the goals too, the one
     that comes nearest them is taken, and the result says so.
     """
-    say = log or (lambda text: None)
     tell = progress or (lambda text: None)
     coefficients = mismatch_coefficients(targets.kit)
     card_list = [cards.for_corner(corner, targets.models) for corner in targets.corners]
-    vdds = [corner.vdd for corner in targets.corners]
+    _refuse_unsupported_fc(card_list, targets)
+    search = _Search(targets, card_list, coefficients, log or (lambda text: None))
+    predicted = 0
+
+    for c2 in range(1, MAX_UNITS + 1):
+        c1_guess = max(1, round(c2 / targets.q ** 2))
+        if block_area(Design(c1_guess, c2, None, None, None, None), targets) > targets.area:
+            break
+        outcomes = search.outcomes(c1_guess, c2)
+        if outcomes is None:
+            continue
+        designs = [outcome for outcome in outcomes if not isinstance(outcome, str)]
+        predicted += len(designs)
+        tell(f"C2 {c2} units searched, {predicted} candidate designs predicted")
+        over_current = bool(designs) and all("supply current" in outcome[3] for outcome in designs)
+        chosen = next((outcome for outcome in designs if not set(outcome[3]) - search.goals), outcomes[0])
+        if isinstance(chosen, str):
+            search.refused(None if chosen.startswith("prediction") else c1_guess, c2, chosen, chosen)
+            continue
+
+        design, figures, verdicts, failed = chosen
+        area = block_area(design, targets)
+        inside = area <= targets.area
+        if not inside:
+            failed.append("area")
+        search.record(design, verdicts, failed, area)
+        if not inside:
+            continue
+        search.keep_nearest(design, figures, verdicts, failed, area)
+        if not failed:
+            return Result(design, figures, area, _binding(search.tried), search.tried, [], search.entries, verdicts)
+        if over_current:
+            # more capacitance only takes more current
+            break
+
+    return search.nearest_goals()
+
+
+def _refuse_unsupported_fc(card_list, targets):
     lowest, highest = supported_fc(card_list, targets)
     if not lowest <= targets.fc <= highest:
         window = tail_window(card_list)
@@ -954,96 +994,101 @@ def size(targets, log=None, progress=None):
         raise CowgmError(f"fc = {targets.fc:g} Hz is outside what the model cards support: a tail inside "
                          f"their fitted window of {window[0]:.3g} to {window[1]:.3g} A puts fc at {side} "
                          f"{edge:.3g} Hz at Q {targets.q:g} inside {targets.area:g} um2")
-    smallest_mirror = _mirror_candidates(card_list)[-1]
-    goals = _goals(targets)
-    tried = []
-    search = []
-    predicted = 0
-    nearest_miss = None   # the count inside the area that breaks the fewest rows and rules
-    best = {}          # the verdict nearest its bound of each constraint, with its counts, inside the area
-    nearest = None     # the design nearest the goals among those meeting every other constraint
 
-    for c2 in range(1, MAX_UNITS + 1):
-        c1_guess = max(1, round(c2 / targets.q ** 2))
-        if block_area(Design(c1_guess, c2, None, None, None, None), targets) > targets.area:
-            break
 
-        # pair and bias devices from rough tails, then C1 and the mirror. A shorter pair is
-        # tried only when the supply current fails, since the pair's gates load both
-        # capacitors and a shorter pair trades offset for current.
+class _Search:
+    """The cards a search predicts with, and what the counts it has tried gave."""
+
+    def __init__(self, targets, card_list, coefficients, say):
+        self.targets = targets
+        self.card_list = card_list
+        self.vdds = [corner.vdd for corner in targets.corners]
+        self.coefficients = coefficients
+        self.say = say
+        self.smallest_mirror = _mirror_candidates(card_list)[-1]
+        self.goals = _goals(targets)
+        self.tried = []            # (c1, c2, [failed constraints]) of every count tried
+        self.entries = []          # worst noise, offset and area of each count predicted
+        self.nearest_miss = None   # the count inside the area that breaks the fewest rows and rules
+        self.best = {}             # the verdict nearest its bound of each constraint, with its counts, inside the area
+        self.nearest = None        # the design nearest the goals among those meeting every other constraint
+
+    def outcomes(self, c1_guess, c2):
+        """The designs predicted at a C2 count, each (design, figures, verdicts, failed) or the reason
+        in words, or None when no bias device can be picked.
+
+        The pair and bias devices come from rough tails, then C1 and the mirror. A shorter pair is
+        tried only when the supply current fails, since the pair's gates load both
+        capacitors and a shorter pair trades offset for current.
+        """
+        targets, card_list = self.targets, self.card_list
         rough = [_rough_tail(card, c1_guess, c2, targets.unit, targets.fc) for card in card_list]
         each = [card.mim_capacitance(targets.unit.w, targets.unit.l) for card in card_list]
         try:
-            bias, _ = _pick_bias(card_list, rough, coefficients, targets.fc_mismatch, None, smallest_mirror,
-                                 (1, c2), targets.q)
+            bias, _ = _pick_bias(card_list, rough, self.coefficients, targets.fc_mismatch, None,
+                                 self.smallest_mirror, (1, c2), targets.q)
         except CowgmError as error:
-            tried.append((None, c2, [f"prediction: {error}"]))
-            say(f"C2 {c2} units: {error}")
-            continue
+            self.refused(None, c2, f"prediction: {error}", error)
+            return None
         outcomes = []
-        for pair in _pair_candidates(card_list, each, min(c1_guess, c2), rough, vdds):
-            outcome = _design_at(c2, pair, bias, smallest_mirror, card_list, targets, vdds, coefficients)
+        for pair in _pair_candidates(card_list, each, min(c1_guess, c2), rough, self.vdds):
+            outcome = _design_at(c2, pair, bias, self.smallest_mirror, card_list, targets, self.vdds,
+                                 self.coefficients)
             outcomes.append(outcome)
-            if not isinstance(outcome, str) and not set(outcome[3]) - goals:
+            if not isinstance(outcome, str) and not set(outcome[3]) - self.goals:
                 break
             if len(outcomes) == 1 and (isinstance(outcome, str) or "supply current" not in outcome[3]):
                 break
-        designs = [outcome for outcome in outcomes if not isinstance(outcome, str)]
-        predicted += len(designs)
-        tell(f"C2 {c2} units searched, {predicted} candidate designs predicted")
-        over_current = bool(designs) and all("supply current" in outcome[3] for outcome in designs)
-        chosen = next((outcome for outcome in designs if not set(outcome[3]) - goals), outcomes[0])
-        if isinstance(chosen, str):
-            tried.append((None if chosen.startswith("prediction") else c1_guess, c2, [chosen]))
-            say(f"C2 {c2} units: {chosen}")
-            continue
-        design, figures, verdicts, failed = chosen
-        c1, pair, mirror, bias = design.c1_units, design.pair, design.mirror, design.tail
-        area = block_area(design, targets)
-        inside = area <= targets.area
-        if not inside:
-            failed.append("area")
+        return outcomes
 
-        say(f"C1 {c1} + C2 {c2} units: pair W {pair.w:g} L {pair.l:g}, mirror W {mirror.w:g} L {mirror.l:g}, "
-            f"tail W {bias.w:g} L {bias.l:g}: noise {verdicts['noise'].figure * 1e6:.1f} uVrms, "
-            f"offset {verdicts['offset'].figure * 1e3:.2f} mV, Q {verdicts['Q'].figure:.4f}, "
-            f"supply {verdicts['supply current'].figure * 1e9:.1f} nA"
-            f"{'; fails ' + ', '.join(failed) if failed else ''}")
-        tried.append((c1, c2, failed))
-        search.append({"c1_units": c1, "c2_units": c2, "fails": list(failed),
-                       "onoise_uvrms": significant(verdicts["noise"].figure * 1e6),
-                       "offset_worst_mv": significant(verdicts["offset"].figure * 1e3),
-                       "itotal_worst_na": significant(verdicts["supply current"].figure * 1e9),
-                       "area_um2": significant(area)})
-        if not inside:
-            continue
+    def refused(self, c1, c2, reason, said):
+        self.tried.append((c1, c2, [reason]))
+        self.say(f"C2 {c2} units: {said}")
+
+    def record(self, design, verdicts, failed, area):
+        """Says and keeps the worst figures of a design and the constraints it fails."""
+        c1, c2, pair, mirror, bias = design.c1_units, design.c2_units, design.pair, design.mirror, design.tail
+        self.say(f"C1 {c1} + C2 {c2} units: pair W {pair.w:g} L {pair.l:g}, mirror W {mirror.w:g} L {mirror.l:g}, "
+                 f"tail W {bias.w:g} L {bias.l:g}: noise {verdicts['noise'].figure * 1e6:.1f} uVrms, "
+                 f"offset {verdicts['offset'].figure * 1e3:.2f} mV, Q {verdicts['Q'].figure:.4f}, "
+                 f"supply {verdicts['supply current'].figure * 1e9:.1f} nA"
+                 f"{'; fails ' + ', '.join(failed) if failed else ''}")
+        self.tried.append((c1, c2, failed))
+        self.entries.append({"c1_units": c1, "c2_units": c2, "fails": list(failed),
+                             "onoise_uvrms": significant(verdicts["noise"].figure * 1e6),
+                             "offset_worst_mv": significant(verdicts["offset"].figure * 1e3),
+                             "itotal_worst_na": significant(verdicts["supply current"].figure * 1e9),
+                             "area_um2": significant(area)})
+
+    def keep_nearest(self, design, figures, verdicts, failed, area):
+        """Keeps what a design inside the area comes nearest: each bound, every row and rule, the goals."""
+        c1, c2 = design.c1_units, design.c2_units
         for name, verdict in verdicts.items():
-            if _nearer(verdict, best.get(name, (None,))[0]):
-                best[name] = (verdict, c1, c2)
-        hard = [name for name in failed if name not in goals]
-        if nearest_miss is None or len(hard) < nearest_miss[0]:
-            nearest_miss = (len(hard), c1, c2, verdicts)
-        if not failed:
-            return Result(design, figures, area, _binding(tried), tried, [], search, verdicts)
-        if set(failed) <= goals:
-            distance = _goal_distance(verdicts, goals)
-            if nearest is None or distance < nearest[0]:
-                nearest = (distance, design, figures, area, verdicts, len(tried) - 1)
-        if over_current:
-            # more capacitance only takes more current
-            break
+            if _nearer(verdict, self.best.get(name, (None,))[0]):
+                self.best[name] = (verdict, c1, c2)
+        hard = [name for name in failed if name not in self.goals]
+        if self.nearest_miss is None or len(hard) < self.nearest_miss[0]:
+            self.nearest_miss = (len(hard), c1, c2, verdicts)
+        if failed and set(failed) <= self.goals:
+            distance = _goal_distance(verdicts, self.goals)
+            if self.nearest is None or distance < self.nearest[0]:
+                self.nearest = (distance, design, figures, area, verdicts, len(self.tried) - 1)
 
-    if nearest is not None:
-        _, design, figures, area, verdicts, index = nearest
+    def nearest_goals(self):
+        """The result of the design nearest the goals, with a note on each goal it misses, or the
+        refusal when no design meets every row and rule."""
+        if self.nearest is None:
+            raise CowgmError(_infeasible(self.targets, self.best, self.goals, self.tried, self.nearest_miss))
+        _, design, figures, area, verdicts, index = self.nearest
         notes = []
-        for name in sorted(goals):
+        for name in sorted(self.goals):
             verdict = verdicts[name]
             if not verdict.met:
                 notes.append(f"{name} goal unmet: {verdict.constraint.shown(verdict.figure)} at {verdict.label}; "
                              f"{verdict.constraint.asked}, and no design that meets every row and rule inside "
-                             f"{targets.area:g} um2 comes nearer")
-        return Result(design, figures, area, _binding_after(tried, index, goals), tried, notes, search, verdicts)
-    raise CowgmError(_infeasible(targets, best, goals, tried, nearest_miss))
+                             f"{self.targets.area:g} um2 comes nearer")
+        return Result(design, figures, area, _binding_after(self.tried, index, self.goals), self.tried, notes,
+                      self.entries, verdicts)
 
 
 def _binding(tried):
@@ -1098,14 +1143,6 @@ def _db(fraction):
     return 20 * math.log10(fraction)
 
 
-def _length(value):
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def _device(size):
-    return {"type": size.type, "w": _length(size.w), "l": _length(size.l)}
-
-
 def constraint_data(result, targets):
     """Each constraint and goal of the chosen design: its bounds, worst figure and corner, met, binding."""
     binding = set(result.binding.split(", "))
@@ -1129,7 +1166,7 @@ def constraint_data(result, targets):
 def sizing_data(result, targets, folder):
     design = result.design
     return {
-        "generated": f"generated by cowgm size from {sizes.shown(targets.source)}, do not edit",
+        "generated": generated_line(targets.source),
         "format": SIZING_FORMAT,
         "kit": targets.kit,
         "cell": targets.cell,
@@ -1140,8 +1177,8 @@ def sizing_data(result, targets, folder):
                     "unit_added_f": significant(targets.unit_added)},
         "binding": result.binding,
         "constraints": constraint_data(result, targets),
-        "devices": {role: _device(getattr(design, role)) for role in ("pair", "mirror", "tail", "diode")},
-        "capacitors": {"model": targets.unit.model, "w": _length(targets.unit.w), "l": _length(targets.unit.l),
+        "devices": {role: device_data(getattr(design, role)) for role in ("pair", "mirror", "tail", "diode")},
+        "capacitors": {"model": targets.unit.model, "w": grid_length(targets.unit.w), "l": grid_length(targets.unit.l),
                        "c1_units": design.c1_units, "c2_units": design.c2_units},
         "bias": {f.corner: {"ibias_a": significant(f.ibias), "tail_a": significant(f.tail),
                             "fc_hz": significant(f.fc), "fc_schematic_hz": significant(f.fc_schematic)}
@@ -1172,7 +1209,7 @@ def prediction_data(result, targets):
         corners_out[f.corner] = {key: value if isinstance(value, str) else significant(value)
                                  for key, value in figures.items()}
     return {
-        "generated": f"generated by cowgm size from {sizes.shown(targets.source)}, do not edit",
+        "generated": generated_line(targets.source),
         "format": SIZING_FORMAT,
         "binding": result.binding,
         "notes": result.notes,
@@ -1194,20 +1231,12 @@ def prediction_data(result, targets):
     }
 
 
-def json_text(data):
-    """JSON with the generator's line first, so the file says what made it on line one."""
-    text = json.dumps(data, indent=1, ensure_ascii=True)
-    return "{" + text[1:].lstrip() + "\n"
-
-
 def write(result, targets, folder):
     """Write sizing.json, prediction.json and search.svg; a failure before the renames leaves the earlier files."""
     folder = Path(folder)
-    texts = {folder / "sizing.json": json_text(sizing_data(result, targets, folder)),
-             folder / "prediction.json": json_text(prediction_data(result, targets)),
-             folder / "search.svg": search_plot(result, targets)}
-    write_files(texts)
-    return list(texts)
+    return write_texts({folder / "sizing.json": json_text(sizing_data(result, targets, folder)),
+                        folder / "prediction.json": json_text(prediction_data(result, targets)),
+                        folder / "search.svg": search_plot(result, targets)})
 
 
 def report(result, targets):
@@ -1277,84 +1306,125 @@ def bias_at(sizing_path, corner, models=None):
     return ibias, tail, fc, filter_at(card, design, targets, point, extracted=False).fc()
 
 
+# Search plot
+
+NOISE_COLOUR = "#1f5fa8"
+AREA_COLOUR = "#b5471b"
+
+
 def search_plot(result, targets):
     """SVG of the worst-corner noise and the block area against the C2 count of each step, with
     their limits and a mark on the chosen design."""
     points = [entry for entry in result.search if entry["c1_units"] is not None]
-    width, height, left, right, top, bottom = 480, 300, 60, 70, 58, 45
     counts = [entry["c2_units"] for entry in points]
-    low, high = min(counts), max(max(counts), min(counts) + 1)
-    noise_top = max([entry["onoise_uvrms"] for entry in points] + [targets.noise * 1e6]) * 1.1
-    area_top = max([entry["area_um2"] for entry in points] + [targets.area]) * 1.1
-    noise_colour, area_colour = "#1f5fa8", "#b5471b"
-
-    def x(count):
-        return left + (count - low) / (high - low) * (width - left - right)
-
-    def y(value, top_value):
-        return top + (1 - value / top_value) * (height - top - bottom)
-
-    def path(key, top_value):
-        return " ".join(f"{'M' if index == 0 else 'L'}{x(entry['c2_units']):.1f},{y(entry[key], top_value):.1f}"
-                        for index, entry in enumerate(points))
-
-    plot_bottom = height - bottom
+    frame = _PlotFrame(counts,
+                       max([entry["onoise_uvrms"] for entry in points] + [targets.noise * 1e6]) * 1.1,
+                       max([entry["area_um2"] for entry in points] + [targets.area]) * 1.1)
     title = (f"cowgm size: fc {targets.fc:g} Hz, Q {targets.q:g}, C1 {result.design.c1_units} + "
              f"C2 {result.design.c2_units} units chosen, {result.binding} binding")
     lines = [
-        f"<!-- generated by cowgm size from {sizes.shown(targets.source)}, do not edit -->",
-        f'<svg xmlns="http://www.w3.org/2000/svg" width="{width}" height="{height}" '
+        f"<!-- {generated_line(targets.source)} -->",
+        f'<svg xmlns="http://www.w3.org/2000/svg" width="{frame.width}" height="{frame.height}" '
         f'font-family="sans-serif" font-size="11">',
         f"<title>{html.escape(title)}</title>",
-        f'<text x="{width / 2:.0f}" y="16" text-anchor="middle" font-weight="bold">{html.escape(title)}</text>',
-        f'<rect x="{left}" y="{top}" width="{width - left - right}" height="{plot_bottom - top}" '
+        f'<text x="{frame.width / 2:.0f}" y="16" text-anchor="middle" font-weight="bold">{html.escape(title)}</text>',
+    ]
+    lines += _plot_curves(frame, points, targets)
+    lines += _chosen_mark(frame, points, result.design)
+    lines += _plot_legend(frame)
+    lines += _plot_axes(frame, counts)
+    lines.append("</svg>")
+    return "\n".join(lines) + "\n"
+
+
+class _PlotFrame:
+    """Where a C2 count and a figure land in the search plot, with noise and area on scales of their own."""
+
+    def __init__(self, counts, noise_top, area_top):
+        self.width, self.height = 480, 300
+        self.left, self.right, self.top, self.bottom = 60, 70, 58, 45
+        self.plot_bottom = self.height - self.bottom
+        self.low, self.high = min(counts), max(max(counts), min(counts) + 1)
+        self.noise_top, self.area_top = noise_top, area_top
+
+    def x(self, count):
+        return self.left + (count - self.low) / (self.high - self.low) * (self.width - self.left - self.right)
+
+    def y(self, value, top_value):
+        return self.top + (1 - value / top_value) * (self.height - self.top - self.bottom)
+
+    def path(self, points, key, top_value):
+        return " ".join(f"{'M' if index == 0 else 'L'}{self.x(entry['c2_units']):.1f},"
+                        f"{self.y(entry[key], top_value):.1f}" for index, entry in enumerate(points))
+
+
+def _plot_curves(frame, points, targets):
+    """The plot's box, the noise and area of each count, and their limits dashed."""
+    left, right, top = frame.left, frame.width - frame.right, frame.top
+    noise_at = frame.y(targets.noise * 1e6, frame.noise_top)
+    area_at = frame.y(targets.area, frame.area_top)
+    return [
+        f'<rect x="{left}" y="{top}" width="{right - left}" height="{frame.plot_bottom - top}" '
         f'fill="none" stroke="black"/>',
-        f'<path d="{path("onoise_uvrms", noise_top)}" fill="none" stroke="{noise_colour}" stroke-width="2"/>',
-        f'<path d="{path("area_um2", area_top)}" fill="none" stroke="{area_colour}" stroke-width="2"/>',
-        f'<line x1="{left}" x2="{width - right}" y1="{y(targets.noise * 1e6, noise_top):.1f}" '
-        f'y2="{y(targets.noise * 1e6, noise_top):.1f}" stroke="{noise_colour}" stroke-dasharray="4 3"/>',
-        f'<line x1="{left}" x2="{width - right}" y1="{y(targets.area, area_top):.1f}" '
-        f'y2="{y(targets.area, area_top):.1f}" stroke="{area_colour}" stroke-dasharray="4 3"/>',
+        f'<path d="{frame.path(points, "onoise_uvrms", frame.noise_top)}" fill="none" stroke="{NOISE_COLOUR}" '
+        f'stroke-width="2"/>',
+        f'<path d="{frame.path(points, "area_um2", frame.area_top)}" fill="none" stroke="{AREA_COLOUR}" '
+        f'stroke-width="2"/>',
+        f'<line x1="{left}" x2="{right}" y1="{noise_at:.1f}" y2="{noise_at:.1f}" stroke="{NOISE_COLOUR}" '
+        f'stroke-dasharray="4 3"/>',
+        f'<line x1="{left}" x2="{right}" y1="{area_at:.1f}" y2="{area_at:.1f}" stroke="{AREA_COLOUR}" '
+        f'stroke-dasharray="4 3"/>',
     ]
 
-    # the chosen design
-    chosen = next((entry for entry in points if entry["c2_units"] == result.design.c2_units
-                   and entry["c1_units"] == result.design.c1_units), None)
-    if chosen is not None:
-        at = x(chosen["c2_units"])
-        lines += [
-            f'<line x1="{at:.1f}" x2="{at:.1f}" y1="{top}" y2="{plot_bottom}" stroke="black" '
-            f'stroke-dasharray="1 3"/>',
-            f'<circle cx="{at:.1f}" cy="{y(chosen["onoise_uvrms"], noise_top):.1f}" r="4" fill="{noise_colour}"/>',
-            f'<circle cx="{at:.1f}" cy="{y(chosen["area_um2"], area_top):.1f}" r="4" fill="{area_colour}"/>',
-            f'<text x="{at - 4:.1f}" y="{top + 12}" text-anchor="end">chosen</text>',
-        ]
 
-    # legend
-    legend = ((noise_colour, "", "worst-corner noise"), (noise_colour, "4 3", "noise budget"),
-              (area_colour, "", "block area"), (area_colour, "4 3", "area limit"))
+def _chosen_mark(frame, points, design):
+    chosen = next((entry for entry in points if entry["c2_units"] == design.c2_units
+                   and entry["c1_units"] == design.c1_units), None)
+    if chosen is None:
+        return []
+    at = frame.x(chosen["c2_units"])
+    return [
+        f'<line x1="{at:.1f}" x2="{at:.1f}" y1="{frame.top}" y2="{frame.plot_bottom}" stroke="black" '
+        f'stroke-dasharray="1 3"/>',
+        f'<circle cx="{at:.1f}" cy="{frame.y(chosen["onoise_uvrms"], frame.noise_top):.1f}" r="4" '
+        f'fill="{NOISE_COLOUR}"/>',
+        f'<circle cx="{at:.1f}" cy="{frame.y(chosen["area_um2"], frame.area_top):.1f}" r="4" fill="{AREA_COLOUR}"/>',
+        f'<text x="{at - 4:.1f}" y="{frame.top + 12}" text-anchor="end">chosen</text>',
+    ]
+
+
+def _plot_legend(frame):
+    legend = ((NOISE_COLOUR, "", "worst-corner noise"), (NOISE_COLOUR, "4 3", "noise budget"),
+              (AREA_COLOUR, "", "block area"), (AREA_COLOUR, "4 3", "area limit"))
+    lines = []
     for index, (colour, dashes, label) in enumerate(legend):
         row, column = divmod(index, 2)
-        x0, y0 = left + column * 190, 32 + row * 13
+        x0, y0 = frame.left + column * 190, 32 + row * 13
         dashed = f' stroke-dasharray="{dashes}"' if dashes else ""
         lines += [f'<line x1="{x0}" x2="{x0 + 22}" y1="{y0 - 4}" y2="{y0 - 4}" stroke="{colour}" '
                   f'stroke-width="2"{dashed}/>',
                   f'<text x="{x0 + 28}" y="{y0}">{label}</text>']
+    return lines
 
-    for count in counts:
-        lines.append(f'<text x="{x(count):.1f}" y="{plot_bottom + 15}" text-anchor="middle">{count}</text>')
+
+def _plot_axes(frame, counts):
+    """The counts under the plot, the noise scale on its left, the area scale on its right, and their titles."""
+    width, left, right = frame.width, frame.left, frame.right
+    noise_top, area_top = frame.noise_top, frame.area_top
+    middle = (frame.top + frame.plot_bottom) / 2
+    lines = [f'<text x="{frame.x(count):.1f}" y="{frame.plot_bottom + 15}" text-anchor="middle">{count}</text>'
+             for count in counts]
     for fraction in (0, 0.25, 0.5, 0.75, 1):
-        lines.append(f'<text x="{left - 6}" y="{y(fraction * noise_top, noise_top) + 4:.1f}" '
-                     f'text-anchor="end" fill="{noise_colour}">{fraction * noise_top:.0f}</text>')
-        lines.append(f'<text x="{width - right + 6}" y="{y(fraction * area_top, area_top) + 4:.1f}" '
-                     f'fill="{area_colour}">{fraction * area_top:.0f}</text>')
+        lines.append(f'<text x="{left - 6}" y="{frame.y(fraction * noise_top, noise_top) + 4:.1f}" '
+                     f'text-anchor="end" fill="{NOISE_COLOUR}">{fraction * noise_top:.0f}</text>')
+        lines.append(f'<text x="{width - right + 6}" y="{frame.y(fraction * area_top, area_top) + 4:.1f}" '
+                     f'fill="{AREA_COLOUR}">{fraction * area_top:.0f}</text>')
     lines += [
-        f'<text x="{(left + width - right) / 2:.0f}" y="{height - 8}" text-anchor="middle">C2 units</text>',
-        f'<text x="14" y="{(top + plot_bottom) / 2:.0f}" transform="rotate(-90 14 {(top + plot_bottom) / 2:.0f})" '
-        f'text-anchor="middle" fill="{noise_colour}">worst-corner noise, uVrms</text>',
-        f'<text x="{width - 8}" y="{(top + plot_bottom) / 2:.0f}" '
-        f'transform="rotate(90 {width - 8} {(top + plot_bottom) / 2:.0f})" text-anchor="middle" '
-        f'fill="{area_colour}">block area, um2</text>',
-        "</svg>",
+        f'<text x="{(left + width - right) / 2:.0f}" y="{frame.height - 8}" text-anchor="middle">C2 units</text>',
+        f'<text x="14" y="{middle:.0f}" transform="rotate(-90 14 {middle:.0f})" '
+        f'text-anchor="middle" fill="{NOISE_COLOUR}">worst-corner noise, uVrms</text>',
+        f'<text x="{width - 8}" y="{middle:.0f}" '
+        f'transform="rotate(90 {width - 8} {middle:.0f})" text-anchor="middle" '
+        f'fill="{AREA_COLOUR}">block area, um2</text>',
     ]
-    return "\n".join(lines) + "\n"
+    return lines

@@ -1,0 +1,283 @@
+"""The PTAT reference ptat_bias: its topology, and the sizing file that its views are drawn from.
+
+Q1 (one pnp unit) and Q2 (eight in parallel) take equal currents from two pfet sources.
+An nfet-input amplifier drives the pfet gate line pg until P1's drain (Q1's emitter) and
+the top of R sit at one voltage, so R carries VT ln 8 / R. The output mirror is a base leg
+and four binary legs, each leg switched onto iout by an nfet under trim[3:0]. A start-up
+latch pulls pg down while the core is dead and lets go once its pfets conduct.
+"""
+
+import json
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from cowgm import CowgmError, path_text
+from cowgm.kit import DEVICE_LIMITS, GRID_UM, on_grid
+
+FORMAT = 1
+CELL_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+
+PORTS = ("vdd", "vss", "iout", "trim0", "trim1", "trim2", "trim3")
+# Inner nets labelled in the layout's top cell, so that benches reach them on the extraction
+LABELLED = ("pg", "tail")
+TRIM_BITS = 4
+
+PNP_MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+RESISTOR_MODEL = "sky130_fd_pr__res_xhigh_po_0p35"
+
+# Each MOS role and its device type
+ROLES = {
+    "unit": "pfet",         # every pfet of the mirror family: P1, P2, the output legs, P4, PA, PB
+    "pair": "nfet",         # the amplifier's input pair
+    "tail": "nfet",         # the amplifier's tail and its diode
+    "switch": "nfet",       # a trim leg's switch onto iout
+    "sense": "pfet",        # start-up: conducts once the core runs
+    "latch": "nfet",        # start-up: holds sense low while pg sits at vdd and kick is high
+    "inverter_p": "pfet",   # start-up: sense to kick
+    "inverter_n": "nfet",
+    "kick": "nfet",         # start-up: pulls pg down
+    "sense_hold": "nfet",   # start-up: gate capacitance that keeps sense low while vdd ramps
+    "kick_hold": "pfet",    # start-up: gate capacitance that lets kick follow vdd
+}
+
+# Counts of unit pfets that the sizing sets
+UNIT_GROUPS = ("source", "base", "amplifier_tail", "amplifier_load")
+
+
+@dataclass(frozen=True)
+class DeviceSize:
+    role: str
+    type: str
+    w: float
+    l: float
+
+    @property
+    def model(self):
+        return DEVICE_LIMITS[self.type]["model"]
+
+
+@dataclass(frozen=True)
+class Part:
+    """One device instance: kind is nfet, pfet, pnp or res; nets follow the model's pins
+    (d g s b for a MOS, c b e for the pnp, r0 r1 b for a resistor segment)."""
+    name: str
+    kind: str
+    role: str
+    model: str
+    nets: tuple
+    w: float = 0.0
+    l: float = 0.0
+
+    @property
+    def group(self):
+        """The name without its unit index: P1 for P1_7, Q2 for Q2_3."""
+        return self.name.split("_")[0]
+
+
+@dataclass(frozen=True)
+class BiasSizing:
+    kit: str
+    cell: str
+    source: Path
+    devices: dict        # role: DeviceSize
+    units: dict          # group: count of unit pfets
+    legs: tuple          # units of trim legs 0 to 3
+    nominal_code: int
+    q1_units: int
+    q2_units: int
+    segments: int
+    segment_l: float
+
+
+# Reading the sizing file
+
+def _unique(pairs):
+    table = {}
+    for key, value in pairs:
+        if key in table:
+            raise CowgmError(f"key '{key}' appears twice in one object")
+        table[key] = value
+    return table
+
+
+def _read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CowgmError(f"sizing file {path} does not exist")
+    try:
+        return json.loads(path.read_text(), object_pairs_hook=_unique)
+    except (ValueError, UnicodeDecodeError) as error:
+        raise CowgmError(f"sizing file {path} is not valid JSON: {error}") from None
+
+
+def _table(data, key, where):
+    table = data.get(key)
+    if not isinstance(table, dict):
+        raise CowgmError(f"{where}: '{key}' must be an object, not {table!r}")
+    return table
+
+
+def _number(table, key, where):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CowgmError(f"{where}: '{key}' must be a number, not {value!r}")
+    return float(value)
+
+
+def _count(table, key, where, least=1):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise CowgmError(f"{where}: '{key}' must be a whole number of at least {least}, not {value!r}")
+    return value
+
+
+def _size(value, low, high, key, where):
+    if not low - 1e-9 <= value <= high + 1e-9:
+        raise CowgmError(f"{where}: {key} = {value} um lies outside the kit's {low} to {high} um")
+    if not on_grid(value):
+        raise CowgmError(f"{where}: {key} = {value} um is off the {GRID_UM * 1000:.0f} nm grid")
+    return round(value / GRID_UM) * GRID_UM
+
+
+def _device(role, table, where):
+    if not isinstance(table, dict):
+        raise CowgmError(f"{where}: must be an object, not {table!r}")
+    if table.get("type") != ROLES[role]:
+        raise CowgmError(f"{where}: type must be '{ROLES[role]}', not {table.get('type')!r}")
+    unknown = set(table) - {"type", "w", "l"}
+    if unknown:
+        raise CowgmError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
+    limits = DEVICE_LIMITS[ROLES[role]]
+    w = _size(_number(table, "w", where), *limits["w"], "w", where)
+    l = _size(_number(table, "l", where), *limits["l"], "l", where)
+    return DeviceSize(role, ROLES[role], w, l)
+
+
+def load(path):
+    """The sizing of a ptat_bias block, checked, from design/CELL/sizing.json."""
+    path = Path(path)
+    data = _read(path)
+    where = f"sizing file {path}"
+    if not isinstance(data, dict):
+        raise CowgmError(f"{where} is not a JSON object")
+    if data.get("format") != FORMAT:
+        raise CowgmError(f"{where} has format {data.get('format')!r}; this cowgm reads format {FORMAT}")
+    if data.get("block") != "ptat_bias":
+        raise CowgmError(f"{where} sizes block {data.get('block')!r}, not a ptat_bias")
+    cell = data.get("cell")
+    if not isinstance(cell, str) or not CELL_NAME.match(cell):
+        raise CowgmError(f"{where}: 'cell' must be a cell name of lower-case letters, digits and "
+                         f"underscores, not {cell!r}")
+    kit = data.get("kit")
+    if not isinstance(kit, str):
+        raise CowgmError(f"{where}: 'kit' must be a kit name, not {kit!r}")
+
+    devices_table = _table(data, "devices", where)
+    missing = [role for role in ROLES if role not in devices_table]
+    unknown = [role for role in devices_table if role not in ROLES]
+    if missing or unknown:
+        raise CowgmError(f"{where}: devices " + "; ".join(
+            part for part in (f"lack {', '.join(missing)}" if missing else "",
+                              f"have unknown roles {', '.join(unknown)}" if unknown else "") if part))
+    devices = {role: _device(role, devices_table[role], f"{where}: devices.{role}") for role in ROLES}
+
+    units_table = _table(data, "units", where)
+    units = {group: _count(units_table, group, f"{where}: units") for group in UNIT_GROUPS}
+
+    trim = _table(data, "trim", where)
+    legs = trim.get("legs")
+    if (not isinstance(legs, list) or len(legs) != TRIM_BITS
+            or any(isinstance(leg, bool) or not isinstance(leg, int) or leg < 1 for leg in legs)):
+        raise CowgmError(f"{where}: trim.legs must list {TRIM_BITS} whole unit counts, not {legs!r}")
+    nominal = _count(trim, "nominal_code", f"{where}: trim", least=0)
+    if nominal >= 2 ** TRIM_BITS:
+        raise CowgmError(f"{where}: trim.nominal_code {nominal} is not one of the {2 ** TRIM_BITS} codes")
+
+    pnp = _table(data, "pnp", where)
+    if pnp.get("model") != PNP_MODEL:
+        raise CowgmError(f"{where}: pnp.model must be {PNP_MODEL}, not {pnp.get('model')!r}")
+    resistor = _table(data, "resistor", where)
+    if resistor.get("model") != RESISTOR_MODEL:
+        raise CowgmError(f"{where}: resistor.model must be {RESISTOR_MODEL}, not {resistor.get('model')!r}")
+    segment_l = _number(resistor, "l", f"{where}: resistor")
+    if segment_l <= 0 or not on_grid(segment_l):
+        raise CowgmError(f"{where}: resistor.l = {segment_l} um must be positive and on the "
+                         f"{GRID_UM * 1000:.0f} nm grid")
+
+    return BiasSizing(
+        kit=kit, cell=cell, source=path, devices=devices, units=units, legs=tuple(legs),
+        nominal_code=nominal, q1_units=_count(pnp, "q1", f"{where}: pnp"),
+        q2_units=_count(pnp, "q2", f"{where}: pnp"),
+        segments=_count(resistor, "segments", f"{where}: resistor"),
+        segment_l=round(segment_l / GRID_UM) * GRID_UM)
+
+
+# Topology
+
+def _mos(name, role, sizing, drain, gate, source, body):
+    size = sizing.devices[role]
+    return Part(name, size.type, role, size.model, (drain, gate, source, body), size.w, size.l)
+
+
+def _units(prefix, count, sizing, drain, gate):
+    return [_mos(f"{prefix}_{index}", "unit", sizing, drain, gate, "vdd", "vdd") for index in range(1, count + 1)]
+
+
+def core_parts(sizing):
+    """The mirror family, the amplifier, the pnp pair and R."""
+    units = sizing.units
+    parts = []
+    parts += _units("P1", units["source"], sizing, "e1", "pg")
+    parts += _units("P2", units["source"], sizing, "r", "pg")
+    parts += _units("P4", units["amplifier_tail"], sizing, "tail", "pg")
+    parts += _units("PA", units["amplifier_load"], sizing, "amid", "amid")
+    parts += _units("PB", units["amplifier_load"], sizing, "pg", "amid")
+    parts += [
+        _mos("MA", "pair", sizing, "amid", "r", "common", "vss"),
+        _mos("MB", "pair", sizing, "pg", "e1", "common", "vss"),
+        _mos("MT", "tail", sizing, "common", "tail", "vss", "vss"),
+        _mos("MD", "tail", sizing, "tail", "tail", "vss", "vss"),
+    ]
+    parts += [Part(f"Q1_{index}" if sizing.q1_units > 1 else "Q1", "pnp", "q1", PNP_MODEL, ("vss", "vss", "e1"))
+              for index in range(1, sizing.q1_units + 1)]
+    parts += [Part(f"Q2_{index}", "pnp", "q2", PNP_MODEL, ("vss", "vss", "e2"))
+              for index in range(1, sizing.q2_units + 1)]
+    nodes = ["r"] + [f"rn{index}" for index in range(1, sizing.segments)] + ["e2"]
+    parts += [Part(f"R{index + 1}", "res", "resistor", RESISTOR_MODEL, (nodes[index], nodes[index + 1], "vss"),
+                   0.35, sizing.segment_l)
+              for index in range(sizing.segments)]
+    return parts
+
+
+def output_parts(sizing):
+    """The output mirror: the base leg on iout, and each trim leg through its switch."""
+    parts = _units("P3B", sizing.units["base"], sizing, "iout", "pg")
+    for bit, count in enumerate(sizing.legs):
+        parts += _units(f"P3L{bit}", count, sizing, f"t{bit}", "pg")
+        parts.append(_mos(f"S{bit}", "switch", sizing, "iout", f"trim{bit}", f"t{bit}", "vss"))
+    return parts
+
+
+def startup_parts(sizing):
+    """The start-up latch: sense goes high once the pfets conduct, and kick pulls pg down until it does."""
+    return [
+        _mos("U1", "sense", sizing, "sense", "pg", "vdd", "vdd"),
+        _mos("U2", "latch", sizing, "sense", "pg", "latch", "vss"),
+        _mos("U3", "latch", sizing, "latch", "kick", "vss", "vss"),
+        _mos("U4", "inverter_p", sizing, "kick", "sense", "vdd", "vdd"),
+        _mos("U5", "inverter_n", sizing, "kick", "sense", "vss", "vss"),
+        _mos("U6", "kick", sizing, "pg", "kick", "vss", "vss"),
+        _mos("U7", "sense_hold", sizing, "vss", "sense", "vss", "vss"),
+        _mos("U8", "kick_hold", sizing, "vdd", "kick", "vdd", "vdd"),
+    ]
+
+
+def parts(sizing):
+    """Every device of the block, in the order the views write them."""
+    return tuple(core_parts(sizing) + output_parts(sizing) + startup_parts(sizing))
+
+
+def shown(path):
+    return path_text(path, path)
