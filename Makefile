@@ -74,8 +74,41 @@ $(1)-layout: setup build/gds/$(call ota,$(1)).gds build/gds/$(1).gds
 endef
 $(foreach name,$(BLOCKS),$(eval $(call block,$(name))))
 
-views: $(addsuffix -views,$(BLOCKS))
-layout: $(addsuffix -layout,$(BLOCKS))
+# ptat_bias: sizing, netlist and schematic from design/ptat_bias.toml, and its layout
+PTAT_SIZED := $(addprefix design/ptat_bias/,sizing.json prediction.json)
+PTAT_SIZING := design/ptat_bias/sizing.json
+PTAT_SCHEMATICS := ptat_bias.sch ptat_bias.sym
+BIAS_SIZER := build/models/.fitted cowgm/size/__init__.py cowgm/size/bias.py cowgm/ptat.py cowgm/card.py cowgm/kit.py
+BIAS_NETLIST_WRITER := cowgm/bias_netlist.py cowgm/ptat.py cowgm/kit.py cowgm/sizes.py
+BIAS_SCHEMATIC_WRITER := cowgm/bias_schematic.py cowgm/schematic.py $(BIAS_NETLIST_WRITER)
+BIAS_LAYOUT_WRITER := $(wildcard cowgm/layout/*.py) cowgm/ptat.py
+
+$(PTAT_SIZED) &: design/ptat_bias.toml signoff/ptat_bias.limits.toml $(BIAS_SIZER) | setup
+	$(COWGM) size design/ptat_bias.toml --out design/ptat_bias
+
+$(addprefix build/,$(PTAT_SIZED)) &: design/ptat_bias.toml signoff/ptat_bias.limits.toml $(BIAS_SIZER) | setup
+	$(COWGM) size design/ptat_bias.toml --out build/design/ptat_bias
+
+netlist/ptat_bias.spice build/netlist/ptat_bias.spice: $(PTAT_SIZING) $(BIAS_NETLIST_WRITER) | setup
+	$(COWGM) netlist $(PTAT_SIZING) --out $@
+
+$(addprefix xschem/,$(PTAT_SCHEMATICS)) &: $(PTAT_SIZING) $(BIAS_SCHEMATIC_WRITER) | setup
+	$(COWGM) schematic $(PTAT_SIZING) --out xschem
+
+$(addprefix build/xschem/,$(PTAT_SCHEMATICS)) &: $(PTAT_SIZING) $(BIAS_SCHEMATIC_WRITER) | setup
+	$(COWGM) schematic $(PTAT_SIZING) --out build/xschem
+
+build/gds/ptat_bias.gds: $(PTAT_SIZING) $(BIAS_LAYOUT_WRITER) | setup
+	$(COWGM) layout $(PTAT_SIZING)
+
+ptat_bias-views: setup $(addprefix build/,$(PTAT_SIZED)) netlist/ptat_bias.spice build/netlist/ptat_bias.spice \
+	$(addprefix xschem/,$(PTAT_SCHEMATICS)) $(addprefix build/xschem/,$(PTAT_SCHEMATICS)) \
+	build/schematic/ptat_bias.spice
+ptat_bias-layout: setup build/gds/ptat_bias.gds
+.PHONY: ptat_bias-views ptat_bias-layout
+
+views: $(addsuffix -views,$(BLOCKS)) ptat_bias-views
+layout: $(addsuffix -layout,$(BLOCKS)) ptat_bias-layout
 
 build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh
 	xschem/netlist.sh $* build/schematic
@@ -87,16 +120,16 @@ unit-capacitance: setup
 
 # the datasheets and their plots from the newest signoff runs; refused when a run is not of this commit
 datasheet: setup
-	for block in $(BLOCKS); do $(COWGM) datasheet $$block --out doc || exit 1; done
+	for block in $(BLOCKS) ptat_bias; do $(COWGM) datasheet $$block --out doc || exit 1; done
 
 # every bench at every corner, as signoff's spec check runs them
 benches: models views
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml --only spec || exit 1; done
+	for block in $(BLOCKS) ptat_bias; do signoff run signoff/$$block.toml --only spec || exit 1; done
 
 # the tests spread over the cores, each ngspice run on one thread
 test: all
 	$(BIN)/python -m pytest -q -n auto
-	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+	for block in $(BLOCKS) ptat_bias; do signoff run signoff/$$block.toml || exit 1; done
 
 # rows of the pending list; an empty list prints (none) and passes
 PENDING ?= signoff/pending

@@ -1,4 +1,5 @@
-"""The benches of a gmc_lpf block: one deck of benches/ at one corner, for signoff or for a designer's sizing."""
+"""The benches of a block at one corner, for signoff or for a designer's sizing: a gmc_lpf block's decks
+in benches/ here, and a ptat_bias block's through cowgm.bench_bias."""
 
 import argparse
 import contextlib
@@ -11,7 +12,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cowgm import CowgmError, cli, netlist, project_root, sizes, spice, write_files
+from cowgm import CowgmError, bench_bias, cli, netlist, project_root, sizes, spice, write_files
 from cowgm.corner import Corner
 from cowgm.size import filter as size
 
@@ -291,8 +292,9 @@ class Parser(argparse.ArgumentParser):
 
 
 def arguments(argv):
-    parser = Parser(prog="benches/run", description="Run one bench of a gmc_lpf block at one corner.")
-    parser.add_argument("bench", help="a deck benches/BENCH.sp: " + ", ".join(bench_names()))
+    parser = Parser(prog="benches/run", description="Run one bench of a gmc_lpf or ptat_bias block at one corner.")
+    parser.add_argument("bench", help="a deck benches/BENCH.sp: " + ", ".join(bench_names())
+                                      + "; for a ptat_bias block: " + ", ".join(bench_bias.BENCHES))
     parser.add_argument("--cell", help=f"for signoff, the block whose committed sizing design/CELL/sizing.json "
                                        f"is run (default {DEFAULT_CELL})")
     parser.add_argument("--sizing", help="a designer's sizing file; without it the SIGNOFF_ variables name the run")
@@ -312,6 +314,18 @@ def arguments(argv):
     return args
 
 
+def filter_bench(args, caller):
+    if args.sizing is not None and bench_bias.sizes_bias(caller / args.sizing):
+        raise CowgmError(f"{args.sizing} sizes a ptat_bias block, whose benches run for signoff only "
+                         f"(--cell CELL on its committed sizing)")
+    deck, names = deck_of(args.bench)
+    if args.sizing is None:
+        plan = signoff_plan(os.environ, args.cell or DEFAULT_CELL)
+    else:
+        plan = designer_plan(args, args.bench, caller)
+    return run(args.bench, deck, names, plan)
+
+
 def main(argv=None):
     args = arguments(sys.argv[1:] if argv is None else argv)
 
@@ -322,12 +336,11 @@ def main(argv=None):
     try:
         # a stopped run ends its ngspice first
         with spice.signals_raise():
-            deck, names = deck_of(args.bench)
-            if args.sizing is None:
-                plan = signoff_plan(os.environ, args.cell or DEFAULT_CELL)
+            cell = args.cell or DEFAULT_CELL
+            if args.sizing is None and bench_bias.serves(cell):
+                figures = bench_bias.run(args.bench, cell, settings(os.environ))
             else:
-                plan = designer_plan(args, args.bench, caller)
-            figures = run(args.bench, deck, names, plan)
+                figures = filter_bench(args, caller)
     except CowgmError as error:
         print(f"benches/run {args.bench}: {error}", file=sys.stderr)
         return 1

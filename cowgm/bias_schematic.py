@@ -136,8 +136,9 @@ def _places(rows):
     """Top left corner, width and height of each area's frame, with the areas of a page row sharing a top."""
     sizes = {}
     for area, area_rows in rows.items():
-        columns = max(min(len(row), COLUMNS) for row in area_rows)
-        lines = sum(-(-len(row) // COLUMNS) for row in area_rows)
+        # an area left empty keeps a frame of one place
+        columns = max((min(len(row), COLUMNS) for row in area_rows), default=1)
+        lines = max(sum(-(-len(row) // COLUMNS) for row in area_rows), 1)
         sizes[area] = (FRAME_LEFT + (columns - 1) * PITCH_X + FRAME_RIGHT,
                        FRAME_TOP + (lines - 1) * PITCH_Y + FRAME_BOTTOM)
     column_widths = [max(sizes[page_row[index]][0] for page_row in AREA_ROWS) for index in range(2)]

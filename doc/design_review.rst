@@ -457,6 +457,45 @@ are the ones the sizer's repair touches.
      - The comparison is held within 25 %.
      - ``test_filter_fc_mismatch`` in ``tests/test_against_ngspice.py`` (5.62 %
        against 6.09 %).
+   * - R2
+     - high
+     - With every node at 0 the pfet gate line starts at vss, so a core with no
+       start-up branch can start by itself during a supply ramp, and
+       ``startup_removed`` would go uncaught.
+     - The startup bench also starts from the dead state (supply at vdd, ``.ic``
+       without ``uic`` on ``pg`` at vdd and ``tail`` at vss, both labelled in the top
+       cell) and prints the longer settling time. A start that ends under 1 nA reads
+       the full 5 ms.
+     - The planted fault ``startup_removed`` in ``signoff/ptat_bias.toml`` fails
+       ``spec:startup`` in CI (both starts stay under 0.002 nA); the measure on a
+       fixture in ``tests/test_benches_bias.py``.
+   * - R3
+     - high
+     - A VBE / R' branch to centre fc between ngspice (resistor flat) and the kit's
+       declared tc1, tc2 takes the ngspice ratio under the ``ptat_ratio`` row.
+     - ``ptat_bias`` stays purely PTAT; the declared-coefficient ratio stands as
+       ``miss:ptat_bias_declared_tc_ratio`` (2.061 at tt, 2.096 at ss, 2.030 at ff).
+     - The ptat bench in CI (1.498 to 1.509 on the extraction); the resistor deck
+       ``tests/cases/res_xhigh_po_temperature.sp`` in ``tests/test_kit.py``; the case
+       ``ptat_bias_declared_tc_ratio`` in ``tests/test_size_bias.py``.
+   * - R4
+     - high
+     - At the crossings that pair -40 C with res high or 85 C with res low, the
+       untrimmed output leaves the ``iout`` row, which no sizing mends at the nominal
+       code.
+     - ``ptat_bias`` is held at its three locked corners in CI; the five crossings run
+       from ``signoff/ptat_bias_crossings.toml`` outside CI.
+     - The crossings run recorded in "Characterisation".
+   * - R5
+     - medium
+     - Fifteen equal steps spanning 0.70 to 1.40 put the nominal between codes 6 and
+       7, and one of the two trim rows fails against either.
+     - The sizer refuses a trim table outside a step of 5.0 to 6.0 % with the nominal
+       at code 6 or 7. The design's table: 18 source units, step 5.56 %, 0.667 to
+       1.500.
+     - The trim bench in CI (5.55 to 5.58 % on the extraction); tables just outside
+       each side of the window (6.06 % and 4.88 %) and codes 5 and 8 refused in
+       ``tests/test_size_bias.py``.
 
 Findings of the tool as a designer meets it
 -------------------------------------------
@@ -592,3 +631,70 @@ signed off. The figures are in "gmc_lpf", section "Three sizes".
      - ``miss:gmc_lpf_10khz_offset``, ``miss:gmc_lpf_10khz_offset_ff_hot``; the
        current against the op bench on the block's schematic in
        ``tests/test_against_ngspice.py``.
+
+Findings of ptat_bias
+---------------------
+
+These came up while ``ptat_bias`` was designed, drawn and signed off. The figures are
+in "ptat_bias".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 38 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+   * - PB1
+     - high
+     - The start-up latch gives the DC operating point more than one solution. ``op``
+       settled with ``kick`` half on and 2 to 26 uA in the output at tt, ff and
+       ss -40 C, also with ``.nodeset`` on ``pg`` and ``tail``.
+     - Every bench powers the block up with a 100 us ramp from every node at 0 and
+       reads it at 2 ms, settled to 1e-5 at all eight corners.
+     - Every ptat_bias bench in CI; the sizer's predictions against power-up runs
+       in ``tests/test_against_ngspice_ptat.py``.
+   * - PB2
+     - high
+     - The kit's pfet threshold holds a term in the instance's total width. Output legs
+       of one multi-finger device each gave trim steps of 4.2 to 6.8 % at tt, ss and ff
+       against the 6 % row.
+     - Every pfet of the mirror family is its own W 4 L 8 unit, in the netlist and in
+       the extraction.
+     - The trim bench in CI on the extraction, which Magic writes with one device per
+       unit (5.55 to 5.58 %).
+   * - PB3
+     - medium
+     - An amplifier load at a fifth of the core's current density left 0.65 mV of
+       systematic offset at -40 C, and the temperature ratio fell to 1.453 at tt and
+       1.437 at ss against 1.46.
+     - The load runs at the core's density, so its diode sits at the gate line's
+       voltage.
+     - The ptat bench in CI (1.498 at ss, the least).
+   * - PB4
+     - high
+     - A start-up latch whose ``sense`` node is held low by leakage alone stayed dead
+       at ss -40 C, where the junction leakage is about 1 fA, and at every corner once
+       ``gmin`` was 1e-12. During a ramp, ``sense`` also rose with ``vdd`` by coupling.
+     - ``sense`` is pulled low by U2 and U3 while ``pg`` is high and ``kick`` set; U7
+       holds ``sense`` and U8 lets ``kick`` follow ``vdd`` during the ramp.
+     - Both starts at the eight corners in the development runs recorded in
+       "ptat_bias"; the startup bench in CI.
+   * - PB5
+     - high
+     - When ngspice's operating point with the ``.ic`` holds fails to converge, it
+       falls back to its transient operating point and drops the holds silently. The
+       dead start at ff on the extraction began with ``pg`` at 0.98 V.
+     - The dead start checks ``pg`` and ``tail`` at t = 0 and fails the bench when
+       they were not held; both starts run with ngspice's default ``gmin`` of 1e-12,
+       at which that operating point converges.
+     - The startup bench in CI; a fixture whose ``pg`` is driven in
+       ``tests/test_benches_bias.py``.
+   * - PB6
+     - medium
+     - Trapezoidal integration rings on nanoampere currents over milliseconds: the
+       supply's current alternated by about plus and minus 100 nA.
+     - Every transient bench of ptat_bias uses Gear integration.
+     - Every ptat_bias bench in CI.

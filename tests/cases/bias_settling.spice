@@ -1,0 +1,7 @@
+* an output current that approaches its final value as 1 - exp(-t / tau), with the two nets
+* that the dead start holds
+.subckt ptat_bias vdd vss iout trim0 trim1 trim2 trim3
+bout vdd iout i = $final*(1 - exp(-time/$tau))
+rpg pg vss 1meg
+rtail tail vss 1meg
+.ends

@@ -1,0 +1,333 @@
+import itertools
+import math
+import os
+import re
+import subprocess
+from string import Template
+
+import pytest
+
+from conftest import REPO, judge_case
+from cowgm import CowgmError, ptat
+from cowgm.bench_bias import START_STOP, deck_of, settling, start_figures, trim_figures
+from cowgm.corner import Corner
+
+CASES = REPO / "tests" / "cases"
+LAUNCHER = REPO / "benches" / "run"
+SIZING = REPO / "design" / "ptat_bias" / "sizing.json"
+CORNER = {"PROCESS": "tt", "TEMP": "27", "VDD": "1.8", "RES": "typ", "CAP": "typ"}
+FIGURES = {"op": ["itotal_na", "iout_na"],
+           "ptat": ["iout_cold_na", "iout_room_na", "iout_hot_na", "ratio"],
+           "line": ["iout_low_na", "iout_nominal_na", "iout_high_na", "line_pct"],
+           "trim": ["ratio_min", "ratio_max", "step_max_pct", "monotonic"]
+                   + [f"iout_code{code}_na" for code in range(16)],
+           "startup": ["settle_us", "settle_ramp_us", "settle_dead_us", "final_ramp_na", "final_dead_na"]}
+
+VDD = 1.8
+STOP_US = 1e6 * START_STOP
+RUNS = itertools.count()
+
+
+@pytest.fixture(scope="module")
+def header(tmp_path_factory):
+    """The kit's models at tt, 27 C and 1.8 V, which the decks' diode load needs."""
+    path = tmp_path_factory.mktemp("bias_header") / "header.spice"
+    path.write_text(Corner("tt", 27, VDD).header(ptat.load(SIZING).kit) + f"\n.param vdd={VDD}\n")
+    return path
+
+
+def filled(tmp_path, name, **values):
+    """tests/cases/bias_NAME.spice with its $ values filled in."""
+    path = tmp_path / f"bias_{name}_{next(RUNS)}.spice"
+    path.write_text(Template((CASES / f"bias_{name}.spice").read_text()).substitute(values))
+    return path
+
+
+def launch(tmp_path, bench, netlist, header, path=None):
+    """benches/run BENCH --cell ptat_bias started the way signoff starts it, in a fresh run folder."""
+    folder = tmp_path / f"run_{next(RUNS)}"
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    settings = {**CORNER, "DIR": str(folder), "HEADER": str(header), "NETLIST": str(netlist)}
+    environment.update({f"SIGNOFF_{key}": value for key, value in settings.items()})
+    if path is not None:
+        environment["PATH"] = f"{path}{os.pathsep}{environment['PATH']}"
+    result = subprocess.run([str(LAUNCHER), bench, "--cell", "ptat_bias"], cwd=REPO, env=environment,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return result, folder
+
+
+def measure(tmp_path, bench, netlist, header):
+    """The figures that benches/run printed, which must be exactly the bench's."""
+    result, folder = launch(tmp_path, bench, netlist, header)
+    assert result.returncode == 0, f"benches/run {bench} failed:\n{result.stderr}"
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals and name not in figures, f"benches/run {bench} printed {line!r}"
+        figures[name] = float(value)
+    assert list(figures) == FIGURES[bench], f"benches/run {bench} printed {result.stdout!r}"
+    return figures, folder
+
+
+def refused(result, reason):
+    """A launch that failed for reason (text its stderr must hold) and printed no figure."""
+    printed = [line for line in result.stdout.splitlines() if "=" in line]
+    assert result.returncode != 0, f"benches/run passed:\n{result.stdout}"
+    assert not printed, f"benches/run failed but printed {printed}"
+    assert reason in result.stderr, f"benches/run failed for another reason than {reason!r}:\n{result.stderr}"
+
+
+def off(name, figure, hand, relative):
+    """None when figure is within relative of hand, else the miss in words."""
+    if abs(figure - hand) <= relative * abs(hand):
+        return None
+    return f"{name} {figure:.6g} against a hand value of {hand:.6g} (tolerance {relative * 100:g} %)"
+
+
+def judge(key, *problems):
+    judge_case(key, "; ".join(problem for problem in problems if problem) or None)
+
+
+def fake_ngspice(tmp_path, script):
+    """A folder holding an ngspice that runs script in place of a simulation."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    fake = folder / "ngspice"
+    fake.write_text(f"#!/bin/sh\n{script}")
+    fake.chmod(0o755)
+    return folder
+
+
+# op
+
+def test_op_supply_counts_the_output(tmp_path, header):
+    resistance, current = 360e6, 5e-9
+    figures, _ = measure(tmp_path, "op", filled(tmp_path, "load", resistance=resistance, current=current), header)
+    judge("bench_bias_op_load", off("itotal_na", figures["itotal_na"], 1e9 * (VDD / resistance + current), 1e-4),
+          off("iout_na", figures["iout_na"], 1e9 * current, 1e-4))
+
+
+def test_points_of_the_sizing(tmp_path, header):
+    _, folder = measure(tmp_path, "op", filled(tmp_path, "load", resistance=1e9, current=5e-9), header)
+    code = ptat.load(SIZING).nominal_code
+    bits = " ".join(f"bit{bit}={(code >> bit) & 1}" for bit in range(4))
+    points = (folder / "points.spice").read_text()
+    assert points.startswith("* generated by benches/run")
+    assert f".param {bits}\n" in points
+    assert ".param load_w=16.0 load_l=8.0\n" in points
+    assert "xblock vdd vss iout trim0 trim1 trim2 trim3 ptat_bias\n" in (folder / "dut.spice").read_text()
+
+
+# ptat and line
+
+def test_ptat_ratio_of_absolute_temperature(tmp_path, header):
+    current = 5e-9
+    figures, _ = measure(tmp_path, "ptat", filled(tmp_path, "ptat", current=current), header)
+    hand = {f"iout_{name}_na": 1e9 * current * (temp + 273.15) / 300.15
+            for name, temp in (("cold", -40), ("room", 27), ("hot", 85))}
+    assert round(358.15 / 233.15, 3) == 1.536
+    judge("bench_bias_ptat_ratio", off("ratio", figures["ratio"], 358.15 / 233.15, 1e-5),
+          *(off(name, figures[name], value, 1e-5) for name, value in hand.items()))
+
+
+@pytest.mark.parametrize("slope", [0.05, -0.05], ids=["rising", "falling"])
+def test_line_of_a_known_slope(tmp_path, header, slope):
+    current = 5e-9
+    figures, _ = measure(tmp_path, "line", filled(tmp_path, "line", current=current, slope=slope), header)
+    hand = {f"iout_{name}_na": 1e9 * current * (1 + slope * (supply - VDD))
+            for name, supply in (("low", 1.62), ("nominal", 1.8), ("high", 1.98))}
+    judge(f"bench_bias_line_{'rising' if slope > 0 else 'falling'}",
+          off("line_pct", figures["line_pct"], 100 * abs(slope) * 0.36, 1e-4),
+          *(off(name, figures[name], value, 1e-5) for name, value in hand.items()))
+
+
+# trim
+
+def table(currents):
+    return ", ".join(f"{code}, {current!r}" for code, current in enumerate(currents))
+
+
+def binary(base, unit):
+    return [base + unit * code for code in range(16)]
+
+
+# In a binary trim the first step and the last step are both bit 0's, so each of these
+# tables moves one end to make its largest step come first or last.
+FIRST = [3.0e-9] + binary(3.6e-9, 0.25e-9)[1:]
+LAST = binary(3.0e-9, 0.25e-9)[:15] + [7.5e-9]
+DIP = binary(3.0e-9, 0.25e-9)
+DIP[8] = DIP[7] - 0.1e-9
+
+
+@pytest.mark.parametrize("key, currents, step, monotonic", [
+    ("largest_first", FIRST, 0.85e-9, 1),
+    ("largest_last", LAST, 1.0e-9, 1),
+    ("one_step_down", DIP, 0.6e-9, 0),
+])
+def test_trim_of_ideal_currents(tmp_path, header, key, currents, step, monotonic):
+    figures, _ = measure(tmp_path, "trim", filled(tmp_path, "trim", table=table(currents)), header)
+    nominal = currents[ptat.load(SIZING).nominal_code]
+    judge(f"bench_bias_trim_{key}",
+          off("ratio_min", figures["ratio_min"], currents[0] / nominal, 1e-5),
+          off("ratio_max", figures["ratio_max"], currents[-1] / nominal, 1e-5),
+          off("step_max_pct", figures["step_max_pct"], 100 * step / nominal, 1e-4),
+          None if figures["monotonic"] == monotonic else f"monotonic {figures['monotonic']:g}, not {monotonic}")
+
+
+@pytest.mark.parametrize("currents, step", [([1.0, 1.2] + [1.3 + 0.01 * code for code in range(14)], 0.2),
+                                            ([1.0 + 0.01 * code for code in range(15)] + [1.5], 0.36)],
+                         ids=["first", "last"])
+def test_trim_largest_step_anywhere(currents, step):
+    figures = trim_figures(currents, 0)
+    assert figures["step_max_pct"] == pytest.approx(100 * step, rel=1e-9)
+    assert figures["monotonic"] == 1
+
+
+@pytest.mark.parametrize("step, monotonic", [(1e-6, 1), (0.0, 0), (-1e-6, 0)], ids=["rising", "flat", "falling"])
+def test_trim_monotonic_just_either_side(step, monotonic):
+    currents = [1.0 + 0.1 * code for code in range(16)]
+    currents[9] = currents[8] + step
+    currents[10:] = [currents[9] + 0.1 * (code - 9) for code in range(10, 16)]
+    assert trim_figures(currents, 6)["monotonic"] == monotonic
+
+
+@pytest.mark.parametrize("currents, reason", [
+    ([1.0] * 15, "read 15 codes, not 16"),
+    ([1.0] * 6 + [0.0] + [1.0] * 9, "the output at the nominal code 6 is 0 nA"),
+], ids=["fifteen_codes", "dead_nominal"])
+def test_trim_refuses(currents, reason):
+    with pytest.raises(CowgmError, match=reason):
+        trim_figures(currents, 6)
+
+
+# startup
+
+def test_startup_settles_as_rc(tmp_path, header):
+    final, tau = 5e-9, 100e-6
+    figures, _ = measure(tmp_path, "startup", filled(tmp_path, "settling", final=final, tau=tau), header)
+    hand = 1e6 * tau * math.log(20)
+    judge("bench_bias_startup_rc", off("settle_us", figures["settle_us"], hand, 1e-3),
+          off("settle_ramp_us", figures["settle_ramp_us"], hand, 1e-3),
+          off("settle_dead_us", figures["settle_dead_us"], hand, 1e-3),
+          off("final_ramp_na", figures["final_ramp_na"], 1e9 * final, 1e-5),
+          off("final_dead_na", figures["final_dead_na"], 1e9 * final, 1e-5))
+
+
+def test_startup_that_never_starts(tmp_path, header):
+    figures, _ = measure(tmp_path, "startup", filled(tmp_path, "settling", final=0.5e-9, tau=100e-6), header)
+    judge("bench_bias_startup_dead", off("settle_us", figures["settle_us"], STOP_US, 1e-9),
+          off("settle_ramp_us", figures["settle_ramp_us"], STOP_US, 1e-9),
+          off("settle_dead_us", figures["settle_dead_us"], STOP_US, 1e-9))
+
+
+def test_startup_dead_state_not_held(tmp_path, header):
+    result, _ = launch(tmp_path, "startup", CASES / "bias_pg_driven.spice", header)
+    refused(result, "error: the dead start began with pg at 0 V, not held at vdd by .ic")
+
+
+def rc(final, tau, points=5001):
+    """A start sampled every us, approaching final nA as 1 - exp(-t / tau)."""
+    times = [START_STOP * index / (points - 1) for index in range(points)]
+    return times, [final * (1 - math.exp(-time / tau)) for time in times]
+
+
+@pytest.mark.parametrize("final, started", [(1.01, True), (0.99, False)], ids=["over", "under"])
+def test_settling_just_either_side_of_started(final, started):
+    settle, found = settling(*rc(final, 100e-6), START_STOP)
+    assert found == pytest.approx(final, rel=1e-12)
+    hand = 100 * math.log(20) if started else STOP_US
+    assert settle == pytest.approx(hand, rel=1e-3)
+
+
+@pytest.mark.parametrize("slower", ["ramp", "dead"])
+def test_start_takes_the_longer(slower):
+    starts = {"ramp": rc(5.0, 100e-6), "dead": rc(5.0, 100e-6)}
+    starts[slower] = rc(5.0, 300e-6)
+    figures = start_figures(starts["ramp"], starts["dead"], START_STOP)
+    assert figures["settle_us"] == pytest.approx(300 * math.log(20), rel=1e-3)
+    assert figures[f"settle_{slower}_us"] == figures["settle_us"]
+
+
+@pytest.mark.parametrize("lower", ["ramp", "dead"])
+@pytest.mark.parametrize("share, whole", [(0.949, True), (0.951, False)], ids=["past", "inside"])
+def test_start_finals_apart(lower, share, whole):
+    starts = {"ramp": rc(5.0, 100e-6), "dead": rc(5.0, 100e-6)}
+    starts[lower] = rc(5.0 * share, 100e-6)
+    figures = start_figures(starts["ramp"], starts["dead"], START_STOP)
+    other = "dead" if lower == "ramp" else "ramp"
+    assert figures[f"settle_{lower}_us"] == pytest.approx(STOP_US if whole else 100 * math.log(20), rel=1e-3)
+    assert figures[f"settle_{other}_us"] == pytest.approx(100 * math.log(20), rel=1e-3)
+
+
+@pytest.mark.parametrize("times, currents, reason", [
+    ([0.0], [5.0], "holds 1 points"),
+    ([0.0, 1e-3, 1e-3, START_STOP], [0.0, 4.0, 4.5, 5.0], "times do not rise"),
+    ([0.0, 1e-3, 2e-3], [0.0, 4.0, 5.0], "ends at 2000 us, not at 5000 us"),
+], ids=["one_point", "repeated_time", "short"])
+def test_settling_refuses(times, currents, reason):
+    with pytest.raises(CowgmError, match=reason):
+        settling(times, currents, START_STOP)
+
+
+# failures
+
+def test_deck_that_fails(tmp_path, header):
+    refused(launch(tmp_path, "op", CASES / "bias_garbled.spice", header)[0], "unknown parameter (ten)")
+
+
+CODES = "".join(f"echo 'iout_code{code}_na = {3 + 0.25 * code}'\n" for code in range(16))
+
+
+@pytest.mark.parametrize("script, reason", [
+    (CODES.replace("iout_code7_na = 4.75", "iout_code7_na = 4.7.5"), "cannot read '4.7.5' as a number"),
+    (CODES.replace("echo 'iout_code7_na = 4.75'\n", ""), "ngspice printed no iout_code7_na"),
+    (CODES + "echo 'iout_code7_na = 4.75'\n", "iout_code7_na is printed twice"),
+], ids=["garbled", "missing", "twice"])
+def test_trim_printed_wrong(tmp_path, header, script, reason):
+    folder = fake_ngspice(tmp_path, script)
+    refused(launch(tmp_path, "trim", CASES / "bias_garbled.spice", header, path=folder)[0], reason)
+
+
+@pytest.mark.parametrize("rows, reason", [
+    ("0 0\n0.005 abc\n", "cannot read 'abc' as a number"),
+    ("0 0\n0.005\n", "expected 2 numbers"),
+    (None, "ngspice wrote no"),
+], ids=["garbled", "short_row", "missing"])
+def test_startup_curve_wrong(tmp_path, header, rows, reason):
+    # The fake writes the curve of whichever deck it is given, named after the deck.
+    script = ""
+    if rows is not None:
+        written = (" time iout_na\n" + rows).replace("\n", "\\n")
+        script = f'printf "{written}" > "${{2%.sp}}.txt"\n'
+    folder = fake_ngspice(tmp_path, script)
+    refused(launch(tmp_path, "startup", CASES / "bias_garbled.spice", header, path=folder)[0], reason)
+
+
+def test_unknown_bench(tmp_path, header):
+    refused(launch(tmp_path, "ac", filled(tmp_path, "load", resistance=1e9, current=5e-9), header)[0],
+            "there is no bench 'ac' for the ptat_bias block ptat_bias; its benches are op, ptat, line, trim, "
+            "startup")
+
+
+def test_designer_form_refused(tmp_path):
+    result = subprocess.run([str(LAUNCHER), "op", "--sizing", str(SIZING), "--corner", "tt"], cwd=tmp_path,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    refused(result, "sizes a ptat_bias block, whose benches run for signoff only")
+
+
+@pytest.mark.parametrize("deck, reason", [
+    ("title\n* figures: iout_na\n* figures: itotal_na\n.end\n", "has 2 '* figures:' lines, not one"),
+    ("title\n* figures: iout_na iout_na\n.end\n", "must list distinct lower-case names"),
+    ("title\n* figures: Iout\n.end\n", "must list distinct lower-case names"),
+], ids=["two_lines", "repeated", "capitals"])
+def test_deck_figures_line_refused(tmp_path, monkeypatch, deck, reason):
+    (tmp_path / "op.sp").write_text(deck)
+    monkeypatch.setattr("cowgm.bench_bias.DECKS", tmp_path)
+    with pytest.raises(CowgmError, match=re.escape(reason)):
+        deck_of("op")
+
+
+def test_deck_missing(tmp_path, monkeypatch):
+    monkeypatch.setattr("cowgm.bench_bias.DECKS", tmp_path)
+    with pytest.raises(CowgmError, match="op.sp is missing"):
+        deck_of("op")
