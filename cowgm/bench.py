@@ -12,7 +12,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cowgm import CowgmError, bench_bias, cli, netlist, project_root, sizes, spice, write_files
+from cowgm import CowgmError, bench_bias, cli, netlist, project_root, ptat, sizes, spice, write_files
 from cowgm.corner import Corner
 from cowgm.size import filter as size
 
@@ -315,7 +315,7 @@ def arguments(argv):
 
 
 def filter_bench(args, caller):
-    if args.sizing is not None and bench_bias.sizes_bias(caller / args.sizing):
+    if args.sizing is not None and ptat.sizing_block(caller / args.sizing) == "ptat_bias":
         raise CowgmError(f"{args.sizing} sizes a ptat_bias block, whose benches run for signoff only "
                          f"(--cell CELL on its committed sizing)")
     deck, names = deck_of(args.bench)

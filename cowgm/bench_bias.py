@@ -1,12 +1,11 @@
 """The benches of a ptat_bias block: the decks of benches/ptat_bias/ at one corner, for signoff."""
 
-import json
 import math
 import re
 import shutil
 from pathlib import Path
 
-from cowgm import CowgmError, ptat, sizes, spice, write_files
+from cowgm import CowgmError, ptat, resolve, sizes, spice, write_files
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "ptat_bias"
@@ -32,9 +31,6 @@ START_STOP = 5e-3
 SUPPLIES = {"low": 1.62, "nominal": 1.8, "high": 1.98}
 TEMPERATURES = {"cold": -40.0, "room": 27.0, "hot": 85.0}
 
-# the bias diode of gmc_lpf, W and L in um
-LOAD = (16.0, 8.0)
-
 # A start settles into a band of 5 % around its final output, and a final output
 # under 1 nA has not started.
 BAND = 0.05
@@ -45,19 +41,9 @@ CODES = 2 ** ptat.TRIM_BITS
 
 # The block and its test points
 
-def sizes_bias(path):
-    """Whether a sizing file sizes a ptat_bias block. A file that cannot be read is left to
-    the filter's reader, which says what is wrong with it."""
-    try:
-        data = json.loads(Path(path).read_text())
-    except (OSError, ValueError, UnicodeDecodeError):
-        return False
-    return isinstance(data, dict) and data.get("block") == BLOCK
-
-
 def serves(cell):
     """Whether the committed sizing design/CELL/sizing.json sizes a ptat_bias block."""
-    return bool(NAME.match(cell)) and sizes_bias(DESIGNS / cell / "sizing.json")
+    return bool(NAME.match(cell)) and ptat.sizing_block(DESIGNS / cell / "sizing.json") == BLOCK
 
 
 def committed_sizing(cell):
@@ -73,10 +59,19 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(ptat.TRIM_BITS)]
 
 
+def load_of(sizing_path):
+    """W and L in um of the bench's diode load, from the [load] table of the design file that the
+    sizing names, which the sizer reads for the output's headroom too."""
+    from cowgm.size import bias
+    design = resolve(ptat.design_of(sizing_path), sizing_path)
+    return bias.load_targets(design).load
+
+
 def points_text(sizing):
     """points.spice: the nominal code's trim bits, the ramp and read times, the load and
     the line and ptat benches' supplies and temperatures, as .params."""
     bits = " ".join(f"bit{bit}={level}" for bit, level in enumerate(code_bits(sizing.nominal_code)))
+    load = load_of(sizing.source)
     times = f"ramp={RAMP!r} settled={SETTLED!r} start_stop={START_STOP!r}"
     supplies = " ".join(f"supply_{name}={value!r}" for name, value in SUPPLIES.items())
     temperatures = " ".join(f"temp_{name}={value!r}" for name, value in TEMPERATURES.items())
@@ -84,7 +79,7 @@ def points_text(sizing):
             f"nominal code {sizing.nominal_code}, do not edit\n"
             f".param {bits}\n"
             f".param {times}\n"
-            f".param load_w={LOAD[0]!r} load_l={LOAD[1]!r}\n"
+            f".param load_w={load[0]!r} load_l={load[1]!r}\n"
             f".param {supplies}\n"
             f".param {temperatures}\n")
 

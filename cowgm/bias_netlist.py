@@ -1,28 +1,10 @@
 """Writing the SPICE netlist of the ptat_bias block from its sizing file."""
 
-import json
 from pathlib import Path
 
 from cowgm import CowgmError, ptat, write_files
 from cowgm.kit import KITS
 from cowgm.sizes import size_text
-
-# Blocks that a sizing file's "block" key names; a filter's sizing has no such key
-BLOCKS = ("gmc_lpf", "ptat_bias")
-
-
-def block_of(path):
-    """The block that a sizing file sizes: its block key, or gmc_lpf for the filters' files, which have none."""
-    # A file that is missing or not JSON goes to the filter's reader, whose messages say why
-    try:
-        data = json.loads(Path(path).read_text())
-    except (OSError, ValueError):
-        return "gmc_lpf"
-    block = data.get("block", "gmc_lpf") if isinstance(data, dict) else "gmc_lpf"
-    if block not in BLOCKS:
-        raise CowgmError(f"sizing file {path} sizes block {block!r}; cowgm draws {', '.join(BLOCKS)}")
-    return block
-
 
 def device_line(part):
     """One device as xschem's LVS netlist writes it for the kit's symbol."""

@@ -129,7 +129,7 @@ def _bias(args):
 def _layout(args):
     from cowgm import bias_netlist, layout, ptat, sizes
     writable_folder(args.build, "--build")
-    if bias_netlist.block_of(args.sizing) == "ptat_bias":
+    if ptat.sizing_block(args.sizing) == "ptat_bias":
         from cowgm.layout.bias import build_bias
         print(f"wrote {build_bias(ptat.load(args.sizing), args.build)}")
         return
@@ -139,7 +139,7 @@ def _layout(args):
 
 def _netlist(args):
     from cowgm import bias_netlist, netlist, ptat, sizes
-    if bias_netlist.block_of(args.sizing) == "ptat_bias":
+    if ptat.sizing_block(args.sizing) == "ptat_bias":
         sizing = ptat.load(args.sizing)
         out = writable_file(args.out or f"build/netlist/{sizing.cell}.spice", "--out")
         print(f"wrote {bias_netlist.write(sizing, out)}")
@@ -151,7 +151,7 @@ def _netlist(args):
 def _schematic(args):
     from cowgm import bias_netlist, bias_schematic, ptat, schematic, sizes
     writable_folder(args.out, "--out")
-    if bias_netlist.block_of(args.sizing) == "ptat_bias":
+    if ptat.sizing_block(args.sizing) == "ptat_bias":
         paths = bias_schematic.write(ptat.load(args.sizing), args.out)
     else:
         paths = schematic.write(sizes.load(args.sizing), args.out)

@@ -1,4 +1,5 @@
-"""A block's datasheet and plots, from the newest signoff run of its configuration."""
+"""A block's datasheet and plots, from the newest signoff run of its configuration: the run, its values
+and the row table, which every block shares, and the block's own part from its module."""
 
 import csv
 import datetime
@@ -11,7 +12,7 @@ import statistics
 import string
 import subprocess
 import textwrap
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from cowgm import CowgmError, project_root, read_toml, write_files
@@ -21,18 +22,8 @@ GENERATOR = "cowgm datasheet"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("layout", "schematic")
 LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
-STATISTICS = ("3sigma",)
-
-# Figures that the dynamic range and the figure of merit are built from, with the units they must carry
-THD_LIMIT = ("thd.thd_limit_mvpk", ("mV", "mVpk"))
-NOISE = ("noise.onoise_uvrms", ("uVrms",))
-CURRENT = ("op.itotal_na", ("nA",))
-CUTOFF = ("ac.fc_hz", ("Hz",))
-POLES = 2
-
-# Curve files that the ac and noise decks write into each run folder
-GAIN_CURVE = ("ac", "ac_gain.txt", ("frequency", "gain_db", "phase_deg"))
-NOISE_CURVE = ("noise", "noise_density.txt", ("frequency", "onoise_spectrum"))
+# A 3sigma row gives two values in values.csv, mean - 3 sigma and mean + 3 sigma, and a sigma/mean row one
+STATISTICS = {"3sigma": "mean +- 3 sigma", "sigma/mean": "sigma over mean"}
 
 # Plots are rendered with fixed ids and no date, so the same run gives the same bytes
 PLOT_STYLE = {
@@ -168,7 +159,7 @@ def _row(table, where, corners, benches):
         raise CowgmError(f"{where}: samples must be a whole number of 2 or more, not {samples!r}")
     statistic = table.get("statistic")
     if statistic is not None and (not samples or statistic not in STATISTICS):
-        raise CowgmError(f"{where}: the datasheet reads statistic {', '.join(STATISTICS)} on sampled rows, "
+        raise CowgmError(f"{where}: the datasheet reads statistic {' or '.join(STATISTICS)} on sampled rows, "
                          f"not {statistic!r}")
     named = table.get("corners", [])
     if not isinstance(named, list) or any(label not in corners for label in named):
@@ -378,9 +369,11 @@ def _check_coverage(row, values, config, path):
         found = [value for value in values if value.corner == label]
         if row.kind == "corner" and len(found) != 1:
             raise CowgmError(f"{path}: row {row.name} has {counted(len(found), 'value')} at {label}, not one")
-        if row.kind == "statistic" and len(found) != 2:
+        if row.kind == "statistic" and row.statistic == "3sigma" and len(found) != 2:
             raise CowgmError(f"{path}: row {row.name} has {counted(len(found), 'value')} at {label}, not the "
                              f"two of mean +- 3 sigma")
+        if row.kind == "statistic" and row.statistic != "3sigma" and len(found) != 1:
+            raise CowgmError(f"{path}: row {row.name} has {counted(len(found), 'value')} at {label}, not one")
         if row.kind == "each":
             samples = [value.sample for value in found]
             missing = sorted(set(range(1, row.samples + 1)) - set(samples))
@@ -391,7 +384,7 @@ def _check_coverage(row, values, config, path):
                 raise CowgmError(f"{path}: row {row.name} at {label} repeats a sample")
 
 
-# Margins, dynamic range and figure of merit
+# Margins
 
 def margin(points, low, high):
     """The worst of points [(where, value)] against the row's bound, as a Margin.
@@ -411,19 +404,6 @@ def margin(points, low, high):
     return min(candidates, key=lambda candidate: candidate.distance)
 
 
-def dynamic_range_db(amplitude_mvpk, noise_uvrms):
-    """Largest sine in rms over the integrated output noise, in dB."""
-    if amplitude_mvpk <= 0 or noise_uvrms <= 0:
-        raise CowgmError(f"a dynamic range needs a positive amplitude and noise, not {amplitude_mvpk:g} mV "
-                         f"and {noise_uvrms:g} uVrms")
-    return 20 * math.log10((amplitude_mvpk * 1e-3 / math.sqrt(2)) / (noise_uvrms * 1e-6))
-
-
-def figure_of_merit(vdd, current_na, fc_hz, range_db):
-    """P / (N fc DR) in J, with DR as a power ratio."""
-    return vdd * current_na * 1e-9 / (POLES * fc_hz * 10 ** (range_db / 10))
-
-
 # Curves and sample figures from the run folders
 
 def run_folder(run, bench, label):
@@ -433,7 +413,7 @@ def run_folder(run, bench, label):
     return folder
 
 
-def read_curve(path, columns):
+def read_table(path, columns):
     """The columns of a wrdata file, as lists, with a header line of the vector names."""
     if not path.is_file():
         raise CowgmError(f"{path} is missing")
@@ -454,26 +434,31 @@ def read_curve(path, columns):
         table.append(numbers)
     if len(table) < 2:
         raise CowgmError(f"{path} holds fewer than two points")
-    frequency = [point[0] for point in table]
-    if frequency[0] <= 0 or any(later <= earlier for earlier, later in zip(frequency, frequency[1:])):
-        raise CowgmError(f"{path}: the frequencies do not rise from above 0 Hz")
     return [list(column) for column in zip(*table)]
 
 
-def read_figure(path, name):
-    """The one 'name = number' line of a bench's output."""
+def read_figures(path, names):
+    """The one 'name = number' line of each name in a bench's output, as {name: value}."""
     if not path.is_file():
         raise CowgmError(f"{path} is missing")
-    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", path.read_text(), re.MULTILINE)
-    if len(found) != 1:
-        raise CowgmError(f"{path} prints {name} {counted(len(found), 'time')}, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise CowgmError(f"{path}: {name} = {found[0]} is not a number")
-    return value
+    text = path.read_text()
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise CowgmError(f"{path} prints {name} {counted(len(found), 'time')}, not once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise CowgmError(f"{path}: {name} = {found[0]} is not a number")
+        figures[name] = value
+    return figures
+
+
+def read_figure(path, name):
+    return read_figures(path, [name])[name]
 
 
 def sample_values(row, label, values, run):
@@ -500,7 +485,8 @@ def _svg(figure, source):
     return f"<!-- generated by {GENERATOR} from {source}, do not edit -->\n{body}"
 
 
-def _plot(draw, source):
+def plot(draw, source):
+    """One SVG plot, drawn on a fresh figure's axes by draw(axes)."""
     import matplotlib
     from matplotlib.figure import Figure
 
@@ -512,38 +498,55 @@ def _plot(draw, source):
         return _svg(figure, source)
 
 
-def gain_plot(curves, source):
-    def draw(axes):
-        for label, (frequency, gain, _) in curves.items():
-            axes.semilogx(frequency, gain, label=label, linewidth=1)
-        axes.set_xlabel("frequency (Hz)")
-        axes.set_ylabel("gain (dB)")
-        axes.legend(fontsize=8)
-    return _plot(draw, source)
-
-
-def noise_plot(curves, source):
-    def draw(axes):
-        for label, (frequency, density) in curves.items():
-            axes.loglog(frequency, [value * 1e9 for value in density], label=label, linewidth=1)
-        axes.set_xlabel("frequency (Hz)")
-        axes.set_ylabel("output noise (nV/sqrt(Hz))")
-        axes.legend(fontsize=8)
-    return _plot(draw, source)
-
-
-def histogram(row, values, source):
+def histogram(values, label, limits, source):
     from matplotlib.ticker import MaxNLocator
 
     def draw(axes):
         axes.hist(values, bins=10, color="tab:blue", edgecolor="black", linewidth=0.5)
-        for limit in (row.low, row.high):
-            if limit is not None:
-                axes.axvline(limit, color="tab:red", linestyle="--", linewidth=1)
-        axes.set_xlabel(f"{row.name} ({row.unit})" if row.unit else row.name)
+        for limit in limits:
+            axes.axvline(limit, color="tab:red", linestyle="--", linewidth=1)
+        axes.set_xlabel(label)
         axes.set_ylabel("samples")
         axes.yaxis.set_major_locator(MaxNLocator(integer=True))
-    return _plot(draw, source)
+    return plot(draw, source)
+
+
+def histogram_data(sheet, axis_labels=None):
+    """The samples of every sampled row at each of its corners, as {file name: (values, axis label, limits,
+    source, caption)}. axis_labels names a figure's axis, {BENCH.NAME: label}, where the row's name does not."""
+    found = {}
+    for row in sheet.config.rows:
+        if row.kind not in ("each", "statistic"):
+            continue
+        corners = row_corners(row, sheet.config)
+        for corner in corners:
+            name = f"{row.name}.svg" if len(corners) == 1 else f"{row.name}_{corner}.svg"
+            if row.kind == "each":
+                source, origin = f"{sheet.run_shown}/spec/values.csv", ""
+            else:
+                source = f"{sheet.run_shown}/spec/{row.bench}/{corner}_sample_*/{row.bench}.out"
+                origin = f", as each sample's {row.bench}.out prints it"
+            numbers = sample_values(row, corner, sheet.values[row.name], sheet.run)
+
+            # The limits of a sigma/mean row bound the spread, not each sample, so none is drawn.
+            if row.statistic == "sigma/mean":
+                label, limits = (axis_labels or {}).get(row.figure, row.figure), []
+                spread = next(value.value for value in sheet.values[row.name] if value.corner == corner)
+                caption = (f"{literal(row.figure)} over {row.samples} samples at {corner}{origin}. Their sigma "
+                           f"over mean, the figure of row {literal(row.name)}, is {number(spread)}.")
+            else:
+                label = f"{row.name} ({row.unit})" if row.unit else row.name
+                limits = [limit for limit in (row.low, row.high) if limit is not None]
+                caption = (f"{literal(row.name)} over {row.samples} samples at {corner}{origin}. The dashed "
+                           f"lines mark the row's limits.")
+            found[name] = (numbers, label, limits, source, caption)
+    return found
+
+
+def draw_histograms(found):
+    """The plots of histogram_data, as {file name: (svg, caption)}."""
+    return {name: (histogram(numbers, label, limits, source), caption)
+            for name, (numbers, label, limits, source, caption) in found.items()}
 
 
 # reStructuredText
@@ -594,6 +597,8 @@ def _points(row, values):
     """A row's values as [(where, value)], where naming the corner, sample or statistic."""
     if row.kind != "statistic":
         return [(value.where, value.value) for value in values]
+    if row.statistic != "3sigma":
+        return [(value.corner, value.value) for value in values]
     points = []
     for label in dict.fromkeys(value.corner for value in values):
         lower, upper = sorted(value.value for value in values if value.corner == label)
@@ -620,7 +625,7 @@ def row_label(row, config):
     if row.kind == "each":
         label += f", each of {row.samples} samples at {at}"
     elif row.kind == "statistic":
-        label += f", mean +- 3 sigma of {row.samples} samples at {at}"
+        label += f", {STATISTICS[row.statistic]} of {row.samples} samples at {at}"
     return label
 
 
@@ -650,7 +655,8 @@ def spec_table(config, values):
     return list_table(header, rows, (16, 20, 10, 14, 10, 14, 16))
 
 
-def _plain(config, values, figure, purpose):
+def corner_row(config, values, figure, purpose):
+    """The row on figure (BENCH.NAME, its units) taken once at each corner, and its values as {corner: value}."""
     name, units = figure
     for row in config.rows:
         if row.figure == name and row.kind == "corner":
@@ -660,73 +666,8 @@ def _plain(config, values, figure, purpose):
     raise CowgmError(f"{config.shown} has no row on {name}, which {purpose} needs")
 
 
-def dynamic_range_table(config, values):
-    purpose = "the dynamic range"
-    limit_row, amplitudes = _plain(config, values, THD_LIMIT, purpose)
-    noise_row, noise = _plain(config, values, NOISE, purpose)
-    current_row, current = _plain(config, values, CURRENT, "the figure of merit")
-    cutoff_row, cutoff = _plain(config, values, CUTOFF, "the figure of merit")
-
-    rows = []
-    for label, amplitude in amplitudes.items():
-        for row, found in ((noise_row, noise), (current_row, current), (cutoff_row, cutoff)):
-            if label not in found:
-                raise CowgmError(f"row {row.name} has no value at {label}, where row {limit_row.name} has one")
-        vdd = config.corners[label].vdd
-        range_db = dynamic_range_db(amplitude, noise[label])
-        merit = figure_of_merit(vdd, current[label], cutoff[label], range_db)
-        rows.append([label, number(amplitude), number(noise[label]), f"{range_db:.2f}",
-                     number(vdd * current[label], 4), number(cutoff[label]), f"{merit:.3e}"])
-    header = ["corner", "A (mV peak)", "noise (uVrms)", "DR (dB)", "P (nW)", "fc (Hz)", "FOM (J)"]
-    text = paragraph(
-        f"The dynamic range (DR) is the largest input amplitude A at the THD tone that keeps THD under "
-        f"1 % (row {literal(limit_row.name)}), taken in rms, over the integrated output noise (row "
-        f"{literal(noise_row.name)}). It is a ratio of signal power to noise power::")
-    text += ["   DR = 20 log10((A / sqrt(2)) / noise)", ""]
-    text += paragraph(
-        f"The figure of merit is FOM = P / (N fc DR) in J, with N = {POLES} poles, P the corner's vdd times "
-        f"the supply current (row {literal(current_row.name)}), fc from row {literal(cutoff_row.name)}, and "
-        f"DR as a power ratio, 10^(DR / 10). A lower FOM is better.")
-    return text + list_table(header, rows, (16, 14, 14, 12, 12, 12, 20))
-
-
-# Predictions of cowgm size beside the run
-
-def _at_corner(row_kind, figure):
-    def pick(config, values, label):
-        for row in config.rows:
-            if row.figure == figure and row.kind == row_kind:
-                found = [value for value in values[row.name] if value.corner == label]
-                if found:
-                    return found
-        return None
-    return pick
-
-
-def _worst_offset(found):
-    return max(abs(value.value) for value in found)
-
-
-def _fc_spread(found):
-    numbers = [value.value for value in found]
-    return 300 * statistics.stdev(numbers) / statistics.fmean(numbers)
-
-
-# label, unit, prediction key (layout, schematic), the run's values at a corner, their reduction
-PREDICTED = (
-    ("supply current", "nA", ("itotal_na", "itotal_na"), _at_corner("corner", "op.itotal_na"), None),
-    ("fc", "Hz", ("fc_hz", "fc_schematic_hz"), _at_corner("corner", "ac.fc_hz"), None),
-    ("Q", "", ("q", "q_schematic"), _at_corner("corner", "ac.q"), None),
-    ("noise", "uVrms", ("onoise_uvrms", "onoise_uvrms"), _at_corner("corner", "noise.onoise_uvrms"), None),
-    ("THD", "dB", ("thd_db", "thd_db"), _at_corner("corner", "thd.thd_db"), None),
-    ("offset, the worse of mean +- 3 sigma", "mV", ("offset_worst_mv", "offset_worst_mv"),
-     _at_corner("statistic", "offset.vos_mv"), _worst_offset),
-    ("fc, 3 sigma over mean of the samples", "%", ("fc_mismatch_3sigma_pct", "fc_mismatch_3sigma_pct"),
-     _at_corner("each", "ac.fc_hz"), _fc_spread),
-)
-
-
 def read_prediction(path, root):
+    """The predictions of cowgm size, which must hold a table of corners."""
     if not path.is_file():
         raise CowgmError(f"prediction {shown(path, root)} is missing")
     try:
@@ -736,35 +677,43 @@ def read_prediction(path, root):
     corners = data.get("corners") if isinstance(data, dict) else None
     if not isinstance(corners, dict) or not corners:
         raise CowgmError(f"prediction {shown(path, root)} has no corners")
-    return corners
-
-
-def prediction_table(config, values, predicted, source):
-    shared = [label for label, point in config.corners.items() if point.name in predicted]
-    if not shared:
-        raise CowgmError(f"{source} shares no corner with {config.shown}")
-    rows = []
-    for label, unit, keys, pick, reduce in PREDICTED:
-        cells = []
-        for corner in shared:
-            found = pick(config, values, corner)
-            if found is None:
-                cells.append("")
-                continue
-            table = predicted[config.corners[corner].name]
-            key = keys[1] if all(value.netlist == "schematic" for value in found) else keys[0]
-            guess = table.get(key) if isinstance(table, dict) else None
-            if isinstance(guess, bool) or not isinstance(guess, (int, float)):
-                raise CowgmError(f"{source} has no {key} at {config.corners[corner].name}")
-            measured = reduce(found) if reduce else found[0].value
-            cells.append(f"{number(measured)} / {number(guess, 4)}")
-        if any(cells):
-            rows.append([f"{label} ({unit})" if unit else label, *cells])
-    widths = (28, *[max(8, 72 // len(shared))] * len(shared))
-    return list_table(["figure, run / predicted", *shared], rows, widths)
+    return data
 
 
 # The datasheet
+
+@dataclass(frozen=True)
+class Sheet:
+    """A checked run of a block's configuration, which its own part of the datasheet reads."""
+    root: Path
+    cell: str
+    config: Config
+    run: Path
+    values: dict
+
+    @property
+    def run_shown(self):
+        return shown(self.run, self.root)
+
+
+@dataclass
+class Contents:
+    """A block's own part: plots as {file name: (svg, caption)} and the sections after them as
+    [(heading, lines)]. The overview follows the opening paragraph."""
+    plots: dict
+    sections: list
+    overview: list = field(default_factory=list)
+
+
+def block_of(root, cell):
+    """The module that writes the block's own part: the ptat_bias one for a sizing of that block, and the
+    gm-C filter's for every other."""
+    from cowgm import datasheet_bias, datasheet_filter, ptat
+
+    if ptat.sizing_block(Path(root) / "design" / cell / "sizing.json") == "ptat_bias":
+        return datasheet_bias
+    return datasheet_filter
+
 
 def build(root, cell, config_path, run, commit, plots_folder):
     """The datasheet's texts as {name: text}, the .rst under 'rst' and each plot under its file name."""
@@ -779,55 +728,8 @@ def build(root, cell, config_path, run, commit, plots_folder):
         raise CowgmError(f"run folder {run} is a run of {report['name']}, not of {config.shown}")
     check_inputs(root, report["inputs"])
     values = read_values(run / "spec" / "values.csv", config)
-    prediction_path = root / "design" / cell / "prediction.json"
-    prediction_shown = shown(prediction_path, root)
-    predicted = read_prediction(prediction_path, root)
-
-    # gain at every corner of the ac bench, noise density at the specification's corners
-    cutoff_row, _ = _plain(config, values, CUTOFF, "the magnitude plot")
-    noise_row, _ = _plain(config, values, NOISE, "the noise plot")
-    gains = {label: read_curve(run_folder(run, GAIN_CURVE[0], label) / GAIN_CURVE[1], GAIN_CURVE[2])
-             for label in row_corners(cutoff_row, config)}
-    noise_corners = [label for label in config.spec_corners if label in row_corners(noise_row, config)]
-    densities = {label: read_curve(run_folder(run, NOISE_CURVE[0], label) / NOISE_CURVE[1], NOISE_CURVE[2])
-                 for label in noise_corners}
-
-    # a log axis would drop a density of 0 or less without a word
-    for label, (_, density) in densities.items():
-        if min(density) <= 0:
-            raise CowgmError(f"{run_folder(run, NOISE_CURVE[0], label) / NOISE_CURVE[1]} holds a density of "
-                             f"{min(density):g}, which a log scale cannot show")
-    histograms = {}
-    for row in config.rows:
-        if row.kind not in ("each", "statistic"):
-            continue
-        labels = row_corners(row, config)
-        for label in labels:
-            name = f"{row.name}.svg" if len(labels) == 1 else f"{row.name}_{label}.svg"
-            if row.kind == "each":
-                source, origin = f"{run_shown}/spec/values.csv", ""
-            else:
-                source = f"{run_shown}/spec/{row.bench}/{label}_sample_*/{row.bench}.out"
-                origin = f", as each sample's {row.bench}.out prints it"
-            histograms[name] = (row, sample_values(row, label, values[row.name], run), source,
-                                f"{literal(row.name)} over {row.samples} samples at {label}{origin}. The dashed "
-                                f"lines mark the row's limits.")
-
+    contents = block_of(root, cell).contents(Sheet(root, cell, config, run, values))
     specification = spec_table(config, values)
-    dynamic_range = dynamic_range_table(config, values)
-    against = prediction_table(config, values, predicted, prediction_shown)
-
-    plots = {
-        "ac_gain.svg": gain_plot(gains, f"{run_shown}/spec/{GAIN_CURVE[0]}/*/{GAIN_CURVE[1]}"),
-        "noise_density.svg": noise_plot(densities, f"{run_shown}/spec/{NOISE_CURVE[0]}/*/{NOISE_CURVE[1]}"),
-    }
-    captions = {
-        "ac_gain.svg": f"Magnitude response at {listed(gains)}.",
-        "noise_density.svg": f"Output noise density at {listed(densities)}.",
-    }
-    for name, (row, numbers, source, caption) in histograms.items():
-        plots[name] = histogram(row, numbers, source)
-        captions[name] = caption
 
     modified = datetime.datetime.fromtimestamp((run / "report.json").stat().st_mtime, tz=datetime.timezone.utc)
     netlists = sorted({value.netlist for found in values.values() for value in found})
@@ -839,6 +741,7 @@ def build(root, cell, config_path, run, commit, plots_folder):
     lines += paragraph(f"These are the figures of {literal(cell)} from signoff's run of {config.shown}, taken "
                        f"on {listed(on[netlist] for netlist in netlists)} at every corner of the "
                        f"configuration.")
+    lines += contents.overview
 
     lines += heading("Run", "-")
     lines += list_table(["item", "value"], [
@@ -860,17 +763,14 @@ def build(root, cell, config_path, run, commit, plots_folder):
     lines += specification
 
     lines += heading("Plots", "-")
-    for name, caption in captions.items():
+    for name, (_, caption) in contents.plots.items():
         lines += [f".. figure:: {plots_folder}/{name}", "", f"   {caption}", ""]
 
-    lines += heading("Dynamic range and figure of merit", "-")
-    lines += dynamic_range
+    for title, section in contents.sections:
+        lines += heading(title, "-")
+        lines += section
 
-    lines += heading("Against the prediction", "-")
-    lines += paragraph(f"{literal('cowgm size')} predicts these figures in {prediction_shown}. They are "
-                       f"given here beside the run at the corners that both hold, as run / predicted.")
-    lines += against
-
+    plots = {name: text for name, (text, _) in contents.plots.items()}
     return {"rst": "\n".join(lines).rstrip("\n") + "\n", **plots}
 
 

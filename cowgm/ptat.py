@@ -93,6 +93,23 @@ class BiasSizing:
 
 # Reading the sizing file
 
+# Blocks that a sizing file's "block" key names; a filter's sizing has no such key
+BLOCKS = ("gmc_lpf", "ptat_bias")
+
+
+def sizing_block(path):
+    """The block that a sizing file sizes: its block key, or gmc_lpf for the filters' files, which have none."""
+    # A file that is missing or not JSON goes to the filter's reader, whose messages say why
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, ValueError, UnicodeDecodeError):
+        return "gmc_lpf"
+    block = data.get("block", "gmc_lpf") if isinstance(data, dict) else "gmc_lpf"
+    if block not in BLOCKS:
+        raise CowgmError(f"sizing file {path} sizes block {block!r}; cowgm draws {', '.join(BLOCKS)}")
+    return block
+
+
 def _unique(pairs):
     table = {}
     for key, value in pairs:
@@ -212,6 +229,15 @@ def load(path):
         q2_units=_count(pnp, "q2", f"{where}: pnp"),
         segments=_count(resistor, "segments", f"{where}: resistor"),
         segment_l=round(segment_l / GRID_UM) * GRID_UM)
+
+
+def design_of(path):
+    """The design file that a sizing file says it was sized from, as written there."""
+    data = _read(path)
+    design = data.get("targets", {}).get("design") if isinstance(data, dict) else None
+    if not isinstance(design, str) or not design:
+        raise CowgmError(f"sizing file {path} names no design file in targets.design")
+    return design
 
 
 # Topology

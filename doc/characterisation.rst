@@ -197,3 +197,131 @@ rest is pytest, 11 min 36 s for 884 tests on one core: every ``cowgm size`` in t
 tests now predicts at eight corners, the thd bench runs its bisection, and the
 datasheet's tests are new. That leaves room under the 25 minutes, and pytest-xdist
 is the next step when more blocks come.
+
+ptat_bias
+---------
+
+``ptat_bias`` is held in CI at the three corners of its limits file only (finding R4
+of the design review): its untrimmed output cannot hold the ``iout`` row where -40 C
+meets res high or 85 C meets res low, and the trim is there to take that out. The five
+crossings of the filters run from ``signoff/ptat_bias_crossings.toml``, a configuration
+of its own that includes ``signoff/ptat_bias.toml`` and adds the corners. It is not
+locked and CI does not run it.
+
+Run
+~~~
+
+``signoff run signoff/ptat_bias_crossings.toml --only spec`` on 2026-12-24 at commit
+2503500 ran every bench on the extraction at eight corners. The spec check took 130 s
+with three jobs. It ended in ``SIGNOFF FAIL`` on one row, ``iout``, at the four
+crossings below; every other row holds at every corner. The figures are the run's
+``spec/values.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - row (limit)
+     - ss_cold
+     - ff_hot_1v62
+     - ss_hot_rc_low
+     - ff_cold_rc_high
+     - ff_hot
+     - least headroom of tt, ss, ff
+   * - supply_current (at most 30 nA)
+     - 13.39 / 16.61
+     - 27.14 / 2.86
+     - 27.12 / 2.88
+     - 13.39 / 16.61
+     - 23.15 / 6.85
+     - 9.83 (ss)
+   * - iout (3.5 to 6.5 nA)
+     - 3.460 / -0.040
+     - 6.978 / -0.478
+     - 6.977 / -0.477
+     - 3.456 / -0.044
+     - 5.946 / 0.554
+     - 1.124 (ff)
+   * - ptat_ratio (1.46 to 1.61)
+     - 1.4979 / 0.0379
+     - 1.5090 / 0.0490
+     - 1.5079 / 0.0479
+     - 1.4995 / 0.0395
+     - 1.5042 / 0.0442
+     - 0.0379 (ss)
+   * - line (at most 3 %)
+     - 0.0071 / 2.9929
+     - 0.0018 / 2.9982
+     - 0.0013 / 2.9987
+     - 0.0084 / 2.9916
+     - 0.0019 / 2.9981
+     - 2.9920 (ff)
+   * - startup (at most 2000 us)
+     - 985 / 1015
+     - 188 / 1812
+     - 171 / 1829
+     - 439 / 1561
+     - 186 / 1814
+     - 1675 (ff)
+   * - trim_low (at most 0.70)
+     - 0.6667 / 0.0333
+     - 0.6667 / 0.0333
+     - 0.6667 / 0.0333
+     - 0.6667 / 0.0333
+     - 0.6667 / 0.0333
+     - 0.0333 (ss)
+   * - trim_high (at least 1.40)
+     - 1.4998 / 0.0998
+     - 1.4999 / 0.0999
+     - 1.4999 / 0.0999
+     - 1.4998 / 0.0998
+     - 1.4999 / 0.0999
+     - 0.0998 (tt)
+   * - trim_step (at most 6 %)
+     - 5.555 / 0.445
+     - 5.572 / 0.428
+     - 5.572 / 0.428
+     - 5.555 / 0.445
+     - 5.575 / 0.425
+     - 0.422 (ss)
+   * - trim_monotonic (at least 1)
+     - 1 / 0
+     - 1 / 0
+     - 1 / 0
+     - 1 / 0
+     - 1 / 0
+     - 0 (tt)
+
+Each cell reads figure / headroom, as for the filter. The mismatch row runs its 40
+samples at tt only and is not repeated here (0.01674 against 0.02 in the run of
+``signoff/ptat_bias.toml`` on the code that 2503500 commits); the area is that of the
+one layout (7650.5 um2).
+
+What the crossings show
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The output leaves its row at four crossings, by 1.1 to 1.3 % at the cold pair (3.456
+and 3.460 nA where the ``iout`` row's least is 3.5 nA) and by 7.3 % at the hot pair
+(6.978 nA against 6.5 nA). The plan's hand figures were 3.4 and 7.0 nA. One trim step is
+5.55 % of the output, so code 7 brings the cold pair to 3.65 nA and code 4 the hot pair
+to 6.20 nA. The temperature ratio holds everywhere with at least 0.038 to spare, and
+it is least at ss, a specification corner. The supply current peaks at the hot
+crossings with res low (27.14 nA against 30 nA), where the output is highest. The
+dead start is slowest at ``ss_cold`` (985 us against 2000 us), where the amplifier's
+tail current is least and its devices slowest.
+
+Headroom at ss, -40 C and 1.62 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan asked for the headroom at the coldest, slowest, lowest-supply crossing, where
+the emitter sits highest. ``cowgm size`` predicts at ``ss_cold`` (design/ptat_bias/
+prediction.json): Q1's emitter at 0.691 V, the gate line at 0.737 V, so the pfets'
+source-gate voltage is 0.883 V, above the plan's budget of 0.77 V. That budget assumed
+the gate line must sit 0.15 V above the emitter. In this core it need not: the pfets'
+drains sit at the emitters, 0.93 V below ``vdd``, and the amplifier's output device MB
+only needs its drain, the gate line, above its source, the pair's common node at
+0.22 V. The saturation margins the sizer checks are all wide there: 46 VT for the
+sources, 59 VT for the output into the bench's diode, 13 VT for the amplifier's tail
+and 24 VT for its pair. The least margin of the block is the amplifier's tail when hot,
+where the emitter is lowest: 6.1 VT at ss (85 C) and 5.8 VT at ``ss_hot_rc_low``,
+against the sizer's floor of 4 VT.

@@ -122,10 +122,10 @@ def test_unknown_block_refused(tmp_path, capsys):
     noblock = sizing_copy(tmp_path, {"block": "noblock"})
     missing = sizing_copy(tmp_path, {"block": REMOVE}, "missing.json")
 
-    assert bias_netlist.block_of(SIZING) == "gmc_lpf"
-    assert bias_netlist.block_of(BIAS_SIZING) == "ptat_bias"
+    assert ptat.sizing_block(SIZING) == "gmc_lpf"
+    assert ptat.sizing_block(BIAS_SIZING) == "ptat_bias"
     with pytest.raises(CowgmError, match="sizes block 'noblock'"):
-        bias_netlist.block_of(noblock)
+        ptat.sizing_block(noblock)
     assert cli.main(["netlist", str(noblock), "--out", str(tmp_path / "out.spice")]) == 1
     assert cli.main(["schematic", str(noblock), "--out", str(tmp_path / "xschem")]) == 1
     assert capsys.readouterr().err.count("sizes block 'noblock'") == 2

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from conftest import REPO
-from cowgm import CowgmError, datasheet
+from cowgm import CowgmError, datasheet, datasheet_filter
 
 CASE = REPO / "tests" / "cases" / "datasheet"
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
@@ -130,7 +130,7 @@ REFUSED = {
                               "lists no inputs, so its run cannot be matched to a commit"),
     "unread statistic": (lambda root: replace(root / "signoff/lpf.limits.toml", 'statistic = "3sigma"',
                                               'statistic = "sigma"'),
-                         "statistic 3sigma on sampled rows, not 'sigma'"),
+                         "statistic 3sigma or sigma/mean on sampled rows, not 'sigma'"),
     "amplitude in volts": (amplitude_in_volts, "row thd_limit is in 'V', and the dynamic range needs mV or mVpk"),
     "prediction without a figure": (edited_prediction('"thd_db": -79.6', '"thd_dB": -79.6'),
                                     "has no thd_db at tt_27C_1v80_res-typ_cap-typ"),
@@ -202,13 +202,13 @@ def test_margin_picks_worst_corner(low, high, points, where, distance):
 
 def test_dynamic_range_and_merit_by_hand(project):
     # tt: 100 mV peak over 50 uVrms is 1414.2 in rms, 2e6 as a power ratio; 20 nA at 1.8 V is 36 nW
-    assert datasheet.dynamic_range_db(100, 50) == pytest.approx(10 * math.log10(2e6), rel=1e-9)
-    assert datasheet.figure_of_merit(1.8, 20, 1000, 10 * math.log10(2e6)) == pytest.approx(9e-18, rel=1e-9)
+    assert datasheet_filter.dynamic_range_db(100, 50) == pytest.approx(10 * math.log10(2e6), rel=1e-9)
+    assert datasheet_filter.figure_of_merit(1.8, 20, 1000, 10 * math.log10(2e6)) == pytest.approx(9e-18, rel=1e-9)
 
     # ss: 90 mV peak over 55 uVrms, 25 nA at 1.62 V, fc 990 Hz
     ratio = (90e-3 ** 2 / 2) / 55e-6 ** 2
     merit = 1.62 * 25e-9 / (2 * 990 * ratio)
-    assert datasheet.figure_of_merit(1.62, 25, 990, datasheet.dynamic_range_db(90, 55)) == pytest.approx(
+    assert datasheet_filter.figure_of_merit(1.62, 25, 990, datasheet_filter.dynamic_range_db(90, 55)) == pytest.approx(
         merit, rel=1e-9)
 
     generate(project)

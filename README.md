@@ -7,7 +7,10 @@ model cards of the kit's transistors and MIM capacitor at every corner, `cowgm s
 sizes the filter from its cutoff, Q and noise budget, holds its supply current and
 noise under the specification over their margins, and predicts its figures,
 `cowgm layout` draws the OTA and the whole filter, and the filter's benches hold
-its extracted layout to every row of the specification.
+its extracted layout to every row of the specification. The second block,
+`ptat_bias`, is a 5 nA current reference proportional to absolute temperature, from
+two vertical pnp and an xhigh_po resistor, with a start-up latch and a 4-bit output
+trim; the same tool sizes, draws and predicts it ("ptat_bias").
 
 ## Quick start
 
@@ -41,10 +44,11 @@ met and every part of the plan not yet built.
                       extraction of the MIM fixture,
                       circuit topology, netlist, schematic and layout writers, and the
                       datasheet writer
-    design/           targets (gmc_lpf.toml) and the generated sizing in gmc_lpf/
+    design/           targets (gmc_lpf*.toml, ptat_bias.toml) and each block's generated sizing
     xschem/           generated schematics and symbols, and the netlisting script
-    netlist/          the generated SPICE netlist of gmc_lpf
-    benches/          the ngspice decks of gmc_lpf (op, ac, thd, noise, offset) and run,
+    netlist/          the generated SPICE netlist of each block
+    benches/          the ngspice decks of the filters (op, ac, thd, noise, offset), those of
+                      ptat_bias in ptat_bias/ (op, ptat, line, trim, startup), and run,
                       the launcher that signoff starts for each corner and sample, and
                       that a designer starts on a sizing of their own
     signoff/          sign-off configuration, the specification and the open items
@@ -52,7 +56,8 @@ met and every part of the plan not yet built.
                       faults/ for planted faults
     doc/              the device model and cards (model.rst), the sizing (sizing.rst),
                       the OTA cell (gmc_ota.rst), the filter and its benches
-                      (gmc_lpf.rst), its datasheet (gmc_lpf_datasheet.rst, generated),
+                      (gmc_lpf.rst), the PTAT reference (ptat_bias.rst), the
+                      datasheets (CELL_datasheet.rst, generated),
                       the crossings (characterisation.rst) and the design review
 
 `make models` fits the model cards of the sizing corners into build/models/ (about
@@ -110,6 +115,15 @@ more, copy a design file and change its `fc_hz`, `cell`, `ota` and `limits`, add
 cell to `BLOCKS` in the Makefile and in `tests/conftest.py`, copy a signoff
 configuration with its names and fc rows, then run `make all`, `signoff run
 signoff/CELL.toml` and `cowgm datasheet CELL` ("gmc_lpf", section "Three sizes").
+
+`ptat_bias` is sized by `cowgm size design/ptat_bias.toml --out design/ptat_bias`
+(the resistor's segment length for 5 nA at tt and the amplifier's load for the
+output's mismatch, with the trim table checked against the window of both trim rows),
+and drawn by the same `cowgm netlist`, `cowgm schematic` and `cowgm layout`, which
+read the sizing file's `block` key. `make models` also fits tt at -40 and 85 C for its
+temperature ratio. `signoff run signoff/ptat_bias.toml` signs it off at its three
+corners; `signoff run signoff/ptat_bias_crossings.toml --only spec` runs the five
+crossings outside CI ("Characterisation").
 
 `make datasheet` (`cowgm datasheet gmc_lpf`, and the same for each block) writes `doc/gmc_lpf_datasheet.rst` and
 its SVG plots in `doc/gmc_lpf_datasheet/` from the newest `signoff run
