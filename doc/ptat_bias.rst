@@ -276,7 +276,8 @@ Sign-off
 --------
 
 ``signoff run signoff/ptat_bias.toml`` on 2026-12-24, on the code of commit 2503500,
-ended in ``SIGNOFF PASS``: DRC, LVS, extraction, the rebuilt views and every row at tt,
+ended in ``SIGNOFF PASS``, and again at commit aa5ce98 with the same figures to the last
+digit: DRC, LVS, extraction, the rebuilt views and every row at tt,
 ss and ff on the extraction, with both planted faults caught. ``startup_removed``
 (the latch deleted from the topology, so from schematic, netlist and layout) fails
 ``spec:startup``, and ``q2_one_unit`` (Q2 drawn with one unit) fails ``lvs`` and
@@ -348,4 +349,4 @@ ss and ff on the extraction, with both planted faults caught. ``startup_removed`
      - at most 8000
 
 The crossings, where the untrimmed output leaves its row, are in "Characterisation".
-The datasheet ("ptat_bias datasheet") is drawn from the same kind of run.
+The datasheet ("ptat_bias datasheet") is drawn from the run at aa5ce98.
