@@ -81,7 +81,7 @@ PTAT_SCHEMATICS := ptat_bias.sch ptat_bias.sym
 BIAS_SIZER := build/models/.fitted cowgm/size/__init__.py cowgm/size/bias.py cowgm/ptat.py cowgm/card.py cowgm/kit.py
 BIAS_NETLIST_WRITER := cowgm/bias_netlist.py cowgm/ptat.py cowgm/kit.py cowgm/sizes.py
 BIAS_SCHEMATIC_WRITER := cowgm/bias_schematic.py cowgm/schematic.py $(BIAS_NETLIST_WRITER)
-BIAS_LAYOUT_WRITER := $(wildcard cowgm/layout/*.py) cowgm/ptat.py
+BIAS_LAYOUT_WRITER := $(wildcard cowgm/layout/*.py) cowgm/ptat.py cowgm/size/bias.py
 
 $(PTAT_SIZED) &: design/ptat_bias.toml signoff/ptat_bias.limits.toml $(BIAS_SIZER) | setup
 	$(COWGM) size design/ptat_bias.toml --out design/ptat_bias
@@ -98,7 +98,7 @@ $(addprefix xschem/,$(PTAT_SCHEMATICS)) &: $(PTAT_SIZING) $(BIAS_SCHEMATIC_WRITE
 $(addprefix build/xschem/,$(PTAT_SCHEMATICS)) &: $(PTAT_SIZING) $(BIAS_SCHEMATIC_WRITER) | setup
 	$(COWGM) schematic $(PTAT_SIZING) --out build/xschem
 
-build/gds/ptat_bias.gds: $(PTAT_SIZING) $(BIAS_LAYOUT_WRITER) | setup
+build/gds/ptat_bias.gds: $(PTAT_SIZING) design/ptat_bias.toml signoff/ptat_bias.limits.toml $(BIAS_LAYOUT_WRITER) | setup
 	$(COWGM) layout $(PTAT_SIZING)
 
 ptat_bias-views: setup $(addprefix build/,$(PTAT_SIZED)) netlist/ptat_bias.spice build/netlist/ptat_bias.spice \

@@ -21,7 +21,6 @@ BENCHES = ROOT / "benches"
 DESIGNS = ROOT / "design"
 DEFAULT_CELL = "gmc_lpf"
 
-FIGURES = re.compile(r"^\*\s*figures:(.*)$", re.MULTILINE)
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 CORNER = ("PROCESS", "TEMP", "VDD", "RES", "CAP")
 
@@ -52,12 +51,9 @@ class Plan:
 
 def figures_of(deck, where):
     """The names on the deck's one '* figures:' line."""
-    lines = FIGURES.findall(deck)
-    if len(lines) != 1:
-        raise CowgmError(f"{where} must have one '* figures:' line, not {len(lines)}")
-    names = lines[0].split()
-    if not names or any(not NAME.match(name) for name in names) or len(set(names)) != len(names):
-        raise CowgmError(f"{where}: '* figures:{lines[0]}' must list distinct lower-case names")
+    names = spice.deck_figures(deck, where)
+    if not names:
+        raise CowgmError(f"{where} must have one '* figures:' line, not 0")
     return names
 
 

@@ -12,7 +12,6 @@ DECKS = ROOT / "benches" / "ptat_bias"
 DESIGNS = ROOT / "design"
 BLOCK = "ptat_bias"
 
-FIGURES = re.compile(r"^\*\s*figures:(.*)$", re.MULTILINE)
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 # Each bench and its decks, in the order they run
@@ -99,13 +98,7 @@ def deck_of(name):
     if not path.is_file():
         raise CowgmError(f"the deck {sizes.shown(path)} is missing")
     deck = path.read_text()
-    lines = FIGURES.findall(deck)
-    if len(lines) > 1:
-        raise CowgmError(f"{sizes.shown(path)} has {len(lines)} '* figures:' lines, not one")
-    names = lines[0].split() if lines else []
-    if lines and (not names or any(not NAME.match(figure) for figure in names) or len(set(names)) != len(names)):
-        raise CowgmError(f"{sizes.shown(path)}: '* figures:{lines[0]}' must list distinct lower-case names")
-    return deck, names
+    return deck, spice.deck_figures(deck, sizes.shown(path))
 
 
 # Figures made from what the decks left

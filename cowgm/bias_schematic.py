@@ -5,8 +5,7 @@ from pathlib import Path
 
 from cowgm import CowgmError, ptat, write_files
 from cowgm.bias_netlist import checked_parts
-from cowgm.kit import xschemrc
-from cowgm.schematic import DEVICE_ATTRIBUTES, PIN_DIRECTIONS, _header, _wire
+from cowgm.schematic import DEVICE_ATTRIBUTES, PIN_DIRECTIONS, header, kit_symbol_pins, wire
 from cowgm.sizes import size_text
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -57,27 +56,6 @@ PORT_PITCH = 60
 # Wires from a pin to its label; a label right of a MOS body pin needs room past the symbol's texts
 STUB = 20
 SIDE_STUB = 40
-
-PIN_BOX = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)")
-
-
-def _kit_pins(kit, kind):
-    """Pin centres of one of the kit's symbols, by pin name."""
-    name, expected = KIT_SYMBOLS[kind]
-    path = xschemrc(kit).parent / "sky130_fd_pr" / name
-    if not path.is_file():
-        raise CowgmError(f"the kit's xschem symbol {path} is missing")
-    pins = {}
-    for line in path.read_text().splitlines():
-        match = PIN_BOX.match(line)
-        if match:
-            x1, y1, x2, y2 = (float(value) for value in match.group(1, 2, 3, 4))
-            pins[match.group(5)] = ((x1 + x2) / 2, (y1 + y2) / 2)
-    if set(pins) != set(expected):
-        raise CowgmError(f"{path}: expected pins {', '.join(sorted(expected))}, "
-                         f"found {', '.join(sorted(pins)) or 'none'}")
-    return pins
-
 
 def _model_attribute(part):
     if not part.model.startswith(KIT_PREFIX):
@@ -154,7 +132,7 @@ def _places(rows):
 
 
 def _schematic(sizing, parts):
-    pins = {kind: _kit_pins(sizing.kit, kind) for kind in {part.kind for part in parts}}
+    pins = {kind: kit_symbol_pins(sizing.kit, *KIT_SYMBOLS[kind]) for kind in {part.kind for part in parts}}
     rows = _areas(parts)
     frames, titles, wires, instances, labels = [], [], [], [], []
 
@@ -183,7 +161,7 @@ def _schematic(sizing, parts):
                     for pin, net in zip(pin_names, part.nets):
                         pin_x, pin_y = pins[part.kind][pin]
                         (end_x, end_y), flip = _stub(pin_x, pin_y)
-                        wires.append(_wire((x + pin_x, y + pin_y), (x + end_x, y + end_y), net))
+                        wires.append(wire((x + pin_x, y + pin_y), (x + end_x, y + end_y), net))
                         labels.append((x + end_x, y + end_y, flip, net))
                 line += 1
 
@@ -193,8 +171,8 @@ def _schematic(sizing, parts):
     ]
 
     # xschem saves lines, texts and wires ahead of instances, and a file read and saved again must not change
-    header = [_header(sizing.source), "G {}\n", "K {}\n", "V {}\n", "S {}\n", "E {}\n"]
-    return "".join(header + frames + titles + wires + ports + instances + label_records)
+    opening = [header(sizing.source), "G {}\n", "K {}\n", "V {}\n", "S {}\n", "E {}\n"]
+    return "".join(opening + frames + titles + wires + ports + instances + label_records)
 
 
 def _pin_places():
@@ -210,7 +188,7 @@ def _pin_places():
 def _symbol(sizing):
     places = _pin_places()
     lines = [
-        _header(sizing.source),
+        header(sizing.source),
         "G {}\n",
         'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\n',
         "V {}\n",

@@ -8,13 +8,13 @@ latch pulls pg down while the core is dead and lets go once its pfets conduct.
 """
 
 import json
-import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from cowgm import CowgmError, path_text
-from cowgm.kit import DEVICE_LIMITS, GRID_UM, on_grid
+from cowgm import CowgmError, path_text, sizes
+from cowgm.kit import GRID_UM, on_grid
+from cowgm.sizes import number, object_table, read_json, whole_number
 
 FORMAT = 1
 CELL_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
@@ -47,18 +47,6 @@ UNIT_GROUPS = ("source", "base", "amplifier_tail", "amplifier_load")
 
 
 @dataclass(frozen=True)
-class DeviceSize:
-    role: str
-    type: str
-    w: float
-    l: float
-
-    @property
-    def model(self):
-        return DEVICE_LIMITS[self.type]["model"]
-
-
-@dataclass(frozen=True)
 class Part:
     """One device instance: kind is nfet, pfet, pnp or res; nets follow the model's pins
     (d g s b for a MOS, c b e for the pnp, r0 r1 b for a resistor segment)."""
@@ -81,7 +69,7 @@ class BiasSizing:
     kit: str
     cell: str
     source: Path
-    devices: dict        # role: DeviceSize
+    devices: dict        # role: sizes.DeviceSize
     units: dict          # group: count of unit pfets
     legs: tuple          # units of trim legs 0 to 3
     nominal_code: int
@@ -110,72 +98,15 @@ def sizing_block(path):
     return block
 
 
-def _unique(pairs):
-    table = {}
-    for key, value in pairs:
-        if key in table:
-            raise CowgmError(f"key '{key}' appears twice in one object")
-        table[key] = value
-    return table
-
-
-def _read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CowgmError(f"sizing file {path} does not exist")
-    try:
-        return json.loads(path.read_text(), object_pairs_hook=_unique)
-    except (ValueError, UnicodeDecodeError) as error:
-        raise CowgmError(f"sizing file {path} is not valid JSON: {error}") from None
-
-
-def _table(data, key, where):
-    table = data.get(key)
-    if not isinstance(table, dict):
-        raise CowgmError(f"{where}: '{key}' must be an object, not {table!r}")
-    return table
-
-
-def _number(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise CowgmError(f"{where}: '{key}' must be a number, not {value!r}")
-    return float(value)
-
-
-def _count(table, key, where, least=1):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, int) or value < least:
-        raise CowgmError(f"{where}: '{key}' must be a whole number of at least {least}, not {value!r}")
-    return value
-
-
-def _size(value, low, high, key, where):
-    if not low - 1e-9 <= value <= high + 1e-9:
-        raise CowgmError(f"{where}: {key} = {value} um lies outside the kit's {low} to {high} um")
-    if not on_grid(value):
-        raise CowgmError(f"{where}: {key} = {value} um is off the {GRID_UM * 1000:.0f} nm grid")
-    return round(value / GRID_UM) * GRID_UM
-
-
-def _device(role, table, where):
-    if not isinstance(table, dict):
-        raise CowgmError(f"{where}: must be an object, not {table!r}")
-    if table.get("type") != ROLES[role]:
-        raise CowgmError(f"{where}: type must be '{ROLES[role]}', not {table.get('type')!r}")
-    unknown = set(table) - {"type", "w", "l"}
-    if unknown:
-        raise CowgmError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
-    limits = DEVICE_LIMITS[ROLES[role]]
-    w = _size(_number(table, "w", where), *limits["w"], "w", where)
-    l = _size(_number(table, "l", where), *limits["l"], "l", where)
-    return DeviceSize(role, ROLES[role], w, l)
+def device(role, table, where):
+    """One MOS role's size, checked against the kit and of the role's device type."""
+    return sizes.device(table, role, ROLES[role], where)
 
 
 def load(path):
     """The sizing of a ptat_bias block, checked, from design/CELL/sizing.json."""
     path = Path(path)
-    data = _read(path)
+    data = read_json(path)
     where = f"sizing file {path}"
     if not isinstance(data, dict):
         raise CowgmError(f"{where} is not a JSON object")
@@ -191,49 +122,49 @@ def load(path):
     if not isinstance(kit, str):
         raise CowgmError(f"{where}: 'kit' must be a kit name, not {kit!r}")
 
-    devices_table = _table(data, "devices", where)
+    devices_table = object_table(data, "devices", where)
+    unknown = sorted(set(devices_table) - set(ROLES))
+    if unknown:
+        raise CowgmError(f"{where}: devices have unknown roles {', '.join(unknown)}")
     missing = [role for role in ROLES if role not in devices_table]
-    unknown = [role for role in devices_table if role not in ROLES]
-    if missing or unknown:
-        raise CowgmError(f"{where}: devices " + "; ".join(
-            part for part in (f"lack {', '.join(missing)}" if missing else "",
-                              f"have unknown roles {', '.join(unknown)}" if unknown else "") if part))
-    devices = {role: _device(role, devices_table[role], f"{where}: devices.{role}") for role in ROLES}
+    if missing:
+        raise CowgmError(f"{where}: devices lack {', '.join(missing)}")
+    devices = {role: device(role, devices_table[role], f"{where}: devices.{role}") for role in ROLES}
 
-    units_table = _table(data, "units", where)
-    units = {group: _count(units_table, group, f"{where}: units") for group in UNIT_GROUPS}
+    units_table = object_table(data, "units", where)
+    units = {group: whole_number(units_table, group, f"{where}: units") for group in UNIT_GROUPS}
 
-    trim = _table(data, "trim", where)
+    trim = object_table(data, "trim", where)
     legs = trim.get("legs")
     if (not isinstance(legs, list) or len(legs) != TRIM_BITS
             or any(isinstance(leg, bool) or not isinstance(leg, int) or leg < 1 for leg in legs)):
         raise CowgmError(f"{where}: trim.legs must list {TRIM_BITS} whole unit counts, not {legs!r}")
-    nominal = _count(trim, "nominal_code", f"{where}: trim", least=0)
+    nominal = whole_number(trim, "nominal_code", f"{where}: trim", least=0)
     if nominal >= 2 ** TRIM_BITS:
         raise CowgmError(f"{where}: trim.nominal_code {nominal} is not one of the {2 ** TRIM_BITS} codes")
 
-    pnp = _table(data, "pnp", where)
+    pnp = object_table(data, "pnp", where)
     if pnp.get("model") != PNP_MODEL:
         raise CowgmError(f"{where}: pnp.model must be {PNP_MODEL}, not {pnp.get('model')!r}")
-    resistor = _table(data, "resistor", where)
+    resistor = object_table(data, "resistor", where)
     if resistor.get("model") != RESISTOR_MODEL:
         raise CowgmError(f"{where}: resistor.model must be {RESISTOR_MODEL}, not {resistor.get('model')!r}")
-    segment_l = _number(resistor, "l", f"{where}: resistor")
+    segment_l = number(resistor, "l", f"{where}: resistor")
     if segment_l <= 0 or not on_grid(segment_l):
         raise CowgmError(f"{where}: resistor.l = {segment_l} um must be positive and on the "
                          f"{GRID_UM * 1000:.0f} nm grid")
 
     return BiasSizing(
         kit=kit, cell=cell, source=path, devices=devices, units=units, legs=tuple(legs),
-        nominal_code=nominal, q1_units=_count(pnp, "q1", f"{where}: pnp"),
-        q2_units=_count(pnp, "q2", f"{where}: pnp"),
-        segments=_count(resistor, "segments", f"{where}: resistor"),
+        nominal_code=nominal, q1_units=whole_number(pnp, "q1", f"{where}: pnp"),
+        q2_units=whole_number(pnp, "q2", f"{where}: pnp"),
+        segments=whole_number(resistor, "segments", f"{where}: resistor"),
         segment_l=round(segment_l / GRID_UM) * GRID_UM)
 
 
 def design_of(path):
     """The design file that a sizing file says it was sized from, as written there."""
-    data = _read(path)
+    data = read_json(path)
     design = data.get("targets", {}).get("design") if isinstance(data, dict) else None
     if not isinstance(design, str) or not design:
         raise CowgmError(f"sizing file {path} names no design file in targets.design")

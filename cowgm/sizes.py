@@ -106,7 +106,7 @@ def _unique(pairs):
     return table
 
 
-def _read(path):
+def read_json(path):
     if not path.is_file():
         raise CowgmError(f"sizing file {path} does not exist")
     try:
@@ -117,7 +117,7 @@ def _read(path):
         raise CowgmError(f"sizing file {path} is not valid JSON: {error}") from None
 
 
-def _number(table, key, where):
+def number(table, key, where):
     if key not in table:
         raise CowgmError(f"{where}: '{key}' is missing")
     value = table[key]
@@ -126,7 +126,14 @@ def _number(table, key, where):
     return float(value)
 
 
-def _dimension(limits, key, value, where):
+def whole_number(table, key, where, least=1):
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise CowgmError(f"{where}: '{key}' must be a whole number of at least {least}, not {value!r}")
+    return value
+
+
+def dimension(limits, key, value, where):
     low, high = limits[key]
     if value < low - 1e-9:
         raise CowgmError(f"{where}: {key} = {value} um is below the kit's minimum of {low} um")
@@ -140,14 +147,14 @@ def _dimension(limits, key, value, where):
     return round(value / GRID_UM) * GRID_UM
 
 
-def _table(data, key, where):
+def object_table(data, key, where):
     table = data.get(key)
     if not isinstance(table, dict):
         raise CowgmError(f"{where}: '{key}' must be an object, not {table!r}")
     return table
 
 
-def _device(table, role, device_type, where):
+def device(table, role, device_type, where):
     if not isinstance(table, dict):
         raise CowgmError(f"{where}: the device must be an object, not {table!r}")
     if table.get("type") != device_type:
@@ -156,8 +163,8 @@ def _device(table, role, device_type, where):
     if unknown:
         raise CowgmError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
     limits = DEVICE_LIMITS[device_type]
-    w = _dimension(limits, "w", _number(table, "w", where), where)
-    l = _dimension(limits, "l", _number(table, "l", where), where)
+    w = dimension(limits, "w", number(table, "w", where), where)
+    l = dimension(limits, "l", number(table, "l", where), where)
     return DeviceSize(role, device_type, w, l)
 
 
@@ -172,8 +179,8 @@ def _capacitors(table, where):
         raise CowgmError(f"{where}: model must be {' or '.join(map(repr, CAPACITOR_LIMITS))}, "
                          f"not {capacitor_type!r}")
     limits = CAPACITOR_LIMITS[capacitor_type]
-    w = _dimension(limits, "w", _number(table, "w", where), where)
-    l = _dimension(limits, "l", _number(table, "l", where), where)
+    w = dimension(limits, "w", number(table, "w", where), where)
+    l = dimension(limits, "l", number(table, "l", where), where)
 
     # Counts must be JSON integers, so 3.0 is refused as well
     units = {}
@@ -204,7 +211,7 @@ def cell_names(data, where):
 def load(path):
     """The sizes of gmc_ota and gmc_lpf from a sizing file, as a Sizing with one CellSizes a cell."""
     path = Path(path)
-    data = _read(path)
+    data = read_json(path)
     if not isinstance(data, dict):
         raise CowgmError(f"{path}: the sizing must be a JSON object, not {type(data).__name__}")
 
@@ -223,7 +230,7 @@ def load(path):
     names = cell_names(data, path)
 
     # devices of every cell
-    devices = _table(data, "devices", str(path))
+    devices = object_table(data, "devices", str(path))
     roles = {role: device_type for cell_roles in ROLES.values() for role, device_type in cell_roles.items()}
     unknown = set(devices) - set(roles)
     if unknown:
@@ -231,10 +238,10 @@ def load(path):
     missing = set(roles) - set(devices)
     if missing:
         raise CowgmError(f"{path} devices: missing roles {', '.join(sorted(missing))}")
-    sized = {role: _device(devices[role], role, device_type, f"{path} devices.{role}")
+    sized = {role: device(devices[role], role, device_type, f"{path} devices.{role}")
              for role, device_type in roles.items()}
 
-    capacitor, units = _capacitors(_table(data, "capacitors", str(path)), f"{path} capacitors")
+    capacitor, units = _capacitors(object_table(data, "capacitors", str(path)), f"{path} capacitors")
 
     cells = {}
     for cell, cell_roles in ROLES.items():

@@ -211,3 +211,20 @@ def table(path, columns):
     if not data["scale"]:
         raise CowgmError(f"{path} holds no data")
     return data
+
+
+FIGURES_LINE = re.compile(r"^\*\s*figures:(.*)$", re.MULTILINE)
+FIGURE_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+
+
+def deck_figures(deck, where):
+    """The names on a deck's '* figures:' line, or none for a deck without one."""
+    lines = FIGURES_LINE.findall(deck)
+    if len(lines) > 1:
+        raise CowgmError(f"{where} has {len(lines)} '* figures:' lines, not one")
+    if not lines:
+        return []
+    names = lines[0].split()
+    if not names or any(not FIGURE_NAME.match(name) for name in names) or len(set(names)) != len(names):
+        raise CowgmError(f"{where}: '* figures:{lines[0]}' must list distinct lower-case names")
+    return names

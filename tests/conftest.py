@@ -149,3 +149,44 @@ def judge_case(key, problem):
         assert key in listed_misses(), f"{key} fails ({problem}) and signoff/pending has no miss:{key} row"
     else:
         assert key not in listed_misses(), f"{key} now passes; remove its miss:{key} row from signoff/pending"
+
+
+# edits of files in a test's copy of a fixture
+
+def snapshot(folder):
+    return {path.relative_to(folder): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def replace(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path}"
+    path.write_text(text.replace(old, new, 1))
+
+
+def drop_lines(path, start):
+    lines = path.read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not line.startswith(start)]
+    assert len(kept) < len(lines), f"no line of {path} begins with {start!r}"
+    path.write_text("".join(kept))
+
+
+# benches/run as a test starts it
+
+def printed_figures(result, bench, names):
+    """The figures that benches/run printed, which must be exactly names, in order."""
+    assert result.returncode == 0, f"benches/run {bench} failed:\n{result.stderr}"
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals and name not in figures, f"benches/run {bench} printed {line!r}"
+        figures[name] = float(value)
+    assert list(figures) == names, f"benches/run {bench} printed {result.stdout!r}"
+    return figures
+
+
+def refused(result, reason):
+    """A launch that failed for reason (text its stderr must hold) and printed no figure."""
+    printed = [line for line in result.stdout.splitlines() if "=" in line]
+    assert result.returncode != 0, f"benches/run passed:\n{result.stdout}"
+    assert not printed, f"benches/run failed but printed {printed}"
+    assert reason in result.stderr, f"benches/run failed for another reason than {reason!r}:\n{result.stderr}"

@@ -32,8 +32,8 @@ RESISTANCE_LIMIT = 0.01
 SIGMA_LIMIT = 0.15
 TEMPERATURE_LIMIT = 0.001
 
-# Held-out points: Q2 of the PTAT reference at a current off the fit's grid, and a
-# chain of segments whose length the fit did not run
+# Points the fit never ran: Q2 of the PTAT reference at 0.525 nA a unit, between two of the
+# sweep's currents, and a chain of segments of a length other than the fit's 20 and 100 um
 PNP_UNITS = 8
 PNP_CURRENT = 4.2e-9
 SEGMENTS = 5

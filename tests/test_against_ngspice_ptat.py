@@ -8,7 +8,6 @@ import pytest
 
 from conftest import REPO
 from cowgm import bias_netlist, ptat, spice
-from cowgm.corner import Corner
 from cowgm.size import bias
 
 CASES = REPO / "tests" / "cases"

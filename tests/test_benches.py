@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from conftest import BLOCKS, REPO, SIZING, judge_case
+from conftest import BLOCKS, REPO, SIZING, judge_case, printed_figures, refused
 from cowgm import CowgmError, netlist, sizes, spice
 from cowgm.bench import committed_sizing, figures_of, points_of
 from cowgm.corner import Corner
@@ -60,22 +60,7 @@ def launch(tmp_path, bench, netlist, unset=(), path=None, header=HEADER, folder=
 def measure(tmp_path, bench, netlist, **launched):
     """The figures that benches/run printed, which must be exactly the deck's."""
     result, folder = launch(tmp_path, bench, netlist, **launched)
-    assert result.returncode == 0, f"benches/run {bench} failed:\n{result.stderr}"
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals and name not in figures, f"benches/run {bench} printed {line!r}"
-        figures[name] = float(value)
-    assert list(figures) == FIGURES[bench], f"benches/run {bench} printed {result.stdout!r}"
-    return figures, folder
-
-
-def refused(result, reason):
-    """A launch that failed for reason (text its stderr must hold) and printed no figure."""
-    printed = [line for line in result.stdout.splitlines() if "=" in line]
-    assert result.returncode != 0, f"benches/run passed:\n{result.stdout}"
-    assert not printed, f"benches/run failed but printed {printed}"
-    assert reason in result.stderr, f"benches/run failed for another reason than {reason!r}:\n{result.stderr}"
+    return printed_figures(result, bench, FIGURES[bench]), folder
 
 
 def bias(folder):

@@ -7,7 +7,7 @@ from string import Template
 
 import pytest
 
-from conftest import REPO, judge_case
+from conftest import REPO, judge_case, printed_figures, refused
 from cowgm import CowgmError, ptat
 from cowgm.bench_bias import START_STOP, deck_of, settling, start_figures, trim_figures
 from cowgm.corner import Corner
@@ -59,22 +59,7 @@ def launch(tmp_path, bench, netlist, header, path=None):
 def measure(tmp_path, bench, netlist, header):
     """The figures that benches/run printed, which must be exactly the bench's."""
     result, folder = launch(tmp_path, bench, netlist, header)
-    assert result.returncode == 0, f"benches/run {bench} failed:\n{result.stderr}"
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals and name not in figures, f"benches/run {bench} printed {line!r}"
-        figures[name] = float(value)
-    assert list(figures) == FIGURES[bench], f"benches/run {bench} printed {result.stdout!r}"
-    return figures, folder
-
-
-def refused(result, reason):
-    """A launch that failed for reason (text its stderr must hold) and printed no figure."""
-    printed = [line for line in result.stdout.splitlines() if "=" in line]
-    assert result.returncode != 0, f"benches/run passed:\n{result.stdout}"
-    assert not printed, f"benches/run failed but printed {printed}"
-    assert reason in result.stderr, f"benches/run failed for another reason than {reason!r}:\n{result.stderr}"
+    return printed_figures(result, bench, FIGURES[bench]), folder
 
 
 def off(name, figure, hand, relative):

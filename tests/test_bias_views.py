@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from conftest import NETLIST_SCRIPT, REMOVE, REPO, SIZING, edited_sizing, read_netlist, run_netlist
-from cowgm import CowgmError, bias_netlist, bias_schematic, cli, ptat
+from cowgm import CowgmError, bias_schematic, cli, ptat
 from cowgm.kit import xschemrc
 
 BIAS_SIZING = REPO / "tests" / "cases" / "ptat_bias_sizing.json"

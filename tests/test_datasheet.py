@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, drop_lines, replace, snapshot
 from cowgm import CowgmError, datasheet, datasheet_filter
 
 CASE = REPO / "tests" / "cases" / "datasheet"
@@ -49,23 +49,6 @@ def cowgm(root, *words):
 
 def generate(root, out="doc", commit=COMMIT):
     return datasheet.write(root, "lpf", root / "signoff" / "lpf.toml", root / "run", commit, root / out)
-
-
-def snapshot(folder):
-    return {path.relative_to(folder): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
-
-
-def replace(path, old, new):
-    text = path.read_text()
-    assert old in text, f"{old!r} is not in {path}"
-    path.write_text(text.replace(old, new, 1))
-
-
-def drop_lines(path, start):
-    lines = path.read_text().splitlines(keepends=True)
-    kept = [line for line in lines if not line.startswith(start)]
-    assert len(kept) < len(lines), f"no line of {path} begins with {start!r}"
-    path.write_text("".join(kept))
 
 
 def edited_prediction(old, new):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import REPO
+from conftest import REPO, drop_lines, replace, snapshot
 from cowgm import CowgmError, datasheet, datasheet_bias
 
 CASE = REPO / "tests" / "cases" / "datasheet_bias"
@@ -28,23 +28,6 @@ def generate(root, out="doc"):
     return datasheet.write(root, "bias", root / "signoff" / "bias.toml", root / "run", COMMIT, root / out)
 
 
-def snapshot(folder):
-    return {path.relative_to(folder): path.read_bytes() for path in sorted(folder.rglob("*")) if path.is_file()}
-
-
-def replace(path, old, new):
-    text = path.read_text()
-    assert old in text, f"{old!r} is not in {path}"
-    path.write_text(text.replace(old, new, 1))
-
-
-def drop_lines(path, start):
-    lines = path.read_text().splitlines(keepends=True)
-    kept = [line for line in lines if not line.startswith(start)]
-    assert len(kept) < len(lines), f"no line of {path} begins with {start!r}"
-    path.write_text("".join(kept))
-
-
 def edited_prediction(old, new):
     """An edit of the prediction, with the run's report given its new hash so only the edit is judged."""
     def spoil(root):
@@ -56,7 +39,7 @@ def edited_prediction(old, new):
     return spoil
 
 
-# The fixture's figures by hand
+# The fixture's figures, each worked out from its values and written into the test
 
 def test_datasheet_of_fixture(project):
     generate(project)

@@ -33,7 +33,7 @@ def test_cells_and_labels(drawn):
 
 def test_area_within_the_specification(drawn):
     box = drawn[1].dbbox()
-    assert box.width() * box.height() <= bias.area_limit()
+    assert box.width() * box.height() <= bias.area_of(ptat.load(SIZING)) == 8000
 
 
 def test_area_just_past_the_limit_is_refused(tmp_path, drawn):
@@ -49,9 +49,11 @@ def test_unit_too_narrow_for_its_tracks_is_refused(tmp_path):
         bias.build_bias(ptat.load(narrow), tmp_path)
 
 
-def test_missing_limits_file_is_refused(tmp_path):
+def test_missing_design_file_is_refused(tmp_path):
+    lost = edited_sizing(tmp_path, {"targets.design": str(tmp_path / "nothing.toml")}, base=SIZING)
     with pytest.raises(CowgmError, match="does not exist"):
-        bias.area_limit(tmp_path / "nothing.limits.toml")
+        bias.build_bias(ptat.load(lost), tmp_path)
+    assert not (tmp_path / "gds" / "ptat_bias.gds").exists()
 
 
 def test_every_unit_placed_once_with_diodes_beside_their_borrowers():

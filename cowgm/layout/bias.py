@@ -13,14 +13,12 @@ from pathlib import Path
 
 import klayout.db as db
 
-from cowgm import CowgmError, read_toml
-from cowgm import ptat
+from cowgm import CowgmError, ptat, resolve
 from cowgm.layout import devices, pfet_array, pnp_array, resistor
-from cowgm.layout.devices import _merged_boxes, _read_flat, read_device, transistor_call
+from cowgm.layout.devices import merged_boxes, read_flat, read_device, transistor_call
 from cowgm.layout.risers import Pin, Router, bus_levels, route
-from cowgm.layout.wiring import MET1, Wiring, box, check_spacing
+from cowgm.layout.wiring import MET1, Wiring, box, write_checked
 
-LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "ptat_bias.limits.toml"
 MCON = (67, 44)
 MET4_LABEL = (71, 5)
 MET4_PIN = (71, 16)
@@ -49,15 +47,15 @@ class Parts:
     ground: str
 
 
-def area_limit(path=LIMITS):
-    """The specification's area row, um2."""
-    from cowgm.size import limit_number, spec_row
-    return limit_number(spec_row(read_toml(path, "limits file"), "area", f"limits file {path}"), "max", path)
+def area_of(sizing):
+    """The area row's limit in um2, from the design file that the sizing names."""
+    from cowgm.size import bias
+    return bias.load_targets(resolve(ptat.design_of(sizing.source), sizing.source)).area
 
 
 def build_bias(sizing, build_folder="build", area_um2=None):
     """Draws the block of a ptat sizing into build_folder/gds; nothing is left in place on failure."""
-    area_um2 = area_limit() if area_um2 is None else area_um2
+    area_um2 = area_of(sizing) if area_um2 is None else area_um2
     parts = sort_parts(ptat.parts(sizing))
     build_folder = Path(build_folder)
     gds_folder, script_folder = build_folder / "gds", build_folder / "layout"
@@ -180,14 +178,7 @@ def draw_block(cell_name, parts, arrangement, drawn, area_um2, out_path):
         pins += small_pins(wiring, placed_part)
     wire_nets(wiring, array, (gate_line, rows), parts, pins, tracks, cell_name)
 
-    block = top.bbox()
-    area = block.width() * block.height() / 1e6
-    if area > area_um2:
-        raise CowgmError(f"{cell_name}: the layout takes {block.width() / 1000:.2f} x {block.height() / 1000:.2f} um, "
-                         f"{area:.0f} um2, over the specification's area of {area_um2:g} um2")
-    check_spacing(layout, top, cell_name)
-    layout.write(str(out_path))
-    return block
+    return write_checked(layout, top, cell_name, area_um2, out_path)
 
 
 def wire_nets(wiring, array, arrangement, parts, pins, tracks, cell_name):
@@ -270,11 +261,11 @@ class PairView:
 
 def place_pair(layout, top, path, origin):
     """The pair's two-finger cell, turned so that its strips lie along the band and its ring's met1 is on top."""
-    source, flat, cell, bbox = _read_flat(layout, path)
+    source, flat, cell, bbox = read_flat(layout, path)
     turned = bbox.transformed(db.Trans(QUARTER_TURN, 0, 0))
     trans = db.Trans(QUARTER_TURN, origin.x - turned.left, origin.y - turned.bottom)
     _instance(top, cell, trans)
-    shapes = [shape.transformed(trans) for shape in _merged_boxes(source, flat, MET1)]
+    shapes = [shape.transformed(trans) for shape in merged_boxes(source, flat, MET1)]
     placed_box = bbox.transformed(trans)
     long = sorted((shape for shape in shapes if shape.width() > placed_box.width() // 2), key=lambda shape: shape.bottom)
     gates = sorted((shape for shape in shapes if shape.height() > shape.width()), key=lambda shape: shape.bottom)

@@ -130,7 +130,7 @@ def _classify(name, device_type, shapes, bbox):
     return terminals, db.Box(ring[0])
 
 
-def _read_flat(layout, path):
+def read_flat(layout, path):
     """The generator's GDS as one flat cell of layout, and the box of its drawn layers."""
     source = db.Layout()
     source.read(str(path))
@@ -154,7 +154,7 @@ def _read_flat(layout, path):
     return source, top, cell, bbox
 
 
-def _merged_boxes(source, top, layer):
+def merged_boxes(source, top, layer):
     index = source.find_layer(*layer)
     if index is None:
         return []
@@ -162,8 +162,8 @@ def _merged_boxes(source, top, layer):
 
 
 def read_device(layout, path, name, device_type):
-    source, top, cell, bbox = _read_flat(layout, path)
-    shapes = _merged_boxes(source, top, MET1)
+    source, top, cell, bbox = read_flat(layout, path)
+    shapes = merged_boxes(source, top, MET1)
     if not shapes or bbox.empty():
         raise CowgmError(f"{path}: the device has no met1")
     terminals, ring = _classify(name, device_type, shapes, bbox)
@@ -172,9 +172,9 @@ def read_device(layout, path, name, device_type):
 
 def read_capacitor(layout, path):
     """A MIM unit: its met4 over the plate and the met4 strip on its met3 plate."""
-    source, top, cell, bbox = _read_flat(layout, path)
-    plates = _merged_boxes(source, top, CAPM)
-    metal = _merged_boxes(source, top, MET4)
+    source, top, cell, bbox = read_flat(layout, path)
+    plates = merged_boxes(source, top, CAPM)
+    metal = merged_boxes(source, top, MET4)
     if len(plates) != 1 or len(metal) != 2:
         raise CowgmError(f"{path}: expected one capm plate and two met4 shapes, found {len(plates)} and "
                          f"{len(metal)}")

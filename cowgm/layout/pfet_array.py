@@ -13,7 +13,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from cowgm import CowgmError
-from cowgm.layout.devices import _merged_boxes, _read_flat
+from cowgm.layout.devices import merged_boxes, read_flat
 from cowgm.layout.wiring import MET1, box
 
 TAP = (65, 44)
@@ -143,12 +143,12 @@ def block_rows(rows, width_um):
 
 def _read_block(layout, path, columns, rows):
     """One block's cell and its fingers, with the met1 of every finger found by position."""
-    source, top, cell, bbox = _read_flat(layout, path)
-    shapes = _merged_boxes(source, top, MET1)
+    source, top, cell, bbox = read_flat(layout, path)
+    shapes = merged_boxes(source, top, MET1)
     ring = [shape for shape in shapes if shape.width() > bbox.width() // 2 and shape.top >= bbox.top - 500]
     strips = [shape for shape in shapes if shape.height() > shape.width()]
     gates = [shape for shape in shapes if shape.width() >= shape.height() and shape not in ring]
-    taps = _merged_boxes(source, top, TAP)
+    taps = merged_boxes(source, top, TAP)
     if len(ring) != 1 or len(taps) != 1 or len(strips) != 2 * columns * rows or len(gates) != columns * rows:
         raise CowgmError(f"{path}: expected a ring, {2 * columns * rows} diffusion strips and {columns * rows} "
                          f"gate strips on met1, found {len(ring)}, {len(strips)} and {len(gates)}")

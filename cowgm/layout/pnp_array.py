@@ -11,7 +11,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from cowgm import CowgmError
-from cowgm.layout.devices import _merged_boxes, _read_flat
+from cowgm.layout.devices import merged_boxes, read_flat
 from cowgm.layout.wiring import MET1, box
 
 # The kit's unit, measured from its emitter's met1 (3.05 um square): the collector
@@ -64,8 +64,8 @@ def arrange(pnps, ground):
 
 
 def read(layout, path, side):
-    source, top, cell, bbox = _read_flat(layout, path)
-    emitters = _merged_boxes(source, top, MET1)
+    source, top, cell, bbox = read_flat(layout, path)
+    emitters = merged_boxes(source, top, MET1)
     if len(emitters) != side * side:
         raise CowgmError(f"{path}: expected {side * side} emitters on met1, found {len(emitters)}")
     emitters.sort(key=lambda shape: (shape.bottom, shape.left))

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from cowgm import CowgmError
-from cowgm.layout.devices import _merged_boxes, _read_flat
+from cowgm.layout.devices import merged_boxes, read_flat
 from cowgm.layout.wiring import MET1, box
 
 TURN = db.Trans.R270
@@ -41,8 +41,8 @@ def chain(resistors):
 
 def read(layout, path, segments):
     """The ladder's cell and, per segment from left to right, its lower and upper end contacts."""
-    source, top, cell, bbox = _read_flat(layout, path)
-    shapes = _merged_boxes(source, top, MET1)
+    source, top, cell, bbox = read_flat(layout, path)
+    shapes = merged_boxes(source, top, MET1)
     ring = [shape for shape in shapes if shape.height() > bbox.height() // 2]
     heads = sorted((shape for shape in shapes if shape not in ring), key=lambda shape: (shape.left, shape.bottom))
     if len(ring) != 1 or len(heads) != 2 * segments:

@@ -17,7 +17,7 @@ from cowgm.layout import capacitors
 from cowgm.layout.devices import read_capacitor
 from cowgm.layout.wiring import (DEVICE_GAP, MET1, MET1_LABEL, MET2, MET2_PAD, MET3_PAD, SPACING, UPPER_PITCH,
                                  UPPER_SPACING, UPPER_WIDTH, VIA1, VIA1_PAD, VIA1_SPACING, VIA_SIZE, Wiring,
-                                 box, check_spacing, grid_above, grid_below)
+                                 box, grid_above, grid_below, write_checked)
 
 # Buses in the order they lie away from the row, and the bank each array column feeds
 BELOW = ("vin", "ibias")
@@ -172,14 +172,7 @@ def draw_block(units, shape, pitch_um, area_um2, gds, names, out_path):
     drop_straps(cell_name, wiring, array, bus_y, obstacles, landings)
     draw_buses(cell_name, wiring, landings, bus_y, sheet)
 
-    block = top.bbox()
-    area = block.width() * block.height() / 1e6
-    if area > area_um2:
-        raise CowgmError(f"{cell_name}: the layout takes {block.width() / 1000:.2f} x {block.height() / 1000:.2f} um, "
-                         f"{area:.0f} um2, over the specification's area of {area_um2:g} um2")
-    check_spacing(layout, top, cell_name)
-    layout.write(str(out_path))
-    return block
+    return write_checked(layout, top, cell_name, area_um2, out_path)
 
 
 def place_children(layout, top, names):

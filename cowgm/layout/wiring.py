@@ -149,3 +149,16 @@ def check_spacing(layout, top, cell_name):
             raise CowgmError(
                 f"{cell_name}: {errors.count()} {name} spacing errors, the first near "
                 f"({where.x / 1000:.3f}, {where.y / 1000:.3f}) um; these sizes need a wider floorplan")
+
+
+def write_checked(layout, top, cell_name, area_um2, out_path):
+    """Writes a finished top cell once its area is inside the specification's and its wiring keeps
+    its spacing; returns its box."""
+    block = top.bbox()
+    area = block.width() * block.height() / 1e6
+    if area > area_um2:
+        raise CowgmError(f"{cell_name}: the layout takes {block.width() / 1000:.2f} x {block.height() / 1000:.2f} um, "
+                         f"{area:.0f} um2, over the specification's area of {area_um2:g} um2")
+    check_spacing(layout, top, cell_name)
+    layout.write(str(out_path))
+    return block

@@ -3,7 +3,7 @@
 import json
 import math
 
-from cowgm import CowgmError, sizes, write_files
+from cowgm import CowgmError, corner as corners, sizes, write_files
 
 SIZING_FORMAT = 1
 
@@ -42,6 +42,22 @@ def limit_number(row, key, path):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise CowgmError(f"limits file {path}: {row.get('name')} {key} must be a number")
     return float(value)
+
+
+def sizing_corners_of(data, where, limits, limits_path):
+    """The corners of the limits file, then the design file's own, with their labels."""
+    sizing_corners = corners.from_limits(limits_path)
+    labels = [table.get("name", corner.name) for table, corner in zip(limits["corner"], sizing_corners)]
+    extra = data.get("corner", [])
+    if not isinstance(extra, list):
+        raise CowgmError(f"{where}: [[corner]] must be a list of tables")
+    for index, table in enumerate(extra):
+        added = corners.from_table(table, f"{where} corner {index + 1}")
+        if added.name in {corner.name for corner in sizing_corners}:
+            raise CowgmError(f"{where}: corner {added.name} is named twice")
+        sizing_corners.append(added)
+        labels.append(table.get("name", added.name))
+    return sizing_corners, labels
 
 
 # Written files

@@ -12,15 +12,17 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from cowgm import CowgmError, card as cards, corner as corners, model, ptat, read_toml, resolve
+from cowgm import CowgmError, card as cards, ptat, read_toml, resolve
 from cowgm.kit import mismatch_coefficients, xhigh_po_body_temperature_coefficients, xhigh_po_sheet
+from cowgm.sizes import whole_number
 from cowgm.size import (SIZING_FORMAT, device_data, generated_line, grid_length, json_text, limit_number, positive,
-                        refuse_unknown_keys, required_table, significant, spec_row, write as write_texts)
+                        refuse_unknown_keys, required_table, significant, sizing_corners_of, spec_row,
+                        write as write_texts)
 
 TOP_KEYS = {"kit", "block", "cell", "limits", "models", "iout_na", "margins", "pnp", "resistor", "trim", "devices",
             "load", "corner"}
 MARGIN_KEYS = {"supply_current", "iout_mismatch", "saturation_vt"}
-SPEC_ROWS = ("supply_current", "iout", "iout_mismatch", "trim_low", "trim_high", "trim_step")
+SPEC_ROWS = ("supply_current", "iout", "iout_mismatch", "trim_low", "trim_high", "trim_step", "area")
 
 # Both trim rows are taken against the nominal code: with equal steps they hold only for a
 # step of 5.0 to 6.0 % of the nominal output and the nominal at code 6 or 7.
@@ -60,11 +62,12 @@ class BiasTargets:
     mismatch: float              # sigma / mean, the row's limit over its margin
     mismatch_limit: float
     saturation_vt: float
+    area: float                  # um2, the area row's limit, which the layout holds
     q2_units: int
     segments: int
     trim: Trim
     rows: dict                   # {row: (min, max)} of the trim and iout rows
-    devices: dict                # role: ptat.DeviceSize, the amplifier's load counted apart
+    devices: dict                # role: sizes.DeviceSize
     load: tuple                  # (w, l) of the bench's diode
     corners: list
     labels: list
@@ -100,31 +103,7 @@ def _devices(data, where):
     missing = [role for role in ptat.ROLES if role not in table]
     if missing:
         raise CowgmError(f"{where} [devices] lacks {', '.join(missing)}")
-    return {role: ptat._device(role, table[role], f"{where}: devices.{role}") for role in ptat.ROLES}
-
-
-def _count(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-        raise CowgmError(f"{where}: {key} must be a whole number of at least 1, not {value!r}")
-    return value
-
-
-def _corners(data, where, limits_path):
-    limits = read_toml(limits_path, "limits file")
-    found = corners.from_limits(limits_path)
-    labels = [table.get("name", corner.name) for table, corner in zip(limits["corner"], found)]
-    checked = len(found)
-    extra = data.get("corner", [])
-    if not isinstance(extra, list):
-        raise CowgmError(f"{where}: [[corner]] must be a list of tables")
-    for index, table in enumerate(extra):
-        added = corners.from_table(table, f"{where} corner {index + 1}")
-        if added.name in {corner.name for corner in found}:
-            raise CowgmError(f"{where}: corner {added.name} is named twice")
-        found.append(added)
-        labels.append(table.get("name", added.name))
-    return found, labels, checked
+    return {role: ptat.device(role, table[role], f"{where}: devices.{role}") for role in ptat.ROLES}
 
 
 def load_targets(path):
@@ -157,7 +136,8 @@ def load_targets(path):
     refuse_unknown_keys(resistor, {"segments"}, f"{where} [resistor]")
     load = required_table(data, "load", where)
     refuse_unknown_keys(load, {"w", "l"}, f"{where} [load]")
-    found, labels, checked = _corners(data, where, limits_path)
+    found, labels = sizing_corners_of(data, where, limits, limits_path)
+    checked = len(limits["corner"])
 
     return BiasTargets(
         source=path, kit=data["kit"], cell=cell, models=resolve(data["models"], path),
@@ -167,8 +147,9 @@ def load_targets(path):
         mismatch=mismatch_limit / positive(margins.get("iout_mismatch"), f"{where}: margins.iout_mismatch"),
         mismatch_limit=mismatch_limit,
         saturation_vt=positive(margins.get("saturation_vt"), f"{where}: margins.saturation_vt"),
-        q2_units=_count(pnp, "q2_units", f"{where} [pnp]"),
-        segments=_count(resistor, "segments", f"{where} [resistor]"),
+        area=positive(rows["area"][1], f"limits file {limits_path}: area max"),
+        q2_units=whole_number(pnp, "q2_units", f"{where} [pnp]"),
+        segments=whole_number(resistor, "segments", f"{where} [resistor]"),
         trim=_trim(data, where), rows=rows, devices=_devices(data, where),
         load=(positive(load.get("w"), f"{where}: load.w"), positive(load.get("l"), f"{where}: load.l")),
         corners=found, labels=labels, checked=checked)

@@ -20,7 +20,8 @@ import numpy as np
 from cowgm import CowgmError, card as cards, corner as corners, model, path_text, read_toml, resolve, sizes
 from cowgm.kit import kit_path, mismatch_coefficients
 from cowgm.size import (SIZING_FORMAT, device_data, generated_line, grid_length, json_text, limit_number, positive,
-                        refuse_unknown_keys, required_table, significant, spec_row, write as write_texts)
+                        refuse_unknown_keys, required_table, significant, sizing_corners_of, spec_row,
+                        write as write_texts)
 
 Q_RANGE = (0.5, 5.0)
 MAX_UNITS = 200
@@ -123,7 +124,7 @@ def load_targets(path, fc=None, q=None, noise_uvrms=None):
     unit, unit_added, unit_added_by = _capacitor_unit(data, where, path)
     allowance = required_table(data, "allowance", where)
     refuse_unknown_keys(allowance, ALLOWANCE_KEYS, f"{where} [allowance]")
-    sizing_corners, labels = _sizing_corners(data, where, limits, limits_path)
+    sizing_corners, labels = sizing_corners_of(data, where, limits, limits_path)
 
     return Targets(
         source=path, kit=kit, cell=names[sizes.CELL], ota=names[sizes.OTA], models=resolve(data["models"], path),
@@ -225,22 +226,6 @@ def _capacitor_unit(data, where, path):
         raise CowgmError(f"{where}: capacitor.extracted_by must give the command that measured "
                          f"extracted_added_f, not {added_by!r}")
     return unit, added, added_by.strip()
-
-
-def _sizing_corners(data, where, limits, limits_path):
-    """The corners of the limits file, then the design file's own, with their labels."""
-    sizing_corners = corners.from_limits(limits_path)
-    labels = [table.get("name", corner.name) for table, corner in zip(limits["corner"], sizing_corners)]
-    extra = data.get("corner", [])
-    if not isinstance(extra, list):
-        raise CowgmError(f"{where}: [[corner]] must be a list of tables")
-    for index, table in enumerate(extra):
-        added = corners.from_table(table, f"{where} corner {index + 1}")
-        if added.name in {corner.name for corner in sizing_corners}:
-            raise CowgmError(f"{where}: corner {added.name} is named twice")
-        sizing_corners.append(added)
-        labels.append(table.get("name", added.name))
-    return sizing_corners, labels
 
 
 # Sizes
