@@ -266,7 +266,12 @@ sources into a diode-connected ``nfet_01v8`` W 16 L 8 at ``vss``, the bias diode
      - two starts of 5 ms, the supply ramped from 0 in 100 us and the dead state; the
        longer time until the output stays within 5 % of its final value. A start that
        ends under 1 nA has not started and reads 5000 us, and a dead start whose
-       ``pg`` or ``tail`` was not held at t = 0 fails the bench.
+       ``pg`` or ``tail`` was not held at t = 0 fails the bench. Then two restarts, each
+       watched for 100 ms: the dead core with ``sense`` at ``vdd`` and ``kick`` at ``vss``
+       as in a running block, and a supply dip to 0.5 V (1 ms fall, 1 ms hold, 1 ms rise)
+       after the block has settled, timed from the supply's return. The longer is
+       ``restart_us``. A restart whose final output is more than 5 % off the powered-up
+       one reads the whole window.
 
 Each measure is checked against a hand figure on a fixture in
 ``tests/test_benches_bias.py``: a settling of tau ln 20, a ratio of 358.15 / 233.15,

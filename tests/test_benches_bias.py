@@ -9,7 +9,8 @@ import pytest
 
 from conftest import REPO, judge_case, printed_figures, refused
 from cowgm import CowgmError, ptat
-from cowgm.bench_bias import START_STOP, deck_of, settling, start_figures, trim_figures
+from cowgm.bench_bias import (DIP_EDGE, DIP_RETURN, RAMP, RESTART_WINDOW, SETTLED, START_STOP, after, deck_of,
+                              restart_figures, settling, start_figures, trim_figures)
 from cowgm.corner import Corner
 
 CASES = REPO / "tests" / "cases"
@@ -21,10 +22,13 @@ FIGURES = {"op": ["itotal_na", "iout_na"],
            "line": ["iout_low_na", "iout_nominal_na", "iout_high_na", "line_pct"],
            "trim": ["ratio_min", "ratio_max", "step_max_pct", "monotonic"]
                    + [f"iout_code{code}_na" for code in range(16)],
-           "startup": ["settle_us", "settle_ramp_us", "settle_dead_us", "final_ramp_na", "final_dead_na"]}
+           "startup": ["settle_us", "settle_ramp_us", "settle_dead_us", "final_ramp_na", "final_dead_na",
+                       "restart_us", "restart_dead_us", "restart_dip_us", "final_restart_dead_na",
+                       "final_restart_dip_na"]}
 
 VDD = 1.8
 STOP_US = 1e6 * START_STOP
+WINDOW_US = 1e6 * RESTART_WINDOW
 RUNS = itertools.count()
 
 
@@ -210,6 +214,38 @@ def test_startup_dead_state_not_held(tmp_path, header):
     refused(result, "error: the dead start began with pg at 0 V, not held at vdd by .ic")
 
 
+def test_restart_of_a_known_state(tmp_path, header):
+    # The fixture's state runs toward 1 with tau while the supply is above 1.2 V, which the
+    # dip's edges cross at a known time, so each settling follows from tau ln 20.
+    final, tau, threshold, vdd, low = 5e-9, 300e-6, 1.2, VDD, 0.5
+    figures, _ = measure(tmp_path, "startup", filled(tmp_path, "restart", final=final, tau=tau, until=1.0), header)
+    down = SETTLED + DIP_EDGE * (vdd - threshold) / (vdd - low)
+    up = DIP_RETURN - DIP_EDGE * (vdd - threshold) / (vdd - low)
+    on = RAMP * threshold / vdd
+    held = (1 - math.exp(-(down - on) / tau)) * math.exp(-(up - down) / tau)
+    dip = 1e6 * (up - DIP_RETURN + tau * math.log(20 * (1 - held)))
+    assert 100 < dip < 900
+    judge("bench_bias_restart_known_state",
+          off("restart_dead_us", figures["restart_dead_us"], 1e6 * tau * math.log(20), 1e-3),
+          off("restart_dip_us", figures["restart_dip_us"], dip, 2e-3),
+          off("restart_us", figures["restart_us"], 1e6 * tau * math.log(20), 1e-3),
+          off("settle_ramp_us", figures["settle_ramp_us"], 1e6 * (on + tau * math.log(20)), 1e-3),
+          off("final_restart_dip_na", figures["final_restart_dip_na"], 1e9 * final, 1e-5))
+
+
+def test_restart_that_never_returns(tmp_path, header):
+    figures, _ = measure(tmp_path, "startup", filled(tmp_path, "restart", final=5e-9, tau=100e-6, until=3e-3),
+                         header)
+    judge("bench_bias_restart_never", off("restart_us", figures["restart_us"], WINDOW_US, 1e-9),
+          off("restart_dead_us", figures["restart_dead_us"], WINDOW_US, 1e-9),
+          off("restart_dip_us", figures["restart_dip_us"], WINDOW_US, 1e-9))
+
+
+def test_restart_sense_not_held(tmp_path, header):
+    result, _ = launch(tmp_path, "startup", CASES / "bias_sense_driven.spice", header)
+    refused(result, "error: the dead restart began with sense at 0 V, not held at vdd by .ic")
+
+
 def rc(final, tau, points=5001):
     """A start sampled every us, approaching final nA as 1 - exp(-t / tau)."""
     times = [START_STOP * index / (points - 1) for index in range(points)]
@@ -242,6 +278,39 @@ def test_start_finals_apart(lower, share, whole):
     other = "dead" if lower == "ramp" else "ramp"
     assert figures[f"settle_{lower}_us"] == pytest.approx(STOP_US if whole else 100 * math.log(20), rel=1e-3)
     assert figures[f"settle_{other}_us"] == pytest.approx(100 * math.log(20), rel=1e-3)
+
+
+def window(final, tau):
+    times = [RESTART_WINDOW * index / 10000 for index in range(10001)]
+    return times, [final * (1 - math.exp(-time / tau)) for time in times]
+
+
+@pytest.mark.parametrize("slower", ["dead", "dip"])
+def test_restart_takes_the_longer(slower):
+    restarts = {"dead": window(5.0, 100e-6), "dip": window(5.0, 100e-6)}
+    restarts[slower] = window(5.0, 300e-6)
+    figures = restart_figures(restarts["dead"], restarts["dip"], 5.0, RESTART_WINDOW)
+    assert figures["restart_us"] == pytest.approx(300 * math.log(20), rel=2e-3)
+    assert figures[f"restart_{slower}_us"] == figures["restart_us"]
+
+
+@pytest.mark.parametrize("other", ["dead", "dip"])
+@pytest.mark.parametrize("share, whole", [(0.949, True), (1.051, True), (0.951, False)],
+                         ids=["under", "over", "inside"])
+def test_restart_final_off_running(other, share, whole):
+    restarts = {"dead": window(5.0, 100e-6), "dip": window(5.0, 100e-6)}
+    restarts[other] = window(5.0 * share, 100e-6)
+    figures = restart_figures(restarts["dead"], restarts["dip"], 5.0, RESTART_WINDOW)
+    hand = WINDOW_US if whole else 100 * math.log(20)
+    assert figures[f"restart_{other}_us"] == pytest.approx(hand, rel=2e-3)
+    assert figures["restart_us"] == pytest.approx(hand, rel=2e-3)
+
+
+def test_after_the_return():
+    times, currents = after(([0.0, 1e-3, 2e-3, 3e-3], [0.0, 1.0, 2.0, 3.0]), 2e-3)
+    assert times == pytest.approx([0.0, 1e-3]) and currents == [2.0, 3.0]
+    with pytest.raises(CowgmError, match="ends at 3000 us, before the supply's return at 4000 us"):
+        after(([0.0, 1e-3, 2e-3, 3e-3], [0.0, 1.0, 2.0, 3.0]), 4e-3)
 
 
 @pytest.mark.parametrize("times, currents, reason", [
