@@ -9,7 +9,7 @@ from cowgm.sizes import size_text
 def device_line(part):
     """One device as xschem's LVS netlist writes it for the kit's symbol."""
     nets = " ".join(part.nets)
-    if part.kind in ("nfet", "pfet"):
+    if part.kind in ("nfet", "pfet", "native"):
         return f"X{part.name} {nets} {part.model} L={size_text(part.l)} W={size_text(part.w)} nf=1 m=1"
     if part.kind == "pnp":
         return f"X{part.name} {nets} {part.model} m=1"

@@ -15,6 +15,7 @@ KIT_PREFIX = "sky130_fd_pr__"
 KIT_SYMBOLS = {
     "nfet": ("nfet_01v8.sym", ("D", "G", "S", "B")),
     "pfet": ("pfet_01v8.sym", ("D", "G", "S", "B")),
+    "native": ("nfet_05v0_nvt.sym", ("D", "G", "S", "B")),
     "pnp": ("pnp_05v5.sym", ("collector", "base", "emitter")),
     "res": ("res_xhigh_po_0p35.sym", ("M", "P", "B")),
 }
@@ -65,7 +66,7 @@ def _model_attribute(part):
 
 def _attributes(part):
     model = _model_attribute(part)
-    if part.kind in ("nfet", "pfet"):
+    if part.kind in ("nfet", "pfet", "native"):
         lines = (f"name={part.name}", f"W={size_text(part.w)}", f"L={size_text(part.l)}", *DEVICE_ATTRIBUTES,
                  f"model={model}", "spiceprefix=X")
         return "\n".join(lines) + "\n"

@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 
 from cowgm import CowgmError, model
 from cowgm.fit import CARD_FORMAT, JUNCTION_WIDEST, TABLES
-from cowgm.kit import PNP, XHIGH_PO_0P35
+from cowgm.kit import DEVICE_LIMITS, PNP, XHIGH_PO_0P35
 
 # Largest change of V0 between neighbouring fitted sizes that the card interpolates across
 V0_JUMP = 0.25
@@ -87,8 +87,9 @@ class Card:
         self._data = data
         self._pnp = None
         self._resistor = None
+        self._native = None
 
-    # The pnp and resistor entries are read when first asked for, so that a card
+    # The pnp, resistor and native entries are read when first asked for, so that a card
     # without them still serves the filter's sizing.
 
     @property
@@ -102,6 +103,12 @@ class Card:
         if self._resistor is None:
             self._resistor = ResistorCard(self._entry("resistor"), f"model card {self.path}: resistor entry")
         return self._resistor
+
+    @property
+    def native(self):
+        if self._native is None:
+            self._native = NativeCard(self, self._entry("native"), f"model card {self.path}: native entry")
+        return self._native
 
     def _entry(self, key):
         if key not in self._data:
@@ -466,3 +473,80 @@ class ResistorCard:
         length = _size(length_um, "the length", self.where)
         segments = _count(segments, "the number of segments", self.where)
         return self.body_mismatch / math.sqrt(self.width * length * segments)
+
+
+class NativeCard:
+    """The native nfet with gate, source and body at 0 V: its drain current on a grid of sizes,
+    with the drain at half the supply and at the supply.
+
+    Between the grid's sizes the current is interpolated, log current in log W and log L; a
+    size outside the grid is refused, because the narrow-width and short-channel terms bend
+    the current too much to carry it beyond.
+    """
+
+    def __init__(self, card, entry, where):
+        self.where = where
+        _model(entry, DEVICE_LIMITS["native"]["model"], where)
+        gate = _real(entry, "gate_v", where, positive=False)
+        if gate != 0:
+            raise CowgmError(f"{where} is garbled: gate_v is {gate!r}, not the 0 V the start-up's floor sits at")
+        self.widths = _positive_list(entry, "widths_um", where)
+        self.lengths = _positive_list(entry, "lengths_um", where)
+        self.drains = _positive_list(entry, "drain_v", where)
+        for key, values in (("widths_um", self.widths), ("lengths_um", self.lengths), ("drain_v", self.drains)):
+            if len(values) < 2 or np.any(np.diff(values) <= 0):
+                raise CowgmError(f"{where} is garbled: {key} must rise over two or more values")
+        self.supply = card.vdd
+        if not any(abs(drain - self.supply) < 1e-6 for drain in self.drains):
+            raise CowgmError(f"{where} is garbled: drain_v {self.drains.tolist()} does not hold the corner's "
+                             f"supply of {self.supply:g} V")
+        shape = (len(self.drains), len(self.widths), len(self.lengths))
+        array = _positive_grid(entry, "current_a", shape, where,
+                               "one for each drain voltage, width and length")
+        self._log_currents = np.log(array)
+
+    def current(self, w, l, vds=None):
+        """Drain current in A of one device of W w and L l um, with the drain at vds (one of the fitted
+        drain voltages; the corner's supply when not given)."""
+        w = _size(w, "W", self.where)
+        l = _size(l, "L", self.where)
+        vds = self.supply if vds is None else _size(vds, "the drain voltage", self.where)
+        drains = [index for index, drain in enumerate(self.drains) if abs(drain - vds) < 1e-6]
+        if not drains:
+            raise CowgmError(f"{self.where}: a drain at {vds:g} V is not one of the fitted "
+                             f"{', '.join(f'{drain:g}' for drain in self.drains)} V")
+        plane = self._log_currents[drains[0]]
+        total = 0.0
+        for (a, wa), (b, wb) in product(_log_weights(self.widths, w, "W", self.where),
+                                        _log_weights(self.lengths, l, "L", self.where)):
+            total += wa * wb * plane[a, b]
+        return math.exp(total)
+
+
+def _positive_grid(entry, key, shape, where, about):
+    """Nested lists of positive numbers of exactly shape, as an array."""
+    def valid(node, depth):
+        if depth == len(shape):
+            return (not isinstance(node, bool) and isinstance(node, (int, float)) and math.isfinite(node)
+                    and node > 0)
+        return isinstance(node, list) and len(node) == shape[depth] and all(valid(item, depth + 1) for item in node)
+
+    if not valid(entry.get(key), 0):
+        raise CowgmError(f"{where} is garbled: {key} must hold {' x '.join(map(str, shape))} positive numbers, "
+                         f"{about}")
+    return np.asarray(entry[key], dtype=float)
+
+
+def _log_weights(axis, value, label, where):
+    """Weighted indices of the grid points around value, in log value; refused outside the grid."""
+    if not axis[0] * (1 - 1e-9) <= value <= axis[-1] * (1 + 1e-9):
+        raise CowgmError(f"{where}: {label} = {value:g} um is outside the fitted {axis[0]:g} to {axis[-1]:g} um")
+    points = np.log(axis)
+    target = min(max(math.log(value), points[0]), points[-1])
+    upper = int(np.searchsorted(points, target))
+    if upper < len(points) and abs(points[upper] - target) < 1e-9:
+        return [(upper, 1.0)]
+    if upper > 0 and abs(points[upper - 1] - target) < 1e-9:
+        return [(upper - 1, 1.0)]
+    fraction = (target - points[upper - 1]) / (points[upper] - points[upper - 1])
+    return [(upper - 1, 1 - fraction), (upper, fraction)]

@@ -70,6 +70,18 @@ PNP_MISFIT_MV = 2.0
 RESISTOR_LENGTHS = (20.0, 100.0)
 RESISTOR_CURRENT = 1e-8
 
+# Native nfet deck
+# The start-up's floor is a native nfet with gate, source and body at 0 V, which conducts
+# there. Its drain current is taken at the corner's supply and at half of it on a grid of
+# sizes. The kit bins the model at W = 0.42, 1, 10 um and L = 0.9, 1, 2, 4, 8, 25.25 um; the
+# narrow-width and short-channel terms bend the current, so the grid is denser than the bins
+# where it bends. Log current interpolated in log W and log L between its points came within
+# 6 % of ngspice from L 1.25 um and 11 % below it (next to the kit's step at L = 1 um), over
+# seven widths and 40 lengths at tt 27 C, ss and ff at -40 C and at 85 C.
+NATIVE_WIDTHS = (0.42, 0.5, 0.6, 0.8, 1.0)
+NATIVE_LENGTHS = (0.9, 0.95, 1.0, 1.1, 1.25, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 16.0, 25.0)
+NATIVE_SHARES = (0.5, 1.0)
+
 POLARITY = {"nfet": 1, "pfet": -1}
 
 # Tables of a card, each against L, W, Vsb and current per square
@@ -314,6 +326,52 @@ def resistor_deck(corner, kit):
               for length in RESISTOR_LENGTHS]
     lines += ["print " + " ".join(f"r{_resistor_name(length)}" for length in RESISTOR_LENGTHS),
               "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _native_name(width, length):
+    return f"xw{width:g}l{length:g}".replace(".", "p")
+
+
+def native_columns():
+    return [f"i(vm{_native_name(width, length)})" for width in NATIVE_WIDTHS for length in NATIVE_LENGTHS]
+
+
+def native_drains(corner):
+    """The drain voltages of the native deck, half the supply and the supply."""
+    return tuple(round(share * corner.vdd, 4) for share in NATIVE_SHARES)
+
+
+def native_deck(corner, kit):
+    """Drain current of native nfets at zero gate voltage, every size of the grid, the drain
+    stepped from half the supply to the supply."""
+    model_name = DEVICE_LIMITS["native"]["model"]
+    half, supply = native_drains(corner)
+    lines = [
+        f"cowgm fit: {model_name} at zero gate voltage at {corner.name}",
+        corner.header(kit),
+        spice.OPTIONS,
+        "",
+        "* gate, source and body grounded, each drain through its own ammeter",
+        "vd d 0 0",
+    ]
+    for width in NATIVE_WIDTHS:
+        for length in NATIVE_LENGTHS:
+            name = _native_name(width, length)
+            lines += [f"{name} d{name} 0 0 0 {model_name} w={width:g} l={length:g}",
+                      f"vm{name} d d{name} 0"]
+    columns = native_columns()
+    lines += [
+        "",
+        spice.CONTROL_START,
+        "save " + " ".join(columns),
+        f"dc vd {half:g} {supply:g} {supply - half:g}",
+        "wrdata native.txt " + " ".join(columns),
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
 
 
@@ -649,6 +707,37 @@ def read_resistor(output, corner, width, body_mismatch):
     }
 
 
+def read_native(folder, corner):
+    """Drain currents of the native deck as [drain voltage][width][length] in A."""
+    where = f"native nfet at {corner.name}"
+    columns = native_columns()
+    data = spice.table(Path(folder) / "native.txt", columns)
+    drains = np.asarray(data["scale"])
+    expected = np.asarray(native_drains(corner))
+    if len(drains) != len(expected) or np.any(np.abs(drains - expected) > 1e-6):
+        raise CowgmError(f"{where}: the drain steps over {', '.join(f'{value:g}' for value in drains)} V, "
+                         f"not {', '.join(f'{value:g}' for value in expected)} V")
+    currents = np.array([data[column] for column in columns]).reshape(
+        len(NATIVE_WIDTHS), len(NATIVE_LENGTHS), len(expected)).transpose(2, 0, 1)
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        v, w, l = np.argwhere(~np.isfinite(currents) | (currents <= 0))[0]
+        raise CowgmError(f"{where}: W {NATIVE_WIDTHS[w]:g} L {NATIVE_LENGTHS[l]:g} um draws "
+                         f"{currents[v, w, l]:.4g} A with the drain at {expected[v]:g} V")
+    falling = currents[1:] < currents[:-1]
+    if np.any(falling):
+        v, w, l = np.argwhere(falling)[0]
+        raise CowgmError(f"{where}: W {NATIVE_WIDTHS[w]:g} L {NATIVE_LENGTHS[l]:g} um draws less with the "
+                         f"drain at {expected[v + 1]:g} V than at {expected[v]:g} V")
+    return {
+        "model": DEVICE_LIMITS["native"]["model"],
+        "gate_v": 0.0,
+        "widths_um": list(NATIVE_WIDTHS),
+        "lengths_um": list(NATIVE_LENGTHS),
+        "drain_v": [float(value) for value in expected],
+        "current_a": [[[float(f"{value:.6g}") for value in row] for row in plane] for plane in currents],
+    }
+
+
 # Running the decks
 
 @dataclass(frozen=True)
@@ -666,7 +755,7 @@ class Job:
             return f"{self.device_type}_noise"
         if self.kind == "junction":
             return f"{self.device_type}_junction"
-        if self.kind in ("pnp", "resistor"):
+        if self.kind in ("pnp", "resistor", "native"):
             return self.kind
         return "mim"
 
@@ -683,6 +772,8 @@ class Job:
             return f"pnp at {corner}"
         if self.kind == "resistor":
             return f"xhigh_po resistor at {corner}"
+        if self.kind == "native":
+            return f"native nfet at {corner}"
         return f"MIM units at {corner}"
 
 
@@ -697,6 +788,8 @@ def _deck(job, kit):
         return pnp_deck(job.corner, kit, kits.pnp_model(kit))
     if job.kind == "resistor":
         return resistor_deck(job.corner, kit)
+    if job.kind == "native":
+        return native_deck(job.corner, kit)
     return mim_deck(job.corner, kit)
 
 
@@ -707,6 +800,8 @@ def _run(job, kit, runs):
         return read_pnp(folder, job.corner, kits.pnp_model(kit))
     if job.kind == "resistor":
         return read_resistor(output, job.corner, kits.xhigh_po_0p35_width(kit), kits.xhigh_po_mismatch(kit))
+    if job.kind == "native":
+        return read_native(folder, job.corner)
     vt = model.thermal_voltage(job.corner.temp)
     if job.kind == "sweep":
         return read_sweeps(folder, job.device_type, job.corner, job.length, vt)
@@ -721,7 +816,7 @@ def jobs_for(corner):
     jobs = [Job(corner, "sweep", device_type, length)
             for device_type in POLARITY for length in LENGTHS]
     jobs += [Job(corner, kind, device_type) for kind in ("noise", "junction") for device_type in POLARITY]
-    jobs += [Job(corner, "mim"), Job(corner, "pnp"), Job(corner, "resistor")]
+    jobs += [Job(corner, "mim"), Job(corner, "pnp"), Job(corner, "resistor"), Job(corner, "native")]
     return jobs
 
 
@@ -759,6 +854,7 @@ def card_from(corner, kit, results):
         "mim": results[Job(corner, "mim")],
         "pnp": results[Job(corner, "pnp")],
         "resistor": results[Job(corner, "resistor")],
+        "native": results[Job(corner, "native")],
     }
 
 

@@ -12,10 +12,12 @@ KITS = ("sky130A",)
 
 GRID_UM = 0.005
 
-# Drawn limits of the 1.8 V devices, from the kit's device generators
+# Drawn limits of the 1.8 V devices, from the kit's device generators, and of the native nfet,
+# whose lengths end where the kit's model bins end
 DEVICE_LIMITS = {
     "nfet": {"model": "sky130_fd_pr__nfet_01v8", "w": (0.42, 100.0), "l": (0.15, 100.0)},
     "pfet": {"model": "sky130_fd_pr__pfet_01v8", "w": (0.42, 100.0), "l": (0.15, 100.0)},
+    "native": {"model": "sky130_fd_pr__nfet_05v0_nvt", "w": (0.42, 100.0), "l": (0.9, 25.0)},
 }
 
 

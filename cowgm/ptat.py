@@ -3,8 +3,9 @@
 Q1 (one pnp unit) and Q2 (eight in parallel) take equal currents from two pfet sources.
 An nfet-input amplifier drives the pfet gate line pg until P1's drain (Q1's emitter) and
 the top of R sit at one voltage, so R carries VT ln 8 / R. The output mirror is a base leg
-and four binary legs, each leg switched onto iout by an nfet under trim[3:0]. A start-up
-latch pulls pg down while the core is dead and lets go once its pfets conduct.
+and four binary legs, each leg switched onto iout by an nfet under trim[3:0]. The start-up
+compares a copy of the core's current with the current of a native nfet at zero gate voltage,
+and pulls pg down whenever the copy is the smaller, at power-up or at any later time.
 """
 
 import json
@@ -21,7 +22,7 @@ CELL_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 PORTS = ("vdd", "vss", "iout", "trim0", "trim1", "trim2", "trim3")
 # Inner nets labelled in the layout's top cell, so that benches reach them on the extraction
-LABELLED = ("pg", "tail")
+LABELLED = ("pg", "tail", "sense", "kick")
 TRIM_BITS = 4
 
 PNP_MODEL = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
@@ -33,12 +34,11 @@ ROLES = {
     "pair": "nfet",         # the amplifier's input pair
     "tail": "nfet",         # the amplifier's tail and its diode
     "switch": "nfet",       # a trim leg's switch onto iout
-    "sense": "pfet",        # start-up: conducts once the core runs
-    "latch": "nfet",        # start-up: holds sense low while pg sits at vdd and kick is high
-    "inverter_p": "pfet",   # start-up: sense to kick
-    "inverter_n": "nfet",
+    "sense": "pfet",        # start-up: a copy of the core's current onto sense
+    "floor": "native",      # start-up: native nfet at zero gate voltage, pulls sense down
+    "inverter": "pfet",     # start-up: lifts kick once sense has fallen
+    "release": "nfet",      # start-up: pulls kick down once the amplifier's tail line carries current
     "kick": "nfet",         # start-up: pulls pg down
-    "sense_hold": "nfet",   # start-up: gate capacitance that keeps sense low while vdd ramps
     "kick_hold": "pfet",    # start-up: gate capacitance that lets kick follow vdd
 }
 
@@ -218,16 +218,15 @@ def output_parts(sizing):
 
 
 def startup_parts(sizing):
-    """The start-up latch: sense goes high once the pfets conduct, and kick pulls pg down until it does."""
+    """The start-up: U1's copy of the core's current holds sense high against U2, and once the
+    copy is missing, U2 pulls sense down, U3 lifts kick and U5 pulls pg down."""
     return [
         _mos("U1", "sense", sizing, "sense", "pg", "vdd", "vdd"),
-        _mos("U2", "latch", sizing, "sense", "pg", "latch", "vss"),
-        _mos("U3", "latch", sizing, "latch", "kick", "vss", "vss"),
-        _mos("U4", "inverter_p", sizing, "kick", "sense", "vdd", "vdd"),
-        _mos("U5", "inverter_n", sizing, "kick", "sense", "vss", "vss"),
-        _mos("U6", "kick", sizing, "pg", "kick", "vss", "vss"),
-        _mos("U7", "sense_hold", sizing, "vss", "sense", "vss", "vss"),
-        _mos("U8", "kick_hold", sizing, "vdd", "kick", "vdd", "vdd"),
+        _mos("U2", "floor", sizing, "sense", "vss", "vss", "vss"),
+        _mos("U3", "inverter", sizing, "kick", "sense", "vdd", "vdd"),
+        _mos("U4", "release", sizing, "kick", "tail", "vss", "vss"),
+        _mos("U5", "kick", sizing, "pg", "kick", "vss", "vss"),
+        _mos("U6", "kick_hold", sizing, "vdd", "kick", "vdd", "vdd"),
     ]
 
 

@@ -678,8 +678,8 @@ in "ptat_bias".
      - A start-up latch whose ``sense`` node is held low by leakage alone stayed dead
        at ss -40 C, where the junction leakage is about 1 fA, and at every corner once
        ``gmin`` was 1e-12. During a ramp, ``sense`` also rose with ``vdd`` by coupling.
-     - ``sense`` is pulled low by U2 and U3 while ``pg`` is high and ``kick`` set; U7
-       holds ``sense`` and U8 lets ``kick`` follow ``vdd`` during the ramp.
+     - ``sense`` is pulled low by a native nfet, which still conducts at zero gate
+       voltage when cold; U6 lets ``kick`` follow ``vdd`` during the ramp.
      - Both starts at the eight corners in the development runs recorded in
        "ptat_bias"; the startup bench in CI.
    * - PB5
@@ -698,3 +698,9 @@ in "ptat_bias".
        supply's current alternated by about plus and minus 100 nA.
      - Every transient bench of ptat_bias uses Gear integration.
      - Every ptat_bias bench in CI.
+   * - PB7
+     - high
+     - A core stopped with the supply up restarted only through ``gmin``: 26 to 59 ms on
+       the extraction.
+     - U1's copy of the core's current is weighed against a native nfet's at all times.
+     - The restart row in CI; ``startup_one_shot``.

@@ -792,6 +792,25 @@ test with ``pytest -s``.
      - +0.9 %
      - not run
 
+The native nfet
+---------------
+
+The start-up of ``ptat_bias`` pulls its ``sense`` node down with a native nfet
+(``sky130_fd_pr__nfet_05v0_nvt``) whose gate, source and body sit at 0 V, so every
+card also holds a ``native`` entry: the device's drain current at zero gate voltage,
+with the drain at half the corner's supply and at the supply, for W of 0.42, 0.5,
+0.6, 0.8 and 1 um and 14 lengths from 0.9 um to 25 um, where the kit's model bins end.
+The current is not a current per square. Narrow devices carry more for their width,
+and below about 1.25 um of length the kit's model jumps between bins, so the grid is
+dense there. ``card.native.current(w, l, vds=None)`` interpolates log current in log W
+and log L, takes the drain at one of the two fitted voltages (the supply when not
+given), and refuses a size outside the grid. Between the grid's points it stays within
+6 % of ngspice from L 1.25 um up and within 11 % below that. The entry is read when
+first asked for, as the pnp's is.
+
+At W 0.42 and L 8 the current runs from 0.6 pA at ss and -40 C to 1.6 nA at ff and
+85 C, about 0.1 nA at tt.
+
 Running the fit
 ---------------
 

@@ -14,9 +14,9 @@ difference of the two emitter-base voltages:
 
 where n is the pnp's emission coefficient (1.03 in the cards). The output mirror is a
 base leg and four binary-weighted legs, each switched onto ``iout`` by an nfet under
-``trim[3:0]``. A start-up latch pulls ``pg`` down while the core carries no current and
-lets go once it does. The core stays purely PTAT, with no VBE / R' branch (finding R3
-below).
+``trim[3:0]``. A start-up pulls ``pg`` down whenever the core carries no current, at
+power-up or at any later time, and draws only a small standing current once the core
+runs. The core stays purely PTAT, with no VBE / R' branch (finding R3 below).
 
 Ports
 -----
@@ -42,9 +42,9 @@ Ports
      - input
      - ``trim[3:0]``, ``trim3`` the most significant; a 1 (``vdd``) adds its leg
 
-The inner nets ``pg`` (the pfet gate line) and ``tail`` (the amplifier's tail line)
-carry labels in the layout's top cell, so that the start-up bench reaches them on the
-extracted netlist and under a layout fault.
+The inner nets ``pg`` (the pfet gate line), ``tail`` (the amplifier's tail line) and the
+start-up's ``sense`` and ``kick`` carry labels in the layout's top cell, so that the
+start-up bench reaches them on the extracted netlist and under a layout fault.
 
 Circuit
 -------
@@ -62,23 +62,39 @@ voltage of ``pg`` and the pair's drains see the same voltage. That removes the
 systematic offset that a load of another density gave (0.65 mV at -40 C, 1.5 % of the
 current there), which had pulled the temperature ratio down to 1.45.
 
-The start-up is a latch of four small devices and two gate capacitors. While ``pg`` sits
-at ``vdd``, U2 and U3 hold ``sense`` low, the inverter U4, U5 drives ``kick`` high and U6
-pulls ``pg`` down. Once the pfets conduct, U1 lifts ``sense`` to ``vdd``, ``kick`` falls,
-and U3 opens the pull-down, so the latch draws no current while the core runs. U7 holds
-``sense`` and U8 lets ``kick`` follow ``vdd`` while the supply ramps, so that the latch
-starts in its set state. Two points are worth knowing. Without U7 and U8, ``sense`` rose
-with ``vdd`` by coupling at ss and -40 C and the core stayed dead. And a start-up that
-relies on leakage to hold ``sense`` low works only as long as the leakage beats the
-simulator's ``gmin``: at ss and -40 C the junction leakage is about 1 fA, and a first
-draft stayed dead at ``gmin`` 1e-12.
+The start-up compares two currents on the node ``sense``. U1, a small pfet on the gate
+line, copies the core's current onto ``sense``, and U2, a native nfet
+(``nfet_05v0_nvt``, W 0.8 L 16) with its gate at ``vss``, draws its own small current
+from it all the time. While the core runs, U1's copy is the larger, so ``sense`` sits
+within 10 mV of ``vdd`` (the most at ff and 85 C), U3 is off and U4, whose gate is on
+the amplifier's tail line, holds ``kick`` at ``vss``. Whenever the core carries no current, U1 is off and U2
+pulls ``sense`` down. U3 then lifts ``kick`` and U5 pulls ``pg`` down until the pfets
+conduct. As the core comes up, the tail line rises, U1 lifts ``sense`` again and U4
+pulls ``kick`` down, so U5 lets go. U6, a large gate capacitor (W 10 L 10), lifts
+``kick`` with ``vdd`` while the supply rises, so that every power-up and every return of
+the supply kicks the core. A dip needs it: at 0.5 V the core keeps about 0.2 % of its
+current, U1's copy of that still beats U2 when cold, and with a kick hold of W 4 L 4 the
+core at ss and -40 C came back only 13.8 ms after the supply on the extraction.
 
-The latch gives the DC operating point more than one solution: ``op`` can settle with
-``kick`` half on and the core at 2 uA. Every bench therefore powers the block up with a
-100 us ramp from every node at 0 and reads it after 2 ms, when it has settled to within
-1e-5 at all eight corners. The transients use Gear integration, because trapezoidal
-integration rings on nanoampere currents over milliseconds (alternately plus and minus
-100 nA on the supply's current).
+The pull-down on ``sense`` is a native device because nothing else in the kit still
+conducts at zero gate voltage when cold. At ss and -40 C the native device draws about
+2 pA, where a thin-oxide nfet leaks about 10 fA, under the simulator's ``gmin`` and any
+real junction leakage. The price is the standing current that the native device draws
+through U1 while the core runs, which grows with temperature (see "Sizing" for each
+corner). A wide, long device keeps more of its current when cold for its current when
+hot: W 0.8 L 16 draws 2.0 pA at ss and -40 C and 2.1 nA at ff and 85 C, where W 0.42 L 8
+draws 0.62 pA and 1.6 nA. Its current also sets how soon a dead core is noticed:
+``sense`` must fall by about 0.7 V before U3 conducts. That is quick where the device is
+warm, and takes about 2.5 ms at ss and -40 C, where the restart is slowest (see
+"Characterisation").
+
+ngspice's operating point lands on the running state: on the
+extraction at tt, ss and ff (ngspice ``op`` of the run folders of the sign-off below)
+and on the schematic at all eight corners. The benches still power the block up with
+a 100 us ramp from every node at 0 and read it after 2 ms, as a part is powered up.
+The transients use Gear integration, because trapezoidal integration rings on
+nanoampere currents over milliseconds (alternately plus and minus 100 nA on the
+supply's current).
 
 Sizing
 ------
@@ -97,9 +113,15 @@ order:
    units that brings the output's sigma under the iout_mismatch row's limit over its
    margin, with the supply current under its row and every device of the current path
    at least 4 VT in saturation at the limits file's three corners.
-4. It predicts the output, the supply current, Q1's emitter, the gate line and the
-   saturation margins at every corner of the design file, and the output's ratio of
-   85 C over -40 C at the three corners' processes and supplies.
+4. The start-up is checked at the same corners: U1's copy of the core's current, with
+   its gate at the core's source-gate voltage and its drain at half the supply, must
+   carry at least ``margins.startup_release`` (3) times U2's current, or ``sense``
+   could stay low and the start-up pull the running core's gate line down. U2's current
+   comes from the card's ``native`` entry and is added to the supply current.
+5. It predicts the output, the supply current, Q1's emitter, the gate line, the
+   saturation margins and the start-up's two currents at every corner of the design
+   file, and the output's ratio of 85 C over -40 C at the three corners' processes and
+   supplies.
 
 The design file's sizing gives R as 16 segments of 93.88 um and an amplifier load of
 four units, with a tail mirror of eight. The output's sigma over mean is predicted at
@@ -108,12 +130,56 @@ the amplifier's offset (0.66 mV, 1.19 % of the output) and the output leg agains
 (0.76 %) make most of it. The least saturation margin is 6.1 VT, the amplifier's tail
 at ss.
 
+The start-up's standing current and U1's margin over it (design/ptat_bias/
+prediction.json) show where the native device's temperature dependence lands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - corner
+     - U2, standing (nA)
+     - U1's copy (nA)
+     - U1 / U2
+   * - tt
+     - 0.180
+     - 5.14
+     - 28.5
+   * - ss
+     - 0.697
+     - 5.57
+     - 7.99
+   * - ff
+     - 0.0125
+     - 4.56
+     - 365
+   * - ss_cold (not held)
+     - 0.0020
+     - 2.87
+     - 1400
+   * - ff_hot_1v62 (not held)
+     - 2.12
+     - 8.49
+     - 4.01
+   * - ff_hot (not held)
+     - 2.13
+     - 7.47
+     - 3.51
+
+The margin is least at ff and 85 C, where the native device draws the most; every
+corner of the design file keeps it over 3. The standing current adds 0.18 nA to the
+supply at tt and 0.70 nA at ss, and 2.1 nA at ff and 85 C, where the supply reaches
+29.2 nA at 1.62 V with res and cap low.
+
 Predictions against ngspice
 ---------------------------
 
 Each kind of prediction is compared once with ngspice of the block's netlist in
 ``tests/test_against_ngspice_ptat.py``, powered up as the benches do. The figures below
-are from that file's run on 2026-12-24.
+are from that file's run on 2026-12-24, except the supply current and the start-up's
+two currents: those are from its run on 2026-12-25 at
+commit COMMIT_OF_RUN (the supply current from an ngspice ``op`` of the same netlist, which
+lands on the running state).
 
 .. list-table::
    :header-rows: 1
@@ -131,9 +197,19 @@ are from that file's run on 2026-12-24.
      - 2 %
    * - supply current (nA)
      - tt / ss
-     - 19.44 / 20.12
-     - 19.46 / 20.12
+     - 19.62 / 20.82
+     - 19.63 / 20.81
      - 3 %
+   * - start-up's standing current, U2 (nA)
+     - tt / ss
+     - 0.1803 / 0.697
+     - 0.1802 / 0.6969
+     - 5 %
+   * - U1's copy, drain at half the supply (nA)
+     - tt / ss
+     - 5.14 / 5.569
+     - 5.137 / 5.563
+     - 5 %
    * - Q1's emitter (V)
      - tt / ss
      - 0.5402 / 0.4054
@@ -168,7 +244,7 @@ are from that file's run on 2026-12-24.
 The common node sets the amplifier tail's margin, and with the emitter and the gate
 line it is the headroom the sizer checks. The sigma's tolerance allows for the
 sampling error of 40 samples (about 11 %) and still catches a factor of 2. Signoff's
-own 40 samples on the extraction read 1.67 %, 13 % above the prediction.
+own 40 samples on the extraction read 1.59 %, 7 % above the prediction.
 
 Temperature and the resistor
 ----------------------------
@@ -232,10 +308,16 @@ helpers for the pfet array, the pnp array, the resistor and the risers). The blo
   spread evenly along a unit order that snakes through the rows, so every group's
   centroid sits near the middle, and each PA unit stands next to a PB unit;
 - the 3 x 3 pnp array with Q1 in the centre (one kit array with shared collector rings),
-  the input pair as one two-finger nfet sharing its source, and the small devices.
+  the input pair as one two-finger nfet sharing its source, and the small devices on
+  shelves. A device no taller than half a shelf stands in a bay beside the shelf's
+  taller members, so U1, U2 and U3 sit beside the large U6. The shelves' height is the
+  least at which every small device fits, so the outline does not depend on the pnp
+  count. The native nfet U2 is the only thick-oxide device, and the layout refuses to
+  place its hvi within 0.7 um of a thin-oxide n-well, or its diffusion within 0.825 um
+  of one (Magic's hvi.5 rules).
 
 Every net reaches a met4 bus over the pfet array by met3 risers. The ports and the inner
-nets ``pg`` and ``tail`` are labelled on met4 in the top cell, and ``vss`` is the only
+nets ``pg``, ``tail``, ``sense`` and ``kick`` are labelled on met4 in the top cell, and ``vss`` is the only
 net that taps the substrate. Magic extracts each unit as its own W 4 L 8 device.
 
 Benches
@@ -280,13 +362,14 @@ a known supply slope, and trim tables whose largest step comes first or last.
 Sign-off
 --------
 
-``signoff run signoff/ptat_bias.toml`` on 2026-12-24, on the code of commit 2503500,
-ended in ``SIGNOFF PASS``, and again at commit aa5ce98 with the same figures to the last
-digit: DRC, LVS, extraction, the rebuilt views and every row at tt,
-ss and ff on the extraction, with both planted faults caught. ``startup_removed``
-(the latch deleted from the topology, so from schematic, netlist and layout) fails
-``spec:startup``, and ``q2_one_unit`` (Q2 drawn with one unit) fails ``lvs`` and
-``spec:ptat_ratio``.
+``signoff run signoff/ptat_bias.toml`` on 2026-12-25 at commit 08cd863 ended in
+``SIGNOFF PASS``: DRC, LVS, extraction, the rebuilt views and every row at tt, ss and ff
+on the extraction, with the four planted faults caught. ``startup_removed`` (U5, the
+start-up's pull-down on ``pg``, left out of schematic, netlist and layout) fails
+``spec:startup`` with 5000 us at all three corners. ``startup_one_shot`` (a start-up
+latch that acts only after a power-up from 0 V, in place of U1 to U6) fails
+``spec:restart`` with 25,856 to 59,045 us. ``q2_one_unit`` (Q2 drawn with one unit) fails
+``lvs`` and ``spec:ptat_ratio`` (1.694 at ff).
 
 .. list-table::
    :header-rows: 1
@@ -298,9 +381,9 @@ ss and ff on the extraction, with both planted faults caught. ``startup_removed`
      - ff
      - limit
    * - supply current (nA)
-     - 19.46
-     - 20.17
-     - 17.91
+     - 19.55
+     - 20.48
+     - 17.92
      - at most 30
    * - output (nA)
      - 5.017
@@ -318,9 +401,14 @@ ss and ff on the extraction, with both planted faults caught. ``startup_removed`
      - 0.0080
      - at most 3
    * - start-up (us)
-     - 233
-     - 192
-     - 325
+     - 258
+     - 447
+     - 683
+     - at most 2000
+   * - restart (us)
+     - 305
+     - 239
+     - 879
      - at most 2000
    * - lowest code over nominal
      - 0.6667
@@ -343,7 +431,7 @@ ss and ff on the extraction, with both planted faults caught. ``startup_removed`
      - 1
      - at least 1
    * - output's sigma over mean, 40 samples at tt
-     - 0.0167
+     - 0.0159
      -
      -
      - at most 0.02
@@ -354,4 +442,4 @@ ss and ff on the extraction, with both planted faults caught. ``startup_removed`
      - at most 8000
 
 The crossings, where the untrimmed output leaves its row, are in "Characterisation".
-The datasheet ("ptat_bias datasheet") is drawn from the run at aa5ce98.
+The datasheet ("ptat_bias datasheet") is drawn from the run at 08cd863.

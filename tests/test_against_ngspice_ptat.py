@@ -91,6 +91,38 @@ def test_headroom_voltages(design, runs, label):
     assert figures.margins["amplifier tail"] * vt == pytest.approx(common, rel=0.2)
 
 
+STARTUP = re.compile(r"^startup (\S+) (\S+) (\S+) (\S+) (\S+)$", re.MULTILINE)
+
+
+@pytest.mark.parametrize("label", ["tt", "ss"])
+def test_start_up_standing_and_sense_currents(design, tmp_path, label):
+    """U2's current in the running block, which the supply adds, and the current of U1's size with its
+    gate on the running block's pg and its drain at half the supply, which must exceed U2's."""
+    targets, _ = design
+    figures = predicted(design, label)
+    corner = figures.corner
+    sizing = ptat.load(REPO / "design" / "ptat_bias" / "sizing.json")
+    netlist = tmp_path / "ptat_bias.spice"
+    netlist.write_text(bias_netlist.netlist(sizing))
+    sense = targets.devices["sense"]
+    assert targets.trim.nominal == 6, "the deck drives code 6 with trim1 and trim2"
+    deck = Template((CASES / "against_ngspice_ptat_startup.sp").read_text()).substitute(
+        corner=corner.name, header=corner.header(KIT), netlist=netlist, vdd=corner.vdd,
+        load_w=targets.load[0], load_l=targets.load[1], sense_w=sense.w, sense_l=sense.l)
+    output = spice.run(deck, tmp_path, KIT, name="startup")
+    found = STARTUP.findall(output)
+    assert len(found) == 1, output[-2000:]
+    floor, copy, sense_v, kick_v, gate_v = map(float, found[0])
+    print(f"{label}: U2 {floor * 1e9:.4g} nA (predicted {figures.standing * 1e9:.4g}), U1's copy {copy * 1e9:.4g} nA "
+          f"(predicted {figures.sense * 1e9:.4g}), sense {sense_v:.4f} V, kick {kick_v:.4f} V")
+    # the running point the prediction takes: sense near the supply, so U2's drain sits at it, and kick low
+    assert sense_v > corner.vdd - 0.05 and kick_v < 0.05
+    assert figures.gate_line == pytest.approx(gate_v, abs=0.003)
+    assert figures.standing == pytest.approx(floor, rel=0.05)
+    assert figures.sense == pytest.approx(copy, rel=0.05)
+    assert figures.release == pytest.approx(copy / floor, rel=0.1)
+
+
 SAMPLE = re.compile(r"^sample (\d+) (\S+)$", re.MULTILINE)
 SAMPLES = 40
 # The sampling error of a 40-sample sigma is about 11 %; the fault to catch is a factor of 2.

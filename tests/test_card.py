@@ -44,6 +44,25 @@ RESISTOR = {
     "head_ohm": -212.925,
     "body_mismatch_um": 0.0464,
 }
+NATIVE_WIDTHS = [0.42, 1.0]
+NATIVE_LENGTHS = [1.0, 4.0, 25.0]
+NATIVE_DRAINS = [0.9, 1.8]
+
+
+def native_current(drain, w, l):
+    """A made-up native nfet: 1e-10 A at W 0.42 L 4 with the drain at the supply, bending in W and L."""
+    return 1e-10 * (w / 0.42) ** 2.0 * (4.0 / l) ** 1.2 * (1 + 0.1 * drain)
+
+
+NATIVE = {
+    "model": "sky130_fd_pr__nfet_05v0_nvt",
+    "gate_v": 0.0,
+    "widths_um": NATIVE_WIDTHS,
+    "lengths_um": NATIVE_LENGTHS,
+    "drain_v": NATIVE_DRAINS,
+    "current_a": [[[native_current(drain, w, l) for l in NATIVE_LENGTHS] for w in NATIVE_WIDTHS]
+                  for drain in NATIVE_DRAINS],
+}
 TOO_LARGE = (1 + card.V0_JUMP) * 1.01
 SMALL_ENOUGH = (1 + card.V0_JUMP) * 0.99
 
@@ -92,6 +111,7 @@ def card_data(tables=None, windows=None):
         "mim": {"unit_20um_f": 8.12045e-13, "unit_10um_f": 2.06045e-13, "area_f_per_um2": 2e-15, "dw_um": 0.15},
         "pnp": copy.deepcopy(PNP),
         "resistor": copy.deepcopy(RESISTOR),
+        "native": copy.deepcopy(NATIVE),
     }
 
 
@@ -615,9 +635,93 @@ def test_garbled_pnp_or_resistor_entry_is_refused(tmp_path, change, entry, probl
 
 def test_card_without_pnp_and_resistor_still_serves_the_filter(tmp_path):
     data = card_data()
-    del data["pnp"], data["resistor"]
+    del data["pnp"], data["resistor"], data["native"]
     loaded_card = loaded(tmp_path, data)
     assert loaded_card.device("nfet").kappa(1.0, 1.0, ids_at(1.0, 1.0, -10.0), 0.0) > 0
     assert loaded_card.mim_capacitance(20.0, 20.0) > 0
     with pytest.raises(CowgmError, match="has no pnp entry"):
         loaded_card.pnp
+
+
+# native nfet entry
+
+@pytest.mark.parametrize("drain", [0, 1])
+def test_native_current_at_grid_points(tmp_path, drain):
+    native = loaded(tmp_path).native
+    for w, l in itertools.product(NATIVE_WIDTHS, NATIVE_LENGTHS):
+        vds = NATIVE_DRAINS[drain]
+        assert native.current(w, l, vds) == pytest.approx(native_current(vds, w, l), rel=1e-12, abs=0)
+
+
+def test_native_current_takes_the_supply_by_default(tmp_path):
+    native = loaded(tmp_path).native
+    assert native.current(0.42, 4.0) == pytest.approx(native_current(1.8, 0.42, 4.0), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("halves", [("W",), ("L",), ("W", "L")])
+def test_native_current_interpolates_in_log_w_and_log_l(tmp_path, halves):
+    native = loaded(tmp_path).native
+    w = math.sqrt(0.42 * 1.0) if "W" in halves else 0.42
+    l = math.sqrt(4.0 * 25.0) if "L" in halves else 4.0
+    # the made-up current is a power of W and of L, which log-log interpolation carries exactly
+    assert native.current(w, l) == pytest.approx(native_current(1.8, w, l), rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("w, l, kept", [
+    (0.42, 1.0, True), (1.0, 25.0, True),
+    (0.42 * (1 - 1e-4), 4.0, False), (1.0 * (1 + 1e-4), 4.0, False),
+    (0.6, 1.0 * (1 - 1e-4), False), (0.6, 25.0 * (1 + 1e-4), False),
+])
+def test_native_current_just_outside_the_grid_is_refused(tmp_path, w, l, kept):
+    native = loaded(tmp_path).native
+    if kept:
+        assert native.current(w, l) > 0
+    else:
+        label = "W" if not 0.42 <= w <= 1.0 else "L"
+        span = "0.42 to 1 um" if label == "W" else "1 to 25 um"
+        with pytest.raises(CowgmError, match=f"native entry: {label} = [0-9.]+ um is outside the fitted {span}"):
+            native.current(w, l)
+
+
+@pytest.mark.parametrize("w, l, vds, problem", [
+    (0.42, 4.0, 1.2, "a drain at 1.2 V is not one of the fitted 0.9, 1.8 V"),
+    (0.0, 4.0, None, "W 0.0 is not a positive number"), (0.42, math.nan, None, "L nan is not a positive number"),
+    ("0.42", 4.0, None, "W '0.42' is not a positive number"),
+])
+def test_native_current_refuses_bad_arguments(tmp_path, w, l, vds, problem):
+    with pytest.raises(CowgmError, match=problem):
+        loaded(tmp_path).native.current(w, l, vds)
+
+
+def native_currents(change):
+    def edit(data):
+        currents = data["native"]["current_a"]
+        change(currents)
+    return edit
+
+
+@pytest.mark.parametrize("change, problem", [
+    (drop("native"), "has no native entry; fit its corner again"),
+    (set_key(["native"], [1e-10]), "native entry is garbled, list in place of a table"),
+    (set_key(["native", "model"], "sky130_fd_pr__nfet_01v8"), "its model is 'sky130_fd_pr__nfet_01v8'"),
+    (set_key(["native", "gate_v"], 0.1), "gate_v is 0.1, not the 0 V"),
+    (drop("native", "gate_v"), "gate_v is None"),
+    (set_key(["native", "widths_um"], [1.0, 0.42]), "widths_um must rise"),
+    (set_key(["native", "lengths_um"], [1.0, "4.0", 25.0]), "lengths_um must be a list of positive numbers"),
+    (set_key(["native", "drain_v"], [0.9, 1.62]), r"drain_v \[0.9, 1.62\] does not hold the corner's supply of 1.8 V"),
+    (drop("native", "current_a"), "current_a must hold 2 x 2 x 3 positive numbers"),
+    (native_currents(lambda currents: currents.pop()), "current_a must hold 2 x 2 x 3"),
+    (native_currents(lambda currents: currents[1][0].pop()), "current_a must hold 2 x 2 x 3"),
+    (native_currents(lambda currents: currents[0][1].__setitem__(2, 0.0)), "current_a must hold 2 x 2 x 3 positive"),
+    (native_currents(lambda currents: currents[0][1].__setitem__(2, "1e-10")), "current_a must hold"),
+    (native_currents(lambda currents: currents[1][1].__setitem__(0, True)), "current_a must hold"),
+    (native_currents(lambda currents: currents[1][1].__setitem__(0, math.inf)), "current_a must hold"),
+])
+def test_garbled_or_missing_native_entry_is_refused(tmp_path, change, problem):
+    data = card_data()
+    change(data)
+    path = write_card(tmp_path, data)
+    loaded_card = card.load(path)
+    with pytest.raises(CowgmError, match=problem) as refusal:
+        loaded_card.native
+    assert f"model card {path}" in str(refusal.value) and "native entry" in str(refusal.value)

@@ -574,7 +574,7 @@ def test_jobs_include_junction_of_each_device():
     junctions = [job for job in jobs if job.kind == "junction"]
     assert sorted(job.device_type for job in junctions) == ["nfet", "pfet"]
     assert sorted(job.folder_name for job in junctions) == ["nfet_junction", "pfet_junction"]
-    assert len(jobs) == 2 * len(fit.LENGTHS) + 7
+    assert len(jobs) == 2 * len(fit.LENGTHS) + 8
 
 
 def test_jobs_include_pnp_and_resistor():
@@ -582,6 +582,95 @@ def test_jobs_include_pnp_and_resistor():
     assert [job.folder_name for job in jobs if job.kind in ("pnp", "resistor")] == ["pnp", "resistor"]
     assert {job.description for job in jobs if job.kind in ("pnp", "resistor")} == {
         f"pnp at {CORNER.name}", f"xhigh_po resistor at {CORNER.name}"}
+
+
+def test_jobs_include_native():
+    jobs = [job for job in fit.jobs_for(CORNER) if job.kind == "native"]
+    assert [(job.folder_name, job.description) for job in jobs] == [("native", f"native nfet at {CORNER.name}")]
+
+
+# native nfet
+
+NATIVE_SHAPE = (len(fit.NATIVE_SHARES), len(fit.NATIVE_WIDTHS), len(fit.NATIVE_LENGTHS))
+
+
+def native_table():
+    """Made-up drain currents as [drain][width][length]: 1e-10 A at W 0.42 L 8 at the supply."""
+    drains = np.asarray(fit.native_drains(CORNER))[:, None, None]
+    widths = np.asarray(fit.NATIVE_WIDTHS)[None, :, None]
+    lengths = np.asarray(fit.NATIVE_LENGTHS)[None, None, :]
+    return 1e-10 * (widths / 0.42) ** 2 * (8.0 / lengths) * np.exp((drains - CORNER.vdd) / 10)
+
+
+def write_native(folder, currents=None, drains=None, columns=None):
+    currents = native_table() if currents is None else currents
+    drains = fit.native_drains(CORNER) if drains is None else drains
+    columns = fit.native_columns() if columns is None else columns
+    lines = ["v-sweep " + " ".join(columns)]
+    for drain, plane in zip(drains, currents):
+        lines.append(" ".join(f"{value:.12e}" for value in (drain, *plane.ravel()[:len(columns)])))
+    (folder / "native.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_native_grid_spans_the_kit_lengths():
+    low, high = kit.DEVICE_LIMITS["native"]["l"]
+    assert (fit.NATIVE_LENGTHS[0], fit.NATIVE_LENGTHS[-1]) == (low, high)
+    assert (fit.NATIVE_WIDTHS[0], fit.NATIVE_WIDTHS[-1]) == (0.42, 1.0)
+    assert fit.native_drains(CORNER) == (0.9, 1.8)
+
+
+def test_native_deck_grounds_gate_source_and_body():
+    deck = fit.native_deck(CORNER, "sky130A").splitlines()
+    for width in fit.NATIVE_WIDTHS:
+        for length in fit.NATIVE_LENGTHS:
+            name = f"xw{width:g}l{length:g}".replace(".", "p")
+            assert f"{name} d{name} 0 0 0 sky130_fd_pr__nfet_05v0_nvt w={width:g} l={length:g}" in deck
+            assert f"vm{name} d d{name} 0" in deck
+    assert "dc vd 0.9 1.8 0.9" in deck and "set num_threads=1" in deck
+
+
+def test_read_native_keeps_every_size_and_drain(tmp_path):
+    write_native(tmp_path)
+    native = fit.read_native(tmp_path, CORNER)
+    assert native["model"] == "sky130_fd_pr__nfet_05v0_nvt" and native["gate_v"] == 0.0
+    assert native["drain_v"] == [0.9, 1.8]
+    assert (native["widths_um"], native["lengths_um"]) == (list(fit.NATIVE_WIDTHS), list(fit.NATIVE_LENGTHS))
+    assert np.asarray(native["current_a"]).shape == NATIVE_SHAPE
+    assert np.asarray(native["current_a"]).ravel() == pytest.approx(native_table().ravel(), rel=1e-5, abs=0)
+    assert native["current_a"][1][0][fit.NATIVE_LENGTHS.index(8.0)] == pytest.approx(1e-10, rel=1e-6)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-12])
+def test_read_native_refuses_current_that_is_not_positive(tmp_path, value):
+    currents = native_table()
+    currents[1, 2, 3] = value
+    write_native(tmp_path, currents)
+    with pytest.raises(CowgmError, match=f"W {fit.NATIVE_WIDTHS[2]:g} L {fit.NATIVE_LENGTHS[3]:g} um draws .* "
+                                         f"with the drain at 1.8 V"):
+        fit.read_native(tmp_path, CORNER)
+
+
+def test_read_native_refuses_current_falling_with_the_drain(tmp_path):
+    currents = native_table()
+    currents[0, 4, 0] = currents[1, 4, 0] * 1.01
+    write_native(tmp_path, currents)
+    with pytest.raises(CowgmError, match="W 1 L 0.9 um draws less with the drain at 1.8 V than at 0.9 V"):
+        fit.read_native(tmp_path, CORNER)
+
+
+@pytest.mark.parametrize("drains", [(0.9,), (0.9, 1.62), (0.8, 1.8)])
+def test_read_native_refuses_other_drain_steps(tmp_path, drains):
+    write_native(tmp_path, native_table()[:len(drains)], drains)
+    with pytest.raises(CowgmError, match="the drain steps over .* V, not 0.9, 1.8 V"):
+        fit.read_native(tmp_path, CORNER)
+
+
+def test_read_native_refuses_missing_file_or_column(tmp_path):
+    with pytest.raises(CowgmError, match="ngspice wrote no"):
+        fit.read_native(tmp_path, CORNER)
+    write_native(tmp_path, columns=fit.native_columns()[:-1])
+    with pytest.raises(CowgmError, match="native.txt has columns"):
+        fit.read_native(tmp_path, CORNER)
 
 
 # pnp

@@ -77,3 +77,6 @@ def test_fit_one_corner(tmp_path, capsys):
     assert 1.0 < loaded.pnp.emission < 1.1 and loaded.pnp.misfit_mv < 2.0
     assert 0.4 < loaded.pnp.veb(5e-9) < 0.6 and 0 < loaded.pnp.veb_sigma(5e-9) < 1e-3
     assert 5e3 < loaded.resistor.sheet_per_um < 1e4 and abs(loaded.resistor.head_ohm) < 1e3
+    native = loaded.native
+    assert 1e-11 < native.current(0.42, 8.0, 0.9) < native.current(0.42, 8.0) < 1e-9
+    assert native.current(1.0, 8.0) > native.current(0.42, 8.0) > native.current(0.42, 25.0)

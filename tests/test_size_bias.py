@@ -5,7 +5,7 @@ import re
 import pytest
 
 from conftest import REPO, judge_case
-from cowgm import CowgmError, ptat, read_toml
+from cowgm import CowgmError, card, ptat, read_toml
 from cowgm.size import bias, spec_row
 
 DESIGN = REPO / "design" / "ptat_bias.toml"
@@ -102,6 +102,65 @@ def test_headroom_is_checked_at_every_held_corner(targets, sized):
     assert min(margins, key=margins.get) == "ss"
 
 
+# the start-up
+
+def test_standing_current_is_added_to_the_supply(targets, sized):
+    design = sized.design
+    floor = targets.devices["floor"]
+    for figures, corner in zip(sized.figures, targets.corners):
+        native = card.for_corner(corner, targets.models).native
+        # U2 with its drain at the corner's supply, as sense sits while the core runs
+        assert figures.standing == native.current(floor.w, floor.l, corner.vdd)
+        mirror = figures.core / design["units"]["source"] * bias.supply_units(design, targets.trim)
+        assert figures.supply == pytest.approx(mirror + figures.standing, rel=1e-12, abs=0), figures.label
+        assert figures.standing > 0
+
+
+def test_sense_copy_at_the_core_source_gate_voltage(targets, sized):
+    sense = targets.devices["sense"]
+    for figures, corner in zip(sized.figures, targets.corners):
+        pfet = card.for_corner(corner, targets.models).device("pfet")
+        source_gate = corner.vdd - figures.gate_line
+        assert figures.sense == pytest.approx(pfet.current(sense.w, sense.l, source_gate, 0.0), rel=1e-9)
+        assert figures.release == figures.sense / figures.standing
+
+
+def test_start_up_release_just_past_the_margin(targets, sized):
+    # held at the limits file's corners only: the corners beyond are predicted, and may sit lower
+    held = sized.figures[:targets.checked]
+    tightest = min(held, key=lambda figures: figures.release)
+    assert tightest.label == "ss"
+    assert all(figures.release >= targets.startup_release for figures in held)
+    just_inside = bias.size(dataclasses.replace(targets, startup_release=tightest.release * 0.999))
+    assert just_inside.design == sized.design
+    just_past = dataclasses.replace(targets, startup_release=tightest.release * 1.001)
+    with pytest.raises(CowgmError, match=rf"the start-up's sense copy U1 carries [0-9.]+ nA at ss, "
+                                         rf"{tightest.release:.3g} times the [0-9.]+ nA of the floor U2"):
+        bias.size(just_past)
+
+
+def test_missing_native_entry_in_a_card_is_refused(tmp_path, targets):
+    models = tmp_path / "models"
+    models.mkdir()
+    for path in targets.models.glob("*.json"):
+        data = json.loads(path.read_text())
+        del data["native"]
+        (models / path.name).write_text(json.dumps(data))
+    with pytest.raises(CowgmError, match="no native entry"):
+        bias.size(dataclasses.replace(targets, models=models))
+
+
+def test_prediction_writes_the_start_up_at_every_corner(tmp_path, targets, sized):
+    bias.write(sized, targets, tmp_path)
+    corners = json.loads((tmp_path / "prediction.json").read_text())["corners"]
+    assert list(corners) == targets.labels
+    for figures in sized.figures:
+        startup = corners[figures.label]["startup"]
+        assert startup == {"standing_na": pytest.approx(figures.standing * 1e9, rel=1e-3),
+                           "sense_na": pytest.approx(figures.sense * 1e9, rel=1e-3),
+                           "release": pytest.approx(figures.release, rel=5e-3)}
+
+
 # over temperature
 
 def test_ideal_ratio_by_hand():
@@ -145,6 +204,8 @@ def test_ratio_needs_both_ends(tmp_path):
     ((r"^nominal_code = .*$", "nominal_code = 16"), "nominal_code"),
     ((r"^unit = .*$", 'unit = {type = "nfet", w = 4.0, l = 8.0}'), "devices.unit"),
     ((r"^kick = .*\n", ""), "lacks kick"),
+    ((r"^startup_release = .*\n", ""), "margins.startup_release must be a positive number, not None"),
+    ((r"^startup_release = .*$", "startup_release = 0"), "margins.startup_release"),
 ])
 def test_garbled_design_file_is_refused(edit, named, tmp_path):
     with pytest.raises(CowgmError, match=re.escape(named)):

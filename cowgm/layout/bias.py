@@ -5,18 +5,19 @@ middle, and the pnp square, the amplifier's input pair and the small devices sha
 top. Every net runs on a met4 bus over the pfet array, reached by met3 risers.
 """
 
+import itertools
 import os
 import shutil
 import tempfile
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
 from cowgm import CowgmError, ptat, resolve
 from cowgm.layout import devices, pfet_array, pnp_array, resistor
-from cowgm.layout.devices import merged_boxes, read_flat, read_device, transistor_call
-from cowgm.layout.risers import Pin, Router, bus_levels, route
+from cowgm.layout.devices import RING_SIDE, check_thick_oxide, merged_boxes, read_flat, read_device, transistor_call
+from cowgm.layout.risers import NoRoom, Pin, Router, bus_levels, route
 from cowgm.layout.wiring import MET1, Wiring, box, write_checked
 
 MCON = (67, 44)
@@ -86,7 +87,7 @@ def sort_parts(parts):
     pair = [part for part in parts if part.role == "pair"]
     pnps = [part for part in parts if part.kind == "pnp"]
     resistors = [part for part in parts if part.kind == "res"]
-    small = [part for part in parts if part.kind in ("nfet", "pfet") and part.role not in ("unit", "pair")]
+    small = [part for part in parts if part.kind in RING_SIDE and part.role not in ("unit", "pair")]
     left = set(parts) - set(units + pair + pnps + resistors + small)
     if left:
         raise CowgmError(f"the layout has no place for {', '.join(sorted(part.name for part in left))}")
@@ -153,32 +154,63 @@ def block_wiring(layout, top):
     return wiring
 
 
+@dataclass
+class Floorplan:
+    layout: object
+    top: object
+    ladder: object
+    array: object
+    pnps: object
+    square: dict
+    pair: object
+    small: list
+
+
 def draw_block(cell_name, parts, arrangement, drawn, area_um2, out_path):
-    """Places and wires every part into out_path; returns the block's box."""
-    gate_line, rows = arrangement
+    """Places and wires every part into out_path; returns the block's box. When the risers find no
+    room, the block is placed again with the small devices on their next packing, under a higher
+    limit that moves some of them to other shelves."""
+    for looser in itertools.count():
+        plan = place_parts(cell_name, parts, arrangement[1], drawn, looser)
+        if plan is None:
+            raise CowgmError(f"{crowded} on each of the {looser} packings of the small devices") from crowded
+        try:
+            wire_parts(plan, parts, arrangement, cell_name)
+        except NoRoom as error:
+            crowded = error
+            continue
+        check_thick_oxide(plan.layout, plan.top, cell_name)
+        return write_checked(plan.layout, plan.top, cell_name, area_um2, out_path)
+
+
+def place_parts(cell_name, parts, rows, drawn, looser):
+    """The three bands in a new layout, the small devices on their looser-th packing; None past the last."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell_name)
-    wiring = block_wiring(layout, top)
-
     ladder = place_resistor(layout, top, drawn[f"{cell_name}_resistor"], len(parts.resistors))
     array = place_pfet_array(layout, top, drawn, cell_name, rows, parts.units[0].w, ladder.box.top + BAND_GAP)
     band = array.box.top + BAND_GAP
     pnps, square = place_pnp_array(layout, top, drawn[f"{cell_name}_pnps"], parts, band)
     pair = place_pair(layout, top, drawn[f"{cell_name}_pair"], db.Point(pnps.box.right + SMALL_GAP, band))
+
     right = max(array.box.right, ladder.box.right)
     regions = [(pair.box.left + TAB_OUT, pair.box.right - TAB_OUT, pair.box.top + BAND_GAP),
                (pair.box.right + SMALL_GAP, right - TAB_OUT, band)]
-    small = place_small(layout, top, drawn, parts.small, cell_name, regions, pnps.box.top)
+    small = place_small(layout, top, drawn, parts.small, cell_name, regions, pnps.box.top, looser)
+    if small is None:
+        return None
+    return Floorplan(layout, top, ladder, array, pnps, square, pair, small)
 
-    pnp_pins, tracks = wire_pnp_array(wiring, pnps, square, parts.ground)
-    pins = resistor_pins(wiring, ladder, parts) + pnp_pins + pair_pins(wiring, pair, parts.pair)
-    pins += shelf_rails(wiring, small)
-    for placed_part in small:
+
+def wire_parts(plan, parts, arrangement, cell_name):
+    wiring = block_wiring(plan.layout, plan.top)
+    pnp_pins, tracks = wire_pnp_array(wiring, plan.pnps, plan.square, parts.ground)
+    pins = resistor_pins(wiring, plan.ladder, parts) + pnp_pins + pair_pins(wiring, plan.pair, parts.pair)
+    pins += shelf_rails(wiring, plan.small)
+    for placed_part in plan.small:
         pins += small_pins(wiring, placed_part)
-    wire_nets(wiring, array, (gate_line, rows), parts, pins, tracks, cell_name)
-
-    return write_checked(layout, top, cell_name, area_um2, out_path)
+    wire_nets(wiring, plan.array, arrangement, parts, pins, tracks, cell_name)
 
 
 def wire_nets(wiring, array, arrangement, parts, pins, tracks, cell_name):
@@ -300,50 +332,95 @@ def pair_pins(wiring, pair, devices):
 
 
 @dataclass
+class Region:
+    left: int
+    right: int
+    bottom: int
+    top: int = None    # a bay's top is its shelf's; the band's own regions reach up to the limit
+    shelves: list = field(default_factory=list)
+
+
+@dataclass
 class Shelf:
-    kind: str        # nfet or pfet: a shelf holds one kind, so that its rings line up
+    side: str        # below or above: a shelf holds devices whose rings face one way, so that they line up
     bottom: int
     height: int
     cursor: int
     members: list
+    bay: Region = None   # the room beside the members, once a device under half the shelf's height takes it
 
 
-def shelves(devices, regions, limit):
-    """Shelves of devices [(kind, width, height)], tallest first, filling regions [(left, right, bottom)]
-    up to limit; the last region grows past limit if it must. Returns each device's lower left
-    corner and its shelf. Nfets stand on the shelf's bottom and pfets hang from its top, and each
-    shelf is spread over its region's width to leave the risers room between the devices."""
-    stacks = [[] for _ in regions]
-    for index in sorted(range(len(devices)), key=lambda index: -devices[index][2]):
-        _shelf_place(stacks, regions, limit, index, *devices[index])
-    corners = [None] * len(devices)
-    for (left, right, _), region_shelves in zip(regions, stacks):
-        for shelf in region_shelves:
-            spare = (right - shelf.cursor + SMALL_GAP) // len(shelf.members)
-            x = left + spare // 2
-            for index in shelf.members:
-                kind, width, height = devices[index]
-                y = shelf.bottom if kind == "nfet" else shelf.bottom + shelf.height - height
-                corners[index] = (x // 5 * 5, y, shelf)
-                x += width + SMALL_GAP + spare
-    return corners
+def shelves(devices, regions, lowest, looser=0):
+    """Shelves of devices [(ring side, width, height)], tallest first, filling regions [(left, right, bottom)]
+    up to a limit: the lowest from lowest on at which they all fit, or with looser n the n-th higher
+    limit after it that moves a device. Returns each device's lower left corner and its shelf, or
+    None past the last packing. Devices with their ring below (nfets and the native) stand on the
+    shelf's bottom and pfets hang from its top, and each shelf is spread over its region's width to
+    leave the risers room between the devices."""
+    order = sorted(range(len(devices)), key=lambda index: -devices[index][2])
+    limit, fits = lowest, 0
+    while True:
+        bands = [Region(left, right, bottom) for left, right, bottom in regions]
+        refused = []
+        if all(any(_shelf_place(band, limit, refused, index, *devices[index]) for band in bands)
+               for index in order):
+            if fits == looser:
+                corners = [None] * len(devices)
+                for band in bands:
+                    _spread(band, devices, corners)
+                return corners
+            fits += 1
+        if not refused:
+            if fits:
+                return None
+            widest = max(width for _, width, _ in devices)
+            raise CowgmError(f"a small device of {widest / 1000:.2f} um is wider than the band beside the pair")
+        # The packing only changes where the limit passes a height that a shelf was refused, so
+        # the least of those is the next limit worth trying.
+        limit = min(refused)
 
 
-def _shelf_place(stacks, regions, limit, index, kind, width, height):
-    """Puts one device on the first shelf of its kind with room, or opens a shelf for it."""
-    for number, ((left, right, bottom), region_shelves) in enumerate(zip(regions, stacks)):
-        for shelf in region_shelves:
-            if shelf.kind == kind and shelf.cursor + width <= right and height <= shelf.height:
-                shelf.cursor += width + SMALL_GAP
-                shelf.members.append(index)
-                return
-        last = region_shelves[-1] if region_shelves else None
-        level = last.bottom + last.height + BAND_GAP if last else bottom
-        grows = number == len(regions) - 1
-        if left + width <= right and (level + height <= limit or grows):
-            region_shelves.append(Shelf(kind, level, height, left + width + SMALL_GAP, [index]))
-            return
-    raise CowgmError(f"a small device of {width / 1000:.2f} um is wider than the band beside the pair")
+def _shelf_place(region, limit, refused, index, side, width, height):
+    """Puts one device beside the members of a shelf of its side with room, in a shelf's bay, or on
+    a new shelf; returns False, noting in refused the limit it would have needed, if none has room."""
+    for shelf in region.shelves:
+        if shelf.bay is not None:
+            if _shelf_place(shelf.bay, limit, refused, index, side, width, height):
+                return True
+        elif (shelf.side == side and shelf.cursor + width <= region.right
+              and shelf.height < 2 * height <= 2 * shelf.height):
+            shelf.cursor += width + SMALL_GAP
+            shelf.members.append(index)
+            return True
+    for shelf in region.shelves:
+        if shelf.bay is None and 2 * height <= shelf.height and shelf.cursor + width <= region.right:
+            shelf.bay = Region(shelf.cursor, region.right, shelf.bottom, shelf.bottom + shelf.height)
+            return _shelf_place(shelf.bay, limit, refused, index, side, width, height)
+    last = region.shelves[-1] if region.shelves else None
+    level = last.bottom + last.height + BAND_GAP if last else region.bottom
+    if region.left + width > region.right:
+        return False
+    if level + height > (limit if region.top is None else region.top):
+        if region.top is None:
+            refused.append(level + height)
+        return False
+    region.shelves.append(Shelf(side, level, height, region.left + width + SMALL_GAP, [index]))
+    return True
+
+
+def _spread(region, devices, corners):
+    """Each shelf's corners, its members spread over the width its bay leaves them."""
+    for shelf in region.shelves:
+        right = region.right if shelf.bay is None else shelf.bay.left - SMALL_GAP
+        spare = (right - shelf.cursor + SMALL_GAP) // len(shelf.members)
+        x = region.left + spare // 2
+        for index in shelf.members:
+            side, width, height = devices[index]
+            y = shelf.bottom if side == "below" else shelf.bottom + shelf.height - height
+            corners[index] = (x // 5 * 5, y, shelf)
+            x += width + SMALL_GAP + spare
+        if shelf.bay is not None:
+            _spread(shelf.bay, devices, corners)
 
 
 @dataclass
@@ -353,12 +430,36 @@ class SmallDevice:
     shelf: object
 
 
-def place_small(layout, top, drawn, small, cell_name, regions, limit):
+def footprints(views):
+    """Each device's box, grown on its ring's side so that every ring of a side lies at one depth
+    in its footprint: the native's hvi reaches further past its ring than an nfet's implant does,
+    and a shelf lines up footprints."""
+    def depth(view):
+        return view.ring.bottom - view.box.bottom if RING_SIDE[view.type] == "below" else view.box.top - view.ring.top
+    deepest = {}
+    for view in views:
+        side = RING_SIDE[view.type]
+        deepest[side] = max(deepest.get(side, 0), depth(view))
+    grown = []
+    for view in views:
+        more = deepest[RING_SIDE[view.type]] - depth(view)
+        outline = view.box
+        grown.append(box(outline.left, outline.bottom - more, outline.right, outline.top)
+                     if RING_SIDE[view.type] == "below" else box(outline.left, outline.bottom, outline.right, outline.top + more))
+    return grown
+
+
+def place_small(layout, top, drawn, small, cell_name, regions, lowest, looser=0):
+    """The small devices placed on their looser-th packing; None past the last."""
     views = [read_device(layout, drawn[f"{cell_name}_{part.name}"], part.name, part.kind) for part in small]
-    sizes = [(part.kind, view.box.width(), view.box.height()) for part, view in zip(small, views)]
+    feet = footprints(views)
+    sizes = [(RING_SIDE[view.type], foot.width(), foot.height()) for view, foot in zip(views, feet)]
+    corners = shelves(sizes, regions, lowest, looser)
+    if corners is None:
+        return None
     placed_parts = []
-    for part, view, (x, y, shelf) in zip(small, views, shelves(sizes, regions, limit)):
-        trans = db.Trans(db.Vector(x - view.box.left, y - view.box.bottom))
+    for part, view, foot, (x, y, shelf) in zip(small, views, feet, corners):
+        trans = db.Trans(db.Vector(x - foot.left, y - foot.bottom))
         _instance(top, view.cell, trans)
         view.box = view.box.transformed(trans)
         view.ring = view.ring.transformed(trans)
@@ -395,24 +496,34 @@ def shelf_rails(wiring, small):
 
 def small_pins(wiring, device):
     """A tab out of each side for source and drain, which drops onto the ring's rail when it is on
-    the ring's net, and the gate strip away from the ring, drawn out across the device."""
+    the ring's net, and the gate strip away from the ring, drawn out across the device. A gate on
+    the ring's net (the native's, held at vss) is drawn out to a drop instead of rising to its bus."""
     part, view = device.part, device.view
     drain, gate, source, body = part.nets
-    pins = []
+    pins, drops = [], []
     for terminal, net, toward, reach in (("source", source, "left", view.box.left - TAB_OUT),
                                          ("drain", drain, "right", view.box.right + TAB_OUT)):
         y, low, high = _tab(wiring, _strip(view.terminals[terminal]), toward, reach)
         if net == body:
             edge = reach if toward == "left" else reach - TAB_HEIGHT
-            wiring.draw("met1", box(edge, y, edge + TAB_HEIGHT, view.ring.center().y))
+            drops.append((edge, y))
         else:
             pins.append(Pin(net, "met1", y, low, high, f"{part.name} {terminal}"))
 
-    used, spare = ("gate_above", "gate_below") if part.kind == "nfet" else ("gate_below", "gate_above")
+    below = RING_SIDE[view.type] == "below"
+    used, spare = ("gate_above", "gate_below") if below else ("gate_below", "gate_above")
     strip = _strip(view.terminals[used])
     drawn_out = box(view.box.left, strip.bottom, view.box.right, strip.top)
+    if gate == body and drops:
+        # the drop reaches on past its tab to the gate strip, which is drawn out to it
+        edge, _ = drops[0]
+        drawn_out = box(min(edge, drawn_out.left), strip.bottom, max(edge + TAB_HEIGHT, drawn_out.right), strip.top)
+        drops[0] = (edge, strip.top if below else strip.bottom)
+    for edge, y in drops:
+        wiring.draw("met1", box(edge, y, edge + TAB_HEIGHT, view.ring.center().y))
     wiring.draw("met1", drawn_out)
-    pins.append(strip_pin(wiring, gate, drawn_out, f"{part.name} gate"))
+    if gate != body or not drops:
+        pins.append(strip_pin(wiring, gate, drawn_out, f"{part.name} gate"))
     pad_gate(wiring, _strip(view.terminals[spare]))
     return pins
 

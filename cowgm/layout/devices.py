@@ -11,9 +11,21 @@ from cowgm import CowgmError
 from cowgm.kit import magicrc
 from cowgm.layout.wiring import BOUNDARY, CAPM, MET1, MET4
 
-# The ring faces the rail it joins
-RING_SIDE = {"nfet": "below", "pfet": "above"}
+# The ring faces the rail it joins. The native nfet (sky130_fd_pr__nfet_05v0_nvt) is a
+# thick-oxide device whose ring is a p-tap like an nfet's, so its ring faces the same way.
+RING_SIDE = {"nfet": "below", "pfet": "above", "native": "below"}
 RING_VIAS = {"below": "viagb 100", "above": "viagt 100"}
+
+# Device types drawn in thick oxide: their generator covers them with hvi (and the native
+# also with lvtn and hvntm), which reach past the ring and keep thin-oxide devices away
+THICK_OXIDE = ("native",)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+HVI = (75, 20)
+# Magic's sky130 rules (hvi.5): hvi to an nwell outside hvi, and diffusion or tap under hvi to it
+HVI_TO_NWELL = 700
+THICK_DIFF_TO_NWELL = 825
 
 
 def transistor_call(name, size):
@@ -104,12 +116,18 @@ def _terminal(name, box, horizontal):
 
 
 def _classify(name, device_type, shapes, bbox):
-    """Finds the source, drain and gate strips and the ring's metal in a device."""
+    """Finds the source, drain and gate strips and the ring's metal in a device.
+
+    The ring is the wide strip at the edge of the device's met1 rather than of bbox, whose
+    implants reach further out on some devices (the native's hvi by 0.33 um past its ring)."""
     ring_side = RING_SIDE[device_type]
+    metal = db.Box()
+    for box in shapes:
+        metal += box
     ring, vertical, horizontal = [], [], []
     for box in shapes:
-        outer = box.bottom <= bbox.bottom + 200 if ring_side == "below" else box.top >= bbox.top - 200
-        if box.width() > box.height() and outer and box.width() > bbox.width() // 2:
+        outer = box.bottom <= metal.bottom + 200 if ring_side == "below" else box.top >= metal.top - 200
+        if box.width() > box.height() and outer and box.width() > metal.width() // 2:
             ring.append(box)
         elif box.height() > box.width():
             vertical.append(box)
@@ -166,8 +184,33 @@ def read_device(layout, path, name, device_type):
     shapes = merged_boxes(source, top, MET1)
     if not shapes or bbox.empty():
         raise CowgmError(f"{path}: the device has no met1")
+    oxide = merged_boxes(source, top, HVI)
+    if device_type in THICK_OXIDE and not any(shape.contains(bbox.center()) for shape in oxide):
+        raise CowgmError(f"{path}: a {device_type} device must lie under hvi, found none over it")
+    if device_type not in THICK_OXIDE and oxide:
+        raise CowgmError(f"{path}: a {device_type} device has hvi, which only a thick-oxide device may have")
     terminals, ring = _classify(name, device_type, shapes, bbox)
     return DeviceView(name, device_type, cell, bbox, terminals, ring)
+
+
+def check_thick_oxide(layout, top, cell_name):
+    """Refuses a floorplan that puts a thin-oxide nwell too near a thick-oxide device: hvi within
+    0.7 um of an nwell outside it, or diffusion or tap under hvi within 0.825 um. Signoff's DRC
+    (Magic's hvi.5) is the real check."""
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+    hvi = region(HVI)
+    if hvi.is_empty():
+        return
+    thin_nwell = region(NWELL).not_interacting(hvi)
+    thick_diffusion = (region(DIFF) + region(TAP)).merged() & hvi
+    for shapes, space, what in ((hvi, HVI_TO_NWELL, "hvi"), (thick_diffusion, THICK_DIFF_TO_NWELL,
+                                                              "thick-oxide diffusion")):
+        errors = shapes.separation_check(thin_nwell, space)
+        if not errors.is_empty():
+            where = next(iter(errors.each())).first.bbox().center()
+            raise CowgmError(f"{cell_name}: {what} lies within {space / 1000:g} um of a thin-oxide nwell near "
+                             f"({where.x / 1000:.3f}, {where.y / 1000:.3f}) um")
 
 
 def read_capacitor(layout, path):

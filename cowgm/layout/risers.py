@@ -3,7 +3,7 @@
 The buses lie side by side over the pfet array, where met4 is free, and the array's
 own met3 columns meet them there. A pin is a stretch of met1 or met2 that a via stack
 may sit anywhere along. Risers only run vertically and buses only horizontally, so a
-riser keeps clear of every riser and column of another net that it runs beside.
+riser keeps clear of every riser and column that it runs beside, of its own net too.
 """
 
 from dataclasses import dataclass
@@ -32,6 +32,10 @@ class Pin:
     low: int       # the stack's middle may sit anywhere from low to high
     high: int
     where: str
+
+
+class NoRoom(CowgmError):
+    """A riser or column that found no room, which a looser floorplan may give."""
 
 
 class Crowded(Exception):
@@ -63,18 +67,20 @@ class Router:
         step = (right - left) // len(nets)
         for index, net in enumerate(nets):
             preferred = left + step // 2 + index * step
-            x = nearest_free(self.blocked(net, bottom, top), preferred, left, right)
+            x = nearest_free(self.blocked(bottom, top), preferred, left, right)
             if x is None:
-                raise CowgmError(f"no room for the met3 column of {net} over the pfet array")
+                raise NoRoom(f"no room for the met3 column of {net} over the pfet array")
             self.columns[net] = (x, bottom, top)
             self.spans.append(Span(net, x, bottom, top))
         return {net: x for net, (x, *_) in self.columns.items()}
 
-    def blocked(self, net, bottom, top):
-        """Open x intervals that a riser of net from bottom to top must keep its middle out of."""
-        intervals = [(span.x - RISER_PITCH, span.x + RISER_PITCH) for span in self.spans
-                     if span.net != net and span.bottom < top + RISER_PITCH and span.top > bottom - RISER_PITCH]
-        return intervals
+    def blocked(self, bottom, top):
+        """Open x intervals that a riser from bottom to top must keep its middle out of.
+
+        Risers of one net keep the pitch as well: two of them closer than that leave a met3
+        gap under the spacing rule, or put their via3s on one bus too near each other."""
+        return [(span.x - RISER_PITCH, span.x + RISER_PITCH) for span in self.spans
+                if span.bottom < top + RISER_PITCH and span.top > bottom - RISER_PITCH]
 
     def met2_blocked(self, net, y):
         reach = MET2_PAD // 2 + MET2_SPACING
@@ -87,7 +93,7 @@ class Router:
         if top - bottom < SHORTEST_RISER:
             bottom = (bottom + top - SHORTEST_RISER) // 2 // GRID * GRID
             top = bottom + SHORTEST_RISER
-        intervals = self.blocked(pin.net, bottom, top) + self.met2_blocked(pin.net, pin.y)
+        intervals = self.blocked(bottom, top) + self.met2_blocked(pin.net, pin.y)
         x = nearest_free(intervals, (pin.low + pin.high) // 2, pin.low, pin.high)
         if x is None:
             raise Crowded(pin)
@@ -193,5 +199,5 @@ def route(new_router, pins, bus_y):
             continue
         router.draw_risers()
         return router
-    raise CowgmError(f"{pin.where}: no room for a riser of {pin.net} between x {pin.low / 1000:.3f} "
-                     f"and {pin.high / 1000:.3f} um")
+    raise NoRoom(f"{pin.where}: no room for a riser of {pin.net} between x {pin.low / 1000:.3f} "
+                 f"and {pin.high / 1000:.3f} um")

@@ -6,6 +6,11 @@ resistance. The amplifier's load is the one size it searches: the smallest count
 pfets that keeps the output's mismatch and the supply current inside their rows, with every
 device of the current path in saturation. The trim table is checked against the window in
 which both trim rows hold against the nominal code.
+
+The start-up's floor U2, a native nfet at zero gate voltage, draws its current from the supply
+at all times through U1, the sense copy of the core's current, so the supply adds it. U1's copy
+must exceed U2's current by the design file's startup_release margin at each held corner, or
+sense never rises and the start-up keeps pulling the running core's gate line down.
 """
 
 import math
@@ -21,7 +26,7 @@ from cowgm.size import (SIZING_FORMAT, device_data, generated_line, grid_length,
 
 TOP_KEYS = {"kit", "block", "cell", "limits", "models", "iout_na", "margins", "pnp", "resistor", "trim", "devices",
             "load", "corner"}
-MARGIN_KEYS = {"supply_current", "iout_mismatch", "saturation_vt"}
+MARGIN_KEYS = {"supply_current", "iout_mismatch", "saturation_vt", "startup_release"}
 SPEC_ROWS = ("supply_current", "iout", "iout_mismatch", "trim_low", "trim_high", "trim_step", "area")
 
 # Both trim rows are taken against the nominal code: with equal steps they hold only for a
@@ -62,6 +67,7 @@ class BiasTargets:
     mismatch: float              # sigma / mean, the row's limit over its margin
     mismatch_limit: float
     saturation_vt: float
+    startup_release: float       # least U1 / U2 at the limits file's corners
     area: float                  # um2, the area row's limit, which the layout holds
     q2_units: int
     segments: int
@@ -147,6 +153,7 @@ def load_targets(path):
         mismatch=mismatch_limit / positive(margins.get("iout_mismatch"), f"{where}: margins.iout_mismatch"),
         mismatch_limit=mismatch_limit,
         saturation_vt=positive(margins.get("saturation_vt"), f"{where}: margins.saturation_vt"),
+        startup_release=positive(margins.get("startup_release"), f"{where}: margins.startup_release"),
         area=positive(rows["area"][1], f"limits file {limits_path}: area max"),
         q2_units=whole_number(pnp, "q2_units", f"{where} [pnp]"),
         segments=whole_number(resistor, "segments", f"{where} [resistor]"),
@@ -192,10 +199,17 @@ class BiasCorner:
     corner: object
     iout: float = 0.0            # A at the nominal code
     core: float = 0.0            # A in each of P1, P2
-    supply: float = 0.0
+    supply: float = 0.0          # A, the start-up's standing current included
+    standing: float = 0.0        # A, U2's current with sense at the supply
+    sense: float = 0.0           # A, U1's copy at the core's source-gate voltage, drain at half the supply
     veb: float = 0.0             # Q1's emitter, V
     gate_line: float = 0.0       # pg, V
     margins: dict = field(default_factory=dict)     # {device: saturation margin in VT}
+
+    @property
+    def release(self):
+        """U1's copy over U2's current, which lets sense rise while the core runs."""
+        return self.sense / self.standing
 
 
 def delta_veb(card, current, q2_units):
@@ -232,6 +246,12 @@ def predict_corner(card, design, targets, label, corner):
     figures.veb = card.pnp.veb(figures.core, 1)
     source_gate = pfet.vgs(size.w, size.l, unit, 0.0)
     figures.gate_line = corner.vdd - source_gate
+
+    # the start-up: U2 holds its current against U1 with sense near the supply
+    floor, sense = targets.devices["floor"], targets.devices["sense"]
+    figures.standing = card.native.current(floor.w, floor.l)
+    figures.supply += figures.standing
+    figures.sense = pfet.current(sense.w, sense.l, source_gate, 0.0)
 
     # saturation margins: the sources, the output into the bench's diode, the amplifier's tail
     nfet = card.device("nfet")
@@ -329,6 +349,7 @@ def size(targets):
         supply = max(checked, key=lambda item: item.supply)
         saturation = min(((name, value, item) for item in checked for name, value in item.margins.items()),
                          key=lambda entry: entry[1])
+        release = min(checked, key=lambda item: item.release)
         tried.append((load, sigma, supply, saturation))
         if supply.supply > targets.supply:
             raise CowgmError(
@@ -340,6 +361,12 @@ def size(targets):
             raise CowgmError(f"the {saturation[0]} sits {saturation[1]:.3g} VT from saturation at "
                              f"{saturation[2].label}, under the {targets.saturation_vt:g} VT the design "
                              f"file asks for")
+        if release.release < targets.startup_release:
+            raise CowgmError(
+                f"the start-up's sense copy U1 carries {release.sense * 1e9:.4g} nA at {release.label}, "
+                f"{release.release:.3g} times the {release.standing * 1e9:.4g} nA of the floor U2, under the "
+                f"{targets.startup_release:g} times of the design file's margins.startup_release, so sense "
+                f"could stay low and the start-up pull the running core's gate line down")
         if sigma <= targets.mismatch:
             result = BiasResult(design, figures, sigma, parts, offset, trim_ratios,
                                 binding="iout mismatch" if load > 1 else "none")
@@ -424,6 +451,8 @@ def _corner_data(figures, targets):
         "supply_na": significant(figures.supply * 1e9),
         "veb_v": significant(figures.veb),
         "gate_line_v": significant(figures.gate_line),
+        "startup": {"standing_na": significant(figures.standing * 1e9), "sense_na": significant(figures.sense * 1e9),
+                    "release": significant(figures.release, 3)},
         "saturation_vt": {name: significant(value, 3) for name, value in figures.margins.items()},
     }
 
@@ -460,7 +489,8 @@ def report(result, targets):
         held = "" if figures.label in targets.labels[:targets.checked] else " (not held)"
         tightest = min(figures.margins.items(), key=lambda item: item[1])
         lines.append(f"  {figures.label:16s} iout {figures.iout * 1e9:6.3f} nA  supply {figures.supply * 1e9:6.2f} nA  "
-                     f"least saturation {tightest[1]:5.2f} VT ({tightest[0]}){held}")
+                     f"least saturation {tightest[1]:5.2f} VT ({tightest[0]})  start-up {figures.standing * 1e9:.3g} nA, "
+                     f"U1 / U2 {figures.release:.1f}{held}")
     for label, ratios in result.ratios.items():
         lines.append(f"  ratio 85 C / -40 C at {label}: {ratios['ngspice']:.4f} with R flat, "
                      f"{ratios['declared']:.4f} with the declared tc1 and tc2")

@@ -9,8 +9,9 @@ noise under the specification over their margins, and predicts its figures,
 `cowgm layout` draws the OTA and the whole filter, and the filter's benches hold
 its extracted layout to every row of the specification. The second block,
 `ptat_bias`, is a 5 nA current reference proportional to absolute temperature, from
-two vertical pnp and an xhigh_po resistor, with a start-up latch and a 4-bit output
-trim; the same tool sizes, draws and predicts it ("ptat_bias").
+two vertical pnp and an xhigh_po resistor, with a start-up that restarts a stopped
+core and a 4-bit output trim; the same tool sizes, draws and predicts it
+("ptat_bias").
 
 ## Quick start
 
