@@ -211,11 +211,11 @@ locked and CI does not run it.
 Run
 ~~~
 
-``signoff run signoff/ptat_bias_crossings.toml --only spec`` on 2026-12-24 at commit
-2503500 ran every bench on the extraction at eight corners. The spec check took 130 s
-with three jobs. It ended in ``SIGNOFF FAIL`` on one row, ``iout``, at the four
-crossings below; every other row holds at every corner. The figures are the run's
-``spec/values.csv``.
+``signoff run signoff/ptat_bias_crossings.toml --only spec`` on 2026-12-25 at commit
+abeb508 ran every bench on the extraction at eight corners. The spec check took 65 s.
+It ended in ``SIGNOFF FAIL`` on two rows: ``iout`` at the four crossings below, and
+``restart`` at ``ss_cold``. Every other row holds at every corner. The figures are the
+run's ``spec/values.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -229,12 +229,12 @@ crossings below; every other row holds at every corner. The figures are the run'
      - ff_hot
      - least headroom of tt, ss, ff
    * - supply_current (at most 30 nA)
-     - 13.39 / 16.61
-     - 27.14 / 2.86
-     - 27.12 / 2.88
-     - 13.39 / 16.61
-     - 23.15 / 6.85
-     - 9.83 (ss)
+     - 13.40 / 16.60
+     - 29.26 / 0.74
+     - 27.82 / 2.18
+     - 13.40 / 16.60
+     - 25.27 / 4.73
+     - 9.14 (ss)
    * - iout (3.5 to 6.5 nA)
      - 3.460 / -0.040
      - 6.978 / -0.478
@@ -250,19 +250,26 @@ crossings below; every other row holds at every corner. The figures are the run'
      - 1.5042 / 0.0442
      - 0.0379 (ss)
    * - line (at most 3 %)
-     - 0.0071 / 2.9929
+     - 0.0072 / 2.9928
      - 0.0018 / 2.9982
      - 0.0013 / 2.9987
      - 0.0084 / 2.9916
      - 0.0019 / 2.9981
-     - 2.9920 (ff)
+     - 2.9921 (ff)
    * - startup (at most 2000 us)
-     - 985 / 1015
-     - 188 / 1812
-     - 171 / 1829
-     - 439 / 1561
-     - 186 / 1814
-     - 1675 (ff)
+     - 1028 / 972
+     - 332 / 1668
+     - 411 / 1589
+     - 465 / 1535
+     - 226 / 1774
+     - 1505 (ss)
+   * - restart (at most 2000 us)
+     - 3045 / -1045
+     - 189 / 1811
+     - 174 / 1826
+     - 888 / 1112
+     - 132 / 1868
+     - 1232 (ff)
    * - trim_low (at most 0.70)
      - 0.6667 / 0.0333
      - 0.6667 / 0.0333
@@ -293,9 +300,8 @@ crossings below; every other row holds at every corner. The figures are the run'
      - 0 (tt)
 
 Each cell reads figure / headroom, as for the filter. The mismatch row runs its 40
-samples at tt only and is not repeated here (0.01674 against 0.02 in the run of
-``signoff/ptat_bias.toml`` on the code that 2503500 commits); the area is that of the
-one layout (7650.5 um2).
+samples at tt only and is not repeated here (0.01566 against 0.02 in the run of
+``signoff/ptat_bias.toml`` at abeb508); the area is that of the one layout (7650.5 um2).
 
 What the crossings show
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -306,9 +312,17 @@ and 3.460 nA where the ``iout`` row's least is 3.5 nA) and by 7.3 % at the hot p
 5.55 % of the output, so code 7 brings the cold pair to 3.65 nA and code 4 the hot pair
 to 6.20 nA. The temperature ratio holds everywhere with at least 0.038 to spare, and
 it is least at ss, a specification corner. The supply current peaks at the hot
-crossings with res low (27.14 nA against 30 nA), where the output is highest. The
-dead start is slowest at ``ss_cold`` (985 us against 2000 us), where the amplifier's
-tail current is least and its devices slowest.
+crossings with res low (29.26 nA against 30 nA at ``ff_hot_1v62``), where the output is
+highest and the start-up's native device draws its most (2.1 nA).
+
+The restart is slowest at ``ss_cold``: a core that stops with the supply up is back after
+3045 us, against the row's 2000 us, which ``ptat_bias`` is not held to there. Of that,
+about 2 ms is the native device's 2 pA discharging ``sense`` by 0.7 V, and about 1 ms is
+the core's own start when cold and slow (the dead start there takes 1028 us). The supply
+dip at ``ss_cold`` is back after 94 us, because the kick hold lifts ``kick`` as the supply
+returns. A faster restart there needs more current from the native device when cold,
+which the hot crossings' supply current cannot spare with this device, or a lower
+threshold for the inverter U3 (an lvt pfet, not drawn).
 
 Headroom at ss, -40 C and 1.62 V
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

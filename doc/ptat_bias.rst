@@ -66,7 +66,7 @@ The start-up compares two currents on the node ``sense``. U1, a small pfet on th
 line, copies the core's current onto ``sense``, and U2, a native nfet
 (``nfet_05v0_nvt``, W 0.8 L 16) with its gate at ``vss``, draws its own small current
 from it all the time. While the core runs, U1's copy is the larger, so ``sense`` sits
-within 10 mV of ``vdd`` (the most at ff and 85 C), U3 is off and U4, whose gate is on
+within 12 mV of ``vdd`` (the most at ff and 85 C), U3 is off and U4, whose gate is on
 the amplifier's tail line, holds ``kick`` at ``vss``. Whenever the core carries no current, U1 is off and U2
 pulls ``sense`` down. U3 then lifts ``kick`` and U5 pulls ``pg`` down until the pfets
 conduct. As the core comes up, the tail line rises, U1 lifts ``sense`` again and U4
@@ -85,7 +85,7 @@ corner). A wide, long device keeps more of its current when cold for its current
 hot: W 0.8 L 16 draws 2.0 pA at ss and -40 C and 2.1 nA at ff and 85 C, where W 0.42 L 8
 draws 0.62 pA and 1.6 nA. Its current also sets how soon a dead core is noticed:
 ``sense`` must fall by about 0.7 V before U3 conducts. That is quick where the device is
-warm, and takes about 2.5 ms at ss and -40 C, where the restart is slowest (see
+warm, and takes about 2 ms at ss and -40 C, where the restart is slowest (see
 "Characterisation").
 
 ngspice's operating point lands on the running state: on the
@@ -178,7 +178,7 @@ Each kind of prediction is compared once with ngspice of the block's netlist in
 ``tests/test_against_ngspice_ptat.py``, powered up as the benches do. The figures below
 are from that file's run on 2026-12-24, except the supply current and the start-up's
 two currents: those are from its run on 2026-12-25 at
-commit COMMIT_OF_RUN (the supply current from an ngspice ``op`` of the same netlist, which
+commit abeb508 (the supply current from an ngspice ``op`` of the same netlist, which
 lands on the running state).
 
 .. list-table::
@@ -244,7 +244,7 @@ lands on the running state).
 The common node sets the amplifier tail's margin, and with the emitter and the gate
 line it is the headroom the sizer checks. The sigma's tolerance allows for the
 sampling error of 40 samples (about 11 %) and still catches a factor of 2. Signoff's
-own 40 samples on the extraction read 1.59 %, 7 % above the prediction.
+own 40 samples on the extraction read 1.57 %, 6 % above the prediction.
 
 Temperature and the resistor
 ----------------------------
@@ -362,14 +362,14 @@ a known supply slope, and trim tables whose largest step comes first or last.
 Sign-off
 --------
 
-``signoff run signoff/ptat_bias.toml`` on 2026-12-25 at commit 08cd863 ended in
+``signoff run signoff/ptat_bias.toml`` on 2026-12-25 at commit abeb508 ended in
 ``SIGNOFF PASS``: DRC, LVS, extraction, the rebuilt views and every row at tt, ss and ff
 on the extraction, with the four planted faults caught. ``startup_removed`` (U5, the
 start-up's pull-down on ``pg``, left out of schematic, netlist and layout) fails
 ``spec:startup`` with 5000 us at all three corners. ``startup_one_shot`` (a start-up
 latch that acts only after a power-up from 0 V, in place of U1 to U6) fails
-``spec:restart`` with 25,856 to 59,045 us. ``q2_one_unit`` (Q2 drawn with one unit) fails
-``lvs`` and ``spec:ptat_ratio`` (1.694 at ff).
+``spec:restart`` with 26,103 to 59,624 us. ``q2_one_unit`` (Q2 drawn with one unit) fails
+``lvs`` and ``spec:ptat_ratio`` (1.310 to 2.071, every corner outside the row).
 
 .. list-table::
    :header-rows: 1
@@ -381,8 +381,8 @@ latch that acts only after a power-up from 0 V, in place of U1 to U6) fails
      - ff
      - limit
    * - supply current (nA)
-     - 19.55
-     - 20.48
+     - 19.63
+     - 20.86
      - 17.92
      - at most 30
    * - output (nA)
@@ -398,17 +398,17 @@ latch that acts only after a power-up from 0 V, in place of U1 to U6) fails
    * - line (%)
      - 0.0043
      - 0.0017
-     - 0.0080
+     - 0.0079
      - at most 3
    * - start-up (us)
-     - 258
-     - 447
-     - 683
+     - 301
+     - 495
+     - 347
      - at most 2000
    * - restart (us)
-     - 305
-     - 239
-     - 879
+     - 286
+     - 231
+     - 768
      - at most 2000
    * - lowest code over nominal
      - 0.6667
@@ -431,7 +431,7 @@ latch that acts only after a power-up from 0 V, in place of U1 to U6) fails
      - 1
      - at least 1
    * - output's sigma over mean, 40 samples at tt
-     - 0.0159
+     - 0.0157
      -
      -
      - at most 0.02
@@ -442,4 +442,4 @@ latch that acts only after a power-up from 0 V, in place of U1 to U6) fails
      - at most 8000
 
 The crossings, where the untrimmed output leaves its row, are in "Characterisation".
-The datasheet ("ptat_bias datasheet") is drawn from the run at 08cd863.
+The datasheet ("ptat_bias datasheet") is drawn from the run at abeb508.
