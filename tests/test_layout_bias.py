@@ -8,7 +8,8 @@ import pytest
 
 from cowgm import CowgmError, ptat
 from cowgm.layout import bias, devices, pfet_array
-from cowgm.layout.devices import HVI, NWELL, DeviceView, _classify, check_thick_oxide
+from cowgm.layout.devices import DeviceView, _classify, check_thick_oxide
+from cowgm.layout.wiring import HVI, NWELL
 from cowgm.layout.risers import RISER_PITCH, Crowded, NoRoom, Pin, Router, nearest_free
 from cowgm.layout.wiring import MET4
 from conftest import REPO, edited_sizing

@@ -9,7 +9,7 @@ import klayout.db as db
 
 from cowgm import CowgmError
 from cowgm.kit import magicrc
-from cowgm.layout.wiring import BOUNDARY, CAPM, MET1, MET4
+from cowgm.layout.wiring import BOUNDARY, CAPM, DIFF, HVI, MET1, MET4, NWELL, TAP
 
 # The ring faces the rail it joins. The native nfet (sky130_fd_pr__nfet_05v0_nvt) is a
 # thick-oxide device whose ring is a p-tap like an nfet's, so its ring faces the same way.
@@ -19,10 +19,6 @@ RING_VIAS = {"below": "viagb 100", "above": "viagt 100"}
 # Device types drawn in thick oxide: their generator covers them with hvi (and the native
 # also with lvtn and hvntm), which reach past the ring and keep thin-oxide devices away
 THICK_OXIDE = ("native",)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-HVI = (75, 20)
 # Magic's sky130 rules (hvi.5): hvi to an nwell outside hvi, and diffusion or tap under hvi to it
 HVI_TO_NWELL = 700
 THICK_DIFF_TO_NWELL = 825

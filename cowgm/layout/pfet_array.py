@@ -14,9 +14,8 @@ import klayout.db as db
 
 from cowgm import CowgmError
 from cowgm.layout.devices import merged_boxes, read_flat
-from cowgm.layout.wiring import MET1, box
+from cowgm.layout.wiring import MET1, TAP, box
 
-TAP = (65, 44)
 
 # Nanometres
 LATCHUP_SPAN = 28000           # between two rings, so that no diffusion lies 15 um from a tap

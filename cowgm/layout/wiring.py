@@ -4,6 +4,10 @@ import klayout.db as db
 
 from cowgm import CowgmError
 
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+HVI = (75, 20)
 MET1 = (68, 20)
 MET1_LABEL = (68, 5)
 MET1_PIN = (68, 16)
