@@ -73,8 +73,9 @@ conduct. As the core comes up, the tail line rises, U1 lifts ``sense`` again and
 pulls ``kick`` down, so U5 lets go. U6, a large gate capacitor (W 10 L 10), lifts
 ``kick`` with ``vdd`` while the supply rises, so that every power-up and every return of
 the supply kicks the core. A dip needs it: at 0.5 V the core keeps about 0.2 % of its
-current, U1's copy of that still beats U2 when cold, and with a kick hold of W 4 L 4 the
-core at ss and -40 C came back only 13.8 ms after the supply on the extraction.
+current, U1's copy of that still beats U2 when cold, and in a crossings run of an earlier
+draft with a kick hold of W 4 L 4 the core at ss and -40 C came back only 13.8 ms after
+the supply on the extraction.
 
 The pull-down on ``sense`` is a native device because nothing else in the kit still
 conducts at zero gate voltage when cold. At ss and -40 C the native device draws about
