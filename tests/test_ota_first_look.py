@@ -45,11 +45,15 @@ def read_columns(path, names):
 
 
 @pytest.fixture(scope="session")
-def extracted_netlist():
+def extracted_netlist(tmp_path_factory):
     """Magic's extraction of the built layout, with wiring capacitance."""
-    result = subprocess.run(["signoff", "extract", "signoff/gmc_lpf.toml", "gmc_ota"], cwd=REPO,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    path = REPO / "build" / "extracted" / "gmc_ota.spice"
+    # The extraction and its logs go outside the repository, which other tests snapshot
+    # while this one runs beside them.
+    folder = tmp_path_factory.mktemp("ota_extraction")
+    result = subprocess.run(["signoff", "extract", "signoff/gmc_lpf.toml", "gmc_ota", "--out", str(folder / "logs"),
+                             "--to", str(folder)], cwd=REPO, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    path = folder / "gmc_ota.spice"
     assert result.returncode == 0, f"signoff extract failed (run make layout first):\n{result.stdout}{result.stderr}"
     assert path.is_file() and path.stat().st_size > 0, f"signoff extract wrote no {path}"
     return path
