@@ -189,19 +189,7 @@ class DeviceCard:
     # Interpolation: log L, log W, Vsb and log current per square
 
     def _weights(self, axis, value, label, unit, log):
-        points = np.log(axis) if log else axis
-        target = math.log(value) if log else value
-        if target < points[0] - 1e-9 or target > points[-1] + 1e-9:
-            raise CowgmError(f"{self.where}: {label} = {value:g} {unit} is outside the fitted "
-                             f"{axis[0]:g} to {axis[-1]:g} {unit}")
-        upper = int(np.searchsorted(points, target))
-        if upper < len(points) and abs(points[upper] - target) < 1e-9:
-            return [(upper, 1.0)]
-        if upper > 0 and abs(points[upper - 1] - target) < 1e-9:
-            return [(upper - 1, 1.0)]
-        lower = upper - 1
-        fraction = (target - points[lower]) / (points[upper] - points[lower])
-        return [(lower, 1 - fraction), (upper, fraction)]
+        return grid_weights(axis, value, label, unit, log, self.where)
 
     def _neighbours(self, w, l, vsb):
         """Weighted grid indices of the fitted curves around a size and Vsb."""
@@ -517,8 +505,8 @@ class NativeCard:
                              f"{', '.join(f'{drain:g}' for drain in self.drains)} V")
         plane = self._log_currents[drains[0]]
         total = 0.0
-        for (a, wa), (b, wb) in product(_log_weights(self.widths, w, "W", self.where),
-                                        _log_weights(self.lengths, l, "L", self.where)):
+        for (a, wa), (b, wb) in product(grid_weights(self.widths, w, "W", "um", True, self.where),
+                                        grid_weights(self.lengths, l, "L", "um", True, self.where)):
             total += wa * wb * plane[a, b]
         return math.exp(total)
 
@@ -537,16 +525,19 @@ def _positive_grid(entry, key, shape, where, about):
     return np.asarray(entry[key], dtype=float)
 
 
-def _log_weights(axis, value, label, where):
-    """Weighted indices of the grid points around value, in log value; refused outside the grid."""
-    if not axis[0] * (1 - 1e-9) <= value <= axis[-1] * (1 + 1e-9):
-        raise CowgmError(f"{where}: {label} = {value:g} um is outside the fitted {axis[0]:g} to {axis[-1]:g} um")
-    points = np.log(axis)
-    target = min(max(math.log(value), points[0]), points[-1])
+def grid_weights(axis, value, label, unit, log, where):
+    """Weighted indices of the grid points around value, in log value where log is set; refused
+    outside the grid."""
+    points = np.log(axis) if log else axis
+    target = math.log(value) if log else value
+    if target < points[0] - 1e-9 or target > points[-1] + 1e-9:
+        raise CowgmError(f"{where}: {label} = {value:g} {unit} is outside the fitted "
+                         f"{axis[0]:g} to {axis[-1]:g} {unit}")
     upper = int(np.searchsorted(points, target))
     if upper < len(points) and abs(points[upper] - target) < 1e-9:
         return [(upper, 1.0)]
     if upper > 0 and abs(points[upper - 1] - target) < 1e-9:
         return [(upper - 1, 1.0)]
-    fraction = (target - points[upper - 1]) / (points[upper] - points[upper - 1])
-    return [(upper - 1, 1 - fraction), (upper, fraction)]
+    lower = upper - 1
+    fraction = (target - points[lower]) / (points[upper] - points[lower])
+    return [(lower, 1 - fraction), (upper, fraction)]

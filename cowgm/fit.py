@@ -157,6 +157,12 @@ def _junction_columns(device_type):
     return [_internal(device_type, width, "capbd") for width in JUNCTION_WIDTHS]
 
 
+def dc_sweep_control(columns, sweep, written):
+    """The control block of a deck that saves columns over one dc sweep and writes them to written."""
+    return ["", spice.CONTROL_START, "save " + " ".join(columns), f"dc {sweep}",
+            f"wrdata {written} " + " ".join(columns), "quit", ".endc", ".end", ""]
+
+
 def junction_deck(device_type, corner, kit):
     """Drain junctions of devices held off, with the drain swept over JUNCTION_VOLTAGES of reverse bias."""
     sign = POLARITY[device_type]
@@ -173,18 +179,8 @@ def junction_deck(device_type, corner, kit):
         area, perimeter = diffusion(width)
         lines.append(f"{_device_name(width)} d 0 0 0 {model_name} w={width:g} l={JUNCTION_LENGTH:g} "
                      f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g}")
-    columns = _junction_columns(device_type)
-    lines += [
-        "",
-        spice.CONTROL_START,
-        "save " + " ".join(columns),
-        f"dc vd 0 {sign * JUNCTION_VOLTAGES[-1]:g} {sign * JUNCTION_STEP:g}",
-        "wrdata junction.txt " + " ".join(columns),
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += dc_sweep_control(_junction_columns(device_type),
+                              f"vd 0 {sign * JUNCTION_VOLTAGES[-1]:g} {sign * JUNCTION_STEP:g}", "junction.txt")
     return "\n".join(lines)
 
 
@@ -294,18 +290,7 @@ def pnp_deck(corner, kit, pnp):
             lines += ["", *_pnp_copy(pnp, f"cowgm_{name}", moved, use, value),
                       f"b_{name} 0 e_{name} i = {current}",
                       f"x_{name} 0 0 e_{name} cowgm_{name}"]
-    columns = pnp_columns(pnp)
-    lines += [
-        "",
-        spice.CONTROL_START,
-        "save " + " ".join(columns),
-        f"dc vstep 0 {steps} 1",
-        "wrdata pnp.txt " + " ".join(columns),
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += dc_sweep_control(pnp_columns(pnp), f"vstep 0 {steps} 1", "pnp.txt")
     return "\n".join(lines)
 
 
@@ -360,18 +345,7 @@ def native_deck(corner, kit):
             name = _native_name(width, length)
             lines += [f"{name} d{name} 0 0 0 {model_name} w={width:g} l={length:g}",
                       f"vm{name} d d{name} 0"]
-    columns = native_columns()
-    lines += [
-        "",
-        spice.CONTROL_START,
-        "save " + " ".join(columns),
-        f"dc vd {half:g} {supply:g} {supply - half:g}",
-        "wrdata native.txt " + " ".join(columns),
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
+    lines += dc_sweep_control(native_columns(), f"vd {half:g} {supply:g} {supply - half:g}", "native.txt")
     return "\n".join(lines)
 
 

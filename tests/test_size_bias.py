@@ -139,17 +139,6 @@ def test_start_up_release_just_past_the_margin(targets, sized):
         bias.size(just_past)
 
 
-def test_missing_native_entry_in_a_card_is_refused(tmp_path, targets):
-    models = tmp_path / "models"
-    models.mkdir()
-    for path in targets.models.glob("*.json"):
-        data = json.loads(path.read_text())
-        del data["native"]
-        (models / path.name).write_text(json.dumps(data))
-    with pytest.raises(CowgmError, match="no native entry"):
-        bias.size(dataclasses.replace(targets, models=models))
-
-
 def test_prediction_writes_the_start_up_at_every_corner(tmp_path, targets, sized):
     bias.write(sized, targets, tmp_path)
     corners = json.loads((tmp_path / "prediction.json").read_text())["corners"]
@@ -212,14 +201,15 @@ def test_garbled_design_file_is_refused(edit, named, tmp_path):
         bias.load_targets(design_copy(tmp_path, edit))
 
 
-def test_missing_pnp_entry_in_a_card_is_refused(tmp_path, targets):
+@pytest.mark.parametrize("entry", ["pnp", "native"])
+def test_missing_entry_in_a_card_is_refused(tmp_path, targets, entry):
     models = tmp_path / "models"
     models.mkdir()
     for path in targets.models.glob("*.json"):
         data = json.loads(path.read_text())
-        del data["pnp"]
+        del data[entry]
         (models / path.name).write_text(json.dumps(data))
-    with pytest.raises(CowgmError, match="no pnp entry"):
+    with pytest.raises(CowgmError, match=f"no {entry} entry"):
         bias.size(dataclasses.replace(targets, models=models))
 
 
